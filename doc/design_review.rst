@@ -1,0 +1,167 @@
+Design review
+=============
+
+This table holds the findings on the first-release plan of reviewers who had
+no part in it, reading the requirements, *Gwarn tag front end: architecture*
+and the locked specification. Findings 1 to 10 come from the first review,
+reported in *Design review of the first-release plan*, and their fixes stand
+in the architecture under Rectifier, Primitive library, Benches, Study,
+Specification and corners, and Faults and own checks. Finding 11 comes from a
+second review, which read the plan without simulating. Most of the covering
+tests and runs are not built yet, and each part named below as not built yet
+stands as a ``plan`` row of ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The plan chose the design by sensitivity, but start-up binds. A
+       rectifier that just meets sensitivity settles at exactly 1.0 V into
+       500 kohm and never crosses it. A design with a sensitivity of
+       -15.0 dBm (3 dB inside the row) needs 196 us against 200 us at tt
+       before layout. Start-up needs about 5 uA of net charging current,
+       which lies 2.6 dB above the sensitivity point.
+     - high
+     - Each study point is scored by quasi-static start-up at -12 dBm at
+       ss_cold, with sensitivity as a constraint. The network is matched at
+       the start-up operating point.
+     - The start-up column of the study, and the margins of the chosen design
+       on both rows at ss_cold, recorded. Not built yet. The stage and size
+       study brings them.
+   * - 2
+     - The quasi-static start-up returns a finite time when the net charging
+       current turns negative. For a rectifier that gives 1.9 uA at 1.0 V,
+       the trapezoid rule returns 45 us, although the output never reaches
+       1.0 V.
+     - high
+     - The startup bench prints no start-up figure when the net current is
+       zero or negative at any step, and the row then fails.
+     - Unit tests in which a current table that turns negative at the last
+       step gives no figure, and one that stays just positive gives the
+       hand-computed time. Not built yet. They come with the quasi-static
+       start-up calculation of the startup bench.
+   * - 3
+     - The boost network was sized on the schematic admittance and then held
+       fixed on the extracted netlist. With a match of Q near 24, 22 fF at the
+       RF pin costs 1.5 dB and 50 fF costs 5 dB. Five 1 pF MIM pump
+       capacitors bring about 50 fF of bottom plate.
+     - high
+     - L and C are centred on the admittance of the extracted netlist at
+       ss_cold. The study reports the loss per 10 fF at the RF pin as a
+       layout budget.
+     - The pin-capacitance figure of the study, and the centring run on the
+       extracted netlist with its 0.5 dB agreement check, recorded in the
+       rectifier datasheet. Not built yet. The stage and size study and the
+       rectifier block with its datasheet bring them.
+   * - 4
+     - The fallback network (shunt inductor, series capacitor) costs about
+       2 dB against a retuned series inductor when the input capacitance
+       exceeds the shunt value. At 0.26 pF it gives -5.6 dB against -3.4 dB.
+     - medium
+     - The series inductor is kept and retuned, and a shunt capacitor is
+       added on the 50 ohm side.
+     - The network-form column of the study. Not built yet. The stage and
+       size study brings it.
+   * - 5
+     - The plan held that every p-well stays reverse biased to its deep
+       n-well. The pump node of the top stage peaks 0.43 to 0.48 V above OUT.
+       The pw2dn model of the kit gives 2.6 uA peak at ff_hot for a 60 um2
+       p-well, and part of it is lost to the substrate through the vertical
+       pnp. Magic extracts no junction and only part of the tub capacitance,
+       and about 25 fF per pump node is missing.
+     - high
+     - Every deep n-well is tied to OUT. The study carries the pw2dn diode
+       and the tub capacitance for every device. The top stage gets an
+       auxiliary bias where its loss exceeds 5 % of the load at ff_hot. A
+       long-form run adds the junctions to the extracted netlist and compares
+       every figure.
+     - The body-connection table of the study with its junction losses, and
+       the long-form junction run at three corners. Not built yet. The stage
+       and size study and the long-form junction run on the extracted
+       rectifier netlist bring them.
+   * - 6
+     - The guard-ring rule passes an isolated nfet whose n-tap ring is deleted
+       while its n-well stays, because the gate still lies inside a closed
+       p-tap ring. LVS sees no change either.
+     - high
+     - Over deep n-well the rule requires both the inner p-tap ring and a
+       closed n-tap ring around the deep n-well.
+     - A rule test in which an isolated nfet with its n-tap ring removed and
+       its n-well kept must fail. Not built yet. It comes with the own
+       guard-ring rule (``make check-rings``) and its tests.
+   * - 7
+     - The half-width fault cannot fail LVS when the layout and the reference
+       netlist take W from the same parameter. Generator netlists and xschem
+       netlists were also both written to ``build/netlist``.
+     - high
+     - The xschem schematic, with sizes on every device, is the only LVS
+       reference of the Dickson stage and the rectifier. Generator netlists go
+       to ``build/reference`` and serve the primitives only. The patch changes
+       only the drawing call.
+     - The faults check of signoff on the patched copy, which must fail on
+       lvs. Not built yet. It comes with the faults check and its planted
+       half-width patch.
+   * - 8
+     - At -12 dBm into 500 kohm the output of a design that meets start-up
+       settles near 2.1 V. This is above the 1.8 V rating of the tag's
+       devices, although the rectifier's own devices see at most about 1.2 V.
+     - high
+     - The lock carries the stretch row vout_max. The datasheet gives the
+       input power for 1.8 V at OUT, loaded and unloaded, at ff_hot. No block
+       is signed off on this supply until its specification allows it or a
+       clamp or limiter is in place.
+     - ``vout_max_v`` from the ripple bench at every corner, and the
+       datasheet figures. Not built yet. The ripple bench of the rectifier and
+       the rectifier block with its datasheet bring them.
+   * - 9
+     - The crossings left out fast and hot at low supply, and the benches of
+       the primitives therefore never ran ff at 85 C and 1.0 V.
+     - low
+     - ff at 85 C at the lowest supply is added for every block with a
+       supply.
+     - The crossings run. Not built yet.
+   * - 10
+     - Ripple comes from the capacitance of the last device feeding the pump
+       swing through to the output (28 mV against 3 mV from I / (f C) in one
+       case). The quasi-static argument was stated by capacitor ratio.
+     - medium
+     - The output capacitor is sized from feedthrough at ff_hot. Pump
+       capacitors are at least ten times the parasitic capacitance of their
+       node. The quasi-static argument rests on settling time (about 2 us
+       against a ramp of up to 200 us).
+     - Quasi-static against full-transient start-up at tt and ff_hot,
+       recorded. Not built yet. The startup bench of the rectifier brings it
+       in its short and long forms.
+   * - 11
+     - The junction loss test of the top stage counts the lost current as
+       delivered to OUT. The pw2dn diode of the kit has two terminals
+       (p-well and deep n-well), and because every deep n-well is tied to OUT,
+       all junction current in the model arrives at OUT. In silicon the
+       vertical pnp (p-well emitter, deep n-well base, substrate collector)
+       sends part of it to ground. At ff_hot, 0.3 uA of an average junction
+       current of 0.4 uA goes to ground through the pnp. The true loss is
+       15 % of the 2 uA load, yet the simulation shows 0.4 uA delivered. The
+       long-form run has the same error. During start-up from 0 V the crest
+       of every pump node lies above OUT, and the lower stages are affected
+       too. This case was not simulated, because the study does not exist
+       yet. It holds by current conservation at the two-terminal diode.
+     - high
+     - In every stage the study and the long-form run draw a current equal to
+       the junction current of each tub from its deep n-well node to ground.
+       The 5 % test applies to that drawn current, during start-up too.
+     - Not built yet. The stage and size study and the long-form junction run
+       bring it.
+
+Figure that did not hold
+------------------------
+
+The first review reported that a hold capacitor a thousand times the internal
+capacitors implies 0.1 pF capacitors. This misread the ratio, because 1 nF is
+a thousand times the planned 1 pF units. The point behind it stands as
+finding 10.

@@ -1,0 +1,152 @@
+"""MOS devices with fingers, contacts up to metal1 and their guard ring."""
+
+from gwarn import draw, guard, netlist
+from gwarn.tech import FINGERS_MAX, L_MAX, MODEL_PREFIX, W_MAX, RuleError, dbu, device, rule
+
+SD_WIDTH = 290
+BAR_GAP = 200
+BAR_HEIGHT = 330
+GATE_PAD = 330
+GATE_PAD_GAP = 200
+BUS_HEIGHT = 290
+
+
+def check(name, w, l, fingers, isolated=False):
+    """Refuse a device the kit does not allow; return (w per finger, l) in dbu."""
+    spec = device(name)
+    if not isinstance(fingers, int) or isinstance(fingers, bool):
+        raise RuleError(f"fingers {fingers!r} must be a whole number")
+    if fingers < 1:
+        raise RuleError(f"fingers {fingers} is below the minimum 1")
+    if fingers > FINGERS_MAX:
+        raise RuleError(f"fingers {fingers} is above the maximum {FINGERS_MAX}")
+    w_total = dbu(w, "W")
+    l_units = dbu(l, "L")
+    if w_total % fingers:
+        raise RuleError(f"W {w} um does not split into {fingers} fingers of whole database units")
+    w_finger = w_total // fingers
+    dbu(w_finger / 1000, "W per finger")
+    if w_finger < round(spec["w_min"] * 1000):
+        raise RuleError(
+            f"W per finger {w_finger / 1000} um is below the {name} minimum {spec['w_min']} um")
+    if w_finger > round(W_MAX * 1000):
+        raise RuleError(f"W per finger {w_finger / 1000} um is above the maximum {W_MAX} um")
+    if l_units < round(spec["l_min"] * 1000):
+        raise RuleError(f"L {l} um is below the {name} minimum {spec['l_min']} um")
+    if l_units > round(L_MAX * 1000):
+        raise RuleError(f"L {l} um is above the maximum {L_MAX} um")
+    if isolated and spec["polarity"] != "n":
+        raise RuleError(f"{name} cannot be isolated by deep n-well; only an nfet can")
+    return w_finger, l_units
+
+
+def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False):
+    """Draw a MOS device in its guard ring; return (canvas, reference netlist)."""
+    w_finger, length = check(name, w, l, fingers, isolated)
+    spec = device(name)
+    cell_name = cell_name or default_name(name, w, l, fingers, isolated)
+    canvas = draw.Canvas(layout, cell_name)
+
+    core = _fingers(canvas, spec, w_finger, length, fingers)
+    if isolated:
+        guard.dnwell_guard(canvas, core)
+    elif spec["polarity"] == "n":
+        guard.ptap_guard(canvas, core)
+    else:
+        guard.nwell_guard(canvas, core)
+
+    model = MODEL_PREFIX + name
+    devices = [(f"M{k + 1}", ("D", "G", "S", "B"), model, {"w": w_finger / 1000, "l": length / 1000})
+               for k in range(fingers)]
+    ports = ["D", "G", "S", "B"] + (["ISO"] if isolated else [])
+    return canvas, netlist.reference(cell_name, ports, devices)
+
+
+def default_name(name, w, l, fingers, isolated=False):
+    tag = "_iso" if isolated else ""
+    return f"{name}{tag}_w{_number(w)}_l{_number(l)}_f{fingers}"
+
+
+def _number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def _fingers(canvas, spec, w_finger, length, fingers):
+    """Diffusion, gates, contacts and buses; return the box the guard ring must clear."""
+    licon = rule("licon_size")
+    mcon = rule("mcon_size")
+    pitch = length + SD_WIDTH
+    width = fingers * length + (fingers + 1) * SD_WIDTH
+    implant = rule("implant_enclosure")
+    polarity = spec["polarity"]
+
+    # diffusion and implant
+    canvas.box("diff", 0, 0, width, w_finger)
+    canvas.box("nsdm" if polarity == "n" else "psdm", -implant, -implant,
+               width + implant, w_finger + implant)
+
+    # gates and poly bar, contacted at its left end
+    bar_low = w_finger + BAR_GAP
+    bar_high = bar_low + BAR_HEIGHT
+    pad_left = -GATE_PAD_GAP - GATE_PAD
+    for k in range(fingers):
+        x = SD_WIDTH + k * pitch
+        canvas.box("poly", x, -rule("poly_endcap"), x + length, bar_low)
+    last_gate = SD_WIDTH + (fingers - 1) * pitch + length
+    canvas.box("poly", pad_left, bar_low, last_gate, bar_high)
+    cut_x = pad_left + rule("licon_poly_enclosure_end")
+    cut_y = bar_low + (BAR_HEIGHT - licon) // 2
+    canvas.box("licon", cut_x, cut_y, cut_x + licon, cut_y + licon)
+    npc = rule("npc_licon_enclosure")
+    canvas.box("npc", cut_x - npc, cut_y - npc, cut_x + licon + npc, cut_y + licon + npc)
+    canvas.box("li", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
+    canvas.box("mcon", cut_x, cut_y, cut_x + mcon, cut_y + mcon)
+    canvas.box("met1", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
+    canvas.pin("G", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
+
+    if spec["lvt"]:
+        lvtn = rule("lvtn_gate_enclosure")
+        canvas.box("lvtn", -lvtn, -rule("poly_endcap") - lvtn, width + lvtn, w_finger + lvtn)
+
+    # source and drain strips
+    enclosure = rule("licon_diff_enclosure")
+    li_end = rule("li_licon_enclosure_end")
+    m1_end = rule("met1_mcon_enclosure_end")
+    m1_side = rule("met1_mcon_enclosure")
+    low_cuts = draw.cuts(0, w_finger, licon, rule("licon_space"), enclosure)
+    li_low = min(0, low_cuts[0] - li_end)
+    li_high = max(w_finger, low_cuts[-1] + licon + li_end)
+    mcon_rows = draw.cuts(li_low, li_high, mcon, rule("mcon_space"), 0)
+    strip_low = mcon_rows[0] - m1_end
+    strip_high = mcon_rows[-1] + mcon + m1_end
+
+    source_high = strip_low - rule("met1_space")
+    source_low = source_high - BUS_HEIGHT
+    drain_low = strip_high + rule("met1_space")
+    drain_low = max(drain_low, bar_low)
+    drain_high = drain_low + BUS_HEIGHT
+
+    offset = (SD_WIDTH - licon) // 2
+    for j in range(fingers + 1):
+        x = j * pitch + offset
+        for y in low_cuts:
+            canvas.box("licon", x, y, x + licon, y + licon)
+        canvas.box("li", x, li_low, x + licon, li_high)
+        for y in mcon_rows:
+            canvas.box("mcon", x, y, x + mcon, y + mcon)
+        if j % 2 == 0:
+            canvas.box("met1", x - m1_side, source_low, x + mcon + m1_side, strip_high)
+        else:
+            canvas.box("met1", x - m1_side, strip_low, x + mcon + m1_side, drain_high)
+
+    # buses
+    first = offset - m1_side
+    last_source = (fingers // 2) * 2 * pitch + offset + mcon + m1_side
+    canvas.box("met1", first, source_low, last_source, source_high)
+    canvas.pin("S", first, source_low, last_source, source_high)
+    first_drain = pitch + offset - m1_side
+    last_drain = ((fingers - 1) // 2 * 2 + 1) * pitch + offset + mcon + m1_side
+    canvas.box("met1", first_drain, drain_low, last_drain, drain_high)
+    canvas.pin("D", first_drain, drain_low, last_drain, drain_high)
+
+    return (pad_left, min(source_low, -rule("poly_endcap")), width, max(drain_high, bar_high))

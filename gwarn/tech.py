@@ -1,0 +1,107 @@
+"""sky130 layer numbers and the rule values that the gwarn generators use."""
+
+DBU = 0.001
+GRID = 5
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "li_label": (67, 5),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+}
+
+# rule values in um, each named after the rule it serves
+RULES = {
+    "poly_width": 0.15,
+    "poly_space": 0.21,
+    "poly_diff_space": 0.075,
+    "poly_endcap": 0.13,
+    "diff_past_poly": 0.25,
+    "difftap_space": 0.27,
+    "licon_size": 0.17,
+    "licon_space": 0.17,
+    "licon_diff_enclosure": 0.04,
+    "licon_diff_enclosure_end": 0.06,
+    "licon_gate_space": 0.055,
+    "licon_poly_enclosure": 0.05,
+    "licon_poly_enclosure_end": 0.08,
+    "licon_poly_diff_space": 0.19,
+    "licon_tap_enclosure": 0.12,
+    "npc_licon_enclosure": 0.1,
+    "li_width": 0.17,
+    "li_space": 0.17,
+    "li_licon_enclosure_end": 0.08,
+    "li_area": 0.0561,
+    "mcon_size": 0.17,
+    "mcon_space": 0.19,
+    "met1_mcon_enclosure": 0.03,
+    "met1_mcon_enclosure_end": 0.06,
+    "met1_width": 0.14,
+    "met1_space": 0.14,
+    "met1_area": 0.083,
+    "implant_enclosure": 0.125,
+    "implant_width": 0.38,
+    "nwell_width": 0.84,
+    "nwell_space": 1.27,
+    "nwell_diff_enclosure": 0.18,
+    "nwell_ptap_space": 0.13,
+    "nwell_ndiff_space": 0.34,
+    "dnwell_width": 3.0,
+    "dnwell_nwell_outside": 0.4,
+    "dnwell_nwell_inside": 1.03,
+    "lvtn_gate_enclosure": 0.18,
+    "lvtn_width": 0.38,
+}
+
+# model limits per finger, in um, from the kit's bins in models_fet.spice
+DEVICES = {
+    "nfet_01v8": {"polarity": "n", "lvt": False, "w_min": 0.42, "l_min": 0.15},
+    "nfet_01v8_lvt": {"polarity": "n", "lvt": True, "w_min": 0.42, "l_min": 0.15},
+    "pfet_01v8": {"polarity": "p", "lvt": False, "w_min": 0.42, "l_min": 0.15},
+    "pfet_01v8_lvt": {"polarity": "p", "lvt": True, "w_min": 0.42, "l_min": 0.35},
+}
+W_MAX = 100.0
+L_MAX = 20.0
+FINGERS_MAX = 64
+
+MODEL_PREFIX = "sky130_fd_pr__"
+
+
+class RuleError(ValueError):
+    """A parameter that the kit's rules or models do not allow."""
+
+
+def dbu(value_um, what="coordinate"):
+    """Convert um to database units, refusing a value off the 5 nm grid."""
+    units = round(value_um / DBU)
+    if abs(units * DBU - value_um) > 1e-9 or units % GRID:
+        raise RuleError(f"{what} {value_um} um is off the {GRID * DBU * 1000:.0f} nm grid")
+    return units
+
+
+def rule(name):
+    """A rule value in database units."""
+    return round(RULES[name] / DBU)
+
+
+def device(name):
+    if name not in DEVICES:
+        known = ", ".join(sorted(DEVICES))
+        raise RuleError(f"unknown device {name!r}; the kit offers {known}")
+    return DEVICES[name]

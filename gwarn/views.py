@@ -1,0 +1,68 @@
+"""Write every primitive cell's GDS and reference netlist: python3 -m gwarn.views BUILD."""
+
+import pathlib
+import sys
+
+from gwarn import draw, guard, mos, netlist
+
+# device, W, L, fingers, isolated
+DEVICES = [
+    ("nfet_01v8", 1.0, 0.15, 1, False),
+    ("nfet_01v8", 4.0, 0.5, 4, False),
+    ("nfet_01v8_lvt", 0.42, 0.15, 1, False),
+    ("nfet_01v8_lvt", 12.0, 0.15, 6, False),
+    ("pfet_01v8", 1.0, 0.15, 1, False),
+    ("pfet_01v8", 6.0, 0.3, 3, False),
+    ("pfet_01v8_lvt", 1.0, 0.35, 1, False),
+    ("pfet_01v8_lvt", 4.0, 0.5, 2, False),
+    ("nfet_01v8_lvt", 30.0, 0.15, 6, True),
+]
+
+# cell, generator, inner width, inner height, ports
+RINGS = [
+    ("ptap_ring", guard.ptap_ring_cell, 4.0, 3.0, ["B"]),
+    ("ntap_ring", guard.ntap_ring_cell, 4.0, 3.0, ["B"]),
+    ("dnwell_ring", guard.dnwell_cell, 6.0, 5.0, ["B", "ISO"]),
+]
+
+
+def device(name, w, l, fingers, isolated=False):
+    layout = draw.new_layout()
+    canvas, reference = mos.draw_device(layout, name, w, l, fingers, isolated=isolated)
+    return canvas.cell.name, layout, reference
+
+
+def ring(name, generator, width, height, ports):
+    layout = draw.new_layout()
+    generator(layout, name, width, height)
+    return name, layout, netlist.reference(name, ports, [])
+
+
+def cells():
+    """Yield (cell name, layout, reference netlist) for every primitive cell."""
+    for entry in DEVICES:
+        yield device(*entry)
+    for entry in RINGS:
+        yield ring(*entry)
+
+
+def save(build, name, layout, reference):
+    """Write build/gds/NAME.gds and build/reference/NAME.spice."""
+    build = pathlib.Path(build)
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    (build / "reference").mkdir(parents=True, exist_ok=True)
+    layout.write(str(build / "gds" / f"{name}.gds"))
+    (build / "reference" / f"{name}.spice").write_text(reference)
+
+
+def write(build):
+    names = []
+    for name, layout, reference in cells():
+        save(build, name, layout, reference)
+        names.append(name)
+    return names
+
+
+if __name__ == "__main__":
+    for name in write(sys.argv[1] if len(sys.argv) > 1 else "build"):
+        print(name)

@@ -1,0 +1,95 @@
+import pytest
+
+from gwarn import draw, gates, mos, views
+from gwarn.tech import RuleError
+
+
+def build(tmp_path, *entry):
+    name, layout, reference = views.device(*entry)
+    views.save(tmp_path, name, layout, reference)
+    return tmp_path / "gds" / f"{name}.gds", reference
+
+
+# bad input refused with value and limit named
+@pytest.mark.parametrize("device, w, l, fingers, words", [
+    ("nfet_01v8_lvt", 0.415, 0.15, 1, ["0.415", "0.42"]),
+    ("nfet_01v8_lvt", 0.83, 0.15, 2, ["0.415", "0.42"]),
+    ("nfet_01v8", 1.0, 0.145, 1, ["0.145", "0.15"]),
+    ("pfet_01v8_lvt", 1.0, 0.345, 1, ["0.345", "0.35"]),
+    ("pfet_01v8", 1.0, 0.145, 1, ["0.145", "0.15"]),
+    ("nfet_01v8", 1.0, 0.15, 0, ["0", "minimum 1"]),
+    ("nfet_01v8", 1.0, 0.15, -2, ["-2", "minimum 1"]),
+    ("nfet_01v8", 1.0, 0.15, 65, ["65", "64"]),
+    ("nfet_01v8", 1.0, 0.15, 1.0, ["1.0", "whole number"]),
+    ("nokit", 1.0, 0.15, 1, ["nokit"]),
+    ("nfet_01v8", 1.003, 0.15, 1, ["1.003", "5 nm grid"]),
+    ("nfet_01v8", 1.0, 0.152, 1, ["0.152", "5 nm grid"]),
+    ("nfet_01v8", 1.0, 0.15, 3, ["1.0", "3 fingers"]),
+    ("nfet_01v8", 100.005, 0.15, 1, ["100.005", "100"]),
+    ("nfet_01v8", 1.0, 20.005, 1, ["20.005", "20"]),
+])
+def test_refused(tmp_path, device, w, l, fingers, words):
+    with pytest.raises(RuleError) as error:
+        build(tmp_path, device, w, l, fingers)
+    for word in words:
+        assert word in str(error.value)
+    assert not any(tmp_path.iterdir())
+
+
+def test_pfet_cannot_be_isolated(tmp_path):
+    with pytest.raises(RuleError, match="only an nfet"):
+        build(tmp_path, "pfet_01v8", 1.0, 0.15, 1, True)
+
+
+# values at each limit are drawn
+@pytest.mark.parametrize("device, w, l, fingers", [
+    ("nfet_01v8_lvt", 0.42, 0.15, 1),
+    ("nfet_01v8_lvt", 0.84, 0.15, 2),
+    ("pfet_01v8_lvt", 0.42, 0.35, 1),
+    ("nfet_01v8", 1.0, 20.0, 1),
+    ("nfet_01v8", 100.0, 0.15, 1),
+])
+def test_limit_accepted(tmp_path, device, w, l, fingers):
+    path, _ = build(tmp_path, device, w, l, fingers)
+    assert path.is_file()
+
+
+# drawn gates measured back from the GDS
+@pytest.mark.parametrize("entry", views.DEVICES, ids=lambda entry: views.device(*entry)[0])
+def test_gates_match_request(tmp_path, entry):
+    device, w, l, fingers, isolated = entry
+    path, _ = build(tmp_path, *entry)
+    w_finger, length = mos.check(device, w, l, fingers, isolated)
+    assert gates.compare(gates.measure(path), w_finger, length, fingers) == []
+
+
+def test_multi_finger_sizes(tmp_path):
+    path, _ = build(tmp_path, "nfet_01v8", 4.0, 0.5, 4, False)
+    assert gates.measure(path) == [(1000, 500)] * 4
+
+
+def test_reference_netlist_from_parameters(tmp_path):
+    _, reference = build(tmp_path, "nfet_01v8_lvt", 30.0, 0.15, 6, True)
+    devices = [line for line in reference.splitlines() if line.startswith("X")]
+    assert len(devices) == 6
+    assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15") for line in devices)
+    assert ".subckt nfet_01v8_lvt_iso_w30_l0p15_f6 D G S B ISO" in reference
+
+
+def test_every_shape_on_grid():
+    for name, layout, _ in views.cells():
+        for index in layout.layer_indexes():
+            for cell in layout.each_cell():
+                for shape in cell.shapes(index).each():
+                    if shape.is_text():
+                        points = [shape.text.trans.disp]
+                    else:
+                        points = list(shape.polygon.each_point_hull())
+                    for point in points:
+                        assert point.x % 5 == 0 and point.y % 5 == 0, name
+
+
+def test_canvas_refuses_off_grid_box():
+    canvas = draw.Canvas(draw.new_layout(), "scratch")
+    with pytest.raises(AssertionError, match="off grid"):
+        canvas.box("met1", 0, 0, 142, 300)

@@ -1,0 +1,48 @@
+# Gwarn
+
+Gwarn makes batteryless sensor tags. This repository holds the tag's SKY130
+layout library, gwarn, written in Python on klayout.db, and the 868 MHz
+RF-to-DC front end built on it: a Dickson rectifier first, then an OOK wake-up
+path, later a backscatter modulator and an input limiter. Schematics and
+testbenches are xschem, simulation is ngspice, and the process is sky130A
+under `PDK_ROOT`.
+
+## Set-up
+
+On a fresh machine of the project's kind these two commands do all the set-up.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view and runs the sign-off of the rectifier |
+| `make check` | builds every view, runs the unit tests and signs off every configuration |
+
+Both create a virtual environment in build/venv that installs gwarn with its
+test extra (klayout, pytest) and sees the system's packages. CI runs
+`.ci/run`, which calls `make check` and prints signoff/pending last.
+
+## Tools
+
+The project needs the machine's `signoff` command, with Magic, Netgen,
+KLayout, ngspice and xschem on PATH and the sky130A kit under `PDK_ROOT`.
+`signoff run signoff/NAME.toml` judges a configuration. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item stands in signoff/pending, which lists what is not met yet, every part of
+the specification not built yet (rows under plan) and every own test case that
+fails (rows under tests).
+
+The specification is a locked copy in signoff/*.limits.toml and is never
+edited here.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| gwarn/ | the layout library: tech, mos, guard, and the views writer |
+| tests/ | unit tests, with their inputs in tests/cases |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheets and the design review table |
+| build/ | every built view (GDS, reference netlists, sign-off runs), never committed |
+
+`make views` writes each cell of signoff/primitives.toml as
+build/gds/CELL.gds, with the reference netlist of what its generator was asked
+to draw in build/reference/CELL.spice.
