@@ -15,7 +15,10 @@ DEVICES = [
     ("pfet_01v8", 6.0, 0.3, 3, False),
     ("pfet_01v8_lvt", 1.0, 0.35, 1, False),
     ("pfet_01v8_lvt", 4.0, 0.5, 2, False),
+    ("nfet_01v8", 0.42, 20.0, 1, False),
+    ("pfet_01v8", 8.0, 1.0, 16, False),
     ("nfet_01v8_lvt", 30.0, 0.15, 6, True),
+    ("nfet_01v8_lvt", 0.84, 0.15, 2, True),
 ]
 
 # cell, generator, inner width, inner height, ports

@@ -93,3 +93,11 @@ def test_canvas_refuses_off_grid_box():
     canvas = draw.Canvas(draw.new_layout(), "scratch")
     with pytest.raises(AssertionError, match="off grid"):
         canvas.box("met1", 0, 0, 142, 300)
+
+
+def test_signoff_lists_every_view():
+    import tomllib
+
+    with open("signoff/primitives.toml", "rb") as handle:
+        listed = tomllib.load(handle)["library"]["cells"]
+    assert listed == [name for name, _, _ in views.cells()]
