@@ -113,9 +113,9 @@ def _fingers(canvas, spec, w_finger, length, fingers):
     li_end = rule("li_licon_enclosure_end")
     m1_end = rule("met1_mcon_enclosure_end")
     m1_side = rule("met1_mcon_enclosure")
-    low_cuts = draw.cuts(0, w_finger, licon, rule("licon_space"), enclosure)
-    li_low = min(0, low_cuts[0] - li_end)
-    li_high = max(w_finger, low_cuts[-1] + licon + li_end)
+    diff_cuts = draw.cuts(0, w_finger, licon, rule("licon_space"), enclosure)
+    li_low = min(0, diff_cuts[0] - li_end)
+    li_high = max(w_finger, diff_cuts[-1] + licon + li_end)
     mcon_rows = draw.cuts(li_low, li_high, mcon, rule("mcon_space"), 0)
     strip_low = mcon_rows[0] - m1_end
     strip_high = mcon_rows[-1] + mcon + m1_end
@@ -129,7 +129,7 @@ def _fingers(canvas, spec, w_finger, length, fingers):
     offset = (SD_WIDTH - licon) // 2
     for j in range(fingers + 1):
         x = j * pitch + offset
-        for y in low_cuts:
+        for y in diff_cuts:
             canvas.box("licon", x, y, x + licon, y + licon)
         canvas.box("li", x, li_low, x + licon, li_high)
         for y in mcon_rows:
