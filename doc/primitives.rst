@@ -66,7 +66,7 @@ its whole length, a 0.33 um local interconnect ring and a 0.29 um metal1 ring.
 Its inner edge lies 0.3 um from everything the ring guards.
 
 Deep n-well isolation adds, outside the inner p-tap ring, an n-well ring of
-1.55 um that lies 1.1 um inside the deep n-well edge and 0.45 um outside it,
+1.57 um that lies 1.1 um inside the deep n-well edge and 0.47 um outside it,
 with an n-tap ring in its middle. The p-well inside is the body (B) and the
 tub is ISO. Magic extracts no junction between them, only a capacitance
 (7.4 fF for nfet_01v8_lvt_iso_w30_l0p15_f6, from ``signoff extract``).
@@ -108,12 +108,12 @@ and the ring connectivity test of tests/test_rings.py stands in.
    * - pfet_01v8_w8_l1_f16
      - 72.86
    * - nfet_01v8_lvt_iso_w30_l0p15_f6
-     - 94.94
+     - 95.73
    * - nfet_01v8_lvt_iso_w0p84_l0p15_f2
-     - 43.89
+     - 44.42
    * - ptap_ring (4 um by 3 um inside)
      - 20.63
    * - ntap_ring (4 um by 3 um inside)
      - 21.65
    * - dnwell_ring (6 um by 5 um inside)
-     - 100.15
+     - 100.95

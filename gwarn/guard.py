@@ -3,12 +3,13 @@
 from gwarn import draw
 from gwarn.tech import RuleError, dbu, rule
 
-TAP_WIDTH = 410
-LI_WIDTH = 330
-MET1_WIDTH = 290
+TAP_WIDTH = rule("licon_size") + 2 * rule("licon_tap_enclosure")
+LI_WIDTH = rule("licon_size") + 2 * rule("li_licon_enclosure_end")
+MET1_WIDTH = rule("mcon_size") + 2 * rule("met1_mcon_enclosure_end")
 CLEARANCE = 300
-NWELL_RING_WIDTH = 1550
-DNWELL_INSIDE = 1100
+WELL_MARGIN = 70
+DNWELL_INSIDE = rule("dnwell_nwell_inside") + WELL_MARGIN
+NWELL_RING_WIDTH = DNWELL_INSIDE + rule("dnwell_nwell_outside") + WELL_MARGIN
 MIN_INNER = 1000
 
 

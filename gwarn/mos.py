@@ -3,7 +3,7 @@
 from gwarn import draw, guard, netlist
 from gwarn.tech import FINGERS_MAX, L_MAX, MODEL_PREFIX, W_MAX, RuleError, dbu, device, rule
 
-SD_WIDTH = 290
+SD_WIDTH = rule("licon_size") + 2 * max(rule("licon_gate_space"), rule("licon_diff_enclosure_end"))
 BAR_GAP = 200
 BAR_HEIGHT = 330
 GATE_PAD = 330
