@@ -1,7 +1,11 @@
+import pathlib
+
 import klayout.db as kdb
 import pytest
 
 from gwarn import draw, gates
+
+GARBLED = pathlib.Path(__file__).parent / "cases" / "garbled_stream.bin"
 
 
 def gds(tmp_path, boxes):
@@ -42,7 +46,7 @@ def test_missing_file(tmp_path):
 
 def test_garbled_file():
     with pytest.raises(gates.MeasureError, match="cannot read"):
-        gates.measure("tests/cases/garbled_stream.bin")
+        gates.measure(GARBLED)
 
 
 def test_gate_without_direction(tmp_path):

@@ -1,3 +1,6 @@
+import pathlib
+import tomllib
+
 import pytest
 
 from gwarn import draw, gates, mos, views
@@ -97,8 +100,7 @@ def test_canvas_refuses_off_grid_box():
 
 
 def test_signoff_lists_every_view():
-    import tomllib
-
-    with open("signoff/primitives.toml", "rb") as handle:
+    config = pathlib.Path(__file__).parent.parent / "signoff" / "primitives.toml"
+    with open(config, "rb") as handle:
         listed = tomllib.load(handle)["library"]["cells"]
     assert listed == [name for name, _, _ in views.cells()]

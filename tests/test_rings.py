@@ -1,8 +1,12 @@
+import pathlib
+
 import klayout.db as kdb
 import pytest
 
 from gwarn import draw, gates, guard, nets, views
 from gwarn.tech import RuleError
+
+GARBLED = pathlib.Path(__file__).parent / "cases" / "garbled_stream.bin"
 
 
 def ring_gds(tmp_path, entry, extra=()):
@@ -49,7 +53,7 @@ def test_missing_and_garbled_files(tmp_path):
     with pytest.raises(gates.MeasureError):
         nets.check(tmp_path / "absent.gds", ["B"])
     with pytest.raises(gates.MeasureError):
-        nets.check("tests/cases/garbled_stream.bin", ["B"])
+        nets.check(GARBLED, ["B"])
 
 
 @pytest.mark.parametrize("width, height, words", [
