@@ -64,11 +64,52 @@ def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False):
 
 def default_name(name, w, l, fingers, isolated=False):
     tag = "_iso" if isolated else ""
-    return f"{name}{tag}_w{_number(w)}_l{_number(l)}_f{fingers}"
+    return f"{name}{tag}_w{number(w)}_l{number(l)}_f{fingers}"
 
 
-def _number(value):
+def number(value):
     return f"{value:g}".replace(".", "p")
+
+
+class Strip:
+    """Contact column of one source or drain region, from diffusion up to metal1."""
+
+    def __init__(self, w_finger):
+        licon = rule("licon_size")
+        self.diff_cuts = draw.cuts(0, w_finger, licon, rule("licon_space"),
+                                   rule("licon_diff_enclosure"))
+        li_end = rule("li_licon_enclosure_end")
+        self.li_low = min(0, self.diff_cuts[0] - li_end)
+        self.li_high = max(w_finger, self.diff_cuts[-1] + licon + li_end)
+        mcon = rule("mcon_size")
+        self.mcon_rows = draw.cuts(self.li_low, self.li_high, mcon, rule("mcon_space"), 0)
+        m1_end = rule("met1_mcon_enclosure_end")
+        self.low = self.mcon_rows[0] - m1_end
+        self.high = self.mcon_rows[-1] + mcon + m1_end
+
+    def contacts(self, canvas, x):
+        """Licon, local interconnect and mcon of a column whose left edge is x."""
+        licon = rule("licon_size")
+        mcon = rule("mcon_size")
+        for y in self.diff_cuts:
+            canvas.box("licon", x, y, x + licon, y + licon)
+        canvas.box("li", x, self.li_low, x + licon, self.li_high)
+        for y in self.mcon_rows:
+            canvas.box("mcon", x, y, x + mcon, y + mcon)
+
+
+def gate_contact(canvas, x, y):
+    """Poly contact up to metal1 in a GATE_PAD by BAR_HEIGHT pad at (x, y); the poly is the caller's."""
+    licon = rule("licon_size")
+    mcon = rule("mcon_size")
+    cut_x = x + draw.snap_down((GATE_PAD - licon) // 2)
+    cut_y = y + (BAR_HEIGHT - licon) // 2
+    canvas.box("licon", cut_x, cut_y, cut_x + licon, cut_y + licon)
+    npc = rule("npc_licon_enclosure")
+    canvas.box("npc", cut_x - npc, cut_y - npc, cut_x + licon + npc, cut_y + licon + npc)
+    canvas.box("li", x, y, x + GATE_PAD, y + BAR_HEIGHT)
+    canvas.box("mcon", cut_x, cut_y, cut_x + mcon, cut_y + mcon)
+    canvas.box("met1", x, y, x + GATE_PAD, y + BAR_HEIGHT)
 
 
 def _fingers(canvas, spec, w_finger, length, fingers):
@@ -94,14 +135,7 @@ def _fingers(canvas, spec, w_finger, length, fingers):
         canvas.box("poly", x, -rule("poly_endcap"), x + length, bar_low)
     last_gate = SD_WIDTH + (fingers - 1) * pitch + length
     canvas.box("poly", pad_left, bar_low, last_gate, bar_high)
-    cut_x = pad_left + rule("licon_poly_enclosure_end")
-    cut_y = bar_low + (BAR_HEIGHT - licon) // 2
-    canvas.box("licon", cut_x, cut_y, cut_x + licon, cut_y + licon)
-    npc = rule("npc_licon_enclosure")
-    canvas.box("npc", cut_x - npc, cut_y - npc, cut_x + licon + npc, cut_y + licon + npc)
-    canvas.box("li", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
-    canvas.box("mcon", cut_x, cut_y, cut_x + mcon, cut_y + mcon)
-    canvas.box("met1", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
+    gate_contact(canvas, pad_left, bar_low)
     canvas.pin("G", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
 
     if spec["lvt"]:
@@ -109,16 +143,9 @@ def _fingers(canvas, spec, w_finger, length, fingers):
         canvas.box("lvtn", -lvtn, -rule("poly_endcap") - lvtn, width + lvtn, w_finger + lvtn)
 
     # source and drain strips
-    enclosure = rule("licon_diff_enclosure")
-    li_end = rule("li_licon_enclosure_end")
-    m1_end = rule("met1_mcon_enclosure_end")
     m1_side = rule("met1_mcon_enclosure")
-    diff_cuts = draw.cuts(0, w_finger, licon, rule("licon_space"), enclosure)
-    li_low = min(0, diff_cuts[0] - li_end)
-    li_high = max(w_finger, diff_cuts[-1] + licon + li_end)
-    mcon_rows = draw.cuts(li_low, li_high, mcon, rule("mcon_space"), 0)
-    strip_low = mcon_rows[0] - m1_end
-    strip_high = mcon_rows[-1] + mcon + m1_end
+    strip = Strip(w_finger)
+    strip_low, strip_high = strip.low, strip.high
 
     source_high = strip_low - rule("met1_space")
     source_low = source_high - BUS_HEIGHT
@@ -129,11 +156,7 @@ def _fingers(canvas, spec, w_finger, length, fingers):
     offset = (SD_WIDTH - licon) // 2
     for j in range(fingers + 1):
         x = j * pitch + offset
-        for y in diff_cuts:
-            canvas.box("licon", x, y, x + licon, y + licon)
-        canvas.box("li", x, li_low, x + licon, li_high)
-        for y in mcon_rows:
-            canvas.box("mcon", x, y, x + mcon, y + mcon)
+        strip.contacts(canvas, x)
         if j % 2 == 0:
             canvas.box("met1", x - m1_side, source_low, x + mcon + m1_side, strip_high)
         else:

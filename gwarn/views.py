@@ -3,7 +3,7 @@
 import pathlib
 import sys
 
-from gwarn import draw, guard, mos, netlist
+from gwarn import draw, guard, mirror, mos, netlist, pair
 
 # device, W, L, fingers, isolated
 DEVICES = [
@@ -21,6 +21,20 @@ DEVICES = [
     ("nfet_01v8_lvt", 0.84, 0.15, 2, True),
 ]
 
+# device, W and fingers of each device, L, style
+PAIRS = [
+    ("nfet_01v8", 8.0, 4.0, 4, "centroid"),
+    ("pfet_01v8", 4.0, 1.0, 4, "interdigitated"),
+    ("nfet_01v8_lvt", 2.0, 0.15, 2, "interdigitated"),
+]
+
+# device, W and fingers of the input, L, output ratio
+MIRRORS = [
+    ("nfet_01v8", 8.0, 20.0, 4, 1),
+    ("nfet_01v8", 4.0, 2.0, 4, 4),
+    ("pfet_01v8_lvt", 2.0, 1.0, 4, 2),
+]
+
 # cell, generator, inner width, inner height, ports
 RINGS = [
     ("ptap_ring", guard.ptap_ring_cell, 4.0, 3.0, ["B"]),
@@ -32,6 +46,18 @@ RINGS = [
 def device(name, w, l, fingers, isolated=False):
     layout = draw.new_layout()
     canvas, reference = mos.draw_device(layout, name, w, l, fingers, isolated=isolated)
+    return canvas.cell.name, layout, reference
+
+
+def matched_pair(name, w, l, fingers, style):
+    layout = draw.new_layout()
+    canvas, reference = pair.draw_pair(layout, name, w, l, fingers, style)
+    return canvas.cell.name, layout, reference
+
+
+def current_mirror(name, w, l, fingers, ratio):
+    layout = draw.new_layout()
+    canvas, reference = mirror.draw_mirror(layout, name, w, l, fingers, ratio)
     return canvas.cell.name, layout, reference
 
 
@@ -47,6 +73,10 @@ def cells():
         yield device(*entry)
     for entry in RINGS:
         yield ring(*entry)
+    for entry in PAIRS:
+        yield matched_pair(*entry)
+    for entry in MIRRORS:
+        yield current_mirror(*entry)
 
 
 def save(build, name, layout, reference):
