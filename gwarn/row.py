@@ -76,12 +76,13 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
     track_low = {net: up_high + TRACK_GAP + t * TRACK_PITCH for t, net in enumerate(drains)}
 
     # gate fingers, each reaching its own bar or dummy head
-    pad_half = GATE_PAD // 2
+    # a head pad wider than its gate grows outwards, away from the bars
+    def head_pad(k):
+        return gate_x(k) if k else gate_x(k) + length - GATE_PAD
 
     def head_extent(k):
         x = gate_x(k)
-        pad = draw.snap_down(x + length // 2 - pad_half)
-        return min(x, pad), max(x + length, pad + GATE_PAD)
+        return min(x, head_pad(k)), max(x + length, head_pad(k) + GATE_PAD)
 
     heads = {0: (down_low, down_high), count - 1: (up_low, up_high)}
     for k, net in enumerate(gates):
@@ -89,7 +90,7 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
         if net is DUMMY:
             low, high = heads[k]
             canvas.box("poly", x, min(low, -endcap), x + length, max(high, w_finger + endcap))
-            pad = draw.snap_down(x + length // 2 - pad_half)
+            pad = head_pad(k)
             canvas.box("poly", pad, low, pad + GATE_PAD, high)
             mos.gate_contact(canvas, pad, low)
         elif net == up:

@@ -26,6 +26,7 @@ PAIRS = [
     ("nfet_01v8", 8.0, 4.0, 4, "centroid"),
     ("pfet_01v8", 4.0, 1.0, 4, "interdigitated"),
     ("nfet_01v8_lvt", 2.0, 0.15, 2, "interdigitated"),
+    ("nfet_01v8_lvt", 1.68, 0.15, 4, "centroid"),
 ]
 
 # device, W and fingers of the input, L, output ratio
@@ -33,6 +34,7 @@ MIRRORS = [
     ("nfet_01v8", 8.0, 20.0, 4, 1),
     ("nfet_01v8", 4.0, 2.0, 4, 4),
     ("pfet_01v8_lvt", 2.0, 1.0, 4, 2),
+    ("nfet_01v8", 1.68, 0.15, 4, 8),
 ]
 
 # cell, generator, inner width, inner height, ports
