@@ -37,7 +37,8 @@ edited here.
 
 | Path | Contents |
 |---|---|
-| gwarn/ | the layout library: tech, mos, guard, and the views writer |
+| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, and the views writer |
+| benches/ | ngspice bench decks that signoff runs on the extracted cells |
 | tests/ | unit tests, with their inputs in tests/cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
