@@ -31,24 +31,16 @@ def run_bench(tmp_path, bench, cell=None):
     return figures
 
 
-# a planted offset just past the row's 2 mV, on each side in turn
-@pytest.mark.parametrize("cell, expected", [
-    ("pair_offset_on_b.spice", 2.1),
-    ("pair_offset_on_a.spice", -2.1),
+# a planted error just past each row's limit, on either side
+@pytest.mark.parametrize("bench, cell, figure, expected, tolerance", [
+    ("pair.spice", "pair_offset_on_b.spice", "offset_mv", 2.1, 0.02),
+    ("pair.spice", "pair_offset_on_a.spice", "offset_mv", -2.1, 0.02),
+    ("mirror.spice", "mirror_ratio_high.spice", "ratio_err_pct", 2.1, 0.001),
+    ("mirror.spice", "mirror_ratio_low.spice", "ratio_err_pct", -2.1, 0.001),
 ])
-def test_pair_reports_planted_offset(tmp_path, cell, expected):
-    figures = run_bench(tmp_path, "pair.spice", cell)
-    assert figures["offset_mv"] == pytest.approx(expected, abs=0.02)
-
-
-# a ratio just past the row's 2 % either way
-@pytest.mark.parametrize("cell, expected", [
-    ("mirror_ratio_high.spice", 2.1),
-    ("mirror_ratio_low.spice", -2.1),
-])
-def test_mirror_reports_planted_ratio(tmp_path, cell, expected):
-    figures = run_bench(tmp_path, "mirror.spice", cell)
-    assert figures["ratio_err_pct"] == pytest.approx(expected, abs=0.001)
+def test_bench_reports_planted_error(tmp_path, bench, cell, figure, expected, tolerance):
+    figures = run_bench(tmp_path, bench, cell)
+    assert figures[figure] == pytest.approx(expected, abs=tolerance)
 
 
 @pytest.mark.parametrize("bench, figure", [

@@ -14,37 +14,27 @@ def device_lines(reference):
 
 
 # bad input refused with value and limit named, and nothing written
-@pytest.mark.parametrize("device, w, l, fingers, style, words", [
-    ("nfet_01v8", 3.0, 1.0, 3, "interdigitated", ["3", "even"]),
-    ("nfet_01v8", 4.0, 1.0, 2, "centroid", ["2", "multiple of 4"]),
-    ("nfet_01v8", 12.0, 1.0, 6, "centroid", ["6", "multiple of 4"]),
-    ("nfet_01v8", 4.0, 1.0, 4, "diagonal", ["diagonal", "centroid"]),
-    ("nokit", 4.0, 1.0, 4, "centroid", ["nokit"]),
-    ("pfet_01v8_lvt", 4.0, 0.345, 4, "centroid", ["0.345", "0.35"]),
-    ("nfet_01v8", 1.66, 0.15, 4, "centroid", ["0.415", "0.42"]),
-    ("nfet_01v8", 4.0, 1.002, 4, "centroid", ["1.002", "5 nm grid"]),
+@pytest.mark.parametrize("generator, entry, words", [
+    (views.matched_pair, ("nfet_01v8", 3.0, 1.0, 3, "interdigitated"), ["3", "even"]),
+    (views.matched_pair, ("nfet_01v8", 4.0, 1.0, 2, "centroid"), ["2", "multiple of 4"]),
+    (views.matched_pair, ("nfet_01v8", 12.0, 1.0, 6, "centroid"), ["6", "multiple of 4"]),
+    (views.matched_pair, ("nfet_01v8", 4.0, 1.0, 4, "diagonal"), ["diagonal", "centroid"]),
+    (views.matched_pair, ("nokit", 4.0, 1.0, 4, "centroid"), ["nokit"]),
+    (views.matched_pair, ("pfet_01v8_lvt", 4.0, 0.345, 4, "centroid"), ["0.345", "0.35"]),
+    (views.matched_pair, ("nfet_01v8", 1.66, 0.15, 4, "centroid"), ["0.415", "0.42"]),
+    (views.matched_pair, ("nfet_01v8", 4.0, 1.002, 4, "centroid"), ["1.002", "5 nm grid"]),
+    (views.current_mirror, ("nfet_01v8", 4.0, 1.0, 4, 0), ["0", "1 to 8"]),
+    (views.current_mirror, ("nfet_01v8", 4.0, 1.0, 4, 9), ["9", "1 to 8"]),
+    (views.current_mirror, ("nfet_01v8", 4.0, 1.0, 4, 2.0), ["2.0", "whole number"]),
+    (views.current_mirror, ("nfet_01v8", 2.0, 1.0, 2, 1), ["2", "multiple of 4"]),
+    (views.current_mirror, ("nfet_01v8", 6.0, 1.0, 6, 1), ["6", "multiple of 4"]),
+    (views.current_mirror, ("nokit", 4.0, 1.0, 4, 1), ["nokit"]),
+    (views.current_mirror, ("nfet_01v8", 4.0, 0.145, 4, 1), ["0.145", "0.15"]),
+    (views.current_mirror, ("pfet_01v8", 1.66, 1.0, 4, 1), ["0.415", "0.42"]),
 ])
-def test_pair_refused(tmp_path, device, w, l, fingers, style, words):
+def test_refused(tmp_path, generator, entry, words):
     with pytest.raises(RuleError) as error:
-        views.save(tmp_path, *views.matched_pair(device, w, l, fingers, style))
-    for word in words:
-        assert word in str(error.value)
-    assert not any(tmp_path.iterdir())
-
-
-@pytest.mark.parametrize("device, w, l, fingers, ratio, words", [
-    ("nfet_01v8", 4.0, 1.0, 4, 0, ["0", "1 to 8"]),
-    ("nfet_01v8", 4.0, 1.0, 4, 9, ["9", "1 to 8"]),
-    ("nfet_01v8", 4.0, 1.0, 4, 2.0, ["2.0", "whole number"]),
-    ("nfet_01v8", 2.0, 1.0, 2, 1, ["2", "multiple of 4"]),
-    ("nfet_01v8", 6.0, 1.0, 6, 1, ["6", "multiple of 4"]),
-    ("nokit", 4.0, 1.0, 4, 1, ["nokit"]),
-    ("nfet_01v8", 4.0, 0.145, 4, 1, ["0.145", "0.15"]),
-    ("pfet_01v8", 1.66, 1.0, 4, 1, ["0.415", "0.42"]),
-])
-def test_mirror_refused(tmp_path, device, w, l, fingers, ratio, words):
-    with pytest.raises(RuleError) as error:
-        views.save(tmp_path, *views.current_mirror(device, w, l, fingers, ratio))
+        views.save(tmp_path, *generator(*entry))
     for word in words:
         assert word in str(error.value)
     assert not any(tmp_path.iterdir())
@@ -88,7 +78,7 @@ def test_mirror_shares_its_centre(fingers, ratio):
 
 
 def test_mirror_spreads_its_inputs():
-    assert mirror.units(4, 4) == ["OUT", "OUT", "IN", "OUT", "OUT"] * 1 + ["OUT", "OUT", "IN", "OUT", "OUT"]
+    assert mirror.units(4, 4) == ["OUT", "OUT", "IN", "OUT", "OUT"] * 2
 
 
 # reference netlists written from the parameters
