@@ -174,7 +174,8 @@ fingers of 2 um by 4 um in each device.
 
 The mirror bench (benches/mirror.spice) feeds 1 uA from {vdd} into IN, holds
 OUT at half of {vdd} and prints ratio_err_pct, the output current over 1 uA
-less one, in percent. The pair bench (benches/pair.spice) feeds 1 uA from
+less one, in percent. It then steps the input current by 1 % and prints
+gm_id, the input's gm / Id, which no row judges. The pair bench (benches/pair.spice) feeds 1 uA from
 {vdd} into each drain, with each device's drain tied to its gate, and prints
 offset_mv, V(GA) - V(GB). The drains therefore sit at their gate voltages,
 which differ only by the offset. A first pair bench held both drains at half
@@ -185,7 +186,8 @@ uses diode connection, which has one operating point.
 Both benches are tested in tests/test_benches.py on stand-in cells at tt. A
 pair with 2.1 mV planted in the gate of B, then of A, gives +2.09 mV and
 -2.09 mV. A mirror whose output copies the input current times 1.021, then
-0.979, gives +2.1 % and -2.1 %. A missing or truncated cell prints no figure.
+0.979, gives +2.1 % and -2.1 %. A mirror whose input is 100 kohm gives a
+gm_id of 10 per volt. A missing or truncated cell prints no figure.
 
 The figures below come from ``signoff run signoff/primitives.toml`` on the
 views of the commit that added this section, on the extracted netlists. The
@@ -231,9 +233,8 @@ finger area. For the pair, one finger of 2 um by 4 um has a threshold sigma
 of 3.356 x 1.0875 x 1.008 x 1.006 / 8 ** 0.5 = 1.309 mV, one device of four
 fingers has half of that, and the difference of two devices has 2 ** 0.5 times
 that. For the mirror, one finger of 2 um by 20 um gives 0.575 mV, the
-difference of two devices 0.406 mV, and a gm / Id of 12.6 per volt at 1 uA
-(from an ngspice operating point of four such fingers at tt, stepping the
-current by 1 %) turns it into a current sigma. The 30 fixed samples of the
+difference of two devices 0.406 mV, and the gm_id of 12.6 per volt that the
+mirror bench prints at tt turns it into a current sigma. The 30 fixed samples of the
 sign-off run measure sigma to about 13 % (one standard error), so a run of 300
 samples at tt (``signoff sim signoff/primitives.toml mirror pair --corner tt
 --samples 300``) is listed beside it.
@@ -250,7 +251,7 @@ samples at tt (``signoff sim signoff/primitives.toml mirror pair --corner tt
      - 0.924
      - 0.926
    * - Mirror ratio sigma (%)
-     - 0.511
+     - 0.512
      - 0.654
      - 0.525
 

@@ -31,14 +31,15 @@ def run_bench(tmp_path, bench, cell=None):
     return figures
 
 
-# a planted error just past each row's limit, on either side
+# a planted error just past each row's limit, on either side, and a known input gm over id
 @pytest.mark.parametrize("bench, cell, figure, expected, tolerance", [
     ("pair.spice", "pair_offset_on_b.spice", "offset_mv", 2.1, 0.02),
     ("pair.spice", "pair_offset_on_a.spice", "offset_mv", -2.1, 0.02),
     ("mirror.spice", "mirror_ratio_high.spice", "ratio_err_pct", 2.1, 0.001),
     ("mirror.spice", "mirror_ratio_low.spice", "ratio_err_pct", -2.1, 0.001),
+    ("mirror.spice", "mirror_resistive_input.spice", "gm_id", 10.0, 0.001),
 ])
-def test_bench_reports_planted_error(tmp_path, bench, cell, figure, expected, tolerance):
+def test_bench_reports_planted_figure(tmp_path, bench, cell, figure, expected, tolerance):
     figures = run_bench(tmp_path, bench, cell)
     assert figures[figure] == pytest.approx(expected, abs=tolerance)
 
