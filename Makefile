@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all views test check signoff-primitives signoff-rectifier clean
+.PHONY: all views test check signoff-primitives signoff-rectifier crossings clean
 
 all: views signoff-rectifier
 
@@ -28,6 +28,11 @@ signoff-rectifier: views
 	$(SIGNOFF) run signoff/rectifier.toml
 
 check: test signoff-primitives signoff-rectifier
+
+# corners that the ranges allow beyond the signed-off three, run outside CI
+CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
+crossings: views
+	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair --corner $(CROSSINGS) --out build/crossings
 
 clean:
 	rm -rf build

@@ -255,6 +255,64 @@ samples at tt (``signoff sim signoff/primitives.toml mirror pair --corner tt
      - 0.654
      - 0.525
 
+Crossings of the pair and the mirror
+------------------------------------
+
+``make crossings`` runs the mirror and pair benches on the extracted netlists
+at the crossings that the ranges allow, outside CI, from the corners of
+signoff/primitives-crossings.toml. Every row holds at every crossing. The
+figures below come from that command on the views of the commit that added
+this section. The sigmas are of 30 samples and judge nothing away from tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature, supply, passives
+     - mirror_error (%)
+     - Mirror sigma (%)
+     - Pair sigma (mV)
+   * - ss_cold_lowrc
+     - ss, -40 C, 1.0 V, low
+     - -0.82
+     - 0.75
+     - 0.93
+   * - ff_hot_highrc
+     - ff, 85 C, 1.8 V, high
+     - 0.66
+     - 0.60
+     - 0.92
+   * - ff_hot_lowvdd
+     - ff, 85 C, 1.0 V, low
+     - -0.36
+     - 0.59
+     - 0.92
+   * - ss_hot
+     - ss, 85 C, 1.0 V, high
+     - -0.46
+     - 0.58
+     - 0.93
+   * - sf_cold
+     - sf, -40 C, 1.0 V, typical
+     - -0.65
+     - 0.76
+     - 0.92
+   * - sf_hot
+     - sf, 85 C, 1.8 V, typical
+     - 0.68
+     - 0.59
+     - 0.92
+   * - fs_cold
+     - fs, -40 C, 1.0 V, typical
+     - -0.86
+     - 0.76
+     - 0.93
+   * - fs_hot
+     - fs, 85 C, 1.8 V, typical
+     - 0.53
+     - 0.59
+     - 0.93
+
 Sign-off cells
 --------------
 
