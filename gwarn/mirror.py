@@ -1,6 +1,6 @@
 """Current mirror 1:N on one diffusion, input and output about one centroid."""
 
-from gwarn import draw, guard, mos, netlist, pair, row
+from gwarn import draw, guard, mos, netlist, row
 from gwarn.tech import RuleError, device
 
 RATIO_MAX = 8
@@ -50,7 +50,7 @@ def draw_mirror(layout, name, w, l, fingers, ratio, cell_name=None):
         guard.nwell_guard(canvas, core)
 
     ports = ["IN", "OUT", "S", "B"]
-    found = pair.devices(name, w_finger, length, gates, regions)
+    found = row.devices(name, w_finger, length, gates, regions)
     return canvas, netlist.reference(cell_name, ports, found)
 
 

@@ -1,7 +1,7 @@
 """Matched pair of MOS devices on one diffusion, interdigitated or common centroid."""
 
 from gwarn import draw, guard, mos, netlist, row
-from gwarn.tech import MODEL_PREFIX, RuleError, device
+from gwarn.tech import RuleError, device
 
 STYLES = {"interdigitated": "id", "centroid": "cc"}
 
@@ -47,20 +47,8 @@ def draw_pair(layout, name, w, l, fingers, style="centroid", cell_name=None):
         guard.nwell_guard(canvas, core)
 
     ports = ["DA", "DB", "GA", "GB", "S", "B"]
-    return canvas, netlist.reference(cell_name, ports, devices(name, w_finger, length, gates, regions))
-
-
-def devices(name, w_finger, length, gates, regions):
-    """One kit device per finger; a dummy has every terminal but its body on the source."""
-    model = MODEL_PREFIX + name
-    size = {"w": w_finger / 1000, "l": length / 1000}
-    source = regions[0]
-    found = []
-    for k, gate in enumerate(gates):
-        drain = next((net for net in regions[k:k + 2] if net != source), source)
-        nets = (drain, source if gate is row.DUMMY else gate, source, "B")
-        found.append((f"M{k + 1}", nets, model, size))
-    return found
+    found = row.devices(name, w_finger, length, gates, regions)
+    return canvas, netlist.reference(cell_name, ports, found)
 
 
 def default_name(name, w, l, fingers, style):

@@ -2,7 +2,7 @@
 
 from gwarn import draw, mos
 from gwarn.mos import BAR_HEIGHT, BUS_HEIGHT, GATE_PAD, GATE_PAD_GAP, SD_WIDTH
-from gwarn.tech import rule
+from gwarn.tech import MODEL_PREFIX, rule
 
 DUMMY = None
 ROW_GAP = 400
@@ -25,6 +25,19 @@ def unit_row(units, source):
     gates.append(DUMMY)
     regions.append(source)
     return gates, regions
+
+
+def devices(name, w_finger, length, gates, regions):
+    """One kit device per finger; a dummy has every terminal but its body on the source."""
+    model = MODEL_PREFIX + name
+    size = {"w": w_finger / 1000, "l": length / 1000}
+    source = regions[0]
+    found = []
+    for k, gate in enumerate(gates):
+        drain = next((net for net in regions[k:k + 2] if net != source), source)
+        nets = (drain, source if gate is DUMMY else gate, source, "B")
+        found.append((f"M{k + 1}", nets, model, size))
+    return found
 
 
 def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
@@ -75,7 +88,6 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
     bus_low = bus_high - BUS_HEIGHT
     track_low = {net: up_high + TRACK_GAP + t * TRACK_PITCH for t, net in enumerate(drains)}
 
-    # gate fingers, each reaching its own bar or dummy head
     # a head pad wider than its gate grows outwards, away from the bars
     def head_pad(k):
         return gate_x(k) if k else gate_x(k) + length - GATE_PAD
@@ -84,6 +96,7 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
         x = gate_x(k)
         return min(x, head_pad(k)), max(x + length, head_pad(k) + GATE_PAD)
 
+    # gate fingers, each reaching its own bar or dummy head
     heads = {0: (down_low, down_high), count - 1: (up_low, up_high)}
     for k, net in enumerate(gates):
         x = gate_x(k)
@@ -119,9 +132,8 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
 
     # source and drain columns
     strip = mos.Strip(w_finger)
-    via = rule("via_size")
-    via_side = rule("met1_via_enclosure")
-    via_end = rule("met1_via_enclosure_end")
+    landing = rule("via_size") // 2 + rule("met1_via_enclosure")
+    landing_end = rule("via_size") // 2 + rule("met1_via_enclosure_end")
     spans = {}
     for j, net in enumerate(regions):
         x = column(j)
@@ -129,11 +141,11 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
         if net == source:
             canvas.box("met1", x - m1_side, bus_low, x + mcon + m1_side, strip.high)
         else:
-            top = track_low[net] + TRACK_HEIGHT
-            canvas.box("met1", x - m1_side, strip.low, x + mcon + m1_side, top)
+            middle = track_low[net] + TRACK_HEIGHT // 2
+            canvas.box("met1", x - m1_side, strip.low, x + mcon + m1_side, middle + landing_end)
             centre = x + mcon // 2
-            landing = via // 2 + via_side
-            canvas.box("met1", centre - landing, track_low[net], centre + landing, top)
+            canvas.box("met1", centre - landing, middle - landing_end, centre + landing,
+                       middle + landing_end)
             spans.setdefault(net, []).append((centre - landing, centre + landing))
             _via(canvas, centre, track_low[net])
 
