@@ -31,7 +31,8 @@ the specification not built yet (rows under plan) and every own test case that
 fails (rows under tests).
 
 The specification is a locked copy in signoff/*.limits.toml and is never
-edited here.
+edited here. `make crossings` runs the mirror and pair benches at the corners
+that the ranges allow beyond the signed-off three, outside CI.
 
 ## Layout
 
