@@ -161,27 +161,28 @@ reference cells. The kit models mismatch as a threshold shift of
 by a narrow-width factor of 0.965 + 0.245 / W (W in um) and two smaller
 length and area factors.
 
-The reference mirror, mirror_nfet_01v8_w8_l20_f4_n1, has four fingers of
-2 um by 20 um in each device. For a fixed current in strong inversion, the
-current mismatch of a mirror falls as 1 / L and does not depend on W, so L is
-the model's maximum of 20 um. Fingers of 2 um keep the narrow-width factor at
-1.09 (1.55 at 0.42 um). Wider fingers move the device towards weak inversion
-and raise the ratio error at ff_hot, to 1.17 % with fingers of 4 um on the
-schematic.
+The reference mirror, mirror_nfet_01v8_w8_l20_f4_n1, has four fingers of 2 um
+by 20 um in each device. In strong inversion at a fixed current, the current
+mismatch of a mirror falls as 1 / L and does not depend on W. L is therefore
+the model's maximum of 20 um. The devices sit in moderate inversion (a gm / Id
+of 12.6 per volt at tt), where a wider device raises gm / Id and gains less.
+Fingers of 2 um keep the narrow-width factor at 1.09 (1.55 at 0.42 um). Wider
+fingers also raise the ratio error at ff_hot, to 1.17 % with fingers of 4 um
+on the schematic.
 
 The reference pair, pair_nfet_01v8_w8_l4_f4_cc, is common centroid with four
 fingers of 2 um by 4 um in each device.
 
 The mirror bench (benches/mirror.spice) feeds 1 uA from {vdd} into IN, holds
 OUT at half of {vdd} and prints ratio_err_pct, the output current over 1 uA
-less one, in percent. It then steps the input current by 1 % and prints
-gm_id, the input's gm / Id, which no row judges. The pair bench (benches/pair.spice) feeds 1 uA from
-{vdd} into each drain, with each device's drain tied to its gate, and prints
-offset_mv, V(GA) - V(GB). The drains therefore sit at their gate voltages,
-which differ only by the offset. A first pair bench held both drains at half
-the supply through an ideal amplifier on each gate, and in one of 30 samples
-it settled at a false operating point with a gate near -8.7 kV, so the bench
-uses diode connection, which has one operating point.
+less one, in percent. It then steps the input current by 1 % and prints gm_id,
+the input's gm / Id, which no row judges. The pair bench (benches/pair.spice)
+feeds 1 uA from {vdd} into each drain, with each device's drain tied to its
+gate, and prints offset_mv, V(GA) - V(GB). The drains therefore sit at their
+gate voltages, which differ only by the offset. A first pair bench held both
+drains at half the supply through an ideal amplifier on each gate, and in one
+of 30 samples it settled at a false operating point with a gate near -8.7 kV,
+so the bench uses diode connection, which has one operating point.
 
 Both benches are tested in tests/test_benches.py on stand-in cells at tt. A
 pair with 2.1 mV planted in the gate of B, then of A, gives +2.09 mV and
@@ -229,15 +230,15 @@ extracted netlist (``signoff sim ... --samples 0``), since the extraction
 holds capacitance only and the pattern is symmetric.
 
 The hand calculation below takes the kit's mismatch parameters for the drawn
-finger area. For the pair, one finger of 2 um by 4 um has a threshold sigma
-of 3.356 x 1.0875 x 1.008 x 1.006 / 8 ** 0.5 = 1.309 mV, one device of four
+finger area. For the pair, one finger of 2 um by 4 um has a threshold sigma of
+3.356 x 1.0875 x 1.008 x 1.006 / 8 ** 0.5 = 1.309 mV, one device of four
 fingers has half of that, and the difference of two devices has 2 ** 0.5 times
 that. For the mirror, one finger of 2 um by 20 um gives 0.575 mV, the
 difference of two devices 0.406 mV, and the gm_id of 12.6 per volt that the
-mirror bench prints at tt turns it into a current sigma. The 30 fixed samples of the
-sign-off run measure sigma to about 13 % (one standard error), so a run of 300
-samples at tt (``signoff sim signoff/primitives.toml mirror pair --corner tt
---samples 300``) is listed beside it.
+mirror bench prints at tt turns it into a current sigma. The 30 fixed samples
+of the sign-off run measure sigma to about 13 % (one standard error), so a run
+of 300 samples at tt (``signoff sim signoff/primitives.toml mirror pair
+--corner tt --samples 300``) is listed beside it.
 
 .. list-table::
    :header-rows: 1
