@@ -73,6 +73,13 @@ def nwell_guard(canvas, core, net="B"):
     return well
 
 
+def body_guard(canvas, core, polarity, net="B"):
+    """The body ring of a device in the substrate or its n-well, by polarity."""
+    if polarity == "n":
+        return ptap_guard(canvas, core, net)
+    return nwell_guard(canvas, core, net)
+
+
 def dnwell_guard(canvas, core, body="B", iso="ISO"):
     """Deep n-well isolation: inner p-tap ring as the body, n-well ring with n-tap as the tub."""
     body_outer = tap_ring(canvas, grow(core, CLEARANCE), "p", body)

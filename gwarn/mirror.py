@@ -44,10 +44,7 @@ def draw_mirror(layout, name, w, l, fingers, ratio, cell_name=None):
     gates, regions = row.unit_row([("IN", drain) for drain in units(fingers, ratio)], "S")
     core = row.draw_row(canvas, spec, w_finger, length, gates, regions, "S", ["OUT", "IN"],
                         up="IN", tie=("IN", "IN"))
-    if spec["polarity"] == "n":
-        guard.ptap_guard(canvas, core)
-    else:
-        guard.nwell_guard(canvas, core)
+    guard.body_guard(canvas, core, spec["polarity"])
 
     ports = ["IN", "OUT", "S", "B"]
     found = row.devices(name, w_finger, length, gates, regions)

@@ -50,10 +50,8 @@ def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False):
     core = _fingers(canvas, spec, w_finger, length, fingers)
     if isolated:
         guard.dnwell_guard(canvas, core)
-    elif spec["polarity"] == "n":
-        guard.ptap_guard(canvas, core)
     else:
-        guard.nwell_guard(canvas, core)
+        guard.body_guard(canvas, core, spec["polarity"])
 
     model = MODEL_PREFIX + name
     devices = [(f"M{k + 1}", ("D", "G", "S", "B"), model, {"w": w_finger / 1000, "l": length / 1000})
@@ -102,7 +100,7 @@ def gate_contact(canvas, x, y):
     """Poly contact up to metal1 in a GATE_PAD by BAR_HEIGHT pad at (x, y); the poly is the caller's."""
     licon = rule("licon_size")
     mcon = rule("mcon_size")
-    cut_x = x + draw.snap_down((GATE_PAD - licon) // 2)
+    cut_x = x + rule("licon_poly_enclosure_end")
     cut_y = y + (BAR_HEIGHT - licon) // 2
     canvas.box("licon", cut_x, cut_y, cut_x + licon, cut_y + licon)
     npc = rule("npc_licon_enclosure")

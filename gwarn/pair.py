@@ -41,10 +41,7 @@ def draw_pair(layout, name, w, l, fingers, style="centroid", cell_name=None):
     gates, regions = row.unit_row(units(fingers, style), "S")
     core = row.draw_row(canvas, spec, w_finger, length, gates, regions, "S", ["DA", "DB"],
                         up="GA", down="GB")
-    if spec["polarity"] == "n":
-        guard.ptap_guard(canvas, core)
-    else:
-        guard.nwell_guard(canvas, core)
+    guard.body_guard(canvas, core, spec["polarity"])
 
     ports = ["DA", "DB", "GA", "GB", "S", "B"]
     found = row.devices(name, w_finger, length, gates, regions)
