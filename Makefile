@@ -2,6 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
+XSCHEM ?= xschem
+
+SCHEMATICS := dickson_stage
 
 .PHONY: all views test check signoff-primitives signoff-rectifier crossings clean
 
@@ -13,10 +16,18 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-# xschem needs a .xschem folder in HOME before it runs
+# xschem needs a .xschem folder in HOME before it runs. With -r it keeps its messages
+# when make's output is piped, and lvs_netlist writes each schematic's top level as a
+# .subckt in the symbols' LVS format.
 views: $(VENV)/installed
 	mkdir -p "$(HOME)/.xschem"
 	$(PY) -m gwarn.views build
+	for cell in $(SCHEMATICS); do \
+	  rm -f build/netlist/$$cell.spice; \
+	  $(XSCHEM) -n -s -q -x -r --tcl 'set undo_type memory; set lvs_netlist 1' --rcfile xschem/xschemrc \
+	    -o build/netlist -N $$cell.spice xschem/$$cell.sch || exit 1; \
+	  grep -q "^\.subckt $$cell " build/netlist/$$cell.spice || exit 1; \
+	done
 
 test: views
 	cd $(CURDIR) && $(PY) -m pytest -q
@@ -32,7 +43,7 @@ check: test signoff-primitives signoff-rectifier
 # corners that the ranges allow beyond the signed-off three, run outside CI
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: views
-	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair --corner $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair moscap mim pump --corner $(CROSSINGS) --out build/crossings
 
 clean:
 	rm -rf build

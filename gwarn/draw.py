@@ -21,12 +21,18 @@ def layer(layout, name):
 
 
 class Canvas:
-    """A cell being drawn, with its pins collected for the reference netlist."""
+    """A cell being drawn, with its pins collected for the reference netlist.
 
-    def __init__(self, layout, name):
+    A part drawn for a larger cell takes labels=False: its pins are only recorded in ports,
+    for the parent to wire to, because the parent's LVS reads every label as its own net.
+    """
+
+    def __init__(self, layout, name, labels=True):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.labels = labels
         self.pins = []
+        self.ports = {}
 
     def box(self, name, x0, y0, x1, y1):
         for value in (x0, y0, x1, y1):
@@ -49,12 +55,15 @@ class Canvas:
 
     def pin(self, net, x0, y0, x1, y1, metal="met1"):
         """Label a net on metal, as a pin shape and a text in the top cell."""
+        self.ports.setdefault(net, []).append((metal, (x0, y0, x1, y1)))
+        if net not in self.pins:
+            self.pins.append(net)
+        if not self.labels:
+            return
         self.box(f"{metal}_pin", x0, y0, x1, y1)
         centre = kdb.Trans(snap_down((x0 + x1) // 2), snap_down((y0 + y1) // 2))
         self.cell.shapes(layer(self.layout, f"{metal}_label")).insert(kdb.Text(net, centre))
         self.cell.shapes(layer(self.layout, f"{metal}_pin")).insert(kdb.Text(net, centre))
-        if net not in self.pins:
-            self.pins.append(net)
 
     def insert(self, other, dx=0, dy=0):
         self.cell.insert(kdb.CellInstArray(other.cell_index(), kdb.Trans(dx, dy)))

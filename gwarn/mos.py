@@ -40,12 +40,12 @@ def check(name, w, l, fingers, isolated=False):
     return w_finger, l_units
 
 
-def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False):
+def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False, labels=True):
     """Draw a MOS device in its guard ring; return (canvas, reference netlist)."""
     w_finger, length = check(name, w, l, fingers, isolated)
     spec = device(name)
     cell_name = cell_name or default_name(name, w, l, fingers, isolated)
-    canvas = draw.Canvas(layout, cell_name)
+    canvas = draw.Canvas(layout, cell_name, labels)
 
     core = _fingers(canvas, spec, w_finger, length, fingers)
     if isolated:

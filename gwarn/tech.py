@@ -15,6 +15,11 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -24,6 +29,10 @@ LAYERS = {
     "met1_pin": (68, 16),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
 }
 
 # rule values in um, each named after the rule it serves
@@ -38,12 +47,14 @@ RULES = {
     "licon_tap_enclosure": 0.12,
     "npc_licon_enclosure": 0.1,
     "li_licon_enclosure_end": 0.08,
+    "li_space": 0.17,
     "mcon_size": 0.17,
     "mcon_space": 0.19,
     "met1_mcon_enclosure": 0.03,
     "met1_mcon_enclosure_end": 0.06,
     "met1_space": 0.14,
     "via_size": 0.15,
+    "via_space": 0.17,
     "met1_via_enclosure": 0.055,
     "met1_via_enclosure_end": 0.085,
     "met2_via_enclosure_end": 0.085,
@@ -53,6 +64,14 @@ RULES = {
     "dnwell_nwell_outside": 0.4,
     "dnwell_nwell_inside": 1.03,
     "lvtn_gate_enclosure": 0.18,
+    "via2_size": 0.2,
+    "via3_size": 0.2,
+    "via3_space": 0.2,
+    "met4_wide_space": 0.4,
+    "capm_width": 1.0,
+    "capm_space": 0.84,
+    "capm_via3_enclosure": 0.14,
+    "bottom_plate_space": 1.2,
 }
 
 # model limits per finger, in um, from the kit's bins in models_fet.spice

@@ -1,9 +1,9 @@
-"""Write every primitive cell's GDS and reference netlist: python3 -m gwarn.views BUILD."""
+"""Write every cell's GDS, and each primitive's reference netlist: python3 -m gwarn.views BUILD."""
 
 import pathlib
 import sys
 
-from gwarn import draw, guard, mirror, mos, netlist, pair
+from gwarn import dickson, draw, guard, mim, mirror, moscap, mos, netlist, pair
 
 # device, W, L, fingers, isolated
 DEVICES = [
@@ -37,6 +37,23 @@ MIRRORS = [
     ("nfet_01v8", 1.68, 0.15, 4, 8),
 ]
 
+# unit w, unit l, rows, columns, common-centroid split
+MIMS = [
+    (12.0, 12.0, 2, 2, False),
+    (5.0, 5.0, 4, 4, True),
+]
+
+# device, unit w, unit l, rows, columns
+MOSCAPS = [
+    ("nfet_01v8", 10.0, 10.0, 2, 2),
+    ("nfet_01v8", 4.0, 2.0, 3, 4),
+    ("pfet_01v8", 4.0, 4.0, 2, 3),
+]
+
+# the Dickson stage as its xschem schematic draws it
+STAGE = {"w": 30.0, "l": 0.15, "fingers": 6, "pump": (12.0, 12.0, 2, 3),
+         "storage": (12.0, 12.0, 2, 2)}
+
 # cell, generator, inner width, inner height, ports
 RINGS = [
     ("ptap_ring", guard.ptap_ring_cell, 4.0, 3.0, ["B"]),
@@ -63,6 +80,25 @@ def current_mirror(name, w, l, fingers, ratio):
     return canvas.cell.name, layout, reference
 
 
+def mim_array(w, l, rows, columns, split):
+    layout = draw.new_layout()
+    canvas, reference = mim.draw_array(layout, w, l, rows, columns, split)
+    return canvas.cell.name, layout, reference
+
+
+def moscap_array(name, w, l, rows, columns):
+    layout = draw.new_layout()
+    canvas, reference = moscap.draw_array(layout, name, w, l, rows, columns)
+    return canvas.cell.name, layout, reference
+
+
+def stage():
+    """The Dickson stage, whose LVS reference is its xschem schematic and not written here."""
+    layout = draw.new_layout()
+    canvas = dickson.draw_stage(layout, **STAGE)
+    return canvas.cell.name, layout, None
+
+
 def ring(name, generator, width, height, ports):
     layout = draw.new_layout()
     generator(layout, name, width, height)
@@ -79,15 +115,21 @@ def cells():
         yield matched_pair(*entry)
     for entry in MIRRORS:
         yield current_mirror(*entry)
+    for entry in MIMS:
+        yield mim_array(*entry)
+    for entry in MOSCAPS:
+        yield moscap_array(*entry)
+    yield stage()
 
 
 def save(build, name, layout, reference):
-    """Write build/gds/NAME.gds and build/reference/NAME.spice."""
+    """Write build/gds/NAME.gds and, for a primitive, build/reference/NAME.spice."""
     build = pathlib.Path(build)
     (build / "gds").mkdir(parents=True, exist_ok=True)
     (build / "reference").mkdir(parents=True, exist_ok=True)
     layout.write(str(build / "gds" / f"{name}.gds"))
-    (build / "reference" / f"{name}.spice").write_text(reference)
+    if reference is not None:
+        (build / "reference" / f"{name}.spice").write_text(reference)
 
 
 def write(build):

@@ -10,13 +10,18 @@ CASES = pathlib.Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_bench(tmp_path, bench, cell=None):
-    """Run a bench deck at tt on a stand-in cell; return the figures it printed."""
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not models.is_file():
-        raise FileNotFoundError(models)
+def run_bench(tmp_path, bench, cell=None, output=False, kit=True):
+    """Run a bench deck at tt on a stand-in cell; return the figures it printed, and its output.
+
+    A stand-in of ideal elements needs no kit models, and kit=False saves their loading.
+    """
     title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
-    lines = [title, f".lib {models} tt", ".param vdd=1.2"]
+    lines = [title, ".param vdd=1.2"]
+    if kit:
+        models = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        if not models.is_file():
+            raise FileNotFoundError(models)
+        lines.insert(1, f".lib {models} tt")
     if cell is not None:
         lines.append(f".include {CASES / cell}")
     (tmp_path / "deck.spice").write_text("\n".join(lines) + "\n" + body)
@@ -28,7 +33,7 @@ def run_bench(tmp_path, bench, cell=None):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures
+    return (figures, result.stdout) if output else figures
 
 
 # a planted error just past each row's limit, on either side, and a known input gm over id

@@ -1,0 +1,187 @@
+"""One Dickson stage: two isolated diode-connected nfet_01v8_lvt devices and two MIM arrays."""
+
+import klayout.db as kdb
+
+from gwarn import draw, guard, mim, mos
+from gwarn.tech import rule
+
+DEVICE = "nfet_01v8_lvt"
+EXIT_WIDTH = 600
+TRACK_HEIGHT = 600
+TRACK_GAP = 600
+DNWELL_SPACE = 6300
+CAP_GAP = 1000
+RING_CLEARANCE = 1000
+ISLAND = 600
+
+
+def draw_diode(layout, w, l, fingers):
+    """An isolated device with drain, gate and body tied as the anode.
+
+    Returns the canvas, with the anode A and cathode C each brought out on a metal2 column to
+    the bottom edge of the cell, as {net: (x0, x1)}, and the tub's n-tap ring as ISO.
+    """
+    name = f"diode_{mos.default_name(DEVICE, w, l, fingers, True)}"
+    canvas, _ = mos.draw_device(layout, DEVICE, w, l, fingers, cell_name=name, isolated=True,
+                                labels=False)
+    (_, gate), = canvas.ports["G"]
+    (_, drain), = canvas.ports["D"]
+    (_, source), = canvas.ports["S"]
+    (_, body), = canvas.ports["B"]
+    bottom = canvas.cell.bbox().bottom
+
+    # drain and gate strapped up into the body ring
+    core_top = max(gate[3], drain[3])
+    ring_top = core_top + guard.CLEARANCE + guard.TAP_WIDTH
+    for x0, _, x1, _ in (gate, drain):
+        canvas.box("met1", x0, min(gate[1], drain[1]), x1, ring_top - (guard.TAP_WIDTH - guard.MET1_WIDTH) // 2)
+
+    # anode from the body ring's lower side, cathode from the source bus
+    exits = {"A": (body[0] + guard.MET1_WIDTH, body[0] + guard.MET1_WIDTH + EXIT_WIDTH),
+             "C": (source[2] - EXIT_WIDTH, source[2])}
+    for net, rail in (("A", body), ("C", source)):
+        x0, x1 = exits[net]
+        via_row(canvas, x0, x1, rail[1], rail[3])
+        canvas.box("met2", x0, bottom, x1, rail[3])
+    return canvas, exits
+
+
+def via_row(canvas, x0, x1, y0, y1):
+    """Via1 cuts along a metal1 rail between y0 and y1, under metal2 of the same span."""
+    via = rule("via_size")
+    y = y0 + draw.snap_down((y1 - y0 - via) // 2)
+    for x in draw.cuts(x0, x1, via, rule("via_space"), rule("met2_via_enclosure_end")):
+        canvas.box("via", x, y, x + via, y + via)
+
+
+def via_stack(canvas, x, y, top="met4"):
+    """Via2 and via3 centred at (x, y) on a metal3 island, from metal2 up to top."""
+    half = ISLAND // 2
+    canvas.box("met2", x - half, y - half, x + half, y + half)
+    canvas.box("met3", x - half, y - half, x + half, y + half)
+    size = rule("via2_size") // 2
+    canvas.box("via2", x - size, y - size, x + size, y + size)
+    if top == "met4":
+        size = rule("via3_size") // 2
+        canvas.box("via3", x - size, y - size, x + size, y + size)
+        canvas.box("met4", x - half, y - half, x + half, y + half)
+
+
+def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
+    """Draw the stage in a p-tap ring on GND; return the canvas.
+
+    pump and storage give the unit w, unit l, rows and columns of each cap_mim_m3_1 array. The
+    pump array's top plate is RF and its bottom plate the pump node, so the bottom plate's
+    substrate capacitance loads the pump node and not the RF pin. Ports: IN RF OUT ISO GND.
+    """
+    canvas = draw.Canvas(layout, cell_name)
+    diode, exits = draw_diode(layout, w, l, fingers)
+    pump_array, _ = mim.draw_array(layout, *pump, cell_name="pump_" + mim.default_name(*pump),
+                                   labels=False)
+    storage_array, _ = mim.draw_array(layout, *storage,
+                                      cell_name="storage_" + mim.default_name(*storage),
+                                      labels=False)
+
+    # diodes side by side, their deep n-wells one rule apart
+    box = diode.cell.bbox()
+    (_, iso), = diode.ports["ISO"]
+    dnwell_edge = guard.NWELL_RING_WIDTH - guard.DNWELL_INSIDE
+    step = box.width() + DNWELL_SPACE - 2 * dnwell_edge
+    places = {"D1": (-box.left, -box.bottom), "D2": (-box.left + step, -box.bottom)}
+    for dx, dy in places.values():
+        canvas.insert(diode.cell, dx, dy)
+    diode_top = box.height()
+
+    def exit_x(device, net):
+        x0, x1 = exits[net]
+        return x0 + places[device][0], x1 + places[device][0]
+
+    # tub rings joined on metal1 along their lower sides
+    iso_low, iso_high = iso[1] + places["D1"][1], iso[3] + places["D1"][1]
+    iso_left = iso[2] + places["D1"][0] - guard.MET1_WIDTH
+    iso_right = iso[0] + places["D2"][0] + guard.MET1_WIDTH
+    canvas.box("met1", iso_left, iso_low, iso_right, iso_high)
+    canvas.pin("ISO", iso_left + guard.MET1_WIDTH, iso_low, iso_right - guard.MET1_WIDTH, iso_high)
+
+    # capacitor arrays above, bottom plates one rule apart and an island between them
+    pump_box = pump_array.cell.bbox()
+    storage_box = storage_array.cell.bbox()
+    cap_y = diode_top + CAP_GAP
+    gap = 2 * rule("bottom_plate_space") + ISLAND
+    pump_at = (-pump_box.left, cap_y - pump_box.bottom)
+    storage_at = (pump_box.width() + gap - storage_box.left, cap_y - storage_box.bottom)
+    canvas.insert(pump_array.cell, *pump_at)
+    canvas.insert(storage_array.cell, *storage_at)
+
+    def placed(array, net, at, pick):
+        """The port box of net on metal3 or metal4 that pick chooses, moved to where array sits."""
+        boxes = [tuple(v + at[i % 2] for i, v in enumerate(box))
+                 for metal, box in array.ports[net] if metal in ("met3", "met4")]
+        return pick(boxes, key=lambda box: box[1])
+
+    # track below the diodes: IN to the left, P between them, OUT to the right
+    track_high = -TRACK_GAP
+    track_low = track_high - TRACK_HEIGHT
+    island_x = pump_box.width() + gap // 2
+    left_edge = min(0, exit_x("D1", "A")[0] - 2 * EXIT_WIDTH)
+    segments = {
+        "IN": (left_edge, exit_x("D1", "A")[1]),
+        "P": (exit_x("D1", "C")[0], exit_x("D2", "A")[1]),
+        "OUT": (exit_x("D2", "C")[0], island_x + ISLAND // 2),
+    }
+    for net, (x0, x1) in segments.items():
+        canvas.box("met2", x0, track_low, x1, track_high)
+    for device, net in (("D1", "A"), ("D1", "C"), ("D2", "A"), ("D2", "C")):
+        x0, x1 = exit_x(device, net)
+        canvas.box("met2", x0, track_low, x1, 0)
+    canvas.pin("IN", left_edge, track_low, left_edge + EXIT_WIDTH, track_high, metal="met2")
+
+    # pump node up between the tubs to the pump array's bottom-plate bus
+    bottom_bus = placed(pump_array, "BOT", pump_at, min)
+    p_x = draw.snap_down((exit_x("D1", "C")[1] + exit_x("D2", "A")[0]) // 2)
+    p_y = draw.snap_down((bottom_bus[1] + bottom_bus[3]) // 2)
+    canvas.box("met2", p_x - EXIT_WIDTH // 2, track_low, p_x + EXIT_WIDTH // 2, p_y)
+    via_stack(canvas, p_x, p_y, top="met3")
+
+    # output up between the arrays, and across on metal4 to the storage array's lower bus
+    storage_bus = placed(storage_array, "TOP", storage_at, min)
+    out_y = draw.snap_down((storage_bus[1] + storage_bus[3]) // 2)
+    canvas.box("met2", island_x - ISLAND // 2, track_low, island_x + ISLAND // 2, out_y)
+    via_stack(canvas, island_x, out_y)
+    canvas.box("met4", island_x - ISLAND // 2, storage_bus[1], storage_bus[0] + ISLAND, storage_bus[3])
+    canvas.pin("OUT", island_x - ISLAND // 2, track_low, island_x + ISLAND // 2, track_high,
+               metal="met2")
+
+    # rf on the pump array's upper bus
+    rf = placed(pump_array, "TOP", pump_at, max)
+    canvas.pin("RF", *rf, metal="met4")
+
+    # substrate ring on GND, and the storage array's bottom plate down to it
+    everything = canvas.cell.bbox()
+    core = (everything.left, everything.bottom, everything.right, everything.top)
+    ring = guard.tap_ring(canvas, guard.grow(core, RING_CLEARANCE), "p", "GND")
+    ground = placed(storage_array, "BOT", storage_at, min)
+    ring_metal = ring[2] - guard.TAP_WIDTH // 2
+    ground_y = draw.snap_down((ground[1] + ground[3]) // 2)
+    canvas.box("met3", ground[2] - ISLAND, ground[1], ring_metal + ISLAND // 2, ground[3])
+    via_stack(canvas, ring_metal, ground_y, top="met3")
+    via = rule("via_size") // 2
+    canvas.box("via", ring_metal - via, ground_y - via, ring_metal + via, ground_y + via)
+    return canvas
+
+
+def tub(w, l, fingers):
+    """Area in um2 and perimeter in um of the p-well that isolates one diode of the stage.
+
+    The p-well is the deep n-well less the n-well ring, measured on the drawn device.
+    """
+    layout = draw.new_layout()
+    canvas, _ = draw_diode(layout, w, l, fingers)
+    shapes = {}
+    for name in ("dnwell", "nwell"):
+        shapes[name] = kdb.Region(canvas.cell.begin_shapes_rec(draw.layer(layout, name))).merged()
+    wells = list((shapes["dnwell"] - shapes["nwell"]).each())
+    if len(wells) != 1:
+        raise AssertionError(f"the diode holds {len(wells)} p-wells over its deep n-well, not one")
+    well = wells[0]
+    return well.area() * layout.dbu ** 2, well.perimeter() * layout.dbu

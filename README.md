@@ -39,6 +39,7 @@ that the ranges allow beyond the signed-off three, outside CI.
 | Path | Contents |
 |---|---|
 | gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, and the views writer |
+| xschem/ | block schematics and symbols, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells |
 | tests/ | unit tests, with their inputs in tests/cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
