@@ -1,11 +1,7 @@
 """Print pump_ff, node_ff and pump_ratio of the Dickson stage at one corner.
 
-Run by signoff as a command bench from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST
-and SIGNOFF_DIR set. The pump node is driven with a small signal and every port held, IN and
-OUT at 0 V, ISO at the 1.0 V output, RF and GND at 0 V. The node's capacitance, less that of
-the pump array to RF, is its parasitic capacitance. Magic draws no pw2dn junction, so the
-kit's diode with the p-well's area and perimeter is added from P to ISO. The pump node is
-biased from one diode conducting to the other, and the largest parasitic is kept.
+A command bench of signoff, run from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set.
 """
 
 import math
@@ -53,7 +49,9 @@ def expose(netlist, cell=CELL, node=NODE):
 def deck(header, netlist, tub):
     """An ngspice deck that prints the pump and total capacitance of the node at each bias.
 
-    tub is (area in um2, perimeter in um) of the p-well on the node, or None for no junction.
+    The node is driven with every port held, ISO at the 1.0 V output and the rest at 0 V, and
+    its bias runs from D1 conducting to D2 conducting. tub is (area in um2, perimeter in um)
+    of the p-well on the node, or None for no junction.
     """
     omega = 2 * math.pi * FREQUENCY
     lines = [
@@ -67,6 +65,7 @@ def deck(header, netlist, tub):
         "Vrf rf 0 0",
         f"Vnode {NODE} 0 dc 0 ac 1",
     ]
+    # magic draws no pw2dn junction, so the kit's diode stands in for the tub
     if tub is not None:
         area, perimeter = tub
         lines.append(f"Xtub {NODE} iso sky130_fd_pr__model__parasitic__diode_pw2dn "
@@ -85,7 +84,10 @@ def deck(header, netlist, tub):
 
 
 def figures(output):
-    """Pump capacitance, the largest parasitic over the biases and their ratio, from a run."""
+    """Pump capacitance, the largest parasitic over the biases and their ratio, from a run.
+
+    The pump capacitance is the current into RF, and the parasitic the rest of the node's.
+    """
     found = {}
     for bias, pump, total in LINE.findall(output):
         try:

@@ -104,9 +104,10 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        reference of the Dickson stage and the rectifier. Generator netlists go
        to ``build/reference`` and serve the primitives only. The patch changes
        only the drawing call.
-     - The faults check of signoff on the patched copy, which must fail on
-       lvs. Not built yet. It comes with the faults check and its planted
-       half-width patch.
+     - The Dickson stage is compared in LVS with its xschem netlist in
+       ``build/netlist`` (signoff/primitives.toml). The faults check of
+       signoff on the patched copy, which must fail on lvs, is not built yet.
+       It comes with the rectifier and its planted half-width patch.
    * - 8
      - At -12 dBm into 500 kohm the output of a design that meets start-up
        settles near 2.1 V. This is above the 1.8 V rating of the tag's
@@ -135,9 +136,11 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        capacitors are at least ten times the parasitic capacitance of their
        node. The quasi-static argument rests on settling time (about 2 us
        against a ramp of up to 200 us).
-     - Quasi-static against full-transient start-up at tt and ff_hot,
-       recorded. Not built yet. The startup bench of the rectifier brings it
-       in its short and long forms.
+     - The pump ratio of the Dickson stage, at least 10 at every corner in
+       the project's row pump_ratio of signoff/primitives.toml. Quasi-static
+       against full-transient start-up at tt and ff_hot, recorded, is not
+       built yet. The startup bench of the rectifier brings it in its short
+       and long forms.
    * - 11
      - The junction loss test of the top stage counts the lost current as
        delivered to OUT. The pw2dn diode of the kit has two terminals

@@ -256,14 +256,293 @@ of 300 samples at tt (``signoff sim signoff/primitives.toml mirror pair
      - 0.654
      - 0.525
 
-Crossings of the pair and the mirror
-------------------------------------
+MIM capacitor arrays
+--------------------
 
-``make crossings`` runs the mirror and pair benches on the extracted netlists
-at the crossings that the ranges allow, outside CI, from the corners of
-signoff/primitives-crossings.toml. Every row holds at every crossing. The
-figures below come from that command on the views of the commit that added
-this section. The sigmas are of 30 samples and judge nothing away from tt.
+``gwarn.mim.draw_array`` draws cap_mim_m3_1 units of w by l in rows and
+columns. One metal3 sheet under the whole array and its buses is the bottom
+plate. Each unit's capm carries via3 at the minimum pitch, 0.14 um inside its
+edge, under a metal4 top plate. Units are 0.84 um apart in a column, and a
+channel of two 1 um metal4 buses runs between columns. A unit's top plate
+reaches one bus, in the channel to its right or to its left in a
+checkerboard, so every bus meets a plate only on every other row. Magic's
+wide-metal spacing rule (met4.5a) flags a bus that meets plates on two rows
+running. The channel buses gather into a metal4 bus above the array and one
+below it, which carry the top-plate pins. The bottom-plate pin is the strip
+of the metal3 sheet under the lower bus.
+
+A split array is a checkerboard of two capacitors, TA and TB, on the shared
+bottom plate. The TA buses reach only the upper bus and the TB buses only the
+lower one. Rows and columns must both be even, which puts both capacitors on
+one centroid, and each channel holds one TA and one TB bus, so both
+capacitors see the same top-plate metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - TOP (TA, TB when split)
+     - top plate, metal4 buses above and below the array
+   * - BOT
+     - bottom plate, metal3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Unit w and l
+     - 1.0 um to 50 um
+   * - Rows, columns
+     - 1 to 16, both even when split
+
+The reference netlist holds one kit instance for each unit, top plate first.
+
+MOS-capacitor arrays
+--------------------
+
+``gwarn.moscap.draw_array`` draws units of one gate of w by l, of any of the
+four MOS types, in rows and columns. The gate is one plate, and source, drain
+and body tied together are the other. Each row is a diffusion strip, 0.27 um
+from the next, and each column of gates is one poly strip across every row.
+The strips end in a poly bar above the top row, contacted along its length
+under a metal1 bus, which is G. Every source and drain column runs down on
+metal1 into the metal1 of the guard ring, which is B. For an nfet, B is the
+p-tap ring and the substrate, so the array suits a capacitor to ground. For a
+pfet, B is the n-tap ring and the n-well inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - G
+     - gates, metal1 bus above the array
+   * - B
+     - sources, drains and body, the guard ring
+
+W and L follow the ranges of the MOS devices, and rows and columns run from 1
+to 16. The reference netlist holds one kit device for each unit, with drain,
+source and body on B.
+
+Dickson stage
+-------------
+
+``gwarn.dickson.draw_stage`` draws one stage of the rectifier. D1 runs from
+IN to the pump node P and D2 from P to OUT. Each is an nfet_01v8_lvt with
+drain, gate and body tied as the anode and the source as the cathode, in its
+own deep n-well tub. The pump array CP has its top plate on RF and its bottom
+plate on P. The storage array CS has its top plate on OUT and its bottom
+plate on GND. A p-tap ring on GND surrounds the stage and ties the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - IN
+     - output of the previous stage, metal2
+   * - RF
+     - RF input, top plate of the pump array, metal4
+   * - OUT
+     - stage output, metal2
+   * - ISO
+     - both deep n-well tubs, to be tied to the rectifier's OUT, metal1
+   * - GND
+     - ground and substrate, the outer p-tap ring
+
+Each diode is the isolated device of `MOS devices`_ with metal1 straps from
+its drain bus and gate pad up into its body ring. The anode leaves on metal2
+from the lower side of the body ring and the cathode from the source bus. The
+two tubs stand side by side, with their deep n-wells 6.3 um apart, and their
+n-tap rings are joined on metal1 as ISO. A metal2 track below the diodes
+carries IN to the left, P between them and OUT to the right. P rises on
+metal2 between the tubs to the pump array's bottom plate through via2. OUT
+rises between the two arrays to a metal3 island, 1.2 um from each bottom
+plate, and crosses on metal4 into the storage array's lower bus. The storage
+array's bottom plate reaches the GND ring through a metal3 tab, via2 and via1.
+The diodes and arrays are drawn without labels, since LVS reads every label
+of the flattened cell as a net of its own.
+
+The pump array's bottom plate is on P, so its capacitance to the substrate
+(25.6 fF) loads the pump node, where it costs about 1.4 % of the pump swing.
+On RF it would add to the capacitance that the boost network must absorb,
+which *Design review* prices at 1.5 dB for 22 fF (finding 3).
+
+The schematic xschem/dickson_stage.sch carries W, L and finger count on each
+diode and w, l and count on each array. ``make views`` netlists it with xschem
+into build/netlist/dickson_stage.spice, which is the stage's LVS reference in
+signoff/primitives.toml. No netlist written by a generator is. LVS merges
+parallel devices before it compares sizes, so it judges total W and total
+capacitor area but neither the finger count nor the unit size. A schematic of
+W 15 um fails against the layout, and one of W 30 um in one finger passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Signed-off size
+   * - D1, D2
+     - nfet_01v8_lvt, W 30 um in 6 fingers, L 0.15 um
+   * - CP
+     - 6 units of 12 um by 12 um, 2 rows of 3
+   * - CS
+     - 4 units of 12 um by 12 um, 2 rows of 2
+   * - Area
+     - 3894 um2
+
+Pump capacitor sizing
+~~~~~~~~~~~~~~~~~~~~~
+
+The pump array is sized to at least ten times the parasitic capacitance of P,
+and the project's own row pump_ratio in signoff/primitives.toml holds it
+there at every corner. The pump bench (benches/pump_node.py) runs on the
+extracted stage. It adds P to the stage's ports, drives P with a small signal
+at 1 MHz, and holds IN, OUT, RF and GND at 0 V and ISO at the 1.0 V output.
+Magic extracts no pw2dn junction, so the bench adds the kit's pw2dn diode
+from P to ISO with the area (43.65 um2) and perimeter (26.89 um) of the
+p-well that ``gwarn.dickson.tub`` measures on the drawn diode. The DC level of
+P is stepped from -0.4 V, where D1 conducts, to +0.4 V, where D2 conducts.
+The current into RF is the pump capacitance, the rest of the current into P
+is the parasitic, and the largest parasitic of the five steps is kept. Magic
+already extracts 8.8 fF from P to ISO, part of which the added junction
+counts again, which errs on the safe side.
+
+At tt the largest parasitic, 121.13 fF at +0.4 V, splits as below. The sum
+equals the bench's figure. The pump capacitance of 1884.9 fF is the kit's
+6 x 2.0 fF/um2 x (12 + 0.15) um x (12 + 0.15) um = 1771.5 fF plus Magic's
+113.4 fF of metal4 over metal3 between the plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - fF
+     - Source
+   * - Devices D1 and D2
+     - 50.1
+     - the bench's deck on the extracted devices alone
+   * - Bottom plate and wiring to GND
+     - 25.6
+     - extracted capacitance
+   * - Wiring to IN, OUT and ISO
+     - 23.8
+     - extracted capacitance (7.5, 7.5 and 8.8)
+   * - Tub junction
+     - 21.6
+     - pw2dn card at 0.6 V reverse: 0.3824 fF/um2 x 43.65 um2 / (1 + 0.6 / 0.5876) ^ 0.340 + 0.3743 fF/um x 26.89 um / (1 + 0.6 / 0.5348) ^ 0.234
+   * - Sum
+     - 121.1
+     -
+
+Figures of the capacitors and the stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The moscap bench (benches/moscap.spice) biases the reference array
+moscap_nfet_01v8_w10_l10_r2_c2 with G at {vdd} and B at 0 V and prints
+cap_ff, the small-signal capacitance at 1 MHz. Its post script
+(benches/density.py) divides it by the area of the cell's bounding box, read
+from its GDS, and prints density_ff_um2. The mim bench (benches/mim.spice)
+holds the top plate of mim_w12_l12_r2_c2 at {vdd}, drives the bottom plate
+with a small signal at 1 MHz, and prints cap_ff from the current into the top
+plate and bottom_pct from the rest of the bottom plate's current. Every
+figure below comes from ``signoff run signoff/primitives.toml`` on the views
+of the commit that added this section, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+   * - moscap_density (fF/um2)
+     - at least 4
+     - 6.08
+     - 6.03
+     - 6.20
+     - 1.51 times, at ss_cold
+   * - mim_bottom (%)
+     - at most 5
+     - 1.31
+     - 1.17
+     - 1.49
+     - 3.4 times, at ff_hot
+   * - pump_ratio
+     - at least 10
+     - 15.6
+     - 17.0
+     - 14.5
+     - 1.45 times, at ff_hot
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - MOS-capacitor array, cap_ff (fF)
+     - 3099.6
+     - 3074.0
+     - 3156.7
+   * - MIM array, cap_ff (fF)
+     - 1257.1
+     - 1413.6
+     - 1110.8
+   * - Pump capacitance, pump_ff (fF)
+     - 1884.9
+     - 2119.6
+     - 1665.5
+   * - Pump node parasitic, node_ff (fF)
+     - 121.1
+     - 124.4
+     - 115.0
+
+The MIM array's capacitance at tt was compared with a hand calculation. The
+kit's cap_mim_m3_1 card gives 2.0 fF/um2 over (w + 0.15 um) by (l + 0.15 um)
+for each unit. For the four 12 um units, with 576 um2 of drawn area and
+192 um of drawn perimeter, that is 1152 fF of area, 28.8 fF of perimeter
+(2.0 fF/um2 x 0.15 um x 192 um / 2) and 0.2 fF of corners, 1181.0 fF in all.
+The bench gives 1257.1 fF. The difference of 76.1 fF is Magic's metal4 over
+metal3 between the plates, and 48.4 fF of it (576 um2 x 84.03 aF/um2) lies
+over the capm, where the top plate itself screens the bottom plate. The
+extraction therefore overstates the array by about 4 %, and bottom_pct is low
+by the same share (1.37 % against 1.31 % at tt). The bottom plate's
+16.5 fF equals Magic's 12.37 aF/um2 over the 928.7 um2 metal3 sheet plus
+40.99 aF/um along its 122.5 um of edge.
+
+The MOS capacitor's density at tt was compared with the oxide capacitance.
+The kit's nfet_01v8 card has an oxide of 4.148 nm, so 3.9 x 8.854e-12 F/m /
+4.148 nm = 8.33 fF/um2. The four gates of 100 um2 would give 3330 fF, or
+6.54 fF/um2 over the 509.4 um2 cell. The bench's 3099.6 fF holds 16.1 fF of
+wiring, so the gates give 3083.5 fF, 92.6 % of the oxide capacitance, which
+poly depletion and the depth of the inversion layer account for. That makes
+6.08 fF/um2.
+
+tests/test_capacitor_benches.py runs each bench in ngspice on stand-in cells
+of ideal capacitors, with a value planted just past each limit on either
+side. A MOS capacitor of 798 fF and one of 802 fF, each on a 200 um2 layout,
+give 3.99 and 4.01 fF/um2. A 1 pF MIM array with 49.5 fF and with 50.5 fF on
+its bottom plate gives 4.95 % and 5.05 %, and one with 100 fF on its top plate
+gives 0 %. A 1 pF pump capacitor on a node of 101 fF and of 99 fF gives a
+ratio of 9.90 and 10.10. The tub junction alone agrees with the formula in
+the table above within 2 %. A missing, garbled or doubled figure, a missing
+or garbled layout, and a pump-node run with a bias missing, a number garbled
+or a negative parasitic all give no figure.
+
+Crossings
+---------
+
+``make crossings`` runs every bench of signoff/primitives.toml on the
+extracted netlists at the crossings that the ranges allow, outside CI, from
+the corners of signoff/primitives-crossings.toml. Every row holds at every
+crossing. The mirror and pair figures below come from that command on the
+views of the commit that added the pair and the mirror. The sigmas are of 30
+samples and judge nothing away from tt.
 
 .. list-table::
    :header-rows: 1
@@ -314,16 +593,62 @@ this section. The sigmas are of 30 samples and judge nothing away from tt.
      - 0.59
      - 0.93
 
+The capacitor and stage figures below come from ``make crossings`` on the
+views of the commit that added the arrays and the stage. The kit's MIM model
+depends on the passives corner alone, so the mim figures repeat those of the
+three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - moscap_density (fF/um2)
+     - mim_bottom (%)
+     - pump_ratio
+   * - ss_cold_lowrc
+     - 6.03
+     - 1.49
+     - 13.4
+   * - ff_hot_highrc
+     - 6.20
+     - 1.17
+     - 18.4
+   * - ff_hot_lowvdd
+     - 5.96
+     - 1.49
+     - 14.5
+   * - ss_hot
+     - 5.93
+     - 1.17
+     - 16.1
+   * - sf_cold
+     - 6.06
+     - 1.31
+     - 17.6
+   * - sf_hot
+     - 6.20
+     - 1.31
+     - 16.9
+   * - fs_cold
+     - 6.03
+     - 1.31
+     - 14.8
+   * - fs_hot
+     - 6.19
+     - 1.31
+     - 14.0
+
 Sign-off cells
 --------------
 
-The cells below are listed in signoff/primitives.toml. Areas are the
-area_um2 figures of ``signoff run signoff/primitives.toml`` on the views of
-the commit that added this table. DRC is clean in the kit's KLayout deck and
-in Magic's full rules for every cell, and every device cell matches its
-reference netlist in LVS with sizes. The lone rings hold no device, which the
-lvs check refuses, so their lvs items stand as tool rows of signoff/pending
-and the ring connectivity test of tests/test_rings.py stands in.
+The cells below are listed in signoff/primitives.toml. Areas are the area_um2
+figures of ``signoff run signoff/primitives.toml`` on the views of the commit
+that added each cell. DRC is clean in the kit's KLayout deck and in Magic's
+full rules for every cell. Every device, pair, mirror and array cell matches
+its reference netlist in LVS with sizes, and the Dickson stage matches its
+xschem schematic. The lone rings hold no device, which the lvs check refuses,
+so their lvs items stand as tool rows of signoff/pending and the ring
+connectivity test of tests/test_rings.py stands in.
 
 .. list-table::
    :header-rows: 1
@@ -376,3 +701,15 @@ and the ring connectivity test of tests/test_rings.py stands in.
      - 108.88
    * - mirror_nfet_01v8_w1p68_l0p15_f4_n8
      - 97.59
+   * - mim_w12_l12_r2_c2
+     - 928.70
+   * - mim_w5_l5_r4_c4_cc
+     - 911.52
+   * - moscap_nfet_01v8_w10_l10_r2_c2
+     - 509.40
+   * - moscap_nfet_01v8_w4_l2_r3_c4
+     - 165.41
+   * - moscap_pfet_01v8_w4_l4_r2_c3
+     - 160.08
+   * - dickson_stage
+     - 3894

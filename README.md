@@ -31,16 +31,16 @@ the specification not built yet (rows under plan) and every own test case that
 fails (rows under tests).
 
 The specification is a locked copy in signoff/*.limits.toml and is never
-edited here. `make crossings` runs the mirror and pair benches at the corners
-that the ranges allow beyond the signed-off three, outside CI.
+edited here. `make crossings` runs every bench of the primitives at the
+corners that the ranges allow beyond the signed-off three, outside CI.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, and the views writer |
+| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, and the views writer |
 | xschem/ | block schematics and symbols, and the project's xschemrc |
-| benches/ | ngspice bench decks that signoff runs on the extracted cells |
+| benches/ | ngspice bench decks that signoff runs on the extracted cells, and their scripts |
 | tests/ | unit tests, with their inputs in tests/cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
@@ -48,4 +48,6 @@ that the ranges allow beyond the signed-off three, outside CI.
 
 `make views` writes each cell of signoff/primitives.toml as
 build/gds/CELL.gds, with the reference netlist of what its generator was asked
-to draw in build/reference/CELL.spice.
+to draw in build/reference/CELL.spice. The Dickson stage has no generator
+netlist. xschem netlists its schematic, xschem/dickson_stage.sch, into
+build/netlist/dickson_stage.spice, which is its LVS reference.
