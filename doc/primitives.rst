@@ -378,6 +378,17 @@ parallel devices before it compares sizes, so it judges total W and total
 capacitor area but neither the finger count nor the unit size. A schematic of
 W 15 um fails against the layout, and one of W 30 um in one finger passes.
 
+Beside the signed-off stage, a sweep drew 46 cells outside the repository,
+with fixed seeds, and ran them through ``signoff run --only drc,lvs``. It held
+20 MIM arrays (1 um to 50 um units, 1 by 16 to 16 by 1, and split ones), 20
+MOS-capacitor arrays of all four device types, and six stages (W 4 um to
+60 um in 1 to 12 fingers, L 0.15 um and 0.5 um, arrays of 1 by 1 to 3 by 3
+units of 5 um to 20 um). It found a metal1 enclosure error at the ends of the
+MOS capacitor's gate bus, a stage whose pump array is narrower than the
+diodes, and diodes of one finger, whose exits overlapped. After the fixes all
+46 cells are clean. One of the failing MOS-capacitor arrays joined the
+sign-off list, and tests/test_capacitors.py draws the two failing stages.
+
 .. list-table::
    :header-rows: 1
 
@@ -711,5 +722,7 @@ connectivity test of tests/test_rings.py stands in.
      - 165.41
    * - moscap_pfet_01v8_w4_l4_r2_c3
      - 160.08
+   * - moscap_pfet_01v8_lvt_w1p29_l5p03_r6_c3
+     - 207.89
    * - dickson_stage
      - 3894

@@ -7,6 +7,7 @@ from gwarn.tech import rule
 
 DEVICE = "nfet_01v8_lvt"
 EXIT_WIDTH = 600
+EXIT_MIN = rule("via_size") + 2 * rule("met2_via_enclosure_end")
 TRACK_HEIGHT = 600
 TRACK_GAP = 600
 DNWELL_SPACE = 6300
@@ -30,15 +31,20 @@ def draw_diode(layout, w, l, fingers):
     (_, body), = canvas.ports["B"]
     bottom = canvas.cell.bbox().bottom
 
-    # drain and gate strapped up into the body ring
+    # drain and gate strapped up into the body ring, each from its own lower edge
     core_top = max(gate[3], drain[3])
-    ring_top = core_top + guard.CLEARANCE + guard.TAP_WIDTH
-    for x0, _, x1, _ in (gate, drain):
-        canvas.box("met1", x0, min(gate[1], drain[1]), x1, ring_top - (guard.TAP_WIDTH - guard.MET1_WIDTH) // 2)
+    ring_metal = core_top + guard.CLEARANCE + (guard.TAP_WIDTH + guard.MET1_WIDTH) // 2
+    for x0, y0, x1, _ in (gate, drain):
+        canvas.box("met1", x0, y0, x1, ring_metal)
 
-    # anode from the body ring's lower side, cathode from the source bus
-    exits = {"A": (body[0] + guard.MET1_WIDTH, body[0] + guard.MET1_WIDTH + EXIT_WIDTH),
-             "C": (source[2] - EXIT_WIDTH, source[2])}
+    # anode from the body ring's lower side and cathode from the source bus, each as wide
+    # as the room between them allows, the source bus lengthened to land its vias
+    inner = body[0] + guard.MET1_WIDTH
+    width = min(EXIT_WIDTH, draw.snap_down((source[2] - inner - rule("met1_space")) // 2))
+    if width < EXIT_MIN or source[2] - width < gate[0]:
+        raise AssertionError(f"no room for the exits of {name}")
+    exits = {"A": (inner, inner + width), "C": (source[2] - width, source[2])}
+    canvas.box("met1", source[2] - width, source[1], source[2], source[3])
     for net, rail in (("A", body), ("C", source)):
         x0, x1 = exits[net]
         via_row(canvas, x0, x1, rail[1], rail[3])
@@ -103,13 +109,16 @@ def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
     canvas.box("met1", iso_left, iso_low, iso_right, iso_high)
     canvas.pin("ISO", iso_left + guard.MET1_WIDTH, iso_low, iso_right - guard.MET1_WIDTH, iso_high)
 
-    # capacitor arrays above, bottom plates one rule apart and an island between them
+    # capacitor arrays above, bottom plates one rule apart and an island between them, the
+    # pump array ending no further left than the diodes so that the island clears them
     pump_box = pump_array.cell.bbox()
     storage_box = storage_array.cell.bbox()
     cap_y = diode_top + CAP_GAP
     gap = 2 * rule("bottom_plate_space") + ISLAND
-    pump_at = (-pump_box.left, cap_y - pump_box.bottom)
-    storage_at = (pump_box.width() + gap - storage_box.left, cap_y - storage_box.bottom)
+    pump_left = max(0, step + box.width() - pump_box.width())
+    pump_right = pump_left + pump_box.width()
+    pump_at = (pump_left - pump_box.left, cap_y - pump_box.bottom)
+    storage_at = (pump_right + gap - storage_box.left, cap_y - storage_box.bottom)
     canvas.insert(pump_array.cell, *pump_at)
     canvas.insert(storage_array.cell, *storage_at)
 
@@ -122,7 +131,7 @@ def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
     # track below the diodes: IN to the left, P between them, OUT to the right
     track_high = -TRACK_GAP
     track_low = track_high - TRACK_HEIGHT
-    island_x = pump_box.width() + gap // 2
+    island_x = pump_right + gap // 2
     left_edge = min(0, exit_x("D1", "A")[0] - 2 * EXIT_WIDTH)
     segments = {
         "IN": (left_edge, exit_x("D1", "A")[1]),
@@ -136,12 +145,18 @@ def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
         canvas.box("met2", x0, track_low, x1, 0)
     canvas.pin("IN", left_edge, track_low, left_edge + EXIT_WIDTH, track_high, metal="met2")
 
-    # pump node up between the tubs to the pump array's bottom-plate bus
+    # pump node up between the tubs, across above the diodes where the pump array is
+    # narrower, and up to its bottom-plate bus
     bottom_bus = placed(pump_array, "BOT", pump_at, min)
+    half = EXIT_WIDTH // 2
     p_x = draw.snap_down((exit_x("D1", "C")[1] + exit_x("D2", "A")[0]) // 2)
+    via_x = min(max(p_x, bottom_bus[0] + ISLAND), bottom_bus[2] - ISLAND)
     p_y = draw.snap_down((bottom_bus[1] + bottom_bus[3]) // 2)
-    canvas.box("met2", p_x - EXIT_WIDTH // 2, track_low, p_x + EXIT_WIDTH // 2, p_y)
-    via_stack(canvas, p_x, p_y, top="met3")
+    jog_y = diode_top + CAP_GAP // 2
+    canvas.box("met2", p_x - half, track_low, p_x + half, jog_y + half)
+    canvas.box("met2", min(p_x, via_x) - half, jog_y - half, max(p_x, via_x) + half, jog_y + half)
+    canvas.box("met2", via_x - half, jog_y - half, via_x + half, p_y)
+    via_stack(canvas, via_x, p_y, top="met3")
 
     # output up between the arrays, and across on metal4 to the storage array's lower bus
     storage_bus = placed(storage_array, "TOP", storage_at, min)

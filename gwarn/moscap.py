@@ -66,7 +66,8 @@ def draw_array(layout, name, w, l, rows, columns, cell_name=None, labels=True):
     npc = rule("npc_licon_enclosure")
     canvas.box("npc", cut_xs[0] - npc, cut_y - npc, cut_xs[-1] + licon + npc, cut_y + licon + npc)
     canvas.box("li", first_gate, bar_low, last_gate, bar_high)
-    for x in draw.cuts(first_gate, last_gate, mcon, rule("mcon_space"), 0):
+    for x in draw.cuts(first_gate, last_gate, mcon, rule("mcon_space"),
+                       rule("met1_mcon_enclosure_end")):
         canvas.box("mcon", x, cut_y, x + mcon, cut_y + mcon)
     canvas.box("met1", first_gate, bar_low, last_gate, bar_high)
     canvas.pin("G", first_gate, bar_low, last_gate, bar_high)

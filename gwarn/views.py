@@ -48,6 +48,7 @@ MOSCAPS = [
     ("nfet_01v8", 10.0, 10.0, 2, 2),
     ("nfet_01v8", 4.0, 2.0, 3, 4),
     ("pfet_01v8", 4.0, 4.0, 2, 3),
+    ("pfet_01v8_lvt", 1.29, 5.03, 6, 3),
 ]
 
 # the Dickson stage as its xschem schematic draws it

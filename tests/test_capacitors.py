@@ -123,3 +123,13 @@ def test_tub_is_the_inner_well():
     area, perimeter = dickson.tub(30.0, 0.15, 6)
     assert area == pytest.approx(hole.width() * hole.height() * 1e-6)
     assert perimeter == pytest.approx(2 * (hole.width() + hole.height()) * 1e-3)
+
+
+# a pump array narrower than the diodes, and diodes of one finger
+@pytest.mark.parametrize("w, l, fingers, pump, storage", [
+    (4.0, 0.15, 1, (5.0, 5.0, 1, 1), (5.0, 5.0, 1, 1)),
+    (9.24, 0.15, 4, (7.5, 12.25, 2, 1), (5.0, 20.0, 1, 3)),
+])
+def test_small_stage_draws(w, l, fingers, pump, storage):
+    canvas = dickson.draw_stage(draw.new_layout(), w, l, fingers, pump, storage)
+    assert sorted(canvas.pins) == ["GND", "IN", "ISO", "OUT", "RF"]
