@@ -381,13 +381,16 @@ W 15 um fails against the layout, and one of W 30 um in one finger passes.
 Beside the signed-off stage, a sweep drew 46 cells outside the repository,
 with fixed seeds, and ran them through ``signoff run --only drc,lvs``. It held
 20 MIM arrays (1 um to 50 um units, 1 by 16 to 16 by 1, and split ones), 20
-MOS-capacitor arrays of all four device types, and six stages (W 4 um to
-60 um in 1 to 12 fingers, L 0.15 um and 0.5 um, arrays of 1 by 1 to 3 by 3
-units of 5 um to 20 um). It found a metal1 enclosure error at the ends of the
-MOS capacitor's gate bus, a stage whose pump array is narrower than the
-diodes, and diodes of one finger, whose exits overlapped. After the fixes all
-46 cells are clean. One of the failing MOS-capacitor arrays joined the
-sign-off list, and tests/test_capacitors.py draws the two failing stages.
+MOS-capacitor arrays of all four device types, and six stages (W 4 um to 60 um
+in 1 to 12 fingers, L 0.15 um and 0.5 um, arrays of 1 by 1 to 3 by 3 units of
+5 um to 20 um). It found four faults. The metal1 bus of a MOS capacitor's gate
+bar did not enclose its end contacts by 0.06 um. A stage whose pump array was
+narrower than the diodes could not be drawn. The anode and cathode exits of a
+one-finger diode overlapped, which shorted IN to OUT. The drain strap of a
+diode with narrow fingers started below its drain bus and came within 0.14 um
+of a source strip. After the fixes all 46 cells are clean. One of the failing
+MOS-capacitor arrays joined the sign-off list, and tests/test_capacitors.py
+draws the two failing stages.
 
 .. list-table::
    :header-rows: 1
