@@ -1,7 +1,7 @@
 """cap_mim_m3_1 arrays: units in rows and columns on one metal3 bottom plate."""
 
 from gwarn import draw, mos, netlist
-from gwarn.tech import MODEL_PREFIX, RuleError, dbu, rule
+from gwarn.tech import MODEL_PREFIX, RuleError, dbu, rule, whole
 
 MODEL = MODEL_PREFIX + "cap_mim_m3_1"
 BUS_WIDTH = 1000
@@ -11,11 +11,8 @@ UNIT_MAX = 50.0
 
 def check(w, l, rows, columns, split):
     """Refuse an array the kit or the pattern does not allow; return the unit (w, l) in dbu."""
-    for value, what in ((rows, "rows"), (columns, "columns")):
-        if not isinstance(value, int) or isinstance(value, bool):
-            raise RuleError(f"{what} {value!r} must be a whole number")
-        if not 1 <= value <= COUNT_MAX:
-            raise RuleError(f"{what} {value} is outside 1 to {COUNT_MAX}")
+    whole(rows, "rows", 1, COUNT_MAX)
+    whole(columns, "columns", 1, COUNT_MAX)
     sizes = []
     for value, what in ((w, "unit w"), (l, "unit l")):
         units = dbu(value, what)

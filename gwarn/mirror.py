@@ -1,17 +1,14 @@
 """Current mirror 1:N on one diffusion, input and output about one centroid."""
 
 from gwarn import draw, guard, mos, netlist, row
-from gwarn.tech import RuleError, device
+from gwarn.tech import RuleError, device, whole
 
 RATIO_MAX = 8
 
 
 def check(name, w, l, fingers, ratio):
     """Refuse a mirror the kit or the pattern does not allow; return (w per finger, l) in dbu."""
-    if not isinstance(ratio, int) or isinstance(ratio, bool):
-        raise RuleError(f"ratio {ratio!r} must be a whole number")
-    if not 1 <= ratio <= RATIO_MAX:
-        raise RuleError(f"ratio {ratio} is outside 1 to {RATIO_MAX}")
+    whole(ratio, "ratio", 1, RATIO_MAX)
     sizes = mos.check(name, w, l, fingers)
     if fingers % 4:
         raise RuleError(f"fingers {fingers} must be a multiple of 4, two units about the centre")

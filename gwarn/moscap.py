@@ -2,7 +2,7 @@
 
 from gwarn import draw, guard, mos, netlist
 from gwarn.mos import BAR_GAP, BAR_HEIGHT, SD_WIDTH
-from gwarn.tech import MODEL_PREFIX, RuleError, device, rule
+from gwarn.tech import MODEL_PREFIX, device, rule, whole
 
 COUNT_MAX = 16
 ROW_SPACE = 270
@@ -10,11 +10,8 @@ ROW_SPACE = 270
 
 def check(name, w, l, rows, columns):
     """Refuse an array the kit or the pattern does not allow; return the unit (w, l) in dbu."""
-    for value, what in ((rows, "rows"), (columns, "columns")):
-        if not isinstance(value, int) or isinstance(value, bool):
-            raise RuleError(f"{what} {value!r} must be a whole number")
-        if not 1 <= value <= COUNT_MAX:
-            raise RuleError(f"{what} {value} is outside 1 to {COUNT_MAX}")
+    whole(rows, "rows", 1, COUNT_MAX)
+    whole(columns, "columns", 1, COUNT_MAX)
     return mos.check(name, w, l, 1)
 
 

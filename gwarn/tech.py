@@ -105,6 +105,14 @@ def rule(name):
     return round(RULES[name] / DBU)
 
 
+def whole(value, what, low, high):
+    """Refuse a count that is not a whole number from low to high."""
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise RuleError(f"{what} {value!r} must be a whole number")
+    if not low <= value <= high:
+        raise RuleError(f"{what} {value} is outside {low} to {high}")
+
+
 def device(name):
     if name not in DEVICES:
         known = ", ".join(sorted(DEVICES))

@@ -63,34 +63,31 @@ RINGS = [
 ]
 
 
-def device(name, w, l, fingers, isolated=False):
+def built(generator, *entry, **options):
+    """Draw one cell in a layout of its own; return (cell name, layout, reference netlist)."""
     layout = draw.new_layout()
-    canvas, reference = mos.draw_device(layout, name, w, l, fingers, isolated=isolated)
+    canvas, reference = generator(layout, *entry, **options)
     return canvas.cell.name, layout, reference
+
+
+def device(name, w, l, fingers, isolated=False):
+    return built(mos.draw_device, name, w, l, fingers, isolated=isolated)
 
 
 def matched_pair(name, w, l, fingers, style):
-    layout = draw.new_layout()
-    canvas, reference = pair.draw_pair(layout, name, w, l, fingers, style)
-    return canvas.cell.name, layout, reference
+    return built(pair.draw_pair, name, w, l, fingers, style)
 
 
 def current_mirror(name, w, l, fingers, ratio):
-    layout = draw.new_layout()
-    canvas, reference = mirror.draw_mirror(layout, name, w, l, fingers, ratio)
-    return canvas.cell.name, layout, reference
+    return built(mirror.draw_mirror, name, w, l, fingers, ratio)
 
 
 def mim_array(w, l, rows, columns, split):
-    layout = draw.new_layout()
-    canvas, reference = mim.draw_array(layout, w, l, rows, columns, split)
-    return canvas.cell.name, layout, reference
+    return built(mim.draw_array, w, l, rows, columns, split)
 
 
 def moscap_array(name, w, l, rows, columns):
-    layout = draw.new_layout()
-    canvas, reference = moscap.draw_array(layout, name, w, l, rows, columns)
-    return canvas.cell.name, layout, reference
+    return built(moscap.draw_array, name, w, l, rows, columns)
 
 
 def stage():

@@ -2,7 +2,6 @@ import klayout.db as kdb
 import pytest
 
 from gwarn import dickson, draw, guard, mim, views
-from gwarn.tech import RuleError
 
 
 def device_lines(reference):
@@ -28,12 +27,8 @@ def device_lines(reference):
     (views.moscap_array, ("nfet_01v8", 1.0, 1.0, 1, 0), ["columns 0", "1 to 16"]),
     (views.moscap_array, ("nfet_01v8", 1.0, 1.0, 1, True), ["True", "whole number"]),
 ])
-def test_refused(tmp_path, generator, entry, words):
-    with pytest.raises(RuleError) as error:
-        views.save(tmp_path, *generator(*entry))
-    for word in words:
-        assert word in str(error.value)
-    assert not any(tmp_path.iterdir())
+def test_refused(refused, generator, entry, words):
+    refused(generator, entry, words)
 
 
 # values at each limit are drawn

@@ -32,12 +32,8 @@ def build(tmp_path, *entry):
     ("nfet_01v8", 100.005, 0.15, 1, ["100.005", "100"]),
     ("nfet_01v8", 1.0, 20.005, 1, ["20.005", "20"]),
 ])
-def test_refused(tmp_path, device, w, l, fingers, words):
-    with pytest.raises(RuleError) as error:
-        build(tmp_path, device, w, l, fingers)
-    for word in words:
-        assert word in str(error.value)
-    assert not any(tmp_path.iterdir())
+def test_refused(refused, device, w, l, fingers, words):
+    refused(views.device, (device, w, l, fingers), words)
 
 
 def test_pfet_cannot_be_isolated(tmp_path):

@@ -1,7 +1,6 @@
 import pytest
 
 from gwarn import draw, mirror, pair, row, views
-from gwarn.tech import RuleError
 
 
 def centre(units, net):
@@ -32,12 +31,8 @@ def device_lines(reference):
     (views.current_mirror, ("nfet_01v8", 4.0, 0.145, 4, 1), ["0.145", "0.15"]),
     (views.current_mirror, ("pfet_01v8", 1.66, 1.0, 4, 1), ["0.415", "0.42"]),
 ])
-def test_refused(tmp_path, generator, entry, words):
-    with pytest.raises(RuleError) as error:
-        views.save(tmp_path, *generator(*entry))
-    for word in words:
-        assert word in str(error.value)
-    assert not any(tmp_path.iterdir())
+def test_refused(refused, generator, entry, words):
+    refused(generator, entry, words)
 
 
 # values at each limit are drawn
