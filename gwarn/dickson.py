@@ -40,7 +40,7 @@ def draw_diode(layout, w, l, fingers):
     # anode from the body ring's lower side and cathode from the source bus, each as wide
     # as the room between them allows, the source bus lengthened to land its vias
     inner = body[0] + guard.MET1_WIDTH
-    width = min(EXIT_WIDTH, draw.snap_down((source[2] - inner - rule("met1_space")) // 2))
+    width = min(EXIT_WIDTH, draw.snap_down((source[2] - inner - rule("met2_space")) // 2))
     if width < EXIT_MIN or source[2] - width < gate[0]:
         raise AssertionError(f"no room for the exits of {name}")
     exits = {"A": (inner, inner + width), "C": (source[2] - width, source[2])}

@@ -58,6 +58,7 @@ RULES = {
     "met1_via_enclosure": 0.055,
     "met1_via_enclosure_end": 0.085,
     "met2_via_enclosure_end": 0.085,
+    "met2_space": 0.14,
     "poly_space": 0.21,
     "implant_enclosure": 0.125,
     "nwell_diff_enclosure": 0.18,
