@@ -423,10 +423,13 @@ is the parasitic, and the largest parasitic of the five steps is kept. Magic
 already extracts 8.8 fF from P to ISO, part of which the added junction
 counts again, which errs on the safe side.
 
-At tt the largest parasitic, 121.13 fF at +0.4 V, splits as below. The sum
-equals the bench's figure. The pump capacitance of 1884.9 fF is the kit's
-6 x 2.0 fF/um2 x (12 + 0.15) um x (12 + 0.15) um = 1771.5 fF plus Magic's
-113.4 fF of metal4 over metal3 between the plates.
+At tt the largest parasitic, 121.13 fF at +0.4 V in ``signoff run
+signoff/primitives.toml`` on the views of the commit that added this section,
+splits as below. The extracted capacitances come from ``signoff extract
+signoff/primitives.toml dickson_stage`` on the same views. The sum equals the
+bench's figure. The pump capacitance of 1884.9 fF is the kit's 6 x 2.0 fF/um2
+x (12 + 0.15) um x (12 + 0.15) um = 1771.5 fF plus Magic's 113.4 fF of metal4
+over metal3 between the plates.
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +439,7 @@ equals the bench's figure. The pump capacitance of 1884.9 fF is the kit's
      - Source
    * - Devices D1 and D2
      - 50.1
-     - the bench's deck on the extracted devices alone
+     - the bench's deck at tt on the extracted netlist without its capacitors, run once outside the repository
    * - Bottom plate and wiring to GND
      - 25.6
      - extracted capacitance
@@ -518,16 +521,17 @@ of the commit that added this section, on the extracted netlists.
 
 The MIM array's capacitance at tt was compared with a hand calculation. The
 kit's cap_mim_m3_1 card gives 2.0 fF/um2 over (w + 0.15 um) by (l + 0.15 um)
-for each unit. For the four 12 um units, with 576 um2 of drawn area and
-192 um of drawn perimeter, that is 1152 fF of area, 28.8 fF of perimeter
-(2.0 fF/um2 x 0.15 um x 192 um / 2) and 0.2 fF of corners, 1181.0 fF in all.
-The bench gives 1257.1 fF. The difference of 76.1 fF is Magic's metal4 over
-metal3 between the plates, and 48.4 fF of it (576 um2 x 84.03 aF/um2) lies
-over the capm, where the top plate itself screens the bottom plate. The
-extraction therefore overstates the array by about 4 %, and bottom_pct is low
-by the same share (1.37 % against 1.31 % at tt). The bottom plate's
-16.5 fF equals Magic's 12.37 aF/um2 over the 928.7 um2 metal3 sheet plus
-40.99 aF/um along its 122.5 um of edge.
+for each unit. For the four 12 um units, with 576 um2 of drawn area and 192 um
+of drawn perimeter, that is 1152 fF of area, 28.8 fF of perimeter (2.0 fF/um2
+x 0.15 um x 192 um / 2) and 0.2 fF of corners, 1181.0 fF in all. The bench
+gives 1257.1 fF. The difference of 76.1 fF is Magic's metal4 over metal3
+between the plates in ``signoff extract signoff/primitives.toml
+mim_w12_l12_r2_c2``, and 48.4 fF of it (576 um2 x 84.03 aF/um2) lies over the
+capm, where the top plate itself screens the bottom plate. The extraction
+therefore overstates the array by about 4 %, and bottom_pct is low by the same
+share (1.37 % against 1.31 % at tt). The bottom plate's 16.5 fF equals Magic's
+12.37 aF/um2 over the 928.7 um2 metal3 sheet plus 40.99 aF/um along its 122.5
+um of edge.
 
 The MOS capacitor's density at tt was compared with the oxide capacitance.
 The kit's nfet_01v8 card has an oxide of 4.148 nm, so 3.9 x 8.854e-12 F/m /
