@@ -85,15 +85,16 @@ class Strip:
         self.low = self.mcon_rows[0] - m1_end
         self.high = self.mcon_rows[-1] + mcon + m1_end
 
-    def contacts(self, canvas, x):
-        """Licon, local interconnect and mcon of a column whose left edge is x."""
+    def contacts(self, canvas, x, y=0):
+        """Licon, local interconnect and mcon of a column whose left edge is x, on a diffusion
+        whose lower edge is y."""
         licon = rule("licon_size")
         mcon = rule("mcon_size")
-        for y in self.diff_cuts:
-            canvas.box("licon", x, y, x + licon, y + licon)
-        canvas.box("li", x, self.li_low, x + licon, self.li_high)
-        for y in self.mcon_rows:
-            canvas.box("mcon", x, y, x + mcon, y + mcon)
+        for cut in self.diff_cuts:
+            canvas.box("licon", x, y + cut, x + licon, y + cut + licon)
+        canvas.box("li", x, y + self.li_low, x + licon, y + self.li_high)
+        for cut in self.mcon_rows:
+            canvas.box("mcon", x, y + cut, x + mcon, y + cut + mcon)
 
 
 def gate_contact(canvas, x, y):

@@ -75,10 +75,8 @@ def draw_array(layout, name, w, l, rows, columns, cell_name=None, labels=True):
 
     # guard ring, the body plate
     core = (0, -endcap, max(width, last_gate), bar_high)
-    ring = guard.body_guard(canvas, core, spec["polarity"])
-    if spec["polarity"] == "p":
-        ring = guard.grow(ring, -rule("nwell_diff_enclosure"))
-    ring_metal = ring[1] + (guard.TAP_WIDTH - guard.MET1_WIDTH) // 2
+    guard.body_guard(canvas, core, spec["polarity"])
+    (_, ring_metal), = canvas.ports["B"]
 
     # source and drain columns, down into the ring's metal1
     offset = (SD_WIDTH - licon) // 2
@@ -86,8 +84,8 @@ def draw_array(layout, name, w, l, rows, columns, cell_name=None, labels=True):
     for j in range(columns + 1):
         x = j * pitch + offset
         for i in range(rows):
-            _contacts(canvas, strip, x, i * row_pitch)
-        canvas.box("met1", x - m1_side, ring_metal, x + mcon + m1_side, top_strip)
+            strip.contacts(canvas, x, i * row_pitch)
+        canvas.box("met1", x - m1_side, ring_metal[1], x + mcon + m1_side, top_strip)
 
     ports = ["G", "B"]
     model = MODEL_PREFIX + name
@@ -95,17 +93,6 @@ def draw_array(layout, name, w, l, rows, columns, cell_name=None, labels=True):
                 {"w": width_unit / 1000, "l": length / 1000})
                for i in range(rows) for k in range(columns)]
     return canvas, netlist.reference(cell_name, ports, devices)
-
-
-def _contacts(canvas, strip, x, y):
-    """One Strip's contacts, raised to a row at y."""
-    licon = rule("licon_size")
-    mcon = rule("mcon_size")
-    for cut in strip.diff_cuts:
-        canvas.box("licon", x, y + cut, x + licon, y + cut + licon)
-    canvas.box("li", x, y + strip.li_low, x + licon, y + strip.li_high)
-    for cut in strip.mcon_rows:
-        canvas.box("mcon", x, y + cut, x + mcon, y + cut + mcon)
 
 
 def default_name(name, w, l, rows, columns):
