@@ -5,8 +5,10 @@ The gwarn package draws every device of the front end with klayout.db. Each
 generator checks its parameters against the kit's rules and model bins before
 it draws anything, so a refused value raises ``gwarn.tech.RuleError`` with the
 value and the limit named, and no file is written. Every coordinate is a whole
-number of database units (1 nm) on the 5 nm grid. Layer numbers and rule
-values are stated once, in ``gwarn.tech``.
+number of database units (1 nm), and the drawing canvas refuses a box whose
+edge lies off the 5 nm grid. Drawn sizes against the request are judged by
+signoff's LVS with sizes, and the grid by its DRC decks. Layer numbers and
+rule values are stated once, in ``gwarn.tech``.
 
 MOS devices
 -----------

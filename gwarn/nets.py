@@ -1,13 +1,33 @@
 """Connectivity of a device-free cell, from taps and wells up to metal1 and its labels."""
 
+import pathlib
+
 import klayout.db as kdb
 
-from gwarn.gates import MeasureError, read
 from gwarn.tech import LAYERS
 
 CONDUCTORS = ["dnwell", "nwell", "tap", "licon", "li", "mcon", "met1"]
 STACK = [("dnwell", "nwell"), ("nwell", "tap"), ("tap", "licon"), ("licon", "li"),
          ("li", "mcon"), ("mcon", "met1")]
+
+
+class LayoutError(ValueError):
+    """A GDS file that cannot be read as one cell."""
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no GDS at {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"cannot read {path}: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{path} has {len(tops)} top cells, expected one")
+    return layout, tops[0]
 
 
 def labelled_nets(path):
@@ -28,7 +48,7 @@ def labelled_nets(path):
 
     circuit = extractor.netlist().circuit_by_name(top.name)
     if circuit is None:
-        raise MeasureError(f"no circuit extracted for {top.name}")
+        raise LayoutError(f"no circuit extracted for {top.name}")
     by_label = {}
     unlabelled = 0
     for net in circuit.each_net():

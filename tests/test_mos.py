@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from gwarn import draw, gates, mos, views
+from gwarn import draw, views
 from gwarn.tech import RuleError
 
 
@@ -54,39 +54,12 @@ def test_limit_accepted(tmp_path, device, w, l, fingers):
     assert path.is_file()
 
 
-# drawn gates measured back from the GDS
-@pytest.mark.parametrize("entry", views.DEVICES, ids=lambda entry: views.device(*entry)[0])
-def test_gates_match_request(tmp_path, entry):
-    device, w, l, fingers, isolated = entry
-    path, _ = build(tmp_path, *entry)
-    w_finger, length = mos.check(device, w, l, fingers, isolated)
-    assert gates.compare(gates.measure(path), w_finger, length, fingers) == []
-
-
-def test_multi_finger_sizes(tmp_path):
-    path, _ = build(tmp_path, "nfet_01v8", 4.0, 0.5, 4, False)
-    assert gates.measure(path) == [(1000, 500)] * 4
-
-
 def test_reference_netlist_from_parameters(tmp_path):
     _, reference = build(tmp_path, "nfet_01v8_lvt", 30.0, 0.15, 6, True)
     devices = [line for line in reference.splitlines() if line.startswith("X")]
     assert len(devices) == 6
     assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15") for line in devices)
     assert ".subckt nfet_01v8_lvt_iso_w30_l0p15_f6 D G S B ISO" in reference
-
-
-def test_every_shape_on_grid():
-    for name, layout, _ in views.cells():
-        for index in layout.layer_indexes():
-            for cell in layout.each_cell():
-                for shape in cell.shapes(index).each():
-                    if shape.is_text():
-                        points = [shape.text.trans.disp]
-                    else:
-                        points = list(shape.polygon.each_point_hull())
-                    for point in points:
-                        assert point.x % 5 == 0 and point.y % 5 == 0, name
 
 
 def test_canvas_refuses_off_grid_box():

@@ -3,7 +3,7 @@ import pathlib
 import klayout.db as kdb
 import pytest
 
-from gwarn import draw, gates, guard, nets, views
+from gwarn import draw, guard, nets, views
 from gwarn.tech import RuleError
 
 GARBLED = pathlib.Path(__file__).parent / "cases" / "garbled_stream.bin"
@@ -50,9 +50,9 @@ def test_stray_label_fails(tmp_path):
 
 
 def test_missing_and_garbled_files(tmp_path):
-    with pytest.raises(gates.MeasureError):
+    with pytest.raises(nets.LayoutError):
         nets.check(tmp_path / "absent.gds", ["B"])
-    with pytest.raises(gates.MeasureError):
+    with pytest.raises(nets.LayoutError):
         nets.check(GARBLED, ["B"])
 
 
