@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 
 SCHEMATICS := dickson_stage
 
-.PHONY: all views test check signoff-primitives signoff-rectifier crossings clean
+.PHONY: all views test check signoff-primitives signoff-rectifier crossings study study-point clean
 
 all: views signoff-rectifier
 
@@ -44,6 +44,26 @@ check: test signoff-primitives signoff-rectifier
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: views
 	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair moscap mim pump --corner $(CROSSINGS) --out build/crossings
+
+# stage and size study, outside CI; STUDY_JOBS points run at once, one ngspice thread each
+STUDY_JOBS ?= $(shell nproc)
+STAGES ?= 4
+WIDTH ?= 40
+LENGTH ?= 0.15
+CORNER ?= ss_cold
+
+$(VENV)/study-installed: $(VENV)/installed
+	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test,study]"
+	touch $@
+
+study: $(VENV)/study-installed
+	$(PY) -m study.netlists
+	$(PY) -m study.sweep --jobs $(STUDY_JOBS)
+	$(PY) -m study.crosscheck
+	$(PY) -m study.report
+
+study-point: $(VENV)/installed
+	$(PY) -m study.point --stages $(STAGES) --width $(WIDTH) --length $(LENGTH) --corner $(CORNER)
 
 clean:
 	rm -rf build

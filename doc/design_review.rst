@@ -31,9 +31,9 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - Each study point is scored by quasi-static start-up at -12 dBm at
        ss_cold, with sensitivity as a constraint. The network is matched at
        the start-up operating point.
-     - The start-up column of the study, and the margins of the chosen design
-       on both rows at ss_cold, recorded. Not built yet. The stage and size
-       study brings them.
+     - The start-up column of the study at ss_cold (*Stage and size study*).
+       The margins of the chosen design on both rows at ss_cold are not built
+       yet.
    * - 2
      - The quasi-static start-up returns a finite time when the net charging
        current turns negative. For a rectifier that gives 1.9 uA at 1.0 V,
@@ -42,10 +42,10 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - high
      - The startup bench prints no start-up figure when the net current is
        zero or negative at any step, and the row then fails.
-     - Unit tests in which a current table that turns negative at the last
-       step gives no figure, and one that stays just positive gives the
-       hand-computed time. Not built yet. They come with the quasi-static
-       start-up calculation of the startup bench.
+     - Unit tests in tests/test_study_methods.py in which a current table that
+       turns negative at the last step gives no figure, and one that stays
+       just positive gives the hand-computed time. The startup bench will call
+       the same method.
    * - 3
      - The boost network was sized on the schematic admittance and then held
        fixed on the extracted netlist. With a match of Q near 24, 22 fF at the
@@ -66,8 +66,8 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - medium
      - The series inductor is kept and retuned, and a shunt capacitor is
        added on the 50 ohm side.
-     - The network-form column of the study. Not built yet. The stage and
-       size study brings it.
+     - The network-form columns (form, startup_form) of study/results/sweep.csv,
+       and a unit test of the pi form's match.
    * - 5
      - The plan held that every p-well stays reverse biased to its deep
        n-well. The pump node of the top stage peaks 0.43 to 0.48 V above OUT.
@@ -158,8 +158,10 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - In every stage the study and the long-form run draw a current equal to
        the junction current of each tub from its deep n-well node to ground.
        The 5 % test applies to that drawn current, during start-up too.
-     - Not built yet. The stage and size study and the long-form junction run
-       bring it.
+     - The study's netlists draw each tub's junction current from its p-well
+       to ground, and the sweep reports the top stage's share at the
+       sensitivity point and over start-up (*Stage and size study*). The 5 %
+       test at ff_hot and the long-form junction run are not built yet.
 
 Figure that did not hold
 ------------------------

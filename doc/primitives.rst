@@ -418,7 +418,9 @@ extracted stage. It adds P to the stage's ports, drives P with a small signal
 at 1 MHz, and holds IN, OUT, RF and GND at 0 V and ISO at the 1.0 V output.
 Magic extracts no pw2dn junction, so the bench adds the kit's pw2dn diode
 from P to ISO with the area (43.65 um2) and perimeter (26.89 um) of the
-p-well that ``gwarn.dickson.tub`` measures on the drawn diode. The DC level of
+p-well that ``gwarn.dickson.tub`` measures on the drawn diode (its deep n-well
+is measured by ``gwarn.dickson.deep_nwell``, and an array's metal3 bottom plate
+by ``gwarn.mim.bottom_plate``, for the study's netlists). The DC level of
 P is stepped from -0.4 V, where D1 conducts, to +0.4 V, where D2 conducts.
 The current into RF is the pump capacitance, the rest of the current into P
 is the parasitic, and the largest parasitic of the five steps is kept. Magic

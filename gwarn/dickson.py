@@ -1,7 +1,5 @@
 """One Dickson stage: two isolated diode-connected nfet_01v8_lvt devices and two MIM arrays."""
 
-import klayout.db as kdb
-
 from gwarn import draw, guard, mim, mos
 from gwarn.tech import rule
 
@@ -192,11 +190,12 @@ def tub(w, l, fingers):
     """
     layout = draw.new_layout()
     canvas, _ = draw_diode(layout, w, l, fingers)
-    shapes = {}
-    for name in ("dnwell", "nwell"):
-        shapes[name] = kdb.Region(canvas.cell.begin_shapes_rec(draw.layer(layout, name))).merged()
-    wells = list((shapes["dnwell"] - shapes["nwell"]).each())
-    if len(wells) != 1:
-        raise AssertionError(f"the diode holds {len(wells)} p-wells over its deep n-well, not one")
-    well = wells[0]
-    return well.area() * layout.dbu ** 2, well.perimeter() * layout.dbu
+    well = draw.merged(canvas.cell, "dnwell") - draw.merged(canvas.cell, "nwell")
+    return draw.area_perimeter(well, layout.dbu)
+
+
+def deep_nwell(w, l, fingers):
+    """Area in um2 and perimeter in um of the deep n-well under one diode of the stage."""
+    layout = draw.new_layout()
+    canvas, _ = draw_diode(layout, w, l, fingers)
+    return draw.area_perimeter(draw.merged(canvas.cell, "dnwell"), layout.dbu)

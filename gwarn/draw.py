@@ -20,6 +20,19 @@ def layer(layout, name):
     return layout.layer(number, datatype)
 
 
+def merged(cell, name):
+    """One layer of cell and its children, merged."""
+    return kdb.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
+
+
+def area_perimeter(region, dbu):
+    """Area in um2 and perimeter in um of a region that holds exactly one polygon."""
+    polygons = list(region.each())
+    if len(polygons) != 1:
+        raise AssertionError(f"the region holds {len(polygons)} polygons, not one")
+    return polygons[0].area() * dbu ** 2, polygons[0].perimeter() * dbu
+
+
 class Canvas:
     """A cell being drawn, with its pins collected for the reference netlist.
 

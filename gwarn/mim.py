@@ -117,3 +117,10 @@ def draw_array(layout, w, l, rows, columns, split=False, cell_name=None, labels=
 def default_name(w, l, rows, columns, split=False):
     tag = "_cc" if split else ""
     return f"mim_w{mos.number(w)}_l{mos.number(l)}_r{rows}_c{columns}{tag}"
+
+
+def bottom_plate(w, l, rows, columns):
+    """Area in um2 and perimeter in um of the metal3 bottom plate of an array."""
+    layout = draw.new_layout()
+    canvas, _ = draw_array(layout, w, l, rows, columns, labels=False)
+    return draw.area_perimeter(draw.merged(canvas.cell, "met3"), layout.dbu)

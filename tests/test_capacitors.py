@@ -128,3 +128,33 @@ def test_tub_is_the_inner_well():
 def test_small_stage_draws(w, l, fingers, pump, storage):
     canvas = dickson.draw_stage(draw.new_layout(), w, l, fingers, pump, storage)
     assert sorted(canvas.pins) == ["GND", "IN", "ISO", "OUT", "RF"]
+
+
+# measured geometry that the study reads
+def test_area_perimeter_of_one_polygon():
+    layout = draw.new_layout()
+    cell = layout.create_cell("scratch")
+    cell.shapes(draw.layer(layout, "met3")).insert(kdb.Box(0, 0, 4000, 3000))
+    cell.shapes(draw.layer(layout, "met3")).insert(kdb.Box(0, 3000, 1000, 5000))
+    assert draw.area_perimeter(draw.merged(cell, "met3"), layout.dbu) == pytest.approx((14.0, 18.0))
+    cell.shapes(draw.layer(layout, "met3")).insert(kdb.Box(6000, 0, 7000, 1000))
+    with pytest.raises(AssertionError, match="2 polygons"):
+        draw.area_perimeter(draw.merged(cell, "met3"), layout.dbu)
+
+
+def test_bottom_plate_is_the_array_sheet():
+    area, perimeter = mim.bottom_plate(12.0, 12.0, 2, 3)
+    layout = draw.new_layout()
+    canvas, _ = mim.draw_array(layout, 12.0, 12.0, 2, 3, labels=False)
+    box = draw.merged(canvas.cell, "met3").bbox()
+    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    assert area == pytest.approx(width * height)
+    assert perimeter == pytest.approx(2 * (width + height))
+    assert area > 6 * 12.0 * 12.0
+
+
+def test_deep_nwell_holds_the_tub():
+    well, _ = dickson.tub(30.0, 0.15, 6)
+    deep, deep_perimeter = dickson.deep_nwell(30.0, 0.15, 6)
+    assert well == pytest.approx(43.6482)
+    assert deep > well and deep_perimeter > 26.89

@@ -1,0 +1,56 @@
+Each kind of figure in the sweep was compared once with a second simulation or
+a hand calculation. The runs are named below, and all were at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Check
+     - Result
+   * - pin_dbm
+     - Full bench, ``python -m study.crosscheck``: four stages, W 20 um,
+       L 0.3 um (the sweep's best four-stage point, whose network is the pi
+       form), 50 ohm source through the designed network, output held at
+       1.0 V, available power stepped in 0.5 dB about the method's figure.
+     - Method -15.50 dBm, bench -15.40 dBm, 0.10 dB apart against the 0.5 dB
+       limit (study/results/crosscheck.txt).
+   * - pin_dbm, startup_us
+     - Time step: ``python -m study.point --stages 2 --width 40 --length 0.3
+       --steps-per-period 200`` and ``400``, against the sweep's 100.
+     - -15.76 and -15.75 dBm against -15.75 dBm. 88.98 and 88.95 us against
+       89.37 us.
+   * - pin_dbm, startup_us
+     - Reruns with ``make study-point`` of 2 stages at W 40 um, L 0.3 um,
+       4 stages at W 20 um, L 0.3 um and 7 stages at W 10 um, L 0.15 um.
+     - Equal to the sweep's rows to the printed digit: -15.75 dBm and
+       89.37 us, -15.50 dBm and 158.1 us, -13.94 dBm and 380.6 us.
+   * - rectifier_efficiency_pct, inductor_nh, shunt_pf, pin_dbm,
+       efficiency_pct
+     - Hand, from the row of 2 stages at W 40 um, L 0.3 um (0.7877 V,
+       49.34 kohm, 219.8 fF). Absorbed power 0.7877^2 / (2 x 49.34 kohm) =
+       6.288 uW. With G = 20.27 uS, 50 B^2 - B / 20 + 50 G^2 - G = 0 gives
+       B = 1.3093 mS, so X = B / (G^2 + B^2) = 763.6 ohm and L = 140.0 nH.
+       R = X / 20 = 38.18 ohm leaves 11.82 / 50 = 23.6 % of the available
+       power, which is then 26.60 uW.
+     - 31.8 % against 31.81 %, 140.0 nH against 140, 20.3 fF against
+       0.02028 pF, -15.75 dBm against -15.75, 7.52 % against 7.52.
+   * - startup_us
+     - Hand, from the start-up run of the same point: the output current falls
+       almost linearly from 17.33 uA at 0 V to 8.76 uA at 1.0 V, so the net
+       current is 17.33 uA - 10.57 uA/V x V and
+       t = 1 nF / 10.57 uA x ln(17.33 / 6.76) = 89.0 us.
+     - 89.0 us against 89.37 us.
+   * - junction_pct
+     - Hand, from a run of the first start-up step of the same point with the
+       top pump node measured: it swings 0.5565 V about its mean and peaks
+       0.5476 V above OUT. The fitted law gives 2.609e-21 A x
+       exp(0.5476 / 0.021705) = 0.236 nA at the crest, and a sinusoid's
+       average of it is sqrt(a / (2 pi x 0.5565 V)) = 0.0788 of that.
+     - 18.6 pA against 20.5 pA measured. The pump node's crest is flattened
+       by the diode, which raises the average.
+   * - Tub junction
+     - The fit of the card's forward current at every corner against kT/q and
+       the card's emission coefficient of 1.0791.
+     - a = 21.705, 27.946 and 33.341 mV against 21.68, 27.91 and 33.30 mV at
+       -40, 27 and 85 C.

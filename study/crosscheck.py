@@ -1,0 +1,57 @@
+"""The method's available power against a full bench at one point, written to study/results/crosscheck.txt.
+
+Run as ``python -m study.crosscheck [--stages 4] [--width W] [--length L] [--corner ss_cold]``.
+The full bench drives the rectifier from the 50 ohm source through the network that the method
+designed, with the output held at 1.0 V, and steps the available power about the method's figure.
+"""
+
+import argparse
+import sys
+
+from study import methods, point, runs, sweep
+
+LIMIT_DB = 0.5
+
+
+def compare(corner, stages, width, length):
+    folder = point.folder_of(corner, stages, width, length) / "crosscheck"
+    steps = runs.located(corner, stages, width, length, folder / "amplitude")
+    amplitude, admittance, _ = point.sensitivity(steps)
+    design = methods.network(admittance.real, admittance.imag)
+    method_dbm = methods.dbm(0.5 * amplitude ** 2 * admittance.real / design["efficiency"])
+    bench = runs.power_staircase(corner, stages, width, length, design, method_dbm, folder / "bench")
+    index, bench_dbm, _ = methods.crossing([step["level_dbm"] for step in bench],
+                                           [step["current"] for step in bench])
+    for step in bench[index:index + 2]:
+        if not step["settled"]:
+            raise methods.NoFigure(f"the bench had not settled at {step['level_dbm']:.2f} dBm")
+    return {"method_pin_dbm": method_dbm, "bench_pin_dbm": bench_dbm,
+            "difference_db": bench_dbm - method_dbm, "inductor_nh": design["inductor_h"] * 1e9,
+            "shunt_pf": (design["shunt_f"] + design["source_shunt_f"]) * 1e12, "form": design["form"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--stages", type=int, default=4)
+    parser.add_argument("--width", type=float, default=20.0)
+    parser.add_argument("--length", type=float, default=0.3)
+    parser.add_argument("--corner", default="ss_cold")
+    args = parser.parse_args(argv)
+    try:
+        found = compare(args.corner, args.stages, args.width, args.length)
+    except (methods.NoFigure, methods.Unreadable, runs.RunFailed) as error:
+        print(f"crosscheck: {error}", file=sys.stderr)
+        return 1
+    within = abs(found["difference_db"]) <= LIMIT_DB
+    lines = [f"# written by python -m study.crosscheck --stages {args.stages} --width {args.width:g} "
+             f"--length {args.length:g} --corner {args.corner}"]
+    lines += [f"{key} = {value:.3f}" if key.endswith("_db") or key.endswith("_dbm")
+              else f"{key} = {point.show(value)}" for key, value in found.items()]
+    lines.append(f"verdict = {'within' if within else 'outside'} {LIMIT_DB} dB")
+    (sweep.RESULTS / "crosscheck.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if within else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

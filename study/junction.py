@@ -1,0 +1,121 @@
+"""The kit's pw2dn junction at one corner, measured per um2 and carried as a tub subcircuit.
+
+ngspice 45 evaluates the card's forward current with a floor of about 1.2e-7 A per um2 that
+jumps from one Newton step to the next, and a transient with the card in a forward-biased tub
+stops with a time step too small. The study therefore measures the card at the corner. Its DC
+current, where it stands far above that floor, is fitted as I0 (exp(V / a) - 1), and each tub
+carries that current and the card's zero-bias capacitance.
+"""
+
+import math
+import re
+import subprocess
+import tempfile
+
+from study import corners
+
+MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+NAME = "study_tub"
+REVERSE = [round(-3.0 + 0.2 * k, 2) for k in range(14)]
+FORWARD = [round(-0.2 + 0.02 * k, 2) for k in range(71)]
+BIASES = REVERSE + FORWARD
+FREQUENCY = 1e6
+FIT_LOW = 1e-5
+FIT_HIGH = 1.0
+FIT_SPREAD = 0.05
+LINE = re.compile(r"^bias (\S+) (current|capacitance) (\S+)$", re.MULTILINE)
+
+
+def deck(corner):
+    omega = 2 * math.pi * FREQUENCY
+    lines = ["* pw2dn junction per um2", corners.header(corner), "Vbias a 0 dc 0 ac 1",
+             f"XJ a 0 {MODEL} area=1 perim=0", ".control"]
+    for bias in BIASES:
+        lines += [f"alter vbias dc={bias:.4f}", "op", "let current = -i(vbias)",
+                  f'echo "bias {bias:.4f} current $&current"',
+                  "ac lin 1 1meg 1meg", f"let capacitance = imag(-i(vbias)) / {omega:.10g}",
+                  f'echo "bias {bias:.4f} capacitance $&capacitance"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(output):
+    """(bias, current in A per um2, capacitance in F per um2) at every bias, in order."""
+    found = {}
+    for bias, kind, value in LINE.findall(output):
+        try:
+            key = (round(float(bias), 4), kind)
+            if key in found:
+                raise RuntimeError(f"the junction run printed the {kind} at {bias} V twice")
+            found[key] = float(value)
+        except ValueError:
+            raise RuntimeError(f"the junction run printed the {kind} at {bias} V as {value}") from None
+    rows = []
+    for bias in BIASES:
+        key = round(bias, 4)
+        if (key, "current") not in found or (key, "capacitance") not in found:
+            raise RuntimeError(f"the junction run printed no current or capacitance at {bias:.2f} V")
+        current, capacitance = found[(key, "current")], found[(key, "capacitance")]
+        if not (math.isfinite(current) and math.isfinite(capacitance)) or capacitance <= 0:
+            raise RuntimeError(f"the junction run gives {current} A and {capacitance} F at {bias:.2f} V")
+        rows.append((bias, current, capacitance))
+    return rows
+
+
+def measure(corner):
+    with tempfile.TemporaryDirectory() as folder:
+        path = f"{folder}/junction.spice"
+        open(path, "w").write(deck(corner))
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                              timeout=600)
+    if done.returncode:
+        raise RuntimeError(f"the junction run exited with {done.returncode}: {done.stderr[-400:]}")
+    return parse(done.stdout)
+
+
+def zero_bias(rows):
+    """Capacitance per um2 at 0 V."""
+    for v, _, capacitance in rows:
+        if abs(v) < 1e-9:
+            return capacitance
+    raise RuntimeError("the junction run holds no 0 V bias")
+
+
+def fit(rows):
+    """(I0 in A per um2, a in V) of the forward current over the biases between FIT_LOW and FIT_HIGH.
+
+    A least-squares line through log current; a point more than FIT_SPREAD off the line fails.
+    """
+    points = [(v, math.log(i)) for v, i, _ in rows if FIT_LOW <= i <= FIT_HIGH]
+    if len(points) < 3:
+        raise RuntimeError(f"{len(points)} biases give a current between {FIT_LOW:g} and {FIT_HIGH:g} A per um2")
+    count = len(points)
+    mean_v = sum(v for v, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    slope = (sum((v - mean_v) * (y - mean_y) for v, y in points)
+             / sum((v - mean_v) ** 2 for v, _ in points))
+    offset = mean_y - slope * mean_v
+    worst = max(abs(y - offset - slope * v) for v, y in points)
+    if worst > math.log(1 + FIT_SPREAD):
+        raise RuntimeError(f"the forward current lies {math.exp(worst) - 1:.1%} off its exponential fit")
+    return math.exp(offset), 1 / slope
+
+
+def subcircuit(rows):
+    """A tub from pwell to the deep n-well on deep, its junction current drawn from pwell to ground.
+
+    The current passes through VSENSE, whose current is the tub's junction current. The
+    capacitance is the zero-bias value, above what a reverse-biased tub holds. A behavioural
+    charge was tried and dropped, because ngspice's time derivative in a B source halved the
+    rectifier's parallel resistance against a capacitor of the same value.
+    """
+    saturation, slope = fit(rows)
+    return "\n".join([
+        f"* pw2dn per um2: I0 {saturation:.4e} A, a {slope * 1e3:.3f} mV, C0 {zero_bias(rows):.4e} F",
+        f".subckt {NAME} pwell deep ground area=1",
+        f"Bjunction pwell sense i = area * {saturation:.6e} * (exp(v(pwell, deep) / {slope:.6e}) - 1)",
+        "Vsense sense ground 0",
+        f"Cjunction pwell deep {{area * {zero_bias(rows):.6e}}}",
+        f".ends {NAME}",
+        "",
+    ])

@@ -1,0 +1,100 @@
+* written by study/netlists.py from gwarn's geometry; edit the script, not this file
+* 4 stages of nfet_01v8_lvt W 80 um L 0.15 um in 16 fingers; pump and storage arrays of 8 units of 12 um by 12 um
+.subckt rect_n4_w80_l0p15 RF OUT GND
+* stage 1
+XA1 GND GND P1 GND sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJA1 GND OUT GND study_tub area=113.628
+XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XB1 P1 P1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJB1 P1 OUT GND study_tub area=113.628
+XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_4 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_5 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_6 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_7 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_8 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP1 P1 GND 29.3947f
+XCS1_1 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_2 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_5 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_6 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_7 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_8 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 2
+XA2 O1 O1 P2 O1 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJA2 O1 OUT GND study_tub area=113.628
+XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XB2 P2 P2 O2 P2 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJB2 P2 OUT GND study_tub area=113.628
+XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_4 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_5 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_6 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_7 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_8 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP2 P2 GND 29.3947f
+XCS2_1 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_2 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_3 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_4 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_5 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_6 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_7 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_8 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 3
+XA3 O2 O2 P3 O2 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJA3 O2 OUT GND study_tub area=113.628
+XDA3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XB3 P3 P3 O3 P3 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJB3 P3 OUT GND study_tub area=113.628
+XDB3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_4 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_5 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_6 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_7 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_8 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP3 P3 GND 29.3947f
+XCS3_1 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_2 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_3 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_4 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_5 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_6 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_7 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_8 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 4
+XA4 O3 O3 P4 O3 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJA4 O3 OUT GND study_tub area=113.628
+XDA4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XB4 P4 P4 OUT P4 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+XJB4 P4 OUT GND study_tub area=113.628
+XDB4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XCP4_1 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_2 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_3 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_4 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_5 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_6 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_7 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_8 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP4 P4 GND 29.3947f
+XCS4_1 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_2 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_3 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_4 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_5 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_6 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_7 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_8 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+.ends rect_n4_w80_l0p15

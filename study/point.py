@@ -1,0 +1,153 @@
+"""One study point: sensitivity, admittance, boost network and start-up at one corner.
+
+Run as ``python -m study.point --stages N --width W --length L --corner C``.
+"""
+
+import argparse
+import math
+import pathlib
+import sys
+
+from study import methods, runs
+
+BUILD = pathlib.Path(__file__).resolve().parent.parent / "build" / "study"
+
+
+def folder_of(corner, stages, width, length):
+    return BUILD / corner / f"n{stages}_w{width:g}_l{length:g}"
+
+
+def sensitivity(steps):
+    """Pin amplitude, admittance and junction current where the output gives 2 uA at 1.0 V."""
+    levels = [step["amplitude"] for step in steps]
+    currents = [step["current"] for step in steps]
+    index, amplitude, share = methods.crossing(levels, currents)
+    try:
+        drift = methods.drift_db(levels, [step["before"] for step in steps], currents)
+    except methods.NoFigure:
+        drift = math.inf
+    if drift > methods.SETTLED_DB:
+        raise methods.NoFigure(f"the 2 uA amplitude moved {drift:.3f} dB between the last two windows")
+    for step in steps[index:index + 2]:
+        if step["admittance"] is None:
+            raise methods.NoFigure(f"no admittance at {step['amplitude']:.4g} V")
+    admittance = complex(methods.between([s["admittance"].real for s in steps], index, share),
+                         methods.between([s["admittance"].imag for s in steps], index, share))
+    junction = methods.between([s["junction"] for s in steps], index, share)
+    return amplitude, admittance, junction
+
+
+def startup_point(steps, level_dbm=methods.STARTUP_DBM):
+    """Pin amplitude and admittance at 1.0 V where level_dbm through a network matched there gives that amplitude.
+
+    At each step the network is matched to the step's admittance, and the amplitude it would give
+    is compared with the step's own. The point lies where the two cross.
+    """
+    available = methods.watts(level_dbm)
+    gaps = []
+    for step in steps:
+        if step["admittance"] is None:
+            gaps.append(None)
+            continue
+        g, b = step["admittance"].real, step["admittance"].imag
+        try:
+            design = methods.network(g, b)
+        except methods.NoFigure:
+            gaps.append(None)
+            continue
+        reached = math.sqrt(2 * design["efficiency"] * available / g)
+        gaps.append(reached - step["amplitude"])
+    for k in range(1, len(steps)):
+        low, high = gaps[k - 1], gaps[k]
+        if low is not None and high is not None and low >= 0 > high:
+            share = low / (low - high)
+            admittance = complex(
+                methods.between([s["admittance"].real for s in steps], k - 1, share),
+                methods.between([s["admittance"].imag for s in steps], k - 1, share))
+            return methods.between([s["amplitude"] for s in steps], k - 1, share), admittance
+    raise methods.NoFigure(f"{level_dbm:g} dBm through a matched network meets no stepped amplitude")
+
+
+def evaluate(corner, stages, width, length, folder=None):
+    folder = pathlib.Path(folder or folder_of(corner, stages, width, length))
+    omega = 2 * math.pi * methods.FREQUENCY
+    row = {"corner": corner, "stages": stages, "width_um": width, "length_um": length}
+
+    steps = runs.located(corner, stages, width, length, folder / "amplitude")
+    amplitude, admittance, junction = sensitivity(steps)
+    g, b = admittance.real, admittance.imag
+    absorbed = 0.5 * amplitude ** 2 * g
+    design = methods.network(g, b)
+    pin = methods.dbm(absorbed / design["efficiency"])
+    delivered = methods.LOAD_CURRENT * methods.OUTPUT_VOLTAGE
+    row.update({
+        "pin_dbm": pin, "amplitude_v": amplitude, "rp_kohm": 1 / g / 1e3, "cin_ff": b / omega * 1e15,
+        "efficiency_pct": 100 * delivered / methods.watts(pin),
+        "rectifier_efficiency_pct": 100 * delivered / absorbed,
+        "form": design["form"], "inductor_nh": design["inductor_h"] * 1e9,
+        "shunt_pf": (design["shunt_f"] + design["source_shunt_f"]) * 1e12,
+        "junction_pct": 100 * junction / methods.LOAD_CURRENT,
+    })
+
+    row.update({"startup_us": None, "startup_amplitude_v": None, "startup_inductor_nh": None,
+                "startup_shunt_pf": None, "startup_form": None, "startup_junction_pct": None,
+                "startup_note": ""})
+    try:
+        start_amplitude, start_admittance = startup_point(steps)
+        start_design = methods.network(start_admittance.real, start_admittance.imag)
+        row.update({"startup_amplitude_v": start_amplitude, "startup_form": start_design["form"],
+                    "startup_inductor_nh": start_design["inductor_h"] * 1e9,
+                    "startup_shunt_pf": (start_design["shunt_f"] + start_design["source_shunt_f"]) * 1e12})
+        ramp = runs.startup_staircase(corner, stages, width, length, start_design, folder / "startup")
+        if len(ramp) < len(runs.STARTUP_VOLTAGES):
+            raise methods.NoFigure(f"ngspice stopped after {len(ramp)} of {len(runs.STARTUP_VOLTAGES)} steps")
+        row["startup_junction_pct"] = 100 * max(step["junction"] for step in ramp) / methods.LOAD_CURRENT
+        voltages = [step["voltage"] for step in ramp]
+        late = methods.startup_time(voltages, [step["current"] for step in ramp])
+        early = methods.startup_time(voltages, [step["before"] for step in ramp])
+        if abs(late / early - 1) > methods.SETTLED_STARTUP:
+            raise methods.NoFigure(f"the start-up time moved from {early * 1e6:.1f} us to "
+                                   f"{late * 1e6:.1f} us between the last two windows")
+        row["startup_us"] = 1e6 * late
+    except methods.NoFigure as reason:
+        row["startup_note"] = str(reason)
+    return row
+
+
+def show(value):
+    if value is None:
+        return ""
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    return str(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--stages", type=int, required=True)
+    parser.add_argument("--width", type=float, required=True)
+    parser.add_argument("--length", type=float, required=True)
+    parser.add_argument("--corner", default="ss_cold")
+    default = round(runs.PERIOD / runs.MAX_STEP)
+    parser.add_argument("--steps-per-period", type=int, default=default,
+                        help="least count of time steps per RF period, to check the step's effect")
+    args = parser.parse_args(argv)
+    folder = folder_of(args.corner, args.stages, args.width, args.length)
+    if args.steps_per_period != default:
+        folder = folder.with_name(f"{folder.name}_steps{args.steps_per_period}")
+    runs.MAX_STEP = runs.PERIOD / args.steps_per_period
+    try:
+        row = evaluate(args.corner, args.stages, args.width, args.length, folder)
+    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, FileNotFoundError) as error:
+        print(f"study point: {error}", file=sys.stderr)
+        return 1
+    for key, value in row.items():
+        if key not in ("pin_dbm", "startup_us"):
+            print(f"{key} = {show(value)}")
+    print(f"pin_dbm = {row['pin_dbm']:.2f}")
+    print(f"startup_us = {show(row['startup_us']) or 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

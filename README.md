@@ -16,6 +16,13 @@ On a fresh machine of the project's kind these two commands do all the set-up.
 | `make` | builds every view and runs the sign-off of the rectifier |
 | `make check` | builds every view, runs the unit tests and signs off every configuration |
 
+The stage and size study runs outside CI. `make study` types the study's
+netlists, runs the sweep at ss_cold with one ngspice process per core, checks
+the method against a full bench and writes the tables and plots of
+doc/study.rst. It installs matplotlib from PyPI into build/venv for the plots.
+`make study-point STAGES=4 WIDTH=40 LENGTH=0.15 CORNER=ss_cold` reruns one
+point and prints `pin_dbm` and `startup_us`.
+
 Both create a virtual environment in build/venv that installs gwarn with its
 test extra (klayout, pytest) and sees the system's packages. CI runs
 `.ci/run`, which calls `make check` and prints signoff/pending last.
@@ -42,6 +49,7 @@ corners that the ranges allow beyond the signed-off three, outside CI.
 | xschem/ | block schematics and symbols, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, and their scripts |
 | tests/ | unit tests, with their inputs in tests/cases |
+| study/ | the stage and size study: netlist writer and its netlists, methods, sweep, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
 | build/ | every built view (GDS, reference netlists, sign-off runs), never committed |
