@@ -11,7 +11,7 @@ import pathlib
 import re
 import sys
 
-import klayout.db as kdb
+from gwarn.nets import LayoutError, read
 
 CAPACITANCE = re.compile(r"^cap_ff = (.*)$", re.MULTILINE)
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
@@ -42,17 +42,11 @@ def cell_name(cells):
 
 
 def area_um2(gds):
-    if not gds.is_file():
-        raise Unreadable(f"no layout at {gds}")
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise Unreadable(f"{gds} can't be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unreadable(f"{gds} holds {len(tops)} top cells, not one")
-    box = tops[0].dbbox()
+        _, top = read(gds)
+    except LayoutError as error:
+        raise Unreadable(str(error)) from None
+    box = top.dbbox()
     if box.empty() or box.area() <= 0:
         raise Unreadable(f"{gds} is empty")
     return box.area()

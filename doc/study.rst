@@ -85,7 +85,7 @@ card as 0.979 um of area per um of perimeter for pw2dn and 10.5 um for ps2dn.
 The card's saturation current per um of perimeter is 0.504 um of area, about
 half that ratio, so the extra area overstates the junction current by 18 % to
 29 % across the widths. This errs towards loss, and it stands in signoff/pending
-as ``study:pw2dn-card``.
+as ``plan:study-pw2dn-card``.
 
 Methods
 -------

@@ -157,6 +157,12 @@ def step(folder, log, k):
     return figures
 
 
+def finished(lines, folder, steps):
+    """Run the deck and return the figures of every step that ended before any stop."""
+    stopped, log = run("\n".join(lines), folder)
+    return [step(folder, log, k) for k in range(complete(steps, stopped))]
+
+
 def netlist_path(stages, width, length):
     path = netlists.FOLDER / f"{netlists.name(stages, width, length)}.spice"
     if not path.is_file():
@@ -182,8 +188,7 @@ def amplitude_staircase(corner, stages, width, length, folder, levels, settle=SE
     lines += [f"Vamp amp 0 pwl({staircase(levels, steps)})",
               f"Brf rf 0 v = v(amp) * sin({2 * math.pi * methods.FREQUENCY:.10g} * time)"]
     lines += hold(methods.OUTPUT_VOLTAGE) + control(steps, stages, "-i(brf)")
-    stopped, log = run("\n".join(lines), folder)
-    return [step(folder, log, k) for k in range(complete(steps, stopped))]
+    return finished(lines, folder, steps)
 
 
 def located(corner, stages, width, length, folder):
@@ -222,13 +227,8 @@ def startup_staircase(corner, stages, width, length, design, folder, level_dbm=m
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(level_dbm):.9g} {methods.FREQUENCY:g})"]
     lines += source_lines(design)
     lines += hold(f"pwl({staircase(STARTUP_VOLTAGES, steps)})") + control(steps, stages, "i(lboost)")
-    stopped, log = run("\n".join(lines), folder)
-    found = []
-    for k in range(complete(steps, stopped)):
-        figures = step(folder, log, k)
-        figures["voltage"] = STARTUP_VOLTAGES[k]
-        found.append(figures)
-    return found
+    return [dict(figures, voltage=voltage)
+            for figures, voltage in zip(finished(lines, folder, steps), STARTUP_VOLTAGES)]
 
 
 def power_staircase(corner, stages, width, length, design, centre_dbm, folder):
@@ -242,10 +242,4 @@ def power_staircase(corner, stages, width, length, design, centre_dbm, folder):
               f"Bsource src 0 v = v(amp) * sin({2 * math.pi * methods.FREQUENCY:.10g} * time)"]
     lines += source_lines(design)
     lines += hold(methods.OUTPUT_VOLTAGE) + control(steps, stages, "i(lboost)")
-    stopped, log = run("\n".join(lines), folder)
-    found = []
-    for k in range(complete(steps, stopped)):
-        figures = step(folder, log, k)
-        figures["level_dbm"] = levels[k]
-        found.append(figures)
-    return found
+    return [dict(figures, level_dbm=level) for figures, level in zip(finished(lines, folder, steps), levels)]
