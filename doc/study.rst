@@ -51,7 +51,7 @@ The pump array is the fewest units, in two rows, whose capacitance at its lowest
 corner is at least ten times that of the pump node with its bottom plate. The
 node's capacitance is the largest over the three corners and over biases from
 -0.4 V to +0.4 V, measured with the node driven and IN and OUT at 0 V and the
-deep n-well at 1.0 V. sizes.csv gives ratios of 10.0 to 17.6. Layout wiring
+deep n-well at 1.0 V. sizes.csv gives ratios of 10.6 to 17.6. Layout wiring
 adds about 50 fF to a pump node at W 30 um (*Primitive library*, Dickson stage),
 which the chosen design's layout must absorb.
 
@@ -155,6 +155,10 @@ that runs the points, over 2 to 7 stages, W of 5, 10, 20, 40 and 80 um and L of
 study/results/sweep.csv records. Every figure in the tables and plots below
 comes from that run, written by ``python -m study.report``. ``make study-point
 STAGES=N WIDTH=W LENGTH=L CORNER=C`` reruns one point.
+
+The reference paper's values stand beside the first table for trend only. Its
+Figs. 4, 5 and 8 survive in the reference copy as captions without values, so
+the plots below compare trends with the paper's text.
 
 .. include:: study/tables.rst
 
