@@ -1,7 +1,9 @@
-"""Corner headers for the study's own ngspice runs, from the locked corner table."""
+"""Corner headers for the study's own ngspice runs, from the locked corner table, and a scratch runner."""
 
 import os
 import pathlib
+import subprocess
+import tempfile
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -52,3 +54,14 @@ def header(name, path=LIMITS):
         lines.append(f".include {combined / file}")
     lines += [f".temp {corner['temp']}", ""]
     return "\n".join(lines)
+
+
+def batch(deck):
+    """Run a small deck in a scratch folder and return what ngspice printed."""
+    with tempfile.TemporaryDirectory() as folder:
+        (pathlib.Path(folder) / "deck.spice").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
+                              text=True, timeout=600)
+    if done.returncode:
+        raise RuntimeError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
+    return done.stdout

@@ -9,8 +9,6 @@ carries that current and the card's zero-bias capacitance.
 
 import math
 import re
-import subprocess
-import tempfile
 
 from study import corners
 
@@ -63,14 +61,7 @@ def parse(output):
 
 
 def measure(corner):
-    with tempfile.TemporaryDirectory() as folder:
-        path = f"{folder}/junction.spice"
-        open(path, "w").write(deck(corner))
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                              timeout=600)
-    if done.returncode:
-        raise RuntimeError(f"the junction run exited with {done.returncode}: {done.stderr[-400:]}")
-    return parse(done.stdout)
+    return parse(corners.batch(deck(corner)))
 
 
 def zero_bias(rows):

@@ -7,9 +7,7 @@ import csv
 import math
 import pathlib
 import re
-import subprocess
 import sys
-import tempfile
 
 from gwarn import dickson, mim, mos
 from study import corners, junction
@@ -83,16 +81,6 @@ def array_shape(units):
     return 2, units // 2
 
 
-def run(deck, folder):
-    path = pathlib.Path(folder) / "deck.spice"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=600)
-    if done.returncode:
-        raise RuntimeError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
-    return done.stdout
-
-
 def figures(output, names):
     found = {}
     for key in names:
@@ -123,8 +111,7 @@ def perimeter_ratios():
     for node, expression in probes.items():
         lines += [f"let {node} = {expression}", f'echo "{node} = $&{node}"']
     lines += [".endc", ".end", ""]
-    with tempfile.TemporaryDirectory() as folder:
-        found = figures(run("\n".join(lines), folder), probes)
+    found = figures(corners.batch("\n".join(lines)), probes)
     ratios = {}
     for key in ("pw", "ps"):
         area, both = found[f"{key}area"], found[f"{key}both"]
@@ -155,8 +142,7 @@ def node_capacitance(width, length, ratios):
         lines += [f"let unit = imag(-i(vu)) / {omega:.10g} * 1e15", 'echo "unit = $&unit"',
                   ".endc", ".end", ""]
         keys = [f"node{k}" for k in range(len(SIZING_BIASES))] + ["unit"]
-        with tempfile.TemporaryDirectory() as folder:
-            found = figures(run("\n".join(lines), folder), keys)
+        found = figures(corners.batch("\n".join(lines)), keys)
         largest = max(largest, *(found[key] for key in keys[:-1]))
         unit = min(unit, found["unit"])
     return largest, unit

@@ -43,8 +43,8 @@ def work(job):
            "fingers": netlists.fingers(width), "pump_units": units_of(width, length)}
     try:
         found = point.evaluate(corner, stages, width, length)
+        row["note"] = found.pop("startup_note")
         row.update(found)
-        row["note"] = found.pop("startup_note", "")
     except (methods.NoFigure, methods.Unreadable, runs.RunFailed) as error:
         row["note"] = str(error)
     return row
