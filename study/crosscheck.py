@@ -1,8 +1,10 @@
 """The method's available power against a full bench at one point, written to study/results/crosscheck.txt.
 
-Run as ``python -m study.crosscheck [--stages 4] [--width W] [--length L] [--corner ss_cold]``.
+Run as ``python -m study.crosscheck [--stages 4] [--width W] [--length L] [--corner ss_cold] [--held]``.
 The full bench drives the rectifier from the 50 ohm source through the network that the method
 designed, with the output held at 1.0 V, and steps the available power about the method's figure.
+With --held the network is the point's one network from sweep.csv, the method's figure is the
+power worked back through it (pin_fixed_dbm), and the result goes to crosscheck_held.txt.
 """
 
 import argparse
@@ -13,12 +15,16 @@ from study import methods, point, runs, sweep
 LIMIT_DB = 0.5
 
 
-def compare(corner, stages, width, length):
-    folder = point.folder_of(corner, stages, width, length) / "crosscheck"
+def compare(corner, stages, width, length, held=False):
+    folder = point.folder_of(corner, stages, width, length) / ("crosscheck_held" if held else "crosscheck")
     steps = runs.located(corner, stages, width, length, folder / "amplitude")
     amplitude, admittance, _ = point.sensitivity(steps)
-    design = methods.network(admittance.real, admittance.imag)
-    method_dbm = methods.dbm(0.5 * amplitude ** 2 * admittance.real / design["efficiency"])
+    if held:
+        design = point.network_of(stages, width, length)
+        method_dbm = methods.dbm(methods.required_power(design, admittance.real, admittance.imag, amplitude))
+    else:
+        design = methods.network(admittance.real, admittance.imag)
+        method_dbm = methods.dbm(0.5 * amplitude ** 2 * admittance.real / design["efficiency"])
     bench = runs.power_staircase(corner, stages, width, length, design, method_dbm, folder / "bench")
     index, bench_dbm, _ = methods.crossing([step["level_dbm"] for step in bench],
                                            [step["current"] for step in bench])
@@ -36,19 +42,21 @@ def main(argv=None):
     parser.add_argument("--width", type=float, default=20.0)
     parser.add_argument("--length", type=float, default=0.3)
     parser.add_argument("--corner", default="ss_cold")
+    parser.add_argument("--held", action="store_true", help="the point's one network from sweep.csv")
     args = parser.parse_args(argv)
     try:
-        found = compare(args.corner, args.stages, args.width, args.length)
+        found = compare(args.corner, args.stages, args.width, args.length, args.held)
     except (methods.NoFigure, methods.Unreadable, runs.RunFailed) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
     within = abs(found["difference_db"]) <= LIMIT_DB
     lines = [f"# written by python -m study.crosscheck --stages {args.stages} --width {args.width:g} "
-             f"--length {args.length:g} --corner {args.corner}"]
+             f"--length {args.length:g} --corner {args.corner}{' --held' if args.held else ''}"]
     lines += [f"{key} = {value:.3f}" if key.endswith("_db") or key.endswith("_dbm")
               else f"{key} = {point.show(value)}" for key, value in found.items()]
     lines.append(f"verdict = {'within' if within else 'outside'} {LIMIT_DB} dB")
-    (sweep.RESULTS / "crosscheck.txt").write_text("\n".join(lines) + "\n")
+    name = "crosscheck_held.txt" if args.held else "crosscheck.txt"
+    (sweep.RESULTS / name).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0 if within else 1
 

@@ -14,6 +14,9 @@ from study import corners
 
 MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 NAME = "study_tub"
+# the kit's n-well to substrate junction, under a pfet diode
+WELL_MODEL = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+WELL = "study_well"
 REVERSE = [round(-3.0 + 0.2 * k, 2) for k in range(14)]
 FORWARD = [round(-0.2 + 0.02 * k, 2) for k in range(71)]
 BIASES = REVERSE + FORWARD
@@ -24,10 +27,10 @@ FIT_SPREAD = 0.05
 LINE = re.compile(r"^bias (\S+) (current|capacitance) (\S+)$", re.MULTILINE)
 
 
-def deck(corner):
+def deck(corner, model=MODEL):
     omega = 2 * math.pi * FREQUENCY
-    lines = ["* pw2dn junction per um2", corners.header(corner), "Vbias a 0 dc 0 ac 1",
-             f"XJ a 0 {MODEL} area=1 perim=0", ".control"]
+    lines = [f"* {model.rsplit('_', 1)[-1]} junction per um2", corners.header(corner), "Vbias a 0 dc 0 ac 1",
+             f"XJ a 0 {model} area=1 perim=0", ".control"]
     for bias in BIASES:
         lines += [f"alter vbias dc={bias:.4f}", "op", "let current = -i(vbias)",
                   f'echo "bias {bias:.4f} current $&current"',
@@ -60,8 +63,8 @@ def parse(output):
     return rows
 
 
-def measure(corner):
-    return parse(corners.batch(deck(corner)))
+def measure(corner, model=MODEL):
+    return parse(corners.batch(deck(corner, model)))
 
 
 def zero_bias(rows):
@@ -92,6 +95,21 @@ def fit(rows):
     return math.exp(offset), 1 / slope
 
 
+def carried(rows, card, name, ports, current, plates):
+    """A subcircuit of the fitted junction per um2: current is the B source's law in I0, a and area."""
+    saturation, slope = fit(rows)
+    law = current.format(saturation=f"{saturation:.6e}", slope=f"{slope:.6e}")
+    return "\n".join([
+        f"* {card} per um2: I0 {saturation:.4e} A, a {slope * 1e3:.3f} mV, C0 {zero_bias(rows):.4e} F",
+        f".subckt {name} {ports} area=1",
+        f"Bjunction {plates[0]} sense i = {law}",
+        "Vsense sense ground 0",
+        f"Cjunction {plates[0]} {plates[1]} {{area * {zero_bias(rows):.6e}}}",
+        f".ends {name}",
+        "",
+    ])
+
+
 def subcircuit(rows):
     """A tub from pwell to the deep n-well on deep, its junction current drawn from pwell to ground.
 
@@ -100,13 +118,15 @@ def subcircuit(rows):
     charge was tried and dropped, because ngspice's time derivative in a B source halved the
     rectifier's parallel resistance against a capacitor of the same value.
     """
-    saturation, slope = fit(rows)
-    return "\n".join([
-        f"* pw2dn per um2: I0 {saturation:.4e} A, a {slope * 1e3:.3f} mV, C0 {zero_bias(rows):.4e} F",
-        f".subckt {NAME} pwell deep ground area=1",
-        f"Bjunction pwell sense i = area * {saturation:.6e} * (exp(v(pwell, deep) / {slope:.6e}) - 1)",
-        "Vsense sense ground 0",
-        f"Cjunction pwell deep {{area * {zero_bias(rows):.6e}}}",
-        f".ends {NAME}",
-        "",
-    ])
+    return carried(rows, "pw2dn", NAME, "pwell deep ground",
+                   "area * {saturation} * (exp(v(pwell, deep) / {slope}) - 1)", ("pwell", "deep"))
+
+
+def well_subcircuit(rows):
+    """A pfet's n-well on well against the substrate on ground, from the pd2nw card's fit.
+
+    The current that leaves the well for the substrate passes through VSENSE, so its current is
+    positive where the chain loses charge to ground, as the tub's is.
+    """
+    return carried(rows, "pd2nw", WELL, "well ground",
+                   "-area * {saturation} * (exp(-v(well, ground) / {slope}) - 1)", ("well", "ground"))

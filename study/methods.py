@@ -208,6 +208,36 @@ def input_impedance(design, conductance, susceptance, frequency=FREQUENCY):
     return 1 / (1 / arm + complex(0, omega * design["source_shunt_f"]))
 
 
+def held(form, inductor_h, capacitor_f, frequency=FREQUENCY, q=INDUCTOR_Q):
+    """A network of given values, as a tag holds it: the L form's capacitor at the load, the pi form's at the source."""
+    if form not in ("L", "pi"):
+        raise NoFigure(f"no network form {form!r}")
+    if inductor_h <= 0 or capacitor_f < 0:
+        raise NoFigure(f"no network of {inductor_h:.4g} H and {capacitor_f:.4g} F")
+    omega = 2 * math.pi * frequency
+    return {"form": form, "inductor_h": inductor_h, "resistance_ohm": omega * inductor_h / q,
+            "shunt_f": capacitor_f if form == "L" else 0.0,
+            "source_shunt_f": capacitor_f if form == "pi" else 0.0}
+
+
+def required_power(design, conductance, susceptance, amplitude, frequency=FREQUENCY,
+                   source=SOURCE_RESISTANCE):
+    """Available power in W that gives a peak amplitude at a load of admittance G + jB through the network.
+
+    The network need not be matched to the load: the source voltage is worked back from the load
+    through the shunt capacitor, the lossy inductor and the source-side capacitor.
+    """
+    if conductance <= 0:
+        raise NoFigure(f"the load conductance is {conductance:.3g} S")
+    omega = 2 * math.pi * frequency
+    pin = complex(amplitude, 0)
+    arm = pin * complex(conductance, susceptance + omega * design["shunt_f"])
+    node = pin + arm * complex(design["resistance_ohm"], omega * design["inductor_h"])
+    drawn = arm + node * complex(0, omega * design["source_shunt_f"])
+    open_circuit = node + drawn * source
+    return abs(open_circuit) ** 2 / (8 * source)
+
+
 def dbm(watts):
     if watts <= 0:
         raise NoFigure(f"a power of {watts:.3g} W has no level in dBm")

@@ -9,7 +9,7 @@ import pathlib
 import re
 import sys
 
-from gwarn import dickson, mim, mos
+from gwarn import dickson, draw, mim, mos
 from study import corners, junction
 
 FOLDER = pathlib.Path(__file__).resolve().parent / "netlists"
@@ -20,6 +20,23 @@ FINGER_WIDTH = 5.0
 UNIT = 12.0
 PUMP_RATIO = 10
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+PFET_LENGTH = 0.35
+# the kit's n-well to substrate junction, converted from its nwdiode model
+PD2NW = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+# the threshold-compensated stage: each gate a fraction of a stage above its anode, from a
+# divider of two equal xhigh_po resistors across the chain's nodes, held by a MIM bypass
+FRACTION = 0.5
+DIVIDER_UM = 5400.0
+# kinds of diode: isolated nfet with body at the anode, nfet with body on the substrate,
+# pfet with its n-well at the cathode, and the isolated nfet with its gate biased
+# and the isolated nfet whose top stage's second deep n-well sits on an auxiliary stage above OUT
+KINDS = ("isolated", "substrate", "pfet", "compensated", "auxiliary")
+PREFIX = {"isolated": "rect", "substrate": "rect_sub", "pfet": "rect_pfet", "compensated": "rect_comp",
+          "auxiliary": "rect_aux"}
+AUX_WIDTH = 5.0
+AUX_UNITS = 2
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
@@ -30,18 +47,22 @@ DIFFUSION = 0.29
 TITLE = "* written by study/netlists.py from gwarn's geometry; edit the script, not this file"
 
 
-def name(stages, width, length):
-    return f"rect_n{stages}_w{mos.number(width)}_l{mos.number(length)}"
+def name(stages, width, length, kind="isolated"):
+    if kind not in PREFIX:
+        raise ValueError(f"no kind of diode {kind!r}; the study has {', '.join(KINDS)}")
+    return f"{PREFIX[kind]}_n{stages}_w{mos.number(width)}_l{mos.number(length)}"
 
 
 def fingers(width):
     return max(1, round(width / FINGER_WIDTH))
 
 
-def device(label, anode, cathode, width, length):
-    """A diode-connected nfet with drain, gate and body on the anode.
+def device(label, anode, cathode, width, length, kind="isolated", gate=None, body=None):
+    """A diode-connected device between anode and cathode.
 
-    Diffusion areas and perimeters follow the kit's xschem symbol for nf fingers.
+    An nfet has drain, gate and body on the anode unless gate or body names another node. A
+    pfet has its source on the anode and drain, gate and n-well on the cathode. Diffusion
+    areas and perimeters follow the kit's xschem symbol for nf fingers.
     """
     count = fingers(width)
     finger = width / count
@@ -52,7 +73,23 @@ def device(label, anode, cathode, width, length):
         "nrd": DIFFUSION / width, "nrs": DIFFUSION / width,
     }
     text = " ".join(f"{key}={value:.6g}" for key, value in sizes.items())
-    return f"X{label} {anode} {anode} {cathode} {anode} {DEVICE} W={width:g} L={length:g} nf={count} {text}"
+    if kind == "pfet":
+        ports, model = f"{cathode} {cathode} {anode} {cathode}", PFET
+    else:
+        ports, model = f"{anode} {gate or anode} {cathode} {body or anode}", DEVICE
+    return f"X{label} {ports} {model} W={width:g} L={length:g} nf={count} {text}"
+
+
+def probes(stages, kind="isolated", top=True):
+    """ngspice currents whose sum is the junction current from the chain to ground, of the top stage or of all."""
+    sense = {"isolated": "i(v.xrect.xj{}.vsense)", "compensated": "i(v.xrect.xj{}.vsense)",
+             "auxiliary": "i(v.xrect.xj{}.vsense)",
+             "substrate": "i(v.xrect.vb{})", "pfet": "i(v.xrect.xw{}.vsense)"}[kind]
+    first = stages if top else 1
+    found = [sense.format(f"{part}{k}") for k in range(first, stages + 1) for part in ("a", "b")]
+    if kind == "auxiliary":
+        found += [sense.format(f"{part}x") for part in ("a", "b")]
+    return found
 
 
 def magic_coefficients():
@@ -100,7 +137,7 @@ def perimeter_ratios():
     omega = 2 * math.pi * AC_FREQUENCY
     lines = ["* junction perimeter against area", corners.header("tt")]
     probes = {}
-    for model, key in ((PW2DN, "pw"), (PS2DN, "ps")):
+    for model, key in ((PW2DN, "pw"), (PS2DN, "ps"), (PD2NW, "nw")):
         # a zero area voids the perimeter too, so the edge is the difference of two probes
         for part, (area, perimeter) in (("area", (1, 0)), ("both", (1, 1))):
             node = f"{key}{part}"
@@ -113,7 +150,7 @@ def perimeter_ratios():
     lines += [".endc", ".end", ""]
     found = figures(corners.batch("\n".join(lines)), probes)
     ratios = {}
-    for key in ("pw", "ps"):
+    for key in ("pw", "ps", "nw"):
         area, both = found[f"{key}area"], found[f"{key}both"]
         if not 0 < area < both:
             raise RuntimeError(f"the {key} junction gives {area:g} F per um2 and {both:g} F with 1 um of edge")
@@ -121,19 +158,29 @@ def perimeter_ratios():
     return ratios
 
 
-def node_capacitance(width, length, ratios):
+def node_capacitance(width, length, ratios, kind="isolated"):
     """Largest capacitance of a pump node without its capacitor, and least MIM unit, in fF.
 
     One stage's pump node is driven at each bias with IN and OUT at 0 V and the deep n-well at
-    1.0 V, at every sizing corner.
+    1.0 V, at every sizing corner. A compensated stage's pump node is taken as the isolated
+    stage's.
     """
     omega = 2 * math.pi * AC_FREQUENCY
-    well, _ = equivalent_areas(width, length, ratios)
     largest, unit = 0.0, math.inf
+    if kind in ("isolated", "compensated"):
+        well, _ = equivalent_areas(width, length, ratios)
+        parts = [device("A", "in", "p", width, length), device("B", "p", "out", width, length),
+                 f"XJ p dn {PW2DN} area={well:.6g} perim=0"]
+    elif kind == "substrate":
+        parts = [device("A", "in", "p", width, length, body="0"),
+                 device("B", "p", "out", width, length, body="0")]
+    elif kind == "pfet":
+        parts = [device("A", "in", "p", width, length, kind), device("B", "p", "out", width, length, kind),
+                 f"XW 0 p {PD2NW} area={nwell_area(width, length, ratios):.6g} perim=0"]
+    else:
+        raise ValueError(f"no kind of diode {kind!r}")
     for corner in SIZING_CORNERS:
-        lines = ["* pump node capacitance", corners.header(corner),
-                 device("A", "in", "p", width, length), device("B", "p", "out", width, length),
-                 f"XJ p dn {PW2DN} area={well:.6g} perim=0",
+        lines = ["* pump node capacitance", corners.header(corner), *parts,
                  "Vin in 0 0", "Vout out 0 0", "Vdn dn 0 1.0", "Vp p 0 dc 0 ac 1",
                  f"XU u 0 {MIM} W={UNIT:g} L={UNIT:g}", "Vu u 0 dc 0 ac 1", ".control"]
         for k, bias in enumerate(SIZING_BIASES):
@@ -146,6 +193,15 @@ def node_capacitance(width, length, ratios):
         largest = max(largest, *(found[key] for key in keys[:-1]))
         unit = min(unit, found["unit"])
     return largest, unit
+
+
+def nwell_area(width, length, ratios):
+    """Area in um2 that carries the n-well junction of one pfet diode in its ring, perimeter included."""
+    layout = draw.new_layout()
+    canvas, _ = mos.draw_device(layout, PFET.removeprefix("sky130_fd_pr__"), width, length, fingers(width),
+                                labels=False)
+    area, perimeter = draw.area_perimeter(draw.merged(canvas.cell, "nwell"), layout.dbu)
+    return area + perimeter * ratios["nw"]
 
 
 def equivalent_areas(width, length, ratios):
@@ -164,63 +220,175 @@ def pump_units(node_ff, unit_ff):
     return units
 
 
-def typed(stages, width, length, units, ratios):
+def typed(stages, width, length, units, ratios, kind="isolated", extra_pump_ff=0.0, output_units=0):
     """The rectifier's subcircuit with ports RF OUT GND.
 
     Each tub's junction sees its p-well against the deep n-well on OUT, and its current is drawn
     from the p-well to ground, so none of it counts as delivered. The tub subcircuit comes from
-    study.junction at the corner of the run.
+    study.junction at the corner of the run. The other kinds of diode: an nfet whose body is
+    the substrate, through a sense source to ground; a pfet whose n-well junction to the
+    substrate is the study's well subcircuit; and the compensated stage of FRACTION. For the
+    layout budget, extra_pump_ff adds that capacitance from every pump node to ground, and
+    output_units adds an output array of that many units on OUT; either names the cell apart.
     """
-    cell = name(stages, width, length)
-    well, deep = equivalent_areas(width, length, ratios)
+    cell = name(stages, width, length, kind)
+    if extra_pump_ff:
+        cell += f"_px{mos.number(extra_pump_ff)}"
+    if output_units:
+        cell += f"_co{output_units}"
     bottom = bottom_plate_ff(units)
+    what = {"isolated": "nfet_01v8_lvt", "substrate": "nfet_01v8_lvt with its body on the substrate",
+            "pfet": "pfet_01v8_lvt with its n-well at the cathode",
+            "compensated": f"nfet_01v8_lvt, each gate {FRACTION:g} of a stage above its anode",
+            "auxiliary": "nfet_01v8_lvt, the top stage's second deep n-well on an auxiliary stage"}[kind]
     lines = [TITLE,
-             f"* {stages} stages of nfet_01v8_lvt W {width:g} um L {length:g} um in {fingers(width)} "
+             f"* {stages} stages of {what} W {width:g} um L {length:g} um in {fingers(width)} "
              f"fingers; pump and storage arrays of {units} units of {UNIT:g} um by {UNIT:g} um",
              f".subckt {cell} RF OUT GND"]
+    if kind in ("isolated", "compensated", "auxiliary"):
+        well, deep = equivalent_areas(width, length, ratios)
+    if kind == "pfet":
+        nwell = nwell_area(width, length, ratios)
     anode = "GND"
     for k in range(1, stages + 1):
         pump, cathode = f"P{k}", "OUT" if k == stages else f"O{k}"
         lines.append(f"* stage {k}")
         for label, (a, c) in ((f"A{k}", (anode, pump)), (f"B{k}", (pump, cathode))):
-            lines += [
-                device(label, a, c, width, length),
-                f"XJ{label} {a} OUT GND {junction.NAME} area={well:.6g}",
-                f"XD{label} GND OUT {PS2DN} area={deep:.6g} perim=0",
-            ]
+            if kind in ("isolated", "auxiliary"):
+                lines.append(device(label, a, c, width, length))
+            elif kind == "substrate":
+                lines += [device(label, a, c, width, length, body=f"S{label}"), f"VB{label} S{label} GND 0"]
+            elif kind == "pfet":
+                lines += [device(label, a, c, width, length, kind),
+                          f"XW{label} {c} GND {junction.WELL} area={nwell:.6g}"]
+            else:
+                lines += compensated(label, a, c, width, length, units, k, stages)
+            if kind in ("isolated", "compensated", "auxiliary"):
+                tie = "AUX" if kind == "auxiliary" and label == f"B{stages}" else "OUT"
+                lines += [f"XJ{label} {a} {tie} GND {junction.NAME} area={well:.6g}",
+                          f"XD{label} GND {tie} {PS2DN} area={deep:.6g} perim=0"]
         lines += [f"XCP{k}_{u} RF {pump} {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, units + 1)]
         lines.append(f"CBP{k} {pump} GND {bottom:.6g}f")
+        if extra_pump_ff:
+            lines.append(f"CXP{k} {pump} GND {extra_pump_ff:.6g}f")
         lines += [f"XCS{k}_{u} {cathode} GND {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, units + 1)]
         anode = cathode
+    if kind == "auxiliary":
+        lines += auxiliary(length, ratios)
+    if output_units:
+        lines.append("* output array")
+        lines += [f"XCO_{u} OUT GND {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, output_units + 1)]
     lines += [f".ends {cell}", ""]
     return "\n".join(lines)
 
 
-def write(folder=FOLDER):
+def auxiliary(length, ratios):
+    """A small stage from OUT to AUX, pumped from RF, whose deep n-wells sit on AUX."""
+    well, deep = equivalent_areas(AUX_WIDTH, length, ratios)
+    bottom = bottom_plate_ff(AUX_UNITS)
+    lines = [f"* auxiliary stage: nfet_01v8_lvt W {AUX_WIDTH:g} um, {AUX_UNITS} units each array"]
+    for label, (a, c) in (("AX", ("OUT", "PX")), ("BX", ("PX", "AUX"))):
+        lines += [device(label, a, c, AUX_WIDTH, length),
+                  f"XJ{label} {a} AUX GND {junction.NAME} area={well:.6g}",
+                  f"XD{label} GND AUX {PS2DN} area={deep:.6g} perim=0"]
+    lines += [f"XCPX_{u} RF PX {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, AUX_UNITS + 1)]
+    lines.append(f"CBPX PX GND {bottom:.6g}f")
+    lines += [f"XCSX_{u} AUX GND {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, AUX_UNITS + 1)]
+    return lines
+
+
+def compensated(label, anode, cathode, width, length, units, stage, stages):
+    """A device whose gate sits FRACTION of a stage above its anode.
+
+    The first device of a stage takes its bias between its anode and the stage's output, both
+    DC nodes. The second takes it between its pump node and the next stage's, which swing
+    together, so its gate follows its anode. A bypass array of the pump array's size holds each
+    gate to its anode, its bottom plate on the gate. The top stage's second device has no node
+    above it and stays diode-connected.
+    """
+    if label.startswith("B") and stage == stages:
+        return [device(label, anode, cathode, width, length)]
+    upper = f"O{stage}" if stage < stages else "OUT"
+    if label.startswith("B"):
+        upper = f"P{stage + 1}"
+    gate = f"G{label}"
+    lower_um = DIVIDER_UM * FRACTION
+    lines = [device(label, anode, cathode, width, length, gate=gate),
+             f"XR{label}a {anode} {gate} GND {RESISTOR} l={lower_um:.6g}",
+             f"XR{label}b {gate} {upper} GND {RESISTOR} l={DIVIDER_UM - lower_um:.6g}"]
+    lines += [f"XCG{label}_{u} {anode} {gate} {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, units + 1)]
+    lines.append(f"CBG{label} {gate} GND {bottom_plate_ff(units):.6g}f")
+    return lines
+
+
+# the other kinds of diode run at the lengths and sizes that their table needs
+VARIANT_STAGES = (2, 3, 4, 5)
+VARIANT_WIDTHS = (10.0, 20.0, 40.0, 80.0)
+VARIANT_LENGTH = {"substrate": 0.3, "pfet": PFET_LENGTH, "compensated": 0.3}
+COMPENSATED_POINTS = ((2, 40.0), (3, 20.0))
+AUXILIARY_POINTS = ((2, 40.0, 0.3),)
+
+
+def sizes_path(kind="isolated", folder=FOLDER):
+    return folder / ("sizes.csv" if kind in ("isolated", "auxiliary") else f"sizes_{kind}.csv")
+
+
+def variant_points(kind):
+    if kind == "isolated":
+        return [(stages, width, length) for length in LENGTHS for width in WIDTHS for stages in STAGES]
+    if kind == "compensated":
+        return [(stages, width, VARIANT_LENGTH[kind]) for stages, width in COMPENSATED_POINTS]
+    if kind == "auxiliary":
+        return list(AUXILIARY_POINTS)
+    return [(stages, width, VARIANT_LENGTH[kind]) for width in VARIANT_WIDTHS for stages in VARIANT_STAGES]
+
+
+def write(folder=FOLDER, kinds=KINDS):
     folder.mkdir(parents=True, exist_ok=True)
     ratios = perimeter_ratios()
     rows = []
-    for length in LENGTHS:
-        for width in WIDTHS:
-            node_ff, unit_ff = node_capacitance(width, length, ratios)
-            units = pump_units(node_ff, unit_ff)
-            bottom = bottom_plate_ff(units)
-            rows.append({"width_um": width, "length_um": length, "fingers": fingers(width),
-                         "node_ff": f"{node_ff:.2f}", "bottom_plate_ff": f"{bottom:.2f}",
-                         "unit_ff": f"{unit_ff:.2f}", "units": units,
-                         "pump_ratio": f"{units * unit_ff / (node_ff + bottom):.2f}"})
-            for stages in STAGES:
-                text = typed(stages, width, length, units, ratios)
-                (folder / f"{name(stages, width, length)}.spice").write_text(text)
-    with open(folder / "sizes.csv", "w", newline="") as handle:
-        handle.write("# written by study/netlists.py; pump node capacitance over three corners\n")
-        table = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        table.writeheader()
-        table.writerows(rows)
+    for kind in kinds:
+        if kind == "auxiliary":
+            # the auxiliary stage changes no pump node, so the isolated sizing stands
+            with open(sizes_path(kind, folder)) as handle:
+                table = {(float(row["width_um"]), float(row["length_um"])): int(row["units"])
+                         for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
+            for stages, width, length in variant_points(kind):
+                text = typed(stages, width, length, table[(width, length)], ratios, kind)
+                (folder / f"{name(stages, width, length, kind)}.spice").write_text(text)
+            continue
+        sizes = {}
+        for stages, width, length in variant_points(kind):
+            if (width, length) not in sizes:
+                node_ff, unit_ff = node_capacitance(width, length, ratios, kind)
+                units = pump_units(node_ff, unit_ff)
+                bottom = bottom_plate_ff(units)
+                sizes[(width, length)] = {
+                    "width_um": width, "length_um": length, "fingers": fingers(width),
+                    "node_ff": f"{node_ff:.2f}", "bottom_plate_ff": f"{bottom:.2f}",
+                    "unit_ff": f"{unit_ff:.2f}", "units": units,
+                    "pump_ratio": f"{units * unit_ff / (node_ff + bottom):.2f}"}
+            text = typed(stages, width, length, sizes[(width, length)]["units"], ratios, kind)
+            (folder / f"{name(stages, width, length, kind)}.spice").write_text(text)
+        with open(sizes_path(kind, folder), "w", newline="") as handle:
+            what = "" if kind == "isolated" else f" of the {kind} diode"
+            handle.write(f"# written by study/netlists.py; pump node capacitance{what} over three corners\n")
+            table = csv.DictWriter(handle, fieldnames=list(next(iter(sizes.values()))))
+            table.writeheader()
+            table.writerows(sizes.values())
+        rows += [dict(row, kind=kind) for row in sizes.values()]
     return rows
 
 
-if __name__ == "__main__":
-    for row in write():
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--kinds", nargs="+", choices=KINDS, default=list(KINDS))
+    args = parser.parse_args(argv)
+    for row in write(kinds=args.kinds):
         print(" ".join(f"{key}={value}" for key, value in row.items()))
-    sys.exit(0)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

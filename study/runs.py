@@ -18,6 +18,7 @@ COARSE_WINDOW = 20
 RAMP = 10
 AMPLITUDE_LOW = 0.5
 AMPLITUDE_HIGH = 1.1
+AMPLITUDE_FLOOR = 0.1
 COARSE_STEP_DB = 0.6
 FINE_STEP_DB = 0.2
 FINE_BELOW_DB = 0.4
@@ -70,7 +71,7 @@ def staircase(levels, steps):
     return " ".join(f"{t:.9e} {value:.9g}" for t, value in unique)
 
 
-def control(steps, stages, into):
+def control(steps, stages, into, kind="isolated"):
     """Control block that runs the transient once and reports every step.
 
     Averages of the output and junction currents are measured on the simulator's own time
@@ -78,15 +79,16 @@ def control(steps, stages, into):
     second window is written to stepK.dat for the fundamentals.
     """
     tstep = PERIOD / SAMPLES_PER_CYCLE
-    top = [f"i(v.xrect.xja{stages}.vsense)", f"i(v.xrect.xjb{stages}.vsense)"]
     lines = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
              f"tran {tstep:.9e} {steps[-1][2] * PERIOD:.9e} 0 {MAX_STEP:.9e}",
-             f"let junction = {' + '.join(top)}", f"let into = {into}"]
+             f"let junction = {' + '.join(netlists.probes(stages, kind))}",
+             f"let whole = {' + '.join(netlists.probes(stages, kind, top=False))}", f"let into = {into}"]
     for k, (_, first, end) in enumerate(steps):
         middle = (first + end) / 2
         lines += [f"meas tran d{k}a avg i(vhold) from={first * PERIOD:.9e} to={middle * PERIOD:.9e}",
                   f"meas tran d{k}b avg i(vhold) from={middle * PERIOD:.9e} to={end * PERIOD:.9e}",
-                  f"meas tran j{k} avg junction from={middle * PERIOD:.9e} to={end * PERIOD:.9e}"]
+                  f"meas tran j{k} avg junction from={middle * PERIOD:.9e} to={end * PERIOD:.9e}",
+                  f"meas tran w{k} avg whole from={middle * PERIOD:.9e} to={end * PERIOD:.9e}"]
     lines += ["linearize v(rf) into"]
     for k, (_, first, end) in enumerate(steps):
         low, high = (first + end) // 2 * SAMPLES_PER_CYCLE, end * SAMPLES_PER_CYCLE
@@ -149,7 +151,8 @@ def step(folder, log, k):
     into = [row[2] for row in rows]
     before, current = measured(log, f"d{k}a"), measured(log, f"d{k}b")
     figures = {"amplitude": abs(methods.fundamental(times, pin)), "current": current, "before": before,
-               "junction": measured(log, f"j{k}"), "settled": methods.settled(before, current)}
+               "junction": measured(log, f"j{k}"), "whole": measured(log, f"w{k}"),
+               "settled": methods.settled(before, current)}
     try:
         figures["admittance"] = methods.admittance(times, pin, into)
     except methods.NoFigure:
@@ -163,41 +166,54 @@ def finished(lines, folder, steps):
     return [step(folder, log, k) for k in range(complete(steps, stopped))]
 
 
-def netlist_path(stages, width, length):
-    path = netlists.FOLDER / f"{netlists.name(stages, width, length)}.spice"
+def netlist_path(stages, width, length, kind="isolated"):
+    path = netlists.FOLDER / f"{netlists.name(stages, width, length, kind)}.spice"
     if not path.is_file():
         raise FileNotFoundError(f"no netlist {path.name}; run python -m study.netlists")
     return path
 
 
-def head(title, corner, stages, width, length, folder):
-    """Title, models, the corner's tub subcircuit written into folder, and the rectifier."""
+def head(title, corner, stages, width, length, folder, kind="isolated", extra=(), netlist=None):
+    """Title, models, the corner's tub and well subcircuits written into folder, and the rectifier.
+
+    netlist, a (path, cell) pair, stands in for the study's typed netlist of the point, and
+    extra lines follow the rectifier's instance.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tub.spice").write_text(junction.subcircuit(junction.measure(corner)))
-    cell = netlists.name(stages, width, length)
+    (folder / "tub.spice").write_text(junction.subcircuit(junction.measure(corner)) + "\n"
+                                      + junction.well_subcircuit(junction.measure(corner, junction.WELL_MODEL)))
+    path, cell = netlist or (netlist_path(stages, width, length, kind), netlists.name(stages, width, length, kind))
     return [f"* {title}", corners.header(corner), f".include {folder.resolve() / 'tub.spice'}",
-            f".include {netlist_path(stages, width, length)}", f"Xrect rf out 0 {cell}"]
+            f".include {path}", f"Xrect rf out 0 {cell}", *extra]
 
 
-def amplitude_staircase(corner, stages, width, length, folder, levels, settle=SETTLE, window=WINDOW):
+def amplitude_staircase(corner, stages, width, length, folder, levels, settle=SETTLE, window=WINDOW,
+                        **bench):
     """Output held at 1.0 V and the pin amplitude stepped; per step the measured pin amplitude,
     output current, admittance, top-stage junction current and whether the output had settled."""
     steps = schedule(len(levels), settle, window)
-    lines = head("amplitude staircase, output held at 1.0 V", corner, stages, width, length, folder)
+    lines = head("amplitude staircase, output held at 1.0 V", corner, stages, width, length, folder, **bench)
     lines += [f"Vamp amp 0 pwl({staircase(levels, steps)})",
               f"Brf rf 0 v = v(amp) * sin({2 * math.pi * methods.FREQUENCY:.10g} * time)"]
-    lines += hold(methods.OUTPUT_VOLTAGE) + control(steps, stages, "-i(brf)")
+    lines += hold(methods.OUTPUT_VOLTAGE) + control(steps, stages, "-i(brf)", bench.get("kind", "isolated"))
     return finished(lines, folder, steps)
 
 
-def located(corner, stages, width, length, folder):
+def located(corner, stages, width, length, folder, **bench):
     """Two passes of the amplitude staircase: coarse steps find the 2 uA bracket, and fine steps
     from just below it to well above it, where start-up operates, give the figures."""
     folder = pathlib.Path(folder)
-    coarse = amplitude_staircase(corner, stages, width, length, folder / "coarse",
-                                 amplitudes(AMPLITUDE_LOW, AMPLITUDE_HIGH, COARSE_STEP_DB),
-                                 COARSE_SETTLE, COARSE_WINDOW)
+    low = AMPLITUDE_LOW
+    while True:
+        coarse = amplitude_staircase(corner, stages, width, length, folder / "coarse",
+                                     amplitudes(low, AMPLITUDE_HIGH, COARSE_STEP_DB),
+                                     COARSE_SETTLE, COARSE_WINDOW, **bench)
+        # a rectifier that gives 2 uA below the lowest level starts again an octave lower
+        if coarse and coarse[0]["current"] >= methods.LOAD_CURRENT and low / 2 >= AMPLITUDE_FLOOR:
+            low /= 2
+            continue
+        break
     index, _, _ = methods.crossing([step["amplitude"] for step in coarse],
                                    [step["current"] for step in coarse])
     # near the bracket the chain conducts weakly and settles slowly
@@ -205,7 +221,7 @@ def located(corner, stages, width, length, folder):
     levels = amplitudes(base * 10 ** (-FINE_BELOW_DB / 20), near, FINE_STEP_DB)
     levels += amplitudes(levels[-1], base * 10 ** (FINE_ABOVE_DB / 20), ABOVE_STEP_DB)[1:]
     settles = [NEAR_SETTLE if level <= near * (1 + 1e-9) else SETTLE for level in levels]
-    return amplitude_staircase(corner, stages, width, length, folder / "fine", levels, settles)
+    return amplitude_staircase(corner, stages, width, length, folder / "fine", levels, settles, **bench)
 
 
 def source_lines(design):
@@ -219,14 +235,15 @@ def source_lines(design):
     return lines
 
 
-def startup_staircase(corner, stages, width, length, design, folder, level_dbm=methods.STARTUP_DBM):
+def startup_staircase(corner, stages, width, length, design, folder, level_dbm=methods.STARTUP_DBM, **bench):
     """level_dbm through the network with the output held at each start-up voltage; per step the
     output current, top-stage junction current and whether it had settled."""
     steps = schedule(len(STARTUP_VOLTAGES), STARTUP_SETTLE)
-    lines = head("start-up staircase through the boost network", corner, stages, width, length, folder)
+    lines = head("start-up staircase through the boost network", corner, stages, width, length, folder, **bench)
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(level_dbm):.9g} {methods.FREQUENCY:g})"]
     lines += source_lines(design)
-    lines += hold(f"pwl({staircase(STARTUP_VOLTAGES, steps)})") + control(steps, stages, "i(lboost)")
+    lines += hold(f"pwl({staircase(STARTUP_VOLTAGES, steps)})") + control(steps, stages, "i(lboost)",
+                                                                          bench.get("kind", "isolated"))
     return [dict(figures, voltage=voltage)
             for figures, voltage in zip(finished(lines, folder, steps), STARTUP_VOLTAGES)]
 

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -57,3 +58,17 @@ def test_subcircuit_carries_the_fit():
 def test_bad_junction_output_fails(text, words):
     with pytest.raises(RuntimeError, match=words):
         junction.parse(text)
+
+
+def test_well_current_to_ground_against_the_fitted_law(tmp_path):
+    # a reverse-biased well loses I0 to ground; a forward-biased one draws I0 (exp(-V / a) - 1) from it
+    text = junction.well_subcircuit(junction.parse(output()))
+    deck = tmp_path / "deck.spice"
+    deck.write_text("\n".join([
+        "* well subcircuit", text, "Vw w 0 1.0", "Xw w 0 study_well area=100", ".control",
+        "op", 'echo "reverse = $&i(v.xw.vsense)"', "alter vw dc=-0.4", "op",
+        'echo "forward = $&i(v.xw.vsense)"', ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = dict(re.findall(r"^(reverse|forward) = (\S+)$", done.stdout, re.MULTILINE))
+    assert float(found["reverse"]) == pytest.approx(100 * 3e-23, rel=2e-3)
+    assert float(found["forward"]) == pytest.approx(-100 * 3e-23 * (math.exp(0.4 / 0.0217) - 1), rel=2e-2)

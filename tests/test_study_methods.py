@@ -145,6 +145,57 @@ def test_network_refuses_a_load_that_absorbs_nothing():
         methods.network(-1e-4, 1e-3)
 
 
+# one network held over corners
+@pytest.mark.parametrize("b_ff", [0.0, 600.0])
+def test_matched_network_needs_absorbed_over_efficiency(b_ff):
+    g, b = 1e-4, 2 * math.pi * F * b_ff * 1e-15
+    design = methods.network(g, b)
+    amplitude = 0.8
+    absorbed = 0.5 * amplitude ** 2 * g
+    assert methods.required_power(design, g, b, amplitude) == pytest.approx(absorbed / design["efficiency"],
+                                                                            rel=1e-9)
+
+
+def test_series_inductor_into_a_resistor_against_hand_figure():
+    # hand: Vs = V (1 + G (50 + R + jX)); X = 2 pi 868 MHz 100 nH = 545.38 ohm, R = X / 20 = 27.27 ohm
+    design = methods.held("L", 100e-9, 0.0)
+    assert design["resistance_ohm"] == pytest.approx(27.269, abs=1e-3)
+    vs = complex(1 + 77.269e-3, 545.38e-3)
+    assert methods.required_power(design, 1e-3, 0.0, 1.0) == pytest.approx(abs(vs) ** 2 / 400, rel=1e-4)
+
+
+@pytest.mark.parametrize("shift", [0.8, 1.25])
+def test_detuned_network_needs_more_power_either_way(shift):
+    omega = 2 * math.pi * F
+    g, b = 1e-4, omega * 200e-15
+    design = methods.network(g, b)
+    tuned = methods.required_power(design, g, b, 0.8)
+    held = methods.held(design["form"], design["inductor_h"], design["shunt_f"] + design["source_shunt_f"])
+    assert methods.required_power(held, g, b, 0.8) == pytest.approx(tuned, rel=1e-9)
+    assert methods.required_power(held, g, b * shift, 0.8) > tuned * 1.01
+
+
+def test_held_pi_network_puts_its_capacitor_at_the_source():
+    omega = 2 * math.pi * F
+    g, b = 1e-4, omega * 0.6e-12
+    design = methods.network(g, b)
+    held = methods.held("pi", design["inductor_h"], design["source_shunt_f"])
+    assert held["shunt_f"] == 0 and held["source_shunt_f"] == design["source_shunt_f"]
+    assert methods.input_impedance(held, g, b) == pytest.approx(complex(50, 0), abs=1e-6)
+
+
+@pytest.mark.parametrize("form, inductor, capacitor", [("T", 1e-7, 1e-12), ("L", 0.0, 1e-12),
+                                                       ("pi", 1e-7, -1e-15)])
+def test_held_network_refuses_what_is_no_network(form, inductor, capacitor):
+    with pytest.raises(methods.NoFigure):
+        methods.held(form, inductor, capacitor)
+
+
+def test_required_power_refuses_a_load_that_absorbs_nothing():
+    with pytest.raises(methods.NoFigure, match="conductance"):
+        methods.required_power(methods.held("L", 1e-7, 0.0), 0.0, 1e-4, 0.8)
+
+
 def test_available_power_level():
     assert methods.dbm(1e-3) == pytest.approx(0.0)
     assert methods.source_amplitude(-12) == pytest.approx(math.sqrt(400 * 10 ** -4.2))

@@ -1,0 +1,46 @@
+* written by study/netlists.py from gwarn's geometry; edit the script, not this file
+* 3 stages of pfet_01v8_lvt with its n-well at the cathode W 20 um L 0.35 um in 4 fingers; pump and storage arrays of 4 units of 12 um by 12 um
+.subckt rect_pfet_n3_w20_l0p35 RF OUT GND
+* stage 1
+XA1 P1 P1 GND P1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XWA1 P1 GND study_well area=206.564
+XB1 O1 O1 P1 O1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XWB1 O1 GND study_well area=206.564
+XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_4 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP1 P1 GND 16.5085f
+XCS1_1 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_2 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 2
+XA2 P2 P2 O1 P2 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XWA2 P2 GND study_well area=206.564
+XB2 O2 O2 P2 O2 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XWB2 O2 GND study_well area=206.564
+XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_4 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP2 P2 GND 16.5085f
+XCS2_1 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_2 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_3 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_4 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 3
+XA3 P3 P3 O2 P3 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XWA3 P3 GND study_well area=206.564
+XB3 OUT OUT P3 OUT sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XWB3 OUT GND study_well area=206.564
+XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_4 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP3 P3 GND 16.5085f
+XCS3_1 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_2 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_3 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_4 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+.ends rect_pfet_n3_w20_l0p35

@@ -1,0 +1,40 @@
+* written by study/netlists.py from gwarn's geometry; edit the script, not this file
+* 2 stages of nfet_01v8_lvt with its body on the substrate W 40 um L 0.3 um in 8 fingers; pump and storage arrays of 6 units of 12 um by 12 um
+.subckt rect_sub_n2_w40_l0p3 RF OUT GND
+* stage 1
+XA1 GND GND P1 SA1 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
+VBA1 SA1 GND 0
+XB1 P1 P1 O1 SB1 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
+VBB1 SB1 GND 0
+XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_4 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_5 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_6 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP1 P1 GND 22.9516f
+XCS1_1 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_2 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_5 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_6 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 2
+XA2 O1 O1 P2 SA2 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
+VBA2 SA2 GND 0
+XB2 P2 P2 OUT SB2 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
+VBB2 SB2 GND 0
+XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_4 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_5 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_6 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP2 P2 GND 22.9516f
+XCS2_1 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_2 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_3 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_4 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_5 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_6 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+.ends rect_sub_n2_w40_l0p3

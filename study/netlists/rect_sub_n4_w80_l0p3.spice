@@ -1,0 +1,124 @@
+* written by study/netlists.py from gwarn's geometry; edit the script, not this file
+* 4 stages of nfet_01v8_lvt with its body on the substrate W 80 um L 0.3 um in 16 fingers; pump and storage arrays of 12 units of 12 um by 12 um
+.subckt rect_sub_n4_w80_l0p3 RF OUT GND
+* stage 1
+XA1 GND GND P1 SA1 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBA1 SA1 GND 0
+XB1 P1 P1 O1 SB1 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBB1 SB1 GND 0
+XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_4 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_5 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_6 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_7 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_8 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_9 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_10 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_11 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP1_12 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP1 P1 GND 42.2808f
+XCS1_1 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_2 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_5 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_6 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_7 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_8 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_9 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_10 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_11 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS1_12 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 2
+XA2 O1 O1 P2 SA2 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBA2 SA2 GND 0
+XB2 P2 P2 O2 SB2 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBB2 SB2 GND 0
+XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_4 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_5 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_6 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_7 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_8 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_9 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_10 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_11 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP2_12 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP2 P2 GND 42.2808f
+XCS2_1 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_2 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_3 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_4 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_5 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_6 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_7 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_8 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_9 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_10 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_11 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS2_12 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 3
+XA3 O2 O2 P3 SA3 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBA3 SA3 GND 0
+XB3 P3 P3 O3 SB3 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBB3 SB3 GND 0
+XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_4 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_5 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_6 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_7 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_8 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_9 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_10 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_11 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP3_12 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP3 P3 GND 42.2808f
+XCS3_1 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_2 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_3 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_4 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_5 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_6 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_7 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_8 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_9 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_10 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_11 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS3_12 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* stage 4
+XA4 O3 O3 P4 SA4 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBA4 SA4 GND 0
+XB4 P4 P4 OUT SB4 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
+VBB4 SB4 GND 0
+XCP4_1 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_2 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_3 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_4 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_5 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_6 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_7 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_8 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_9 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_10 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_11 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCP4_12 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+CBP4 P4 GND 42.2808f
+XCS4_1 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_2 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_3 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_4 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_5 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_6 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_7 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_8 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_9 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_10 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_11 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCS4_12 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+.ends rect_sub_n4_w80_l0p3
