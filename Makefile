@@ -56,10 +56,22 @@ $(VENV)/study-installed: $(VENV)/installed
 	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test,study]"
 	touch $@
 
+# the sweep at ss_cold, its leading points at tt and ff_hot, the body and device variants, the
+# chosen design, its layout budget and the efficiency against width, then the checks and pages;
+# the budget takes the chosen design from study/results/chosen.toml
+
 study: $(VENV)/study-installed
 	$(PY) -m study.netlists
 	$(PY) -m study.sweep --jobs $(STUDY_JOBS)
+	$(PY) -m study.sweep --corner tt --leading --jobs $(STUDY_JOBS)
+	$(PY) -m study.sweep --corner ff_hot --leading --jobs $(STUDY_JOBS)
+	$(PY) -m study.variants --kinds isolated substrate pfet compensated --jobs $(STUDY_JOBS)
+	$(PY) -m study.variants --kinds auxiliary --jobs $(STUDY_JOBS)
+	$(PY) -m study.chosen --jobs $(STUDY_JOBS)
+	$(PY) -m study.budget --part budget --jobs $(STUDY_JOBS)
+	$(PY) -m study.budget --part width --jobs $(STUDY_JOBS)
 	$(PY) -m study.crosscheck
+	$(PY) -m study.crosscheck --stages 2 --width 40 --length 0.3 --corner ff_hot --held
 	$(PY) -m study.report
 
 study-point: $(VENV)/installed

@@ -31,9 +31,11 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - Each study point is scored by quasi-static start-up at -12 dBm at
        ss_cold, with sensitivity as a constraint. The network is matched at
        the start-up operating point.
-     - The start-up column of the study at ss_cold (*Stage and size study*).
-       The margins of the chosen design on both rows at ss_cold are not built
-       yet.
+     - The start-up column of the study at ss_cold, and the chosen design
+       of *Stage and size study*, chosen by its slowest start-up over the
+       three corners with the held network: 107.4 us of margin on start-up
+       and 2.17 dB on sensitivity at ss_cold, at schematic level
+       (``python -m study.chosen``).
    * - 2
      - The quasi-static start-up returns a finite time when the net charging
        current turns negative. For a rectifier that gives 1.9 uA at 1.0 V,
@@ -55,10 +57,11 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - L and C are centred on the admittance of the extracted netlist at
        ss_cold. The study reports the loss per 10 fF at the RF pin as a
        layout budget.
-     - The pin-capacitance figure of the study, and the centring run on the
-       extracted netlist with its 0.5 dB agreement check, recorded in the
-       rectifier datasheet. Not built yet. The stage and size study and the
-       rectifier block with its datasheet bring them.
+     - The layout budget of the study (``python -m study.budget``): 10 fF at
+       the RF pin costs 0.25 dB with the network held and at most 0.03 dB
+       with it centred afresh. The centring run on the extracted netlist
+       with its 0.5 dB agreement check, recorded in the rectifier datasheet,
+       is not built yet. The rectifier block with its datasheet brings it.
    * - 4
      - The fallback network (shunt inductor, series capacitor) costs about
        2 dB against a retuned series inductor when the input capacitance
@@ -81,10 +84,9 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        auxiliary bias where its loss exceeds 5 % of the load at ff_hot. A
        long-form run adds the junctions to the extracted netlist and compares
        every figure.
-     - The body-connection table of the study with its junction losses, and
-       the long-form junction run at three corners. Not built yet. The stage
-       and size study and the long-form junction run on the extracted
-       rectifier netlist bring them.
+     - The body and device table of the study with its junction currents to
+       ground (``python -m study.variants``). The long-form junction run at
+       three corners on the extracted rectifier netlist is not built yet.
    * - 6
      - The guard-ring rule passes an isolated nfet whose n-tap ring is deleted
        while its n-well stays, because the gate still lies inside a closed
@@ -137,7 +139,11 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        node. The quasi-static argument rests on settling time (about 2 us
        against a ramp of up to 200 us).
      - The pump ratio of the Dickson stage, at least 10 at every corner in
-       the project's row pump_ratio of signoff/primitives.toml. Quasi-static
+       the project's row pump_ratio of signoff/primitives.toml. The output
+       array of the chosen design, sized from the last device's 63.2 fF of
+       feedthrough at 0.983 V, with the ripple run at -12 dBm into 500 kohm
+       at every corner (``python -m study.chosen``): 57.8 to 61.8 mV over the
+       three corners without it, 18.8 to 20.0 mV with it. Quasi-static
        against full-transient start-up at tt and ff_hot, recorded, is not
        built yet. The startup bench of the rectifier brings it in its short
        and long forms.
@@ -161,7 +167,10 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - The study's netlists draw each tub's junction current from its p-well
        to ground, and the sweep reports the top stage's share at the
        sensitivity point and over start-up (*Stage and size study*). The 5 %
-       test at ff_hot and the long-form junction run are not built yet.
+       test at ff_hot (``python -m study.chosen`` on the ff_hot rows): 9.53 %
+       over start-up for the chosen point, so it takes the auxiliary stage,
+       with which the share is 0.11 %. The long-form junction run is not
+       built yet.
 
 Figure that did not hold
 ------------------------

@@ -7,9 +7,10 @@ RF amplitude at which the rectifier delivers 2 uA at 1.0 V, designs the boost
 network for the admittance there and reports the available power at the 50 ohm
 port (``pin_dbm``). It also reports the quasi-static start-up time into 1 nF and
 500 kohm at -12 dBm through a network centred at the start-up operating point
-(``startup_us``). This page holds the sweep at ss_cold. The other corners, the
-body and device comparison, the threshold-compensated stage and the chosen
-design are not built yet and stand under ``plan:study`` in signoff/pending.
+(``startup_us``). This page holds the sweep at ss_cold, the leading points at
+tt and ff_hot with one network held over all three corners, the body and
+device comparison, a threshold-compensated stage, the top-stage junction test,
+the layout budget, the efficiency against width and the chosen design.
 
 Netlists
 --------
@@ -190,3 +191,308 @@ the plots below compare trends with the paper's text.
    ``python -m study.report``.
 
 .. include:: study/findings.rst
+
+Leading points at every corner
+------------------------------
+
+The leading points are every point within 1.5 dB of the best available power
+at ss_cold, and no fewer than six (``study.sweep.leading``). That gives 30
+points, all at or below -14.25 dBm. ``python -m study.sweep --corner tt
+--leading`` and ``--corner ff_hot --leading`` ran them, in 7.8 min and 7.0 min
+on 8 cores, and added their rows to study/results/sweep.csv beside the ss_cold
+rows.
+
+One network per point
+~~~~~~~~~~~~~~~~~~~~~
+
+A tag holds one boost network, so each point takes the L and C centred at its
+start-up operating point at ss_cold and holds them at every corner, for
+sensitivity and for start-up. The held network is the ss_cold row's
+``network_form``, ``network_inductor_nh`` and ``network_shunt_pf``. With the
+network held, the sensitivity figure (``pin_fixed_dbm``) is the available
+power that gives the sensitivity amplitude at the rectifier's measured
+admittance, worked back through the held network's shunt capacitor and lossy
+inductor (``study.methods.required_power``). The start-up figure
+(``startup_fixed_us``) drives -12 dBm through the held network. The columns
+without ``fixed`` keep the network designed at each corner. The detuning loss
+is the held figure less the corner's own:
+
+* Sensitivity: 0.48 to 1.56 dB at ss_cold, 0.60 to 1.52 dB at tt and 0.80 to
+  1.91 dB at ff_hot over the 30 points. At ss_cold the loss is that of a
+  network centred for start-up and used at the sensitivity point.
+* Start-up: zero at ss_cold, where both are one network, and -12.9 to -3.0 us
+  at tt and -6.5 to +1.4 us at ff_hot. The held network mostly starts up
+  faster than the corner's own, because the own network is centred where the
+  net charging current is least, and not where the time is least.
+
+With the held network, the best sensitivity at ss_cold is -14.39 dBm (3 stages,
+W 20 um, L 0.3 um), and 2 stages of W 40 um and L 0.3 um give -14.19 dBm. Every
+leading point starts up at every corner. The slowest is 6 stages of W 5 um and
+L 0.3 um, at 281.0 us at ss_cold, which misses the 200 us limit.
+
+A held network can need less power than the corner's own. The own network
+matches the port to 50 ohm with the lossy inductor, and that is not the least
+loss when the inductor's resistance is a large share of 50 ohm. For the pfet
+at 2 stages of W 80 um at ff_hot (8.46 kohm, 242.5 fF, 0.4231 V), the own
+network's 86.5 nH carries 23.6 ohm and gives -16.98 dBm. The held 91.9 nH with
+0.113 pF gives -17.13 dBm from the same admittance, recomputed from the row
+with ``required_power``. The detuning loss of such a point reads negative.
+
+``make study-point STAGES=2 WIDTH=40 LENGTH=0.3 CORNER=tt`` printed
+-16.36 / -14.84 dBm and 76.82 / 72.94 us, and ``STAGES=3 WIDTH=20 LENGTH=0.3
+CORNER=ff_hot`` printed -16.87 / -15.41 dBm and 95.7 / 91.55 us, equal to their
+rows of sweep.csv.
+
+Body connections and device types
+---------------------------------
+
+``python -m study.variants`` types and runs three diodes at 2 to 5 stages and
+W of 10 to 80 um at ss_cold, and the best of each by available power at
+ss_cold again at ff_hot. Each kind holds its own network, centred at its
+start-up operating point at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Kind
+     - Netlist
+   * - isolated
+     - nfet_01v8_lvt in its isolated p-well, body at the anode, deep n-well
+       on OUT, as in the sweep, L 0.3 um.
+   * - substrate
+     - nfet_01v8_lvt with its body on the substrate through a sense source
+       to ground, no tub, L 0.3 um.
+   * - pfet
+     - pfet_01v8_lvt with its source on the anode and gate, drain and n-well
+       on the cathode. L is 0.35 um, the shortest that the kit's lvt pfet
+       takes. Each n-well's junction to the substrate is the kit's pd2nw card,
+       carried as the study's well subcircuit, which holds its fitted DC current
+       and zero-bias capacitance with the perimeter as extra area.
+
+The junction current that reaches ground is the sum over every stage, drawn as
+the study draws it. For the isolated nfet it is each tub's pw2dn current from
+the p-well to ground, for the substrate-body nfet the current of each body
+into the substrate, and for the pfet each n-well's current into the
+substrate. A
+negative share is current drawn from ground into the chain.
+
+The runs were ``python -m study.variants --kinds isolated substrate pfet
+compensated --jobs 4``, 38 runs in 22.0 min on 8 cores, and ``--kinds pfet
+auxiliary``, 20 runs in 7.6 min, which reran the pfet after its length was
+set to 0.35 um. The first table below the text gives the best point of each
+kind at ss_cold and ff_hot, and the second the swept points at ss_cold.
+
+* The substrate-body nfet is the worst. Its best, 2 stages of W 40 um, needs
+  -13.58 dBm with the held network at ss_cold against -14.19 dBm for the
+  isolated nfet, and starts up in 134.2 us against 89.4 us. Through the body
+  effect, the upper stages' thresholds rise, and beyond 3 stages or 40 um it
+  loses start-up.
+* The pfet is the best on every figure. Its best, 2 stages of W 80 um, needs
+  -14.72 dBm with the held network at ss_cold and starts up in 81.1 us. At
+  ff_hot it gives -17.13 dBm and 44.9 us. Its junction share is below 0.01 %
+  at both corners, because the n-well sits at the cathode and the pump nodes
+  seldom swing below ground.
+
+The rectifier keeps the isolated nfet. The pfet's gain at ss_cold is 0.53 dB
+and 8 us with the held network against the isolated nfet with its auxiliary
+stage (0.55 dB and 11 us against the plain stage), and both meet every row.
+The architecture, the Dickson stage signed off in the primitive library and
+the layout of the next issue all rest on the isolated nfet, and changing the
+device changes the architecture. A change would first need a design review of
+the changed plan, a pfet diode and stage in the primitive library signed off
+alone, and the pfet's area at W 80 um. This is left as a proposal, and no
+design review of it was run.
+
+Threshold-compensated stage
+---------------------------
+
+The compensated stage biases each device's gate half a stage above its anode.
+The gate sits at the middle of a divider of two xhigh_po resistors of 2700 um
+each, about 40 Mohm in all, between the device's anode and the same node one
+stage up. A MIM bypass array, as large as the pump array, holds the gate to the
+anode at RF. The top stage's second device has no node above it and stays
+diode-connected. It ran at the isolated nfet's best point, 2 stages of W 40 um
+and L 0.3 um, in the first variants run above.
+
+* ss_cold: -14.55 dBm with its own network and -14.42 dBm with the held one,
+  and 123.4 us, against -15.75 / -14.19 dBm and 89.4 us for the plain stage.
+  The held sensitivity gains 0.23 dB, and start-up loses 34 us.
+* ff_hot: -16.78 dBm with its own network, but -12.50 dBm with the network
+  held from ss_cold. With the held network it does not start up, because the
+  net charging current is -2.92e-7 A at 0.8 V.
+* The reverse current of one diode at W 40 um and L 0.3 um, gate 0.25 V
+  above its anode, is 0.22 to 0.34 nA at ss_cold against 0.0003 to 0.001 nA for the
+  plain diode, and 292 to 409 nA at ff_hot against 0.9 to 1.3 nA, over 0.25
+  to 1.0 V of reverse bias (study/results/leakage.csv, the same run).
+
+It loses the start-up row at ff_hot, so the rectifier does not adopt it, and
+no design review was run for it. A switched bias was not tried.
+
+Top-stage junction at ff_hot
+----------------------------
+
+For the isolated nfet at 2 stages, W 40 um and L 0.3 um, the top stage's tub
+current drawn to ground at ff_hot is 0.37 % of the 2 uA load at the
+sensitivity point and 9.53 % at the worst step of start-up from 0 V, both with
+the held network (sweep.csv, the ff_hot run). The start-up share exceeds the
+architecture's 5 %, so the design takes the auxiliary stage. Counted over
+every stage, the tubs draw 26.35 % of 2 uA at the worst step of start-up at
+ff_hot, and this current is already lost in every start-up figure of the
+study.
+
+The auxiliary stage is one Dickson stage of two nfet_01v8_lvt of W 5 um from
+OUT to a node AUX, each in its own isolated tub, pumped from RF through two
+12 um units, with two units from AUX to ground. The top stage's second
+device, whose p-well is the top pump node, has its deep n-well on AUX instead
+of OUT (netlist study/netlists/rect_aux_n2_w40_l0p3.spice). With it, the top
+stage's share at ff_hot is 0.013 % at the sensitivity point and 0.11 % over
+start-up, and 16.74 % over every stage, the auxiliary stage's own tubs
+counted. The loss against the plain stage, each with its own held network
+(the second variants run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pin_dbm, plain
+     - pin_dbm, auxiliary
+     - startup_us, plain
+     - startup_us, auxiliary
+   * - ss_cold
+     - -14.19
+     - -14.17
+     - 89.4
+     - 92.6
+   * - tt
+     - -14.84
+     - -14.79
+     - 72.9
+     - 74.5
+   * - ff_hot
+     - -15.04
+     - -14.79
+     - 64.8
+     - 66.7
+
+The cost is at most 0.25 dB (ff_hot) and 3.3 us (ss_cold).
+
+Layout budget
+-------------
+
+``python -m study.budget`` takes the chosen design of study/results/chosen.toml,
+2 stages of W 40 um and L 0.3 um with the auxiliary stage, adds a capacitor to
+ground at the RF pin, or at every pump node of the two stages, at ss_cold, and
+runs sensitivity and start-up with the design's network held and with a
+network centred afresh on the loaded rectifier. The run was ``python -m
+study.budget --stages 2 --width 40 --length 0.3 --kind auxiliary --part
+budget``, 9 runs in 3.4 min on 8 cores (study/results/budget.csv). Its row
+without added capacitance gives -14.17 dBm and 92.62 us, equal to the
+design's.
+
+* RF pin: 10 fF costs 0.25 dB and 12.9 us with the held network, and 30 fF
+  costs 1.37 dB and 119.1 us. At 211.7 us, that misses the 200 us limit. The
+  loss grows faster than linearly, because the held network falls further
+  off the match.
+* Pump node: 10 fF at each pump node costs 0.63 dB and 34.2 us with the held
+  network, and with 30 fF at each it no longer starts up.
+* With the network centred afresh, neither costs more than 0.03 dB or 0.4 us
+  up to 30 fF.
+
+The layout must therefore be extracted and the network centred on the
+extracted netlist at ss_cold, as finding 3 of *Design review* asks. Without
+that, 10 fF at the RF pin is the budget for a quarter of a dB.
+
+Efficiency against width
+------------------------
+
+The reference paper's Fig. 6 gives the rectifier's efficiency against diode
+area at a fixed input amplitude of 0.4 V. ``python -m study.budget`` also holds
+2 stages at tt with the output at 1.0 V, at pin amplitudes of 0.6, 0.8 and
+1.0 V, over every width and both lengths (10 runs in 0.4 min on 8 cores,
+study/results/width.csv). The efficiency is the DC power delivered at 1.0 V
+over the RF power absorbed. The nfet needs more amplitude than the paper's
+Schottky diodes before it conducts.
+
+* At 0.6 V, just above conduction, efficiency has an optimum width. At L 0.3 um
+  it falls from 28.9 % at W 10 um to 15.6 % at W 80 um, and at L 0.15 um it
+  peaks at 20.0 % at W 20 um. This is the paper's trend, where a small diode
+  gives too little forward current and a large one loses through its
+  capacitance.
+* At 0.8 and 1.0 V the efficiency is flat with width, 33.6 % to 34.4 % and
+  26.4 % to 28.7 %, because the current grows with width as fast as the
+  capacitive loss.
+
+.. figure:: study/width.png
+
+   Rectifier efficiency against device width at fixed pin amplitude, 2
+   stages, tt, output held at 1.0 V, as in the reference paper's Fig. 6. Made
+   by ``python -m study.report`` from the width run named above.
+
+Chosen design
+-------------
+
+``python -m study.chosen`` chooses the point with the fewest rows missed at the
+three corners with the held network, then the shortest start-up at its worst
+corner, then the least available power at its worst corner. That is 2 stages
+of W 40 um and L 0.3 um, in 8 fingers of 5 um, whose slowest start-up is
+89.4 us at ss_cold. The next is 2 stages of W 20 um and L 0.3 um, at 91.4 us, and
+it needs -14.27 dBm at its worst corner against -14.19 dBm. Because the
+top stage's junction share exceeds 5 % at ff_hot, it takes the auxiliary
+stage, and its figures are those of the auxiliary rows of the second variants
+run, each with the network centred at ss_cold, which is 94.17 nH and
+0.1011 pF in the L form.
+
+The output capacitor is sized from feedthrough, as finding 10 of *Design
+review* asks. The last device's capacitance from the top pump node to OUT is
+63.2 fF, the largest at biases of 1.0 to 2.5 V over the three corners, from an
+AC run. A first ripple run at -12 dBm into 500 kohm with only the top storage
+array (6 units, 1552 fF) gave 60.2, 61.8 and 57.8 mV at ss_cold, tt and
+ff_hot, over the 50 mV limit, and a largest RF amplitude of 0.983 V. With
+2 A Cf / (Cf + C) held to 25 mV, the script adds 14 units (3622 fF) as the
+output array. The second run gives the ripple below.
+
+The area estimate adds the bounding boxes of gwarn's drawn cells at these
+sizes. It is 4563 um2 for each of the two Dickson stages from ``gwarn.dickson``,
+3029 um2 for the output array from ``gwarn.mim`` and 1891 um2 for the
+auxiliary stage, 14,047 um2 in all against 100,000 um2. Buses, rings and the
+space between cells are not in it.
+
+The run was ``python -m study.chosen --jobs 3``, whose first line in
+study/results/chosen.toml gives its time. Every figure of the two tables below
+comes from chosen.toml. Its pin_dbm and startup_us are those of the
+auxiliary rows of variants.csv, and ripple_mv, vout_max_v and the efficiency
+at -12 dBm come from its ripple run.
+
+.. include:: study/chosen.rst
+
+Every row of the specification is met at schematic level with the held
+network. The least margins are 2.17 dB on sensitivity and 107.4 us on start-up,
+both at ss_cold, 29.996 mV on ripple at tt and 0.052 V on vout_max at tt.
+These are schematic figures before layout. The layout budget above gives the
+loss of layout capacitance, and the network is to be centred on the
+extracted netlist.
+
+Efficiency
+~~~~~~~~~~
+
+The harvester's efficiency, the 2 uW delivered at 1.0 V over the available
+power at the sensitivity point with the held network, is 5.23 % at ss_cold,
+6.02 % at tt and 6.03 % at ff_hot. The best of any studied point with a
+network designed for it is 7.52 % (2 stages, W 40 um, L 0.3 um, ss_cold,
+-15.75 dBm). The specification's 10 % stretch figure is missed at schematic
+level with every point studied. The study tried 2 to 7 stages, W of 5 to
+80 um and L of 0.15 and 0.3 um with the isolated nfet, the substrate-body nfet
+and the pfet at 2 to 5 stages and W of 10 to 80 um, and the compensated stage.
+The pfet's best, with a network designed for it at ss_cold, is -16.19 dBm, or
+8.32 %, and 5.93 % with the held network. The 10 % needs -16.99 dBm or less at
+every corner. The row is a stretch row of the specification, which signoff
+prints and which gates nothing, so it stands in no pending row. At -12 dBm into 500 kohm the efficiency is the load power over
+the available power, 8.73 %, 9.57 % and 8.36 % at ss_cold, tt and ff_hot.
+
+Tables of the corners, variants and budget
+------------------------------------------
+
+Written by ``python -m study.report`` from study/results.
+
+.. include:: study/corners.rst

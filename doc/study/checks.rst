@@ -54,3 +54,51 @@ a hand calculation. The runs are named below, and all were at ss_cold.
        the card's emission coefficient of 1.0791.
      - a = 21.705, 27.946 and 33.341 mV against 21.68, 27.91 and 33.30 mV at
        -40, 27 and 85 C.
+
+The figures that the corner, variant, budget and chosen-design runs added were
+compared in the same way:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Check
+     - Result
+   * - pin_fixed_dbm
+     - Full bench, ``python -m study.crosscheck --stages 2 --width 40
+       --length 0.3 --corner ff_hot --held``: the network held from ss_cold
+       (L form, 94.22 nH, 0.1335 pF), 50 ohm source, output held at 1.0 V,
+       at ff_hot, where the network is furthest from its own match.
+     - Method -15.036 dBm, bench -14.997 dBm, 0.039 dB apart against the
+       0.5 dB limit (study/results/crosscheck_held.txt).
+   * - pin_fixed_dbm with capacitance at the RF pin
+     - Recomputed with ``required_power``: the auxiliary ss_cold row of 2 stages
+       at W 40 um, L 0.3 um (0.7878 V, 48.01 kohm, 252.4 fF) with
+       2 pi f x 10 fF and 30 fF added to its susceptance, through the held
+       network.
+     - -13.924 and -12.798 dBm against the budget run's -13.92 and
+       -12.80 dBm.
+   * - pin_dbm against pin_fixed_dbm
+     - Recomputed with ``network`` and ``required_power`` from the pfet's row at
+       2 stages, W 80 um, ff_hot (8.463 kohm, 242.5 fF, 0.4231 V), where the
+       held network needs less than the corner's own.
+     - -16.983 and -17.126 dBm against the rows' -16.98 and -17.13 dBm.
+   * - ripple_mv
+     - Hand, from feedthrough: 2 A Cf / (Cf + C) with the ff_hot feedthrough
+       of 52.6 fF and A = 0.86 V, first with the storage array alone
+       (1552 fF) and then with the 14 output units added (3622 fF more).
+     - 56 mV against 57.8 mV, and 17.3 mV against 18.8 mV.
+   * - load efficiency
+     - Hand, in tests/test_study_chosen.py: 1.6 V into 500 kohm over -12 dBm
+       is 8.115 %.
+     - The function gives 8.115 %.
+   * - Leading points at tt and ff_hot
+     - Reruns with ``make study-point`` of 2 stages at W 40 um, L 0.3 um at
+       tt and 3 stages at W 20 um, L 0.3 um at ff_hot.
+     - Equal to the rows to the printed digit: -16.36 / -14.84 dBm and
+       76.82 / 72.94 us, -16.87 / -15.41 dBm and 95.7 / 91.55 us.
+   * - chosen.toml
+     - The chosen-design run twice, the second after a change to the figures
+       it writes only.
+     - Every figure equal to the printed digit.

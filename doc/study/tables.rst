@@ -581,7 +581,7 @@
      - 0.00
      - 0.00
 
-.. list-table:: Largest top-stage junction current over start-up (% of 2 uA), ss_cold
+.. list-table:: Largest top-stage junction current over start-up (% of 2 uA), ss_cold; blank where the point does not start up
    :header-rows: 1
 
    * - Stages
@@ -622,44 +622,44 @@
      - 0.0
      - 0.0
      - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-   * - 5
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-   * - 6
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-   * - 7
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
      - 
      - 0.0
      - 0.0
      - 0.0
      - 0.0
+     - 
+   * - 5
+     - 0.0
+     - 0.0
+     - 0.0
+     - 
+     - 
+     - 0.0
+     - 0.0
+     - 0.0
+     - 
+     - 
+   * - 6
+     - 0.0
+     - 0.0
+     - 
+     - 
+     - 
+     - 0.0
+     - 0.0
+     - 0.0
+     - 
+     - 
+   * - 7
+     - 0.0
+     - 0.0
+     - 
+     - 
+     - 
+     - 0.0
+     - 
+     - 
+     - 
      - 
 
 .. list-table:: Points without a start-up figure, and why
@@ -668,38 +668,38 @@
    * - Point
      - Reason
    * - 6 stages, W 20 um, L 0.15 um
-     - the start-up time moved from 330.0 us to 312.1 us between the last two windows
+     - start-up: the start-up time moved from 330.0 us to 312.1 us between the last two windows
    * - 7 stages, W 20 um, L 0.15 um
-     - the start-up time moved from 816.8 us to 660.6 us between the last two windows
+     - start-up: the start-up time moved from 816.8 us to 660.6 us between the last two windows
    * - 5 stages, W 40 um, L 0.15 um
-     - the start-up time moved from 452.1 us to 402.0 us between the last two windows
+     - start-up: the start-up time moved from 452.1 us to 402.0 us between the last two windows
    * - 6 stages, W 40 um, L 0.15 um
-     - the net charging current is -6.64e-08 A at 0.8 V
+     - start-up: the net charging current is -6.64e-08 A at 0.8 V
    * - 7 stages, W 40 um, L 0.15 um
-     - the net charging current is -4.32e-08 A at 0.4 V
+     - start-up: the net charging current is -4.32e-08 A at 0.4 V
    * - 4 stages, W 80 um, L 0.15 um
-     - the net charging current is -3.81e-07 A at 0.9 V
+     - start-up: the net charging current is -3.81e-07 A at 0.9 V
    * - 5 stages, W 80 um, L 0.15 um
-     - the net charging current is -3.26e-07 A at 0.4 V
+     - start-up: the net charging current is -3.26e-07 A at 0.4 V
    * - 6 stages, W 80 um, L 0.15 um
-     - the net charging current is -2.36e-07 A at 0.2 V
+     - start-up: the net charging current is -2.36e-07 A at 0.2 V
    * - 7 stages, W 80 um, L 0.15 um
-     - -12 dBm through a matched network meets no stepped amplitude
+     - start-up: -12 dBm through a matched network meets no stepped amplitude; no network: the start-up operating point was not found
    * - 7 stages, W 10 um, L 0.3 um
-     - the start-up time moved from 400.5 us to 371.2 us between the last two windows
+     - start-up: the start-up time moved from 400.5 us to 371.2 us between the last two windows
    * - 7 stages, W 20 um, L 0.3 um
-     - the start-up time moved from 486.7 us to 440.3 us between the last two windows
+     - start-up: the start-up time moved from 486.7 us to 440.3 us between the last two windows
    * - 5 stages, W 40 um, L 0.3 um
-     - the start-up time moved from 328.6 us to 304.9 us between the last two windows
+     - start-up: the start-up time moved from 328.6 us to 304.9 us between the last two windows
    * - 6 stages, W 40 um, L 0.3 um
-     - the net charging current is -2.08e-07 A at 1 V
+     - start-up: the net charging current is -2.08e-07 A at 1 V
    * - 7 stages, W 40 um, L 0.3 um
-     - the net charging current is -2.96e-07 A at 0.6 V
+     - start-up: the net charging current is -2.96e-07 A at 0.6 V
    * - 4 stages, W 80 um, L 0.3 um
-     - the net charging current is -3.41e-07 A at 0.9 V
+     - start-up: the net charging current is -3.41e-07 A at 0.9 V
    * - 5 stages, W 80 um, L 0.3 um
-     - the net charging current is -3.75e-07 A at 0.4 V
+     - start-up: the net charging current is -3.75e-07 A at 0.4 V
    * - 6 stages, W 80 um, L 0.3 um
-     - the net charging current is -2.32e-07 A at 0.2 V
+     - start-up: the net charging current is -2.32e-07 A at 0.2 V
    * - 7 stages, W 80 um, L 0.3 um
-     - -12 dBm through a matched network meets no stepped amplitude
+     - start-up: -12 dBm through a matched network meets no stepped amplitude; no network: the start-up operating point was not found

@@ -17,9 +17,12 @@ On a fresh machine of the project's kind these two commands do all the set-up.
 | `make check` | builds every view, runs the unit tests and signs off every configuration |
 
 The stage and size study runs outside CI. `make study` types the study's
-netlists, runs the sweep at ss_cold with one ngspice process per core, checks
-the method against a full bench and writes the tables and plots of
-doc/study.rst. It installs matplotlib from PyPI into build/venv for the plots.
+netlists, runs the sweep at ss_cold and its leading points at tt and ff_hot
+with one ngspice process per core, runs the body and device variants, chooses
+the design into study/results/chosen.toml, runs its layout budget and the
+efficiency against width, checks the method against a full bench and writes
+the tables and plots of doc/study.rst. On 8 cores it takes about 75 min. It
+installs matplotlib from PyPI into build/venv for the plots.
 `make study-point STAGES=4 WIDTH=40 LENGTH=0.15 CORNER=ss_cold` reruns one
 point and prints `pin_dbm` and `startup_us`.
 
@@ -49,7 +52,7 @@ corners that the ranges allow beyond the signed-off three, outside CI.
 | xschem/ | block schematics and symbols, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, and their scripts |
 | tests/ | unit tests, with their inputs in tests/cases |
-| study/ | the stage and size study: netlist writer and its netlists, methods, sweep, results |
+| study/ | the stage and size study: netlist writer and its netlists, methods, sweep, variants, budget, chosen design, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
 | build/ | every built view (GDS, reference netlists, sign-off runs), never committed |
