@@ -221,13 +221,9 @@ def main(argv=None):
         design = variants.held_network(next(row for row in found if row["kind"] == kind
                                             and row["corner"] == "ss_cold"
                                             and (row["stages"], row["width_um"]) == (stages, width)))
-    units = sweep.units_of(width, length)
+    sizes = netlists.sizing(width, length)
+    units, unit_ff = sizes["units"], sizes["unit_ff"]
     ratios = netlists.perimeter_ratios()
-    unit_ff = 258.68
-    with open(netlists.sizes_path()) as handle:
-        for line in handle:
-            if line.startswith(f"{width},{length},"):
-                unit_ff = float(line.split(",")[5])
 
     # first pass without an output array, for the RF amplitude that the feedthrough sees
     with multiprocessing.Pool(args.jobs) as pool:

@@ -333,6 +333,16 @@ def sizes_path(kind="isolated", folder=FOLDER):
     return folder / ("sizes.csv" if kind in ("isolated", "auxiliary") else f"sizes_{kind}.csv")
 
 
+def sizing(width, length, kind="isolated", folder=FOLDER):
+    """The row of a kind's sizes table at one width and length: pump units and unit capacitance."""
+    path = sizes_path(kind, folder)
+    with open(path) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            if float(row["width_um"]) == width and float(row["length_um"]) == length:
+                return {"units": int(row["units"]), "unit_ff": float(row["unit_ff"])}
+    raise KeyError(f"{path.name} has no W {width:g} L {length:g}")
+
+
 def variant_points(kind):
     if kind == "isolated":
         return [(stages, width, length) for length in LENGTHS for width in WIDTHS for stages in STAGES]
@@ -350,11 +360,9 @@ def write(folder=FOLDER, kinds=KINDS):
     for kind in kinds:
         if kind == "auxiliary":
             # the auxiliary stage changes no pump node, so the isolated sizing stands
-            with open(sizes_path(kind, folder)) as handle:
-                table = {(float(row["width_um"]), float(row["length_um"])): int(row["units"])
-                         for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
             for stages, width, length in variant_points(kind):
-                text = typed(stages, width, length, table[(width, length)], ratios, kind)
+                units = sizing(width, length, kind, folder)["units"]
+                text = typed(stages, width, length, units, ratios, kind)
                 (folder / f"{name(stages, width, length, kind)}.spice").write_text(text)
             continue
         sizes = {}

@@ -58,12 +58,7 @@ def leading(rows, least=LEADING_LEAST, within=LEADING_DB):
 
 
 def units_of(width, length):
-    with open(netlists.FOLDER / "sizes.csv") as handle:
-        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
-        for row in rows:
-            if float(row["width_um"]) == width and float(row["length_um"]) == length:
-                return int(row["units"])
-    raise KeyError(f"sizes.csv has no W {width} L {length}")
+    return netlists.sizing(width, length)["units"]
 
 
 def work(job):

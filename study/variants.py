@@ -1,8 +1,9 @@
 """The body and device table and the threshold-compensated stage, at ss_cold and ff_hot.
 
-Run as ``python -m study.variants [--jobs N]``. Every point of each other kind of diode runs at
-ss_cold; the best of each kind by pin_dbm, the best isolated point of sweep.csv and the
-compensated stage at that point then run at ff_hot through their own ss_cold network. The rows
+Run as ``python -m study.variants [--kinds K ...] [--jobs N]``. Every point of each other kind of
+diode runs at ss_cold; the best of each kind by pin_dbm, the best isolated point of sweep.csv and
+the compensated stage at that point then run at ff_hot through their own ss_cold network, and
+the auxiliary stage, being the chosen design's, at tt and ff_hot too. The rows
 go to study/results/variants.csv and the reverse leakage of one device to
 study/results/leakage.csv.
 """
@@ -27,14 +28,6 @@ COLUMNS = ["kind", "corner", "stages", "width_um", "length_um", "pump_units", "p
 REVERSE_VOLTS = (0.25, 0.5, 1.0)
 
 
-def units(kind, width, length):
-    with open(netlists.sizes_path(kind)) as handle:
-        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
-            if float(row["width_um"]) == width and float(row["length_um"]) == length:
-                return int(row["units"])
-    raise KeyError(f"{netlists.sizes_path(kind).name} has no W {width} L {length}")
-
-
 def folder_of(kind, corner, stages, width, length):
     return point.BUILD / "variants" / kind / corner / f"n{stages}_w{width:g}_l{length:g}"
 
@@ -42,7 +35,7 @@ def folder_of(kind, corner, stages, width, length):
 def work(job):
     kind, corner, stages, width, length, network = job
     row = {"kind": kind, "corner": corner, "stages": stages, "width_um": width, "length_um": length,
-           "pump_units": units(kind, width, length)}
+           "pump_units": netlists.sizing(width, length, kind)["units"]}
     try:
         row.update(point.evaluate(corner, stages, width, length, folder_of(kind, corner, stages, width, length),
                                   network=network, kind=kind))

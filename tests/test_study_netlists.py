@@ -114,3 +114,18 @@ def test_probes_of_top_stage_and_of_all():
 def test_unknown_kind_is_refused():
     with pytest.raises(ValueError, match="no kind"):
         netlists.name(2, 40.0, 0.3, "nokit")
+
+
+def test_sizing_reads_a_point_and_refuses_one_it_lacks(tmp_path):
+    (tmp_path / "sizes.csv").write_text(
+        "# written for this test\nwidth_um,length_um,fingers,node_ff,bottom_plate_ff,unit_ff,units,pump_ratio\n"
+        "40.0,0.3,8,110.81,22.95,258.68,6,11.60\n40.0,0.15,8,92.89,22.95,250.00,8,13.40\n")
+    assert netlists.sizing(40, 0.3, folder=tmp_path) == {"units": 6, "unit_ff": 258.68}
+    assert netlists.sizing(40.0, 0.15, "auxiliary", tmp_path) == {"units": 8, "unit_ff": 250.0}
+    with pytest.raises(KeyError):
+        netlists.sizing(20, 0.3, folder=tmp_path)
+    with pytest.raises(FileNotFoundError):
+        netlists.sizing(40, 0.3, "pfet", tmp_path)
+    (tmp_path / "sizes.csv").write_text("width_um,length_um,unit_ff,units\n40.0,0.3,258.68,six\n")
+    with pytest.raises(ValueError):
+        netlists.sizing(40, 0.3, folder=tmp_path)
