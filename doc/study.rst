@@ -458,8 +458,10 @@ sizes. It is 4563 um2 for each of the two Dickson stages from ``gwarn.dickson``,
 auxiliary stage, 14,047 um2 in all against 100,000 um2. Buses, rings and the
 space between cells are not in it.
 
-The run was ``python -m study.chosen --jobs 3``, whose first line in
-study/results/chosen.toml gives its time. Every figure of the two tables below
+The run was ``python -m study.chosen --jobs 4``, whose first line in
+study/results/chosen.toml gives its time. It also writes the auxiliary
+stage's width, finger count and units, and the rows of every array, which
+the rectifier's layout and schematic read. Every figure of the two tables below
 comes from chosen.toml. Its pin_dbm and startup_us are those of the
 auxiliary rows of variants.csv, and ripple_mv, vout_max_v and the efficiency
 at -12 dBm come from its ripple run.

@@ -99,6 +99,7 @@ compared in the same way:
      - Equal to the rows to the printed digit: -16.36 / -14.84 dBm and
        76.82 / 72.94 us, -16.87 / -15.41 dBm and 95.7 / 91.55 us.
    * - chosen.toml
-     - The chosen-design run twice, the second after a change to the figures
-       it writes only.
+     - The chosen-design run three times, the second after a change to the
+       figures it writes only, the third after it also wrote the auxiliary
+       stage's sizes and the array rows.
      - Every figure equal to the printed digit.
