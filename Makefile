@@ -4,9 +4,9 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 XSCHEM ?= xschem
 
-SCHEMATICS := dickson_stage
+SCHEMATICS := dickson_stage rectifier
 
-.PHONY: all views test check signoff-primitives signoff-rectifier crossings study study-point clean
+.PHONY: all views test check signoff-primitives signoff-rectifier crossings rectifier-sheet study study-point clean
 
 all: views signoff-rectifier
 
@@ -19,9 +19,12 @@ $(VENV)/installed: pyproject.toml
 # xschem needs a .xschem folder in HOME before it runs. With -r it keeps its messages
 # when make's output is piped, and lvs_netlist writes each schematic's top level as a
 # .subckt in the symbols' LVS format.
+# The rectifier's schematic is typed from the chosen design by xschem/rectifier.py: the copy
+# in build/xschem is what the sign-off's rebuilt check compares with the committed one.
 views: $(VENV)/installed
 	mkdir -p "$(HOME)/.xschem"
 	$(PY) -m gwarn.views build
+	$(PY) xschem/rectifier.py build/xschem/rectifier.sch
 	for cell in $(SCHEMATICS); do \
 	  rm -f build/netlist/$$cell.spice; \
 	  $(XSCHEM) -n -s -q -x -r --tcl 'set undo_type memory; set lvs_netlist 1' --rcfile xschem/xschemrc \
@@ -44,6 +47,12 @@ check: test signoff-primitives signoff-rectifier
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: views
 	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair moscap mim pump --corner $(CROSSINGS) --out build/crossings
+
+# the rectifier's datasheet figures, outside CI: extracted capacitance and netlist size
+# (C only against R and C, with one timed transient each), and the layout picture
+rectifier-sheet: views
+	$(PY) benches/extraction.py doc/rectifier/extraction.rst
+	$(PY) doc/picture.py build/gds/rectifier.gds doc/rectifier/layout.png
 
 # stage and size study, outside CI; STUDY_JOBS points run at once, one ngspice thread each
 STUDY_JOBS ?= $(shell nproc)

@@ -11,7 +11,8 @@ import re
 import subprocess
 import sys
 
-from gwarn import dickson, views
+from gwarn import dickson, rectifier
+from gwarn.tech import RuleError
 
 CELL = "dickson_stage"
 NODE = "p"
@@ -117,8 +118,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    stage = views.STAGE
     try:
+        stage = rectifier.stage_sizes(rectifier.read())
         (folder / "pump_node.cells.spice").write_text(expose(netlist.read_text()))
         tub = dickson.tub(stage["w"], stage["l"], stage["fingers"])
         (folder / "pump_node.spice").write_text(
@@ -129,7 +130,7 @@ def main():
         if run.returncode:
             raise Unreadable(f"ngspice exited with {run.returncode}")
         values = figures(run.stdout)
-    except (Unreadable, OSError, subprocess.TimeoutExpired) as error:
+    except (Unreadable, RuleError, OSError, subprocess.TimeoutExpired) as error:
         print(f"pump_node: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

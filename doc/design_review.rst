@@ -59,9 +59,12 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        layout budget.
      - The layout budget of the study (``python -m study.budget``): 10 fF at
        the RF pin costs 0.25 dB with the network held and at most 0.03 dB
-       with it centred afresh. The centring run on the extracted netlist
-       with its 0.5 dB agreement check, recorded in the rectifier datasheet,
-       is not built yet. The rectifier block with its datasheet brings it.
+       with it centred afresh. The rectifier as built carries 16.4 fF from
+       RF to GND and 19.7 fF with OUT, AUX and O1 counted as AC ground,
+       with its RF bus on metal5 over the pump arrays (*Rectifier*,
+       Extracted capacitance, ``make rectifier-sheet``). The centring run on
+       the extracted netlist with its 0.5 dB agreement check is not built
+       yet. The rectifier's benches bring it.
    * - 4
      - The fallback network (shunt inductor, series capacitor) costs about
        2 dB against a retuned series inductor when the input capacitance
@@ -85,8 +88,11 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        long-form run adds the junctions to the extracted netlist and compares
        every figure.
      - The body and device table of the study with its junction currents to
-       ground (``python -m study.variants``). The long-form junction run at
-       three corners on the extracted rectifier netlist is not built yet.
+       ground (``python -m study.variants``). On the extracted rectifier
+       Magic sees 10.5 fF to 11.9 fF of each main tub against the study's
+       34.6 fF at zero bias (*Rectifier*, Extracted capacitance). The
+       long-form junction run at three corners on the extracted rectifier
+       netlist is not built yet.
    * - 6
      - The guard-ring rule passes an isolated nfet whose n-tap ring is deleted
        while its n-well stays, because the gate still lies inside a closed
@@ -106,10 +112,13 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        reference of the Dickson stage and the rectifier. Generator netlists go
        to ``build/reference`` and serve the primitives only. The patch changes
        only the drawing call.
-     - The Dickson stage is compared in LVS with its xschem netlist in
-       ``build/netlist`` (signoff/primitives.toml). The faults check of
-       signoff on the patched copy, which must fail on lvs, is not built yet.
-       It comes with the rectifier and its planted half-width patch.
+     - The Dickson stage and the rectifier are compared in LVS with their
+       xschem netlists in ``build/netlist`` (signoff/primitives.toml and
+       signoff/rectifier.toml). The faults check of ``signoff run
+       signoff/rectifier.toml`` applies tests/faults/half_width.patch, which
+       halves W in the drawing call of ``gwarn.rectifier`` only, and lvs
+       fails on A1, B1, A2 and B2 at W 20 um against 40 um (*Rectifier*,
+       Sign-off).
    * - 8
      - At -12 dBm into 500 kohm the output of a design that meets start-up
        settles near 2.1 V. This is above the 1.8 V rating of the tag's
@@ -138,8 +147,14 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        capacitors are at least ten times the parasitic capacitance of their
        node. The quasi-static argument rests on settling time (about 2 us
        against a ramp of up to 200 us).
-     - The pump ratio of the Dickson stage, at least 10 at every corner in
-       the project's row pump_ratio of signoff/primitives.toml. The output
+     - The pump ratio of the Dickson stage at the chosen sizes, at least 10
+       at every corner in the project's row pump_ratio of
+       signoff/primitives.toml (10.58 at ff_hot, and 10.06 at ss_cold with
+       low passives in ``make crossings``). In the extracted rectifier each
+       pump node carries 12.4 fF to 32.5 fF to GND and each main diode's
+       metal 8.6 fF to 10.8 fF from anode to cathode, and the 10.8 fF across
+       B2 adds to its 63.2 fF of feedthrough (*Rectifier*, Extracted
+       capacitance). The output
        array of the chosen design, sized from the last device's 63.2 fF of
        feedthrough at 0.983 V, with the ripple run at -12 dBm into 500 kohm
        at every corner (``python -m study.chosen``): 57.8 to 61.8 mV over the

@@ -365,7 +365,11 @@ rises between the two arrays to a metal3 island, 1.2 um from each bottom
 plate, and crosses on metal4 into the storage array's lower bus. The storage
 array's bottom plate reaches the GND ring through a metal3 tab, via2 and via1.
 The diodes and arrays are drawn without labels, since LVS reads every label
-of the flattened cell as a net of its own.
+of the flattened cell as a net of its own. The rectifier draws its stages
+without labels too, and its top stage with split set, which leaves out the
+join of the two n-tap rings and brings them out as ISO (D1) and ISOB (D2).
+The stage's sizes are those of the chosen design in
+study/results/chosen.toml, from which ``make views`` draws it.
 
 The pump array's bottom plate is on P, so its capacitance to the substrate
 (25.6 fF) loads the pump node, where it costs about 1.4 % of the pump swing.
@@ -378,7 +382,7 @@ into build/netlist/dickson_stage.spice, which is the stage's LVS reference in
 signoff/primitives.toml. No netlist written by a generator is. LVS merges
 parallel devices before it compares sizes, so it judges total W and total
 capacitor area but neither the finger count nor the unit size. A schematic of
-W 15 um fails against the layout, and one of W 30 um in one finger passes.
+W 20 um fails against the layout, and one of W 40 um in one finger passes.
 
 Beside the signed-off stage, a sweep drew 46 cells outside the repository,
 with fixed seeds, and ran them through ``signoff run --only drc,lvs``. It held
@@ -400,13 +404,13 @@ draws the two failing stages.
    * - Part
      - Signed-off size
    * - D1, D2
-     - nfet_01v8_lvt, W 30 um in 6 fingers, L 0.15 um
+     - nfet_01v8_lvt, W 40 um in 8 fingers, L 0.3 um
    * - CP
      - 6 units of 12 um by 12 um, 2 rows of 3
    * - CS
-     - 4 units of 12 um by 12 um, 2 rows of 2
+     - 6 units of 12 um by 12 um, 2 rows of 3
    * - Area
-     - 3894 um2
+     - 4563 um2
 
 Pump capacitor sizing
 ~~~~~~~~~~~~~~~~~~~~~
@@ -417,7 +421,7 @@ there at every corner. The pump bench (benches/pump_node.py) runs on the
 extracted stage. It adds P to the stage's ports, drives P with a small signal
 at 1 MHz, and holds IN, OUT, RF and GND at 0 V and ISO at the 1.0 V output.
 Magic extracts no pw2dn junction, so the bench adds the kit's pw2dn diode
-from P to ISO with the area (43.65 um2) and perimeter (26.89 um) of the
+from P to ISO with the area (60.22 um2) and perimeter (31.05 um) of the
 p-well that ``gwarn.dickson.tub`` measures on the drawn diode (its deep n-well
 is measured by ``gwarn.dickson.deep_nwell``, and an array's metal3 bottom plate
 by ``gwarn.mim.bottom_plate``, for the study's netlists). The DC level of
@@ -427,9 +431,10 @@ is the parasitic, and the largest parasitic of the five steps is kept. Magic
 already extracts 8.8 fF from P to ISO, part of which the added junction
 counts again, which errs on the safe side.
 
-At tt the largest parasitic, 121.13 fF at +0.4 V in ``signoff run
-signoff/primitives.toml`` on the views of the commit that added this section,
-splits as below. The extracted capacitances come from ``signoff extract
+At the stage's earlier size (W 30 um in 6 fingers, L 0.15 um, CS of 4
+units, a tub of 43.65 um2 and 26.89 um) the largest parasitic at tt,
+121.13 fF at +0.4 V in ``signoff run signoff/primitives.toml`` on the views
+of the commit that added this section, split as below. The extracted capacitances come from ``signoff extract
 signoff/primitives.toml dickson_stage`` on the same views. The sum equals the
 bench's figure. The pump capacitance of 1884.9 fF is the kit's 6 x 2.0 fF/um2
 x (12 + 0.15) um x (12 + 0.15) um = 1771.5 fF plus Magic's 113.4 fF of metal4
@@ -469,7 +474,9 @@ holds the top plate of mim_w12_l12_r2_c2 at {vdd}, drives the bottom plate
 with a small signal at 1 MHz, and prints cap_ff from the current into the top
 plate and bottom_pct from the rest of the bottom plate's current. Every
 figure below comes from ``signoff run signoff/primitives.toml`` on the views
-of the commit that added this section, on the extracted netlists.
+of the commit that added this section, on the extracted netlists, except the
+pump figures, which come from the same command on the views of the commit
+that set the stage to the chosen sizes.
 
 .. list-table::
    :header-rows: 1
@@ -494,10 +501,10 @@ of the commit that added this section, on the extracted netlists.
      - 3.4 times, at ff_hot
    * - pump_ratio
      - at least 10
-     - 15.6
-     - 17.0
-     - 14.5
-     - 1.45 times, at ff_hot
+     - 11.51
+     - 12.81
+     - 10.58
+     - 1.06 times, at ff_hot
 
 .. list-table::
    :header-rows: 1
@@ -519,9 +526,9 @@ of the commit that added this section, on the extracted netlists.
      - 2119.6
      - 1665.5
    * - Pump node parasitic, node_ff (fF)
-     - 121.1
-     - 124.4
-     - 115.0
+     - 163.8
+     - 165.5
+     - 157.4
 
 The MIM array's capacitance at tt was compared with a hand calculation. The
 kit's cap_mim_m3_1 card gives 2.0 fF/um2 over (w + 0.15 um) by (l + 0.15 um)
@@ -615,8 +622,11 @@ samples and judge nothing away from tt.
      - 0.59
      - 0.93
 
-The capacitor and stage figures below come from ``make crossings`` on the
-views of the commit that added the arrays and the stage. The kit's MIM model
+The capacitor figures below come from ``make crossings`` on the views of the
+commit that added the arrays and the stage. The pump_ratio column comes from
+the crossings command run on the pump bench alone, on the views of the commit
+that set the stage to the chosen sizes. At ss_cold with low passives it holds
+by 0.6 %. The kit's MIM model
 depends on the passives corner alone, so the mim figures repeat those of the
 three corners.
 
@@ -630,42 +640,43 @@ three corners.
    * - ss_cold_lowrc
      - 6.03
      - 1.49
-     - 13.4
+     - 10.06
    * - ff_hot_highrc
      - 6.20
      - 1.17
-     - 18.4
+     - 13.47
    * - ff_hot_lowvdd
      - 5.96
      - 1.49
-     - 14.5
+     - 10.58
    * - ss_hot
      - 5.93
      - 1.17
-     - 16.1
+     - 12.01
    * - sf_cold
      - 6.06
      - 1.31
-     - 17.6
+     - 12.91
    * - sf_hot
      - 6.20
      - 1.31
-     - 16.9
+     - 12.36
    * - fs_cold
      - 6.03
      - 1.31
-     - 14.8
+     - 11.11
    * - fs_hot
      - 6.19
      - 1.31
-     - 14.0
+     - 10.39
 
 Sign-off cells
 --------------
 
 The cells below are listed in signoff/primitives.toml. Areas are the area_um2
 figures of ``signoff run signoff/primitives.toml`` on the views of the commit
-that added each cell. DRC is clean in the kit's KLayout deck and in Magic's
+that added each cell, and for the Dickson stage of the commit that set it to the
+chosen sizes. DRC is clean in the kit's KLayout deck and in Magic's
 full rules for every cell. Every device, pair, mirror and array cell matches
 its reference netlist in LVS with sizes, and the Dickson stage matches its
 xschem schematic. The lone rings hold no device, which the lvs check refuses,
@@ -736,4 +747,4 @@ connectivity test of tests/test_rings.py stands in.
    * - moscap_pfet_01v8_lvt_w1p29_l5p03_r6_c3
      - 207.89
    * - dickson_stage
-     - 3894
+     - 4563

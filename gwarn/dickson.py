@@ -14,13 +14,13 @@ RING_CLEARANCE = 1000
 ISLAND = 600
 
 
-def draw_diode(layout, w, l, fingers):
+def draw_diode(layout, w, l, fingers, prefix=""):
     """An isolated device with drain, gate and body tied as the anode.
 
     Returns the canvas, with the anode A and cathode C each brought out on a metal2 column to
     the bottom edge of the cell, as {net: (x0, x1)}, and the tub's n-tap ring as ISO.
     """
-    name = f"diode_{mos.default_name(DEVICE, w, l, fingers, True)}"
+    name = f"{prefix}diode_{mos.default_name(DEVICE, w, l, fingers, True)}"
     canvas, _ = mos.draw_device(layout, DEVICE, w, l, fingers, cell_name=name, isolated=True,
                                 labels=False)
     (_, gate), = canvas.ports["G"]
@@ -71,20 +71,34 @@ def via_stack(canvas, x, y, top="met4"):
         canvas.box("met4", x - half, y - half, x + half, y + half)
 
 
-def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
+def draw_parts(layout, w, l, fingers, pump, storage, prefix=""):
+    """The diode, its exits, and the pump and storage arrays of a stage, for draw_stage.
+
+    prefix starts every cell name, so that stages of other sizes can share one layout.
+    """
+    diode, exits = draw_diode(layout, w, l, fingers, prefix)
+    pump_array, _ = mim.draw_array(layout, *pump, cell_name=f"{prefix}pump_{mim.default_name(*pump)}",
+                                   labels=False)
+    storage_array, _ = mim.draw_array(layout, *storage,
+                                      cell_name=f"{prefix}storage_{mim.default_name(*storage)}",
+                                      labels=False)
+    return diode, exits, pump_array, storage_array
+
+
+def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage", split=False,
+               labels=True, parts=None):
     """Draw the stage in a p-tap ring on GND; return the canvas.
 
     pump and storage give the unit w, unit l, rows and columns of each cap_mim_m3_1 array. The
     pump array's top plate is RF and its bottom plate the pump node, so the bottom plate's
     substrate capacitance loads the pump node and not the RF pin. Ports: IN RF OUT ISO GND.
+    With split, the two tubs are not joined: ISO is the first device's and ISOB the second's.
+    parts, from draw_parts, lets two stages of one layout share their cells. The canvas's
+    routes hold inner wiring for a larger cell: the pump node's metal2 column between the tubs
+    ("P"), which a tap there must clear, and the storage array's upper bus ("STORAGE").
     """
-    canvas = draw.Canvas(layout, cell_name)
-    diode, exits = draw_diode(layout, w, l, fingers)
-    pump_array, _ = mim.draw_array(layout, *pump, cell_name="pump_" + mim.default_name(*pump),
-                                   labels=False)
-    storage_array, _ = mim.draw_array(layout, *storage,
-                                      cell_name="storage_" + mim.default_name(*storage),
-                                      labels=False)
+    canvas = draw.Canvas(layout, cell_name, labels)
+    diode, exits, pump_array, storage_array = parts or draw_parts(layout, w, l, fingers, pump, storage)
 
     # diodes side by side, their deep n-wells one rule apart
     box = diode.cell.bbox()
@@ -100,12 +114,17 @@ def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
         x0, x1 = exits[net]
         return x0 + places[device][0], x1 + places[device][0]
 
-    # tub rings joined on metal1 along their lower sides
+    # tub rings joined on metal1 along their lower sides, or each its own port
     iso_low, iso_high = iso[1] + places["D1"][1], iso[3] + places["D1"][1]
     iso_left = iso[2] + places["D1"][0] - guard.MET1_WIDTH
     iso_right = iso[0] + places["D2"][0] + guard.MET1_WIDTH
-    canvas.box("met1", iso_left, iso_low, iso_right, iso_high)
-    canvas.pin("ISO", iso_left + guard.MET1_WIDTH, iso_low, iso_right - guard.MET1_WIDTH, iso_high)
+    if split:
+        for net, device in (("ISO", "D1"), ("ISOB", "D2")):
+            dx, dy = places[device]
+            canvas.pin(net, iso[0] + dx, iso[1] + dy, iso[2] + dx, iso[3] + dy)
+    else:
+        canvas.box("met1", iso_left, iso_low, iso_right, iso_high)
+        canvas.pin("ISO", iso_left + guard.MET1_WIDTH, iso_low, iso_right - guard.MET1_WIDTH, iso_high)
 
     # capacitor arrays above, bottom plates one rule apart and an island between them, the
     # pump array ending no further left than the diodes so that the island clears them
@@ -155,6 +174,7 @@ def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
     canvas.box("met2", min(p_x, via_x) - half, jog_y - half, max(p_x, via_x) + half, jog_y + half)
     canvas.box("met2", via_x - half, jog_y - half, via_x + half, p_y)
     via_stack(canvas, via_x, p_y, top="met3")
+    canvas.routes = {"P": (p_x - half, track_low, p_x + half, jog_y + half)}
 
     # output up between the arrays, and across on metal4 to the storage array's lower bus
     storage_bus = placed(storage_array, "TOP", storage_at, min)
@@ -162,6 +182,7 @@ def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage"):
     canvas.box("met2", island_x - ISLAND // 2, track_low, island_x + ISLAND // 2, out_y)
     via_stack(canvas, island_x, out_y)
     canvas.box("met4", island_x - ISLAND // 2, storage_bus[1], storage_bus[0] + ISLAND, storage_bus[3])
+    canvas.routes["STORAGE"] = placed(storage_array, "TOP", storage_at, max)
     canvas.pin("OUT", island_x - ISLAND // 2, track_low, island_x + ISLAND // 2, track_high,
                metal="met2")
 

@@ -19,6 +19,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -33,6 +35,8 @@ LAYERS = {
     "met3_pin": (70, 16),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
+    "met5_label": (72, 5),
+    "met5_pin": (72, 16),
 }
 
 # rule values in um, each named after the rule it serves
@@ -69,6 +73,10 @@ RULES = {
     "via3_size": 0.2,
     "via3_space": 0.2,
     "met4_wide_space": 0.4,
+    "via4_size": 0.8,
+    "met4_via4_enclosure": 0.19,
+    "met5_via4_enclosure": 0.31,
+    "met5_width": 1.6,
     "capm_width": 1.0,
     "capm_space": 0.84,
     "capm_via3_enclosure": 0.14,

@@ -3,7 +3,8 @@
 import pathlib
 import sys
 
-from gwarn import dickson, draw, guard, mim, mirror, moscap, mos, netlist, pair
+from gwarn import dickson, draw, guard, mim, mirror, moscap, mos, netlist, pair, rectifier
+from gwarn.tech import RuleError
 
 # device, W, L, fingers, isolated
 DEVICES = [
@@ -51,9 +52,6 @@ MOSCAPS = [
     ("pfet_01v8_lvt", 1.29, 5.03, 6, 3),
 ]
 
-# the Dickson stage as its xschem schematic draws it
-STAGE = {"w": 30.0, "l": 0.15, "fingers": 6, "pump": (12.0, 12.0, 2, 3),
-         "storage": (12.0, 12.0, 2, 2)}
 
 # cell, generator, inner width, inner height, ports
 RINGS = [
@@ -90,10 +88,17 @@ def moscap_array(name, w, l, rows, columns):
     return built(moscap.draw_array, name, w, l, rows, columns)
 
 
-def stage():
+def stage(design):
     """The Dickson stage, whose LVS reference is its xschem schematic and not written here."""
     layout = draw.new_layout()
-    canvas = dickson.draw_stage(layout, **STAGE)
+    canvas = dickson.draw_stage(layout, **rectifier.stage_sizes(design))
+    return canvas.cell.name, layout, None
+
+
+def block(design):
+    """The rectifier, whose LVS reference is its xschem schematic and not written here."""
+    layout = draw.new_layout()
+    canvas = rectifier.draw_rectifier(layout, design)
     return canvas.cell.name, layout, None
 
 
@@ -103,8 +108,8 @@ def ring(name, generator, width, height, ports):
     return name, layout, netlist.reference(name, ports, [])
 
 
-def cells():
-    """Yield (cell name, layout, reference netlist) for every primitive cell."""
+def cells(design):
+    """Yield (cell name, layout, reference netlist) for every cell, design being the chosen one."""
     for entry in DEVICES:
         yield device(*entry)
     for entry in RINGS:
@@ -117,7 +122,8 @@ def cells():
         yield mim_array(*entry)
     for entry in MOSCAPS:
         yield moscap_array(*entry)
-    yield stage()
+    yield stage(design)
+    yield block(design)
 
 
 def save(build, name, layout, reference):
@@ -130,14 +136,25 @@ def save(build, name, layout, reference):
         (build / "reference" / f"{name}.spice").write_text(reference)
 
 
-def write(build):
-    names = []
-    for name, layout, reference in cells():
-        save(build, name, layout, reference)
-        names.append(name)
-    return names
+def write(build, chosen=rectifier.CHOSEN):
+    """Draw every cell, then write them all; a design that can't be read or drawn writes nothing."""
+    design = rectifier.read(chosen)
+    drawn = list(cells(design))
+    for entry in drawn:
+        save(build, *entry)
+    return [name for name, _, _ in drawn]
+
+
+def main(argv):
+    try:
+        names = write(*argv[:2]) if argv else write("build")
+    except RuleError as error:
+        print(f"gwarn.views: {error}; no view written", file=sys.stderr)
+        return 1
+    for name in names:
+        print(name)
+    return 0
 
 
 if __name__ == "__main__":
-    for name in write(sys.argv[1] if len(sys.argv) > 1 else "build"):
-        print(name)
+    sys.exit(main(sys.argv[1:]))

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from gwarn import dickson, draw, guard, mim, views
+from gwarn import dickson, draw, guard, mim, rectifier, views
 
 
 def device_lines(reference):
@@ -87,14 +87,14 @@ def test_moscap_reference():
 
 # the stage
 def test_stage_writes_no_reference(tmp_path):
-    views.save(tmp_path, *views.stage())
+    views.save(tmp_path, *views.stage(rectifier.read()))
     assert (tmp_path / "gds" / "dickson_stage.gds").is_file()
     assert not any((tmp_path / "reference").iterdir())
 
 
 def test_stage_labels_only_its_ports():
     layout = draw.new_layout()
-    canvas = dickson.draw_stage(layout, **views.STAGE)
+    canvas = dickson.draw_stage(layout, **rectifier.stage_sizes(rectifier.read()))
     assert canvas.pins == ["ISO", "IN", "OUT", "RF", "GND"]
     texts = set()
     for name in ("met1_label", "met2_label", "met3_label", "met4_label"):

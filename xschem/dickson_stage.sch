@@ -38,17 +38,17 @@ C {devices/lab_pin.sym} 250 -420 3 1 {name=p8 lab=RF}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=p9 lab=OUT}
 C {devices/lab_pin.sym} 560 -90 1 0 {name=p10 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=D1
-W=30
-L=0.15
-nf=6
+W=40
+L=0.3
+nf=8
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -250 0 0 {name=D2
-W=30
-L=0.15
-nf=6
+W=40
+L=0.3
+nf=8
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -63,7 +63,7 @@ spiceprefix=X
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -150 0 0 {name=CS
 W=12
 L=12
-MF=4
+MF=6
 model=cap_mim_m3_1
 spiceprefix=X
 }

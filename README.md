@@ -48,8 +48,8 @@ corners that the ranges allow beyond the signed-off three, outside CI.
 
 | Path | Contents |
 |---|---|
-| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, and the views writer |
-| xschem/ | block schematics and symbols, and the project's xschemrc |
+| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, and the views writer |
+| xschem/ | block schematics and symbols, the script that types the rectifier's schematic, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, and their scripts |
 | tests/ | unit tests, with their inputs in tests/cases |
 | study/ | the stage and size study: netlist writer and its netlists, methods, sweep, variants, budget, chosen design, results |
@@ -57,8 +57,17 @@ corners that the ranges allow beyond the signed-off three, outside CI.
 | doc/ | datasheets and the design review table |
 | build/ | every built view (GDS, reference netlists, sign-off runs), never committed |
 
-`make views` writes each cell of signoff/primitives.toml as
+`make views` writes each cell of signoff/primitives.toml and the rectifier as
 build/gds/CELL.gds, with the reference netlist of what its generator was asked
-to draw in build/reference/CELL.spice. The Dickson stage has no generator
-netlist. xschem netlists its schematic, xschem/dickson_stage.sch, into
-build/netlist/dickson_stage.spice, which is its LVS reference.
+to draw in build/reference/CELL.spice. The Dickson stage and the rectifier
+take their sizes from study/results/chosen.toml, and a chosen.toml that can't
+be read or drawn stops the build with no view written. Neither has a generator
+netlist. xschem netlists their schematics, xschem/dickson_stage.sch and
+xschem/rectifier.sch, into build/netlist, where they are the LVS references.
+xschem/rectifier.sch is typed from chosen.toml by xschem/rectifier.py, and
+the sign-off's rebuilt check holds the committed copy to the one typed now.
+
+`make rectifier-sheet`, outside CI, extracts the rectifier with wiring as C
+only and as R and C, and writes the extracted capacitance and the netlists'
+sizes and transient times into doc/rectifier/extraction.rst, and the layout
+picture doc/rectifier/layout.png.
