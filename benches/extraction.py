@@ -8,7 +8,6 @@ signoff/rectifier.toml keeps the wiring as capacitors only.
 
 import collections
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -135,7 +134,7 @@ def extract(parasitics):
     SCRATCH.mkdir(parents=True, exist_ok=True)
     config = SCRATCH / f"rectifier_{parasitics}.toml"
     cell = tomllib.loads(CONFIG.read_text())["cell"][0]
-    lines = [f'include = "signoff/rectifier.limits.toml"', "", "[[cell]]",
+    lines = ['include = "signoff/rectifier.limits.toml"', "", "[[cell]]",
              f'name = "{cell["name"]}"', f'layout = "{cell["layout"]}"',
              f'schematic = "{cell["schematic"]}"', f'parasitics = "{parasitics}"', ""]
     config.write_text("\n".join(lines))

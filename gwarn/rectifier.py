@@ -212,7 +212,7 @@ def draw_rectifier(layout, design, cell_name=CELL):
         canvas.box("met2", x0, y0, aux_x + HALF, y1)
         aux_span.append(centre(y0, y1))
 
-    # output array: upper bus across to OUT, bottom plate down to the block ring
+    # output array's upper bus across to OUT
     top_bus = max((moved(box, output_at) for metal, box in output.ports["TOP"]), key=lambda box: box[1])
     y = centre(top_bus[1], top_bus[3])
     canvas.box("met4", top_bus[2] - dickson.ISLAND, top_bus[1], out_x + HALF, top_bus[3])
@@ -269,7 +269,3 @@ def tap_up(canvas, x, y):
     canvas.box("met1", x - HALF, y - HALF, x + HALF, y + HALF)
     canvas.box("via", x - size, y - size, x + size, y + size)
 
-
-def build(layout, path=CHOSEN):
-    """Read the chosen design and draw it; return the canvas."""
-    return draw_rectifier(layout, read(path))
