@@ -257,7 +257,7 @@ def main(argv=None):
                 f"auxiliary_units = {netlists.AUX_UNITS}"] if kind == "auxiliary" else []),
              f"top_junction_pct_ff_hot = {max(shares):.4g}",
              f"pump_units = {units}", f"storage_units = {units}", f"output_units = {output}",
-             f"unit_um = {netlists.UNIT:g}", f"array_rows = {netlists.array_shape(2)[0]}",
+             f"unit_um = {netlists.UNIT:g}", f"array_rows = {netlists.ROWS}",
              f"network_form = {toml_value(design['form'])}",
              f"inductor_nh = {design['inductor_h'] * 1e9:.6g}",
              f"shunt_pf = {(design['shunt_f'] + design['source_shunt_f']) * 1e12:.6g}",

@@ -18,6 +18,7 @@ WIDTHS = (5.0, 10.0, 20.0, 40.0, 80.0)
 LENGTHS = (0.15, 0.3)
 FINGER_WIDTH = 5.0
 UNIT = 12.0
+ROWS = 2
 PUMP_RATIO = 10
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -112,10 +113,10 @@ def bottom_plate_ff(units):
 
 
 def array_shape(units):
-    """Rows and columns of an array of an even number of units, two rows high."""
-    if units < 2 or units % 2:
-        raise ValueError(f"an array of {units} units is not two rows of whole units")
-    return 2, units // 2
+    """Rows and columns of an array of an even number of units, ROWS high."""
+    if units < ROWS or units % ROWS:
+        raise ValueError(f"an array of {units} units is not {ROWS} rows of whole units")
+    return ROWS, units // ROWS
 
 
 def figures(output, names):

@@ -93,7 +93,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 950 -230 0 0 {name=l23 lab=OUT}
 C {devices/lab_pin.sym} 950 -170 0 0 {name=l24 lab=GND}
-T {auxiliary stage: the deep n-well of B2 and of both its devices is AUX.
+T {auxiliary stage: the deep n-wells of B2, AX and BX are on AUX.
 No device terminal is drawn on a deep n-well, because Magic extracts none there.} 1200 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=AX
 W=5
