@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 
 SCHEMATICS := dickson_stage rectifier
 
-.PHONY: all views test check signoff-primitives signoff-rectifier crossings rectifier-sheet study study-point clean
+.PHONY: all views test check signoff-primitives signoff-rectifier crossings rectifier-sheet network rectifier-checks study study-point clean
 
 all: views signoff-rectifier
 
@@ -53,6 +53,16 @@ crossings: views
 rectifier-sheet: views
 	$(PY) benches/extraction.py doc/rectifier/extraction.rst
 	$(PY) doc/picture.py build/gds/rectifier.gds doc/rectifier/layout.png
+
+# the boost network centred on the extracted rectifier at ss_cold, which every rectifier bench
+# reads from benches/network.toml, and the benches' figures against second simulations and hand
+# estimates in doc/rectifier/checks.rst; both outside CI, CHECK_JOBS runs at once
+CHECK_JOBS ?= $(shell nproc)
+network: views
+	$(PY) -m study.centre
+
+rectifier-checks: views
+	$(PY) benches/checks.py --jobs $(CHECK_JOBS) doc/rectifier/checks.rst
 
 # stage and size study, outside CI; STUDY_JOBS points run at once, one ngspice thread each
 STUDY_JOBS ?= $(shell nproc)

@@ -7,9 +7,9 @@ and the locked specification. Findings 1 to 10 come from the first review,
 reported in *Design review of the first-release plan*, and their fixes stand
 in the architecture under Rectifier, Primitive library, Benches, Study,
 Specification and corners, and Faults and own checks. Finding 11 comes from a
-second review, which read the plan without simulating. Most of the covering
-tests and runs are not built yet, and each part named below as not built yet
-stands as a ``plan`` row of ``signoff/pending`` until it is built.
+second review, which read the plan without simulating. Each part named below
+as not built yet stands as a ``plan`` row of ``signoff/pending`` until it is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,10 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        of *Stage and size study*, chosen by its slowest start-up over the
        three corners with the held network: 107.4 us of margin on start-up
        and 2.17 dB on sensitivity at ss_cold, at schematic level
-       (``python -m study.chosen``).
+       (``python -m study.chosen``). On the extracted rectifier with the one
+       network, signoff's sens and startup benches give 92.1 us (107.9 us of
+       margin) and -14.20 dBm (2.20 dB) at ss_cold, the worst corner of both
+       (``signoff run signoff/rectifier.toml``, *Rectifier*, Figures).
    * - 2
      - The quasi-static start-up returns a finite time when the net charging
        current turns negative. For a rectifier that gives 1.9 uA at 1.0 V,
@@ -46,8 +49,10 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        zero or negative at any step, and the row then fails.
      - Unit tests in tests/test_study_methods.py in which a current table that
        turns negative at the last step gives no figure, and one that stays
-       just positive gives the hand-computed time. The startup bench will call
-       the same method.
+       just positive gives the hand-computed time. The startup bench
+       (benches/rectifier.py) calls the same method, and
+       tests/test_rectifier_benches.py runs it on a stand-in rectifier whose
+       net current is -0.1 uA at 1.0 V. It prints no figure and exits 1.
    * - 3
      - The boost network was sized on the schematic admittance and then held
        fixed on the extracted netlist. With a match of Q near 24, 22 fF at the
@@ -62,9 +67,12 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        with it centred afresh. The rectifier as built carries 16.4 fF from
        RF to GND and 19.7 fF with OUT, AUX and O1 counted as AC ground,
        with its RF bus on metal5 over the pump arrays (*Rectifier*,
-       Extracted capacitance, ``make rectifier-sheet``). The centring run on
-       the extracted netlist with its 0.5 dB agreement check is not built
-       yet. The rectifier's benches bring it.
+       Extracted capacitance, ``make rectifier-sheet``). ``make network``
+       centres the network on the extracted netlist at ss_cold, 94.131 nH and
+       96.6 fF against the schematic's 94.169 nH and 101.1 fF, into
+       benches/network.toml, which every bench reads. The full 50 ohm bench
+       through it needs -14.012 dBm, 0.19 dB more than the sens bench's
+       -14.202 dBm (``make rectifier-checks``, *Rectifier*, Checks).
    * - 4
      - The fallback network (shunt inductor, series capacitor) costs about
        2 dB against a retuned series inductor when the input capacitance
@@ -73,7 +81,10 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
      - The series inductor is kept and retuned, and a shunt capacitor is
        added on the 50 ohm side.
      - The network-form columns (form, startup_form) of study/results/sweep.csv,
-       and a unit test of the pi form's match.
+       and a unit test of the pi form's match. Centred on the extracted
+       rectifier, the network is again the L form, because the block's
+       259.8 fF at the start-up operating point lies below the 356.4 fF that
+       the match needs (``make network``).
    * - 5
      - The plan held that every p-well stays reverse biased to its deep
        n-well. The pump node of the top stage peaks 0.43 to 0.48 V above OUT.
@@ -128,9 +139,11 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        input power for 1.8 V at OUT, loaded and unloaded, at ff_hot. No block
        is signed off on this supply until its specification allows it or a
        clamp or limiter is in place.
-     - ``vout_max_v`` from the ripple bench at every corner, and the
-       datasheet figures. Not built yet. The ripple bench of the rectifier and
-       the rectifier block with its datasheet bring them.
+     - ``vout_max_v`` from the ripple bench at every corner: 1.809, 1.676 and
+       1.883 V at tt, ss_cold and ff_hot, so the stretch row is missed at tt
+       and ff_hot (``signoff run signoff/rectifier.toml``). At ff_hot OUT
+       holds 1.8 V from -12.33 dBm into 500 kohm and from -14.78 dBm with no
+       load (``make rectifier-checks``, *Rectifier*, Checks).
    * - 9
      - The crossings left out fast and hot at low supply, and the benches of
        the primitives therefore never ran ff at 85 C and 1.0 V.
@@ -152,16 +165,21 @@ stands as a ``plan`` row of ``signoff/pending`` until it is built.
        signoff/primitives.toml (10.58 at ff_hot, and 10.06 at ss_cold with
        low passives in ``make crossings``). In the extracted rectifier each
        pump node carries 12.4 fF to 32.5 fF to GND and each main diode's
-       metal 8.6 fF to 10.8 fF from anode to cathode, and the 10.8 fF across
-       B2 adds to its 63.2 fF of feedthrough (*Rectifier*, Extracted
-       capacitance). The output
-       array of the chosen design, sized from the last device's 63.2 fF of
-       feedthrough at 0.983 V, with the ripple run at -12 dBm into 500 kohm
-       at every corner (``python -m study.chosen``): 57.8 to 61.8 mV over the
-       three corners without it, 18.8 to 20.0 mV with it. Quasi-static
-       against full-transient start-up at tt and ff_hot, recorded, is not
-       built yet. The startup bench of the rectifier brings it in its short
-       and long forms.
+       metal 8.6 fF to 10.8 fF from anode to cathode (*Rectifier*, Extracted
+       capacitance). The last device's feedthrough on the extracted netlist
+       is 34.0 fF at ff_hot with P2 0.2 V below OUT, the 10.8 fF across B2
+       included. The study sized the output array of the chosen design from
+       63.2 fF at 0.983 V, which counted B2's tub from P2 to OUT, though the
+       auxiliary stage puts that tub on AUX. Its ripple run at -12 dBm into 500 kohm at every
+       corner (``python -m study.chosen``) gave 57.8 to 61.8 mV without the
+       array and 18.8 to 20.0 mV with it. On the extracted rectifier the
+       ripple bench gives 15.4 to 17.5 mV, and at ff_hot the charge that the
+       last device and the wiring feed through gives 17.01 mV against the
+       bench's 17.47 mV (``make rectifier-checks``). Quasi-static against
+       full-transient start-up at ss_cold gives 92.12 us against 89.79 us,
+       2.6 % on the safe side (``make rectifier-checks``). The same
+       comparison at tt and ff_hot belongs to the long forms and is not built
+       yet.
    * - 11
      - The junction loss test of the top stage counts the lost current as
        delivered to OUT. The pw2dn diode of the kit has two terminals

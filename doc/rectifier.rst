@@ -114,9 +114,9 @@ Sign-off
 --------
 
 ``signoff run signoff/rectifier.toml`` on the views of the commit that added
-this page passed drc, lvs, pex, rebuilt, lock and faults, and ended SIGNOFF
-OPEN with only the rows of the sens, ripple and startup benches failing, each
-in signoff/pending.
+its benches passed drc, lvs, pex, rebuilt, lock, faults and every binding row
+of the specification. The stretch rows efficiency and vout_max are missed
+(see Figures).
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +134,9 @@ in signoff/pending.
      - 20,910 um2, at most 100,000 um2
    * - faults
      - half_width caught by lvs (A1, B1, A2 and B2 at W 20 um against 40 um)
+   * - spec
+     - sensitivity, ripple and startup met at tt, ss_cold and ff_hot on the
+       extracted netlist, efficiency and vout_max missed (stretch)
 
 The planted fault tests/faults/half_width.patch halves W in the call of
 ``gwarn.rectifier`` that draws the stage diodes, and nothing else. Its first
@@ -154,6 +157,209 @@ drc,lvs``. They were 3 stages of W 20 um in 4 fingers with no auxiliary stage
 W 10 um in 2 fingers and arrays of 8 and 20 units (68,433 um2), 2 stages of
 W 5 um in 1 finger with arrays of 2 units (9,199 um2), and 4 stages of W 40 um
 at L 0.15 um with an auxiliary stage of W 0.84 um in 2 fingers (31,783 um2).
+
+Boost network
+-------------
+
+The boost network lies in the benches as ideal elements, never in the block.
+A series inductor runs from the 50 ohm source to RF, with a series resistance
+of 2 pi f L / 20 for its Q of 20, and a shunt capacitor runs from RF to GND.
+One set of values serves every bench at every corner.
+
+``make network`` (``python -m study.centre``) extracts the rectifier with
+``signoff extract``, wiring as capacitors, as signoff hands it to the benches.
+At ss_cold it holds OUT at 1.0 V and steps the pin amplitude on that netlist,
+as the study does on its own netlists, and matches the network where -12 dBm
+through it gives the amplitude of that step, the start-up operating point. It
+writes benches/network.toml, which every bench reads. The run on the views of
+the commit that added the benches took 2.9 min on one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Extracted netlist (benches/network.toml)
+     - Schematic (study/results/chosen.toml)
+   * - Form
+     - L
+     - L
+   * - Series inductor
+     - 94.131 nH
+     - 94.169 nH
+   * - Shunt capacitor at RF
+     - 96.6 fF
+     - 101.1 fF
+   * - Pin amplitude for 2 uA at 1.0 V
+     - 0.7873 V
+     - 0.7878 V
+   * - Start-up operating point
+     - 0.8445 V, 10.86 kohm in parallel with 259.8 fF
+     - not recorded
+
+The inductor agrees within 0.04 %. The extracted block needs 4.5 fF less
+shunt capacitance than the schematic, which the extracted 16.4 fF from RF to
+GND and the tub capacitance that Magic leaves out (see Extracted capacitance)
+together explain only in part, because the large-signal admittance does not
+add up element by element. The centring was run once and is not rerun by CI.
+A change to the block's layout or sizes needs ``make network`` again before
+its bench figures count.
+
+Benches
+-------
+
+Three command benches in signoff/rectifier.toml run ``python
+benches/rectifier.py BENCH`` on the extracted netlist ($SIGNOFF_NETLIST) with
+signoff's models at each corner ($SIGNOFF_HEADER). Each calls the study's
+methods (``study.methods``, ``study.runs``, ``study.point``) with the 50 ohm
+source and the network of benches/network.toml. Every transient takes at most
+1/100 of the RF period per step, in Gear's method, on one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Method
+   * - sens
+     - pin_dbm, eff_pct
+     - OUT held at 1.0 V through 1 ohm and 10 nF, the pin amplitude stepped,
+       first in 0.6 dB steps and then in 0.2 dB steps about the 2 uA bracket.
+       The amplitude for 2 uA is interpolated on log current, and the
+       admittance there is read from the fundamentals of pin voltage and
+       current. The available power is worked back through the network from
+       that amplitude and admittance. eff_pct is 2 uW over it.
+   * - ripple
+     - ripple_mv, vout_max_v
+     - -12 dBm through the network into 500 kohm with no hold capacitor, for
+       15 us. Peak to peak and peak of OUT over the last 200 cycles. No
+       figure if the mean of those cycles differs by more than 2 mV from the
+       mean of the 200 cycles that end 2 us earlier.
+   * - startup
+     - startup_us
+     - -12 dBm through the network with OUT held at 0 V to 1.0 V in 0.1 V
+       steps. The time is the trapezoid sum of C dV / (I - V / R) with 1 nF
+       and 500 kohm. No figure if the net current is zero or negative at any
+       step (finding 2), or if the sum over the earlier window of each step
+       differs from it by more than 5 %.
+
+A bench that gets no figure writes why to stderr, prints nothing and exits 1,
+so its row fails. That holds for a missing or garbled netlist, header or
+network file, an ngspice that fails or is missing, a crossing that is not
+bracketed and an output that has not settled. tests/test_rectifier_benches.py
+runs each bench on stand-in rectifiers whose figures follow from a hand
+calculation. Each has one stand-in just inside its limit and one just
+outside (-12.05 and -11.95 dBm, 198 and 202 us, 49.5 and 50.5 mV), and the
+tests add a start-up that never arrives, an output that has not settled and
+each bad input above.
+
+The benches run on the C-only extraction, because the CI budget gives the
+rectifier's benches 20 min on two cores at three corners and the R and C
+netlist ran 3.8 times slower (see Extracted capacitance). The nine runs took
+11.9 min of signoff's spec check on two cores, with two runs at a time: sens
+137 to 160 s, ripple 241 to 250 s and startup 61 to 76 s per corner. One R
+and C run of each bench at ss_cold is under Checks.
+
+Figures
+-------
+
+``signoff run signoff/rectifier.toml`` on the extracted netlist, pinned to
+two cores, on the views of the commit that added the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin at the worst corner
+   * - Sensitivity (dBm)
+     - at most -12
+     - -14.87
+     - -14.20
+     - -15.45
+     - 2.20 dB at ss_cold
+   * - Ripple (mV)
+     - at most 50
+     - 16.5
+     - 15.4
+     - 17.5
+     - 32.5 mV at ff_hot
+   * - Start-up (us)
+     - at most 200
+     - 76.0
+     - 92.1
+     - 65.2
+     - 107.9 us at ss_cold
+   * - Efficiency (%), stretch
+     - at least 10
+     - 6.14
+     - 5.26
+     - 7.02
+     - missed by 4.74 points at ss_cold
+   * - Peak output (V), stretch
+     - at most 1.8
+     - 1.809
+     - 1.676
+     - 1.883
+     - missed by 0.083 V at ff_hot
+
+Against the study's schematic figures with its own held network
+(study/results/chosen.toml), the extracted block is 0.03 dB more sensitive
+at ss_cold, 0.08 dB at tt and 0.66 dB at ff_hot, where the study's tub
+junctions conduct most. Start-up moves by 2.3 % at most. Ripple falls from
+18.8 to 20.0 mV to 15.4 to 17.5 mV, and the peak output rises by 6 to
+249 mV. The extracted netlist has neither the tubs' junction current nor
+their full capacitance (finding 5), and the junction run of the long forms
+adds both back.
+
+The efficiency row is missed at every corner. At ss_cold the rectifier
+converts 32.3 % of the power that it absorbs at the sensitivity point, and
+the network passes 16.3 % of the available power to it. The network is
+matched at the start-up operating point, where the rectifier draws 92 uS,
+while at the sensitivity point it draws 20.0 uS in parallel with 257.0 fF.
+A network matched there would give -15.48 dBm and an efficiency of 7.1 %,
+still below the row. These figures were recomputed from the steps of the
+sens run at ss_cold. The peak output passes 1.8 V at tt and ff_hot. The
+first release has no clamp, so no block may be signed off on this supply
+(finding 8).
+
+Checks
+------
+
+.. include:: rectifier/checks.rst
+
+The figures come from ``make rectifier-checks`` on the views of the commit
+that added the benches. The full 50 ohm bench steps the source's available
+power in 0.5 dB steps about the sens bench's figure with OUT held at 1.0 V,
+and interpolates 2 uA as the bench does. It needs 0.19 dB more than the sens
+bench, within the 0.5 dB that the architecture allows, so the sens bench errs
+by that much on the optimistic side at ss_cold. The quasi-static start-up is
+2.6 % longer than the full transient from 0 V into 1 nF and 500 kohm, so it
+errs on the safe side. eff_pct is 2 uW over the available power, and
+-14.2029 dBm is 37.997 uW, which gives 5.2636 % against the printed 5.26406 %
+(recomputed from the printed pin_dbm).
+
+The ripple's charge estimate comes within 3 % of the bench. The
+architecture's 2 A Cf / (Cf + C) gives two thirds of it, for two reasons. The
+feedthrough rises from 29 fF to 72 fF as P2 passes OUT near the crest, and
+P1, PX and RF reach OUT through 15.2 fF of wiring, P1 alone through 11.9 fF,
+while they swing as far as P2 does.
+
+On the R and C extraction at ss_cold, with the same network, the benches are
+worse than on C only by 0.80 dB of sensitivity, 13.3 mV of ripple and 34.3 us
+of start-up, and the peak output falls by 0.30 V. Every binding row still
+holds there, with 1.40 dB, 21.4 mV and 73.6 us of margin. The signed-off
+figures on C only are optimistic by that much at ss_cold, and the R and C
+runs at tt and ff_hot were not made. The R and C netlist holds 1547
+resistors, the poly of each finger's gate between its contacts among them,
+and where the loss arises was not traced.
+
+At ff_hot OUT holds 1.8 V from -12.33 dBm into 500 kohm. The ripple bench's
+transient at that power settles at a mean of 1.774 V, 26 mV below, with a
+peak of 1.783 V. With no load OUT holds 1.8 V from -14.78 dBm. At the
+specification's -12 dBm the loaded peak is 1.883 V (finding 8).
 
 Extracted capacitance
 ---------------------
@@ -190,9 +396,10 @@ O1 to P2 across A2, P2 to OUT across B2), which the study did not model.
 Magic sees 10.5 fF to 11.9 fF of each main tub (P1 and O1 to OUT, P2 to AUX)
 where the study's pw2dn card gives 34.6 fF at zero bias, which is the partial
 tub of finding 5. The long-form junction run must add only the missing part.
-The 10.8 fF across B2 adds to its 63.2 fF of feedthrough, from which the
-output array was sized. If the ripple scales with that capacitance, it rises
-by about a sixth over the study's 18.8 to 20.0 mV on the extracted netlist.
+The 10.8 fF across B2 is part of the last device's feedthrough, which
+Checks measures at 34.0 fF at ff_hot with P2 0.2 V below OUT. The study sized
+the output array from 63.2 fF, which counted B2's tub from P2 to OUT, though
+the auxiliary stage puts that tub on AUX.
 
 The C-only counts agree with the design. Its 76 devices are the 34 fingers
 and 42 MIM units of the chosen sizes, and its 8 nodes are the schematic's 8

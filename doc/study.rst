@@ -91,9 +91,13 @@ as ``plan:study-pw2dn-card``.
 Methods
 -------
 
-``study.methods`` holds the methods that the rectifier's benches will call, and
-``study.runs`` the ngspice runs of one point. Every transient uses one thread,
-a maximum step of 1/100 of the RF period and Gear integration. Averages of the
+``study.methods`` holds the methods that the rectifier's benches call, and
+``study.runs`` the ngspice runs of one point, which the benches also use on
+the extracted netlist. Every transient uses one thread, a maximum step of
+1/100 of the RF period and Gear integration. A maximum step of 1/40 is not
+enough. On the extracted rectifier at ss_cold it left the output of a 10 us
+ripple run 46 mV lower and the RF amplitude 1.5 % lower than at 1/100, in
+runs made once outside the repository. Averages of the
 output and junction currents are ngspice measurements over whole cycles on the
 simulator's own time points. The pin voltage and input current are resampled
 at 64 points per cycle for the fundamentals. The output is held through 1 ohm

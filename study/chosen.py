@@ -106,13 +106,14 @@ def output_units(feedthrough, amplitude, storage_ff, unit_ff, target_mv=RIPPLE_T
     return units + units % 2
 
 
-def ripple_deck(corner, stages, width, length, design, folder, netlist, level_dbm=methods.STARTUP_DBM):
+def ripple_deck(corner, stages, width, length, design, folder, level_dbm=methods.STARTUP_DBM, span_us=RIPPLE_US,
+                **bench):
     period = runs.PERIOD
-    end = RIPPLE_US * 1e-6
+    end = span_us * 1e-6
     last = end - WINDOW_CYCLES * period
     earlier = end - 2e-6
     lines = runs.head("ripple: -12 dBm through the network into 500 kohm, no hold capacitor", corner,
-                      stages, width, length, folder, netlist=netlist)
+                      stages, width, length, folder, **bench)
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(level_dbm):.9g} {methods.FREQUENCY:g})"]
     lines += runs.source_lines(design)
     lines += [f"Rload out 0 {methods.LOAD_RESISTANCE:g}", ".save v(out) v(rf)", ".options method=gear",
@@ -141,7 +142,7 @@ def ripple(job):
     found = {"corner": corner, "output_units": units}
     try:
         stopped, log = runs.run("\n".join(ripple_deck(corner, stages, width, length, design, folder,
-                                                      (folder / "rectifier.spice", cell))), folder)
+                                                      netlist=(folder / "rectifier.spice", cell))), folder)
         if stopped is not None:
             raise runs.RunFailed(f"ngspice stopped at {stopped:.4g} s")
         figures = {key: runs.measured(log, key) for key in

@@ -24,23 +24,29 @@ def crossing_of(steps):
     return index, share
 
 
-def sensitivity(steps):
-    """Pin amplitude, admittance and junction current where the output gives 2 uA at 1.0 V."""
+def sensitivity(steps, target=methods.LOAD_CURRENT):
+    """Pin amplitude, admittance and junction current where the held output takes the target
+    current, 2 uA unless told.
+
+    The junction current is None where the run carried no junction.
+    """
     levels = [step["amplitude"] for step in steps]
     currents = [step["current"] for step in steps]
-    index, amplitude, share = methods.crossing(levels, currents)
+    index, amplitude, share = methods.crossing(levels, currents, target)
     try:
-        drift = methods.drift_db(levels, [step["before"] for step in steps], currents)
+        drift = methods.drift_db(levels, [step["before"] for step in steps], currents, target)
     except methods.NoFigure:
         drift = math.inf
     if drift > methods.SETTLED_DB:
-        raise methods.NoFigure(f"the 2 uA amplitude moved {drift:.3f} dB between the last two windows")
+        raise methods.NoFigure(f"the {target * 1e6:g} uA amplitude moved {drift:.3f} dB between the last two windows")
     for step in steps[index:index + 2]:
         if step["admittance"] is None:
             raise methods.NoFigure(f"no admittance at {step['amplitude']:.4g} V")
     admittance = complex(methods.between([s["admittance"].real for s in steps], index, share),
                          methods.between([s["admittance"].imag for s in steps], index, share))
-    junction = methods.between([s["junction"] for s in steps], index, share)
+    junction = None
+    if steps[index]["junction"] is not None:
+        junction = methods.between([s["junction"] for s in steps], index, share)
     return amplitude, admittance, junction
 
 
@@ -106,12 +112,14 @@ def capacitor_f(design):
 
 def startup(corner, stages, width, length, design, folder, **bench):
     """Quasi-static start-up in us through a network, and the largest junction shares in % of the
-    top stage and of all stages."""
+    top stage and of all stages, None where the run carried no junction."""
     ramp = runs.startup_staircase(corner, stages, width, length, design, folder, **bench)
     if len(ramp) < len(runs.STARTUP_VOLTAGES):
         raise methods.NoFigure(f"ngspice stopped after {len(ramp)} of {len(runs.STARTUP_VOLTAGES)} steps")
-    junction = 100 * max(step["junction"] for step in ramp) / methods.LOAD_CURRENT
-    whole = 100 * max(step["whole"] for step in ramp) / methods.LOAD_CURRENT
+    junction = whole = None
+    if ramp[0]["junction"] is not None:
+        junction = 100 * max(step["junction"] for step in ramp) / methods.LOAD_CURRENT
+        whole = 100 * max(step["whole"] for step in ramp) / methods.LOAD_CURRENT
     voltages = [step["voltage"] for step in ramp]
     late = methods.startup_time(voltages, [step["current"] for step in ramp])
     early = methods.startup_time(voltages, [step["before"] for step in ramp])

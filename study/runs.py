@@ -76,19 +76,23 @@ def control(steps, stages, into, kind="isolated"):
 
     Averages of the output and junction currents are measured on the simulator's own time
     points. The pin voltage and input current are resampled on a uniform grid and each step's
-    second window is written to stepK.dat for the fundamentals.
+    second window is written to stepK.dat for the fundamentals. With kind None the netlist
+    carries no junction, and none is measured.
     """
     tstep = PERIOD / SAMPLES_PER_CYCLE
     lines = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
-             f"tran {tstep:.9e} {steps[-1][2] * PERIOD:.9e} 0 {MAX_STEP:.9e}",
-             f"let junction = {' + '.join(netlists.probes(stages, kind))}",
-             f"let whole = {' + '.join(netlists.probes(stages, kind, top=False))}", f"let into = {into}"]
+             f"tran {tstep:.9e} {steps[-1][2] * PERIOD:.9e} 0 {MAX_STEP:.9e}"]
+    if kind is not None:
+        lines += [f"let junction = {' + '.join(netlists.probes(stages, kind))}",
+                  f"let whole = {' + '.join(netlists.probes(stages, kind, top=False))}"]
+    lines.append(f"let into = {into}")
     for k, (_, first, end) in enumerate(steps):
         middle = (first + end) / 2
         lines += [f"meas tran d{k}a avg i(vhold) from={first * PERIOD:.9e} to={middle * PERIOD:.9e}",
-                  f"meas tran d{k}b avg i(vhold) from={middle * PERIOD:.9e} to={end * PERIOD:.9e}",
-                  f"meas tran j{k} avg junction from={middle * PERIOD:.9e} to={end * PERIOD:.9e}",
-                  f"meas tran w{k} avg whole from={middle * PERIOD:.9e} to={end * PERIOD:.9e}"]
+                  f"meas tran d{k}b avg i(vhold) from={middle * PERIOD:.9e} to={end * PERIOD:.9e}"]
+        if kind is not None:
+            lines += [f"meas tran j{k} avg junction from={middle * PERIOD:.9e} to={end * PERIOD:.9e}",
+                      f"meas tran w{k} avg whole from={middle * PERIOD:.9e} to={end * PERIOD:.9e}"]
     lines += ["linearize v(rf) into"]
     for k, (_, first, end) in enumerate(steps):
         low, high = (first + end) // 2 * SAMPLES_PER_CYCLE, end * SAMPLES_PER_CYCLE
@@ -143,15 +147,19 @@ def complete(steps, stopped):
     return sum(1 for _, _, end in steps if end * PERIOD <= stopped)
 
 
-def step(folder, log, k):
-    """Figures of step k: output current in both windows, junction current and the fundamentals."""
+def step(folder, log, k, junction=True):
+    """Figures of step k: output current in both windows, junction current and the fundamentals.
+
+    Without junction the junction figures are None.
+    """
     rows = methods.read_samples(pathlib.Path(folder) / f"step{k}.dat", 2)
     times = [row[0] for row in rows]
     pin = [row[1] for row in rows]
     into = [row[2] for row in rows]
     before, current = measured(log, f"d{k}a"), measured(log, f"d{k}b")
     figures = {"amplitude": abs(methods.fundamental(times, pin)), "current": current, "before": before,
-               "junction": measured(log, f"j{k}"), "whole": measured(log, f"w{k}"),
+               "junction": measured(log, f"j{k}") if junction else None,
+               "whole": measured(log, f"w{k}") if junction else None,
                "settled": methods.settled(before, current)}
     try:
         figures["admittance"] = methods.admittance(times, pin, into)
@@ -160,10 +168,10 @@ def step(folder, log, k):
     return figures
 
 
-def finished(lines, folder, steps):
+def finished(lines, folder, steps, junction=True):
     """Run the deck and return the figures of every step that ended before any stop."""
     stopped, log = run("\n".join(lines), folder)
-    return [step(folder, log, k) for k in range(complete(steps, stopped))]
+    return [step(folder, log, k, junction) for k in range(complete(steps, stopped))]
 
 
 def netlist_path(stages, width, length, kind="isolated"):
@@ -173,53 +181,61 @@ def netlist_path(stages, width, length, kind="isolated"):
     return path
 
 
-def head(title, corner, stages, width, length, folder, kind="isolated", extra=(), netlist=None):
+def head(title, corner, stages, width, length, folder, kind="isolated", extra=(), netlist=None, header=None):
     """Title, models, the corner's tub and well subcircuits written into folder, and the rectifier.
 
     netlist, a (path, cell) pair, stands in for the study's typed netlist of the point, and
-    extra lines follow the rectifier's instance.
+    extra lines follow the rectifier's instance. header, a file of models at the corner such as
+    signoff's, stands in for the study's own models and tub subcircuits.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    path, cell = netlist or (netlist_path(stages, width, length, kind), netlists.name(stages, width, length, kind))
+    if header is not None:
+        return [f"* {title}", f".include {pathlib.Path(header).resolve()}", f".include {path}",
+                f"Xrect rf out 0 {cell}", *extra]
     (folder / "tub.spice").write_text(junction.subcircuit(junction.measure(corner)) + "\n"
                                       + junction.well_subcircuit(junction.measure(corner, junction.WELL_MODEL)))
-    path, cell = netlist or (netlist_path(stages, width, length, kind), netlists.name(stages, width, length, kind))
     return [f"* {title}", corners.header(corner), f".include {folder.resolve() / 'tub.spice'}",
             f".include {path}", f"Xrect rf out 0 {cell}", *extra]
 
 
 def amplitude_staircase(corner, stages, width, length, folder, levels, settle=SETTLE, window=WINDOW,
-                        **bench):
-    """Output held at 1.0 V and the pin amplitude stepped; per step the measured pin amplitude,
+                        held=methods.OUTPUT_VOLTAGE, **bench):
+    """Output held at held volts and the pin amplitude stepped; per step the measured pin amplitude,
     output current, admittance, top-stage junction current and whether the output had settled."""
     steps = schedule(len(levels), settle, window)
-    lines = head("amplitude staircase, output held at 1.0 V", corner, stages, width, length, folder, **bench)
+    lines = head(f"amplitude staircase, output held at {held:g} V", corner, stages, width, length, folder,
+                 **bench)
     lines += [f"Vamp amp 0 pwl({staircase(levels, steps)})",
               f"Brf rf 0 v = v(amp) * sin({2 * math.pi * methods.FREQUENCY:.10g} * time)"]
-    lines += hold(methods.OUTPUT_VOLTAGE) + control(steps, stages, "-i(brf)", bench.get("kind", "isolated"))
-    return finished(lines, folder, steps)
+    kind = bench.get("kind", "isolated")
+    lines += hold(held) + control(steps, stages, "-i(brf)", kind)
+    return finished(lines, folder, steps, kind is not None)
 
 
-def located(corner, stages, width, length, folder, **bench):
-    """Two passes of the amplitude staircase: coarse steps find the 2 uA bracket, and fine steps
-    from just below it to well above it, where start-up operates, give the figures."""
+def located(corner, stages, width, length, folder, above_db=FINE_ABOVE_DB, target=methods.LOAD_CURRENT,
+            **bench):
+    """Two passes of the amplitude staircase: coarse steps find the bracket of the target current,
+    2 uA unless told, and fine steps from just below it to above_db over its lower level give the
+    figures. The default reaches well above it, where start-up operates."""
     folder = pathlib.Path(folder)
     low = AMPLITUDE_LOW
     while True:
         coarse = amplitude_staircase(corner, stages, width, length, folder / "coarse",
                                      amplitudes(low, AMPLITUDE_HIGH, COARSE_STEP_DB),
                                      COARSE_SETTLE, COARSE_WINDOW, **bench)
-        # a rectifier that gives 2 uA below the lowest level starts again an octave lower
-        if coarse and coarse[0]["current"] >= methods.LOAD_CURRENT and low / 2 >= AMPLITUDE_FLOOR:
+        # a rectifier that gives the target current below the lowest level starts again an octave lower
+        if coarse and coarse[0]["current"] >= target and low / 2 >= AMPLITUDE_FLOOR:
             low /= 2
             continue
         break
     index, _, _ = methods.crossing([step["amplitude"] for step in coarse],
-                                   [step["current"] for step in coarse])
+                                   [step["current"] for step in coarse], target)
     # near the bracket the chain conducts weakly and settles slowly
     base, near = coarse[index]["amplitude"], coarse[index + 1]["amplitude"]
     levels = amplitudes(base * 10 ** (-FINE_BELOW_DB / 20), near, FINE_STEP_DB)
-    levels += amplitudes(levels[-1], base * 10 ** (FINE_ABOVE_DB / 20), ABOVE_STEP_DB)[1:]
+    levels += amplitudes(levels[-1], base * 10 ** (above_db / 20), ABOVE_STEP_DB)[1:]
     settles = [NEAR_SETTLE if level <= near * (1 + 1e-9) else SETTLE for level in levels]
     return amplitude_staircase(corner, stages, width, length, folder / "fine", levels, settles, **bench)
 
@@ -242,21 +258,23 @@ def startup_staircase(corner, stages, width, length, design, folder, level_dbm=m
     lines = head("start-up staircase through the boost network", corner, stages, width, length, folder, **bench)
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(level_dbm):.9g} {methods.FREQUENCY:g})"]
     lines += source_lines(design)
-    lines += hold(f"pwl({staircase(STARTUP_VOLTAGES, steps)})") + control(steps, stages, "i(lboost)",
-                                                                          bench.get("kind", "isolated"))
+    kind = bench.get("kind", "isolated")
+    lines += hold(f"pwl({staircase(STARTUP_VOLTAGES, steps)})") + control(steps, stages, "i(lboost)", kind)
     return [dict(figures, voltage=voltage)
-            for figures, voltage in zip(finished(lines, folder, steps), STARTUP_VOLTAGES)]
+            for figures, voltage in zip(finished(lines, folder, steps, kind is not None), STARTUP_VOLTAGES)]
 
 
-def power_staircase(corner, stages, width, length, design, centre_dbm, folder):
+def power_staircase(corner, stages, width, length, design, centre_dbm, folder, **bench):
     """Full bench: the 50 ohm source stepped in available power about centre_dbm through the
     network, output held at 1.0 V; per step the level, output current and settling."""
     levels = [centre_dbm + (k - CHECK_STEPS // 2) * CHECK_STEP_DB for k in range(CHECK_STEPS)]
     steps = schedule(len(levels))
     lines = head("full bench, 50 ohm source through the boost network, output held at 1.0 V",
-                 corner, stages, width, length, folder)
+                 corner, stages, width, length, folder, **bench)
     lines += [f"Vamp amp 0 pwl({staircase([methods.source_amplitude(x) for x in levels], steps)})",
               f"Bsource src 0 v = v(amp) * sin({2 * math.pi * methods.FREQUENCY:.10g} * time)"]
     lines += source_lines(design)
-    lines += hold(methods.OUTPUT_VOLTAGE) + control(steps, stages, "i(lboost)")
-    return [dict(figures, level_dbm=level) for figures, level in zip(finished(lines, folder, steps), levels)]
+    kind = bench.get("kind", "isolated")
+    lines += hold(methods.OUTPUT_VOLTAGE) + control(steps, stages, "i(lboost)", kind)
+    return [dict(figures, level_dbm=level)
+            for figures, level in zip(finished(lines, folder, steps, kind is not None), levels)]

@@ -75,3 +75,27 @@ def test_startup_point_out_of_reach():
     steps = synthetic([0.6, 0.62, 0.64], [1e-6, 2e-6, 3e-6], conductance=1e-2)
     with pytest.raises(methods.NoFigure, match="meets no stepped amplitude"):
         point.startup_point(steps)
+
+
+def test_sensitivity_at_other_targets():
+    steps = synthetic([0.70, 0.72, 0.74], [-1e-6, 3e-6, 9e-6])
+    for step in steps:
+        step["junction"] = None
+    amplitude, _, junction = point.sensitivity(steps, 0.0)
+    assert amplitude == pytest.approx(0.705)
+    assert junction is None
+    amplitude, _, _ = point.sensitivity(steps, 3.6e-6)
+    assert amplitude == pytest.approx(0.72 + 0.02 * math.log(1.2) / math.log(3))
+
+
+def test_extracted_run_measures_no_junction(tmp_path):
+    steps = runs.schedule(2)
+    plain = "\n".join(runs.control(steps, None, "-i(brf)", None))
+    assert "junction" not in plain and "whole" not in plain and "meas tran d1b" in plain
+    assert "let junction" in "\n".join(runs.control(steps, 2, "-i(brf)", "isolated"))
+    header = tmp_path / "header.spice"
+    lines = runs.head("title", None, None, None, None, tmp_path, kind=None, header=header,
+                      netlist=(tmp_path / "cell.spice", "rectifier"))
+    assert lines[1] == f".include {header.resolve()}"
+    assert "Xrect rf out 0 rectifier" in lines
+    assert not (tmp_path / "tub.spice").exists()

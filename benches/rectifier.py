@@ -1,0 +1,87 @@
+"""Print the rectifier's sens, ripple or startup figures at one corner.
+
+python benches/rectifier.py sens|ripple|startup [--network FILE]
+
+A command bench of signoff, run from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_CORNER set. The 50 ohm source and the boost network of benches/network.toml
+are ideal elements of the bench. A bench that gets no figure prints why on stderr and exits 1.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from study import centre, chosen, methods, point, runs  # noqa: E402
+
+CELL = "rectifier"
+# fine steps reach this far over the 2 uA bracket's lower level, past its upper one
+SENS_ABOVE_DB = 1.0
+RIPPLE_US = 15.0
+
+
+def sens(bench, network, folder):
+    """Available power for 2 uA at 1.0 V through the network, and the harvester efficiency."""
+    steps = runs.located(None, None, None, None, folder, above_db=SENS_ABOVE_DB, **bench)
+    amplitude, admittance, _ = point.sensitivity(steps)
+    available = methods.required_power(network, admittance.real, admittance.imag, amplitude)
+    return {"pin_dbm": methods.dbm(available),
+            "eff_pct": 100 * methods.LOAD_CURRENT * methods.OUTPUT_VOLTAGE / available}
+
+
+def startup(bench, network, folder):
+    """Quasi-static start-up at -12 dBm through the network into 1 nF and 500 kohm."""
+    us, _, _ = point.startup(None, None, None, None, network, folder, **bench)
+    return {"startup_us": us}
+
+
+def ripple(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM):
+    """Ripple, peak and mean output at level_dbm through the network into 500 kohm, after settling."""
+    lines = chosen.ripple_deck(None, None, None, None, network, folder, level_dbm, us, **bench)
+    stopped, log = runs.run("\n".join(lines), folder)
+    if stopped is not None:
+        raise runs.RunFailed(f"ngspice stopped at {stopped:.4g} s")
+    found = {key: runs.measured(log, key) for key in ("top", "bottom", "late", "early")}
+    drift = abs(found["late"] - found["early"]) * 1e3
+    if drift > chosen.SETTLED_MV:
+        raise methods.NoFigure(f"the output moved {drift:.2f} mV over the last 2 us of {us:g} us")
+    return {"ripple_mv": (found["top"] - found["bottom"]) * 1e3, "vout_max_v": found["top"],
+            "vout_mean_v": found["late"]}
+
+
+BENCHES = {"sens": sens, "ripple": ripple, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--network", type=pathlib.Path, default=centre.NETWORK)
+    args = parser.parse_args(argv)
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
+               if not os.environ.get(name)]
+    if missing:
+        print(f"{args.bench}: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / args.bench
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    try:
+        for path in (netlist, header):
+            if not path.is_file():
+                raise methods.Unreadable(f"no file {path}")
+        network = centre.read(args.network)
+        bench = {"kind": None, "header": header, "netlist": (netlist, CELL)}
+        figures = BENCHES[args.bench](bench, network, folder)
+    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, OSError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

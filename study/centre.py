@@ -1,0 +1,127 @@
+"""The boost network centred on the extracted rectifier, written to benches/network.toml.
+
+Run as ``python -m study.centre`` (make network). It extracts the rectifier with signoff, holds
+its output at 1.0 V at ss_cold and steps the pin amplitude, as the study does on its own
+netlists, and matches the network where -12 dBm through it gives the amplitude of that step,
+the start-up operating point. Every rectifier bench reads the one network from the file.
+"""
+
+import argparse
+import math
+import pathlib
+import subprocess
+import sys
+import time
+import tomllib
+
+from study import corners, methods, point, runs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETWORK = ROOT / "benches" / "network.toml"
+CONFIG = "signoff/rectifier.toml"
+CELL = "rectifier"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+FOLDER = ROOT / "build" / "centre"
+CORNER = point.REFERENCE
+
+
+def read(path=NETWORK):
+    """The one network of the file, as methods.held gives it; Unreadable for a file that lacks it."""
+    try:
+        with open(path, "rb") as handle:
+            found = tomllib.load(handle)
+    except OSError as error:
+        raise methods.Unreadable(f"cannot read {path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise methods.Unreadable(f"{path} is not TOML: {error}") from None
+    try:
+        form, inductor, capacitor = found["form"], found["inductor_nh"], found["capacitor_pf"]
+    except KeyError as error:
+        raise methods.Unreadable(f"{path} has no {error.args[0]}") from None
+    if not isinstance(form, str) or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                                        or not math.isfinite(value) for value in (inductor, capacitor)):
+        raise methods.Unreadable(f"{path} holds a network of the wrong types")
+    try:
+        return methods.held(form, inductor * 1e-9, capacitor * 1e-12)
+    except methods.NoFigure as error:
+        raise methods.Unreadable(f"{path}: {error}") from None
+
+
+def extract():
+    """Run signoff extract on the rectifier and return the netlist's path."""
+    done = subprocess.run(["signoff", "extract", CONFIG, CELL], cwd=ROOT, capture_output=True, text=True,
+                          timeout=1800)
+    if done.returncode or not EXTRACTED.is_file():
+        raise methods.Unreadable(f"signoff extract exited with {done.returncode}: {done.stdout[-400:]}")
+    return EXTRACTED
+
+
+def centre(netlist, folder=FOLDER, corner=CORNER):
+    """The start-up operating point of the netlist at the corner and the network matched there."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corners.header(corner))
+    steps = runs.located(corner, None, None, None, folder, kind=None, header=folder / "header.spice",
+                         netlist=(netlist, CELL))
+    sensitivity, _, _ = point.sensitivity(steps)
+    amplitude, admittance = point.startup_point(steps)
+    design = methods.network(admittance.real, admittance.imag)
+    omega = 2 * math.pi * methods.FREQUENCY
+    return {"design": design, "amplitude": amplitude, "admittance": admittance,
+            "sensitivity_amplitude": sensitivity, "cin_ff": admittance.imag / omega * 1e15}
+
+
+def page(found, schematic, netlist, minutes):
+    design = found["design"]
+    g, b = found["admittance"].real, found["admittance"].imag
+    capacitor = design["shunt_f"] + design["source_shunt_f"]
+    lines = [f"# written by python -m study.centre (make network) from {netlist} at {CORNER} in {minutes:.1f} min,",
+             "# one ngspice thread; edit the script, not this file",
+             f'form = "{design["form"]}"',
+             f"inductor_nh = {design['inductor_h'] * 1e9:.5f}",
+             f"capacitor_pf = {capacitor * 1e12:.6f}",
+             "",
+             "# the start-up operating point: output held at 1.0 V, -12 dBm through the matched network",
+             "[centring]",
+             f'corner = "{CORNER}"',
+             f"amplitude_v = {found['amplitude']:.5f}",
+             f"conductance_us = {g * 1e6:.4f}",
+             f"susceptance_us = {b * 1e6:.3f}",
+             f"rp_kohm = {1 / g / 1e3:.4f}",
+             f"cin_ff = {found['cin_ff']:.3f}",
+             f"sensitivity_amplitude_v = {found['sensitivity_amplitude']:.5f}",
+             "",
+             "# the study's network of the chosen design, centred on its schematic netlist (chosen.toml)",
+             "[schematic]",
+             f'form = "{schematic["network_form"]}"',
+             f"inductor_nh = {schematic['inductor_nh']:.5f}",
+             f"capacitor_pf = {schematic['shunt_pf']:.6f}",
+             ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--netlist", type=pathlib.Path, help="an extracted netlist in place of signoff extract's")
+    parser.add_argument("--out", type=pathlib.Path, default=NETWORK)
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        with open(point.RESULTS / "chosen.toml", "rb") as handle:
+            schematic = tomllib.load(handle)
+        netlist = args.netlist or extract()
+        found = centre(netlist)
+    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, OSError, KeyError,
+            tomllib.TOMLDecodeError, subprocess.TimeoutExpired) as error:
+        print(f"centre: {error}", file=sys.stderr)
+        return 1
+    shown = pathlib.Path(netlist).resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    text = page(found, schematic, shown, (time.monotonic() - began) / 60)
+    args.out.write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

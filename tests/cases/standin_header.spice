@@ -1,0 +1,2 @@
+* stand-in corner header: the stand-in rectifiers use no kit model
+.temp 27

@@ -1,0 +1,205 @@
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from study import centre, methods
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+NETWORK = CASES / "network_standin.toml"
+HEADER = CASES / "standin_header.spice"
+OMEGA = 2 * math.pi * 868e6
+
+# the stand-ins' RF load: 10 kohm and 260 fF
+ADMITTANCE = complex(1e-4, OMEGA * 260e-15)
+
+
+def run(tmp_path, bench, netlist, network=NETWORK, header=HEADER, environment=None):
+    """Run the bench command as signoff does; return (exit code, figures printed, stderr)."""
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_HEADER=str(header), SIGNOFF_CORNER="tt")
+    env.update(environment or {})
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "rectifier.py"), bench, "--network", str(network)],
+                          cwd=ROOT, capture_output=True, text=True, env=env, timeout=300)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def hand_pin_dbm(k):
+    """Available power for the stand-in's 2 uA: the amplitude from K A^2 / 2 = 2 uA, worked back
+    through the network's 94.13 nH (Q 20) and 96.6 fF to a 50 ohm source's open-circuit voltage."""
+    amplitude = math.sqrt(4e-6 / k)
+    series = complex(50 + OMEGA * 94.13e-9 / 20, OMEGA * 94.13e-9)
+    load = ADMITTANCE + complex(0, OMEGA * 96.6e-15)
+    open_circuit = amplitude * abs(1 + series * load)
+    return 10 * math.log10(open_circuit ** 2 / (8 * 50) / 1e-3)
+
+
+def hand_startup_us(current, capacitance=1e-9, resistance=500e3):
+    """The quasi-static sum of C dV / (I - V / R) over 0.1 V steps, and the exact integral."""
+    voltages = [k / 10 for k in range(11)]
+    net = [current - v / resistance for v in voltages]
+    stepped = sum((capacitance / net[k - 1] + capacitance / net[k]) / 2 * 0.1 for k in range(1, 11))
+    exact = -capacitance * resistance * math.log(1 - 1.0 / (current * resistance))
+    return stepped * 1e6, exact * 1e6
+
+
+def hand_ripple(carrier, capacitance=2e-12, resistance=500e3, current=3.2e-6):
+    """Peak to peak and peak of 3.2 uA plus a carrier current into 500 kohm and the stand-in's capacitor."""
+    swing = carrier / abs(complex(1 / resistance, OMEGA * capacitance))
+    return 2 * swing * 1e3, current * resistance + swing
+
+
+# 2 uA at -12.05 and -11.95 dBm; the bench reads the crossing about 0.02 dB high, from the
+# transient's own error at 100 steps a period
+@pytest.mark.parametrize("case, k, meets", [("sens_inside.spice", 6.3305e-06, True),
+                                            ("sens_outside.spice", 6.1864e-06, False)])
+def test_sens(tmp_path, case, k, meets):
+    code, figures, _ = run(tmp_path, "sens", CASES / case)
+    assert code == 0
+    assert figures["pin_dbm"] == pytest.approx(hand_pin_dbm(k), abs=0.03)
+    assert (figures["pin_dbm"] <= -12) == meets
+    assert figures["eff_pct"] == pytest.approx(100 * 2e-6 / (1e-3 * 10 ** (figures["pin_dbm"] / 10)), rel=1e-5)
+
+
+# 198 and 202 us by the quasi-static sum, within 0.3 % of the exact integral
+@pytest.mark.parametrize("case, current, meets", [("startup_inside.spice", 6.1177e-06, True),
+                                                  ("startup_outside.spice", 6.0190e-06, False)])
+def test_startup(tmp_path, case, current, meets):
+    code, figures, _ = run(tmp_path, "startup", CASES / case)
+    stepped, exact = hand_startup_us(current)
+    assert code == 0
+    assert figures["startup_us"] == pytest.approx(stepped, rel=1e-4)
+    assert figures["startup_us"] == pytest.approx(exact, rel=3e-3)
+    assert (figures["startup_us"] <= 200) == meets
+
+
+def test_startup_never_arrives(tmp_path):
+    code, figures, error = run(tmp_path, "startup", CASES / "startup_negative.spice")
+    assert code == 1 and not figures
+    assert "net charging current" in error
+
+
+# 49.5 and 50.5 mV of ripple on 1.6 V
+@pytest.mark.parametrize("case, carrier, meets", [("ripple_inside.spice", 270.0e-6, True),
+                                                  ("ripple_outside.spice", 275.4e-6, False)])
+def test_ripple(tmp_path, case, carrier, meets):
+    code, figures, _ = run(tmp_path, "ripple", CASES / case)
+    ripple, peak = hand_ripple(carrier)
+    assert code == 0
+    assert figures["ripple_mv"] == pytest.approx(ripple, rel=5e-3)
+    assert figures["vout_max_v"] == pytest.approx(peak, abs=1e-3)
+    assert figures["vout_mean_v"] == pytest.approx(1.6, abs=1e-3)
+    assert (figures["ripple_mv"] <= 50) == meets
+
+
+def test_ripple_not_settled(tmp_path):
+    code, figures, error = run(tmp_path, "ripple", CASES / "ripple_unsettled.spice")
+    assert code == 1 and not figures
+    assert "moved" in error
+
+
+# every bench fails, printing nothing, without its netlist, header, network or simulator
+@pytest.mark.parametrize("bench", ["sens", "ripple", "startup"])
+@pytest.mark.parametrize("damage", ["no netlist", "garbled netlist", "failing run", "no header",
+                                    "no network", "garbled network", "no ngspice", "no environment"])
+def test_bench_refuses(tmp_path, bench, damage):
+    netlist, network, header, environment = CASES / f"{bench}_inside.spice", NETWORK, HEADER, {}
+    if damage == "no netlist":
+        netlist = tmp_path / "missing.spice"
+    elif damage == "garbled netlist":
+        netlist = CASES / "garbled_stream.bin"
+    elif damage == "failing run":
+        netlist = CASES / "failing_model.spice"
+    elif damage == "no header":
+        header = tmp_path / "missing_header.spice"
+    elif damage == "no network":
+        network = tmp_path / "missing.toml"
+    elif damage == "garbled network":
+        network = CASES / "chosen_garbled.toml"
+    elif damage == "no ngspice":
+        python = pathlib.Path(sys.executable).parent
+        environment = {"PATH": str(python)}
+        assert shutil.which("ngspice", path=environment["PATH"]) is None
+    elif damage == "no environment":
+        environment = {"SIGNOFF_NETLIST": ""}
+    code, figures, error = run(tmp_path, bench, netlist, network, header, environment)
+    assert code == 1
+    assert not figures
+    assert error.strip()
+
+
+# the network file: a wrong form, a missing key, a word for a number and a negative value
+@pytest.mark.parametrize("text, words", [
+    ('form = "T"\ninductor_nh = 94.13\ncapacitor_pf = 0.0966\n', "form"),
+    ('form = "L"\ninductor_nh = 94.13\n', "capacitor_pf"),
+    ('form = "L"\ninductor_nh = "94.13"\ncapacitor_pf = 0.0966\n', "types"),
+    ('form = "L"\ninductor_nh = -94.13\ncapacitor_pf = 0.0966\n', "network"),
+    ('form = "L"\ninductor_nh = 94.13\ncapacitor_pf = true\n', "types"),
+])
+def test_network_refused(tmp_path, text, words):
+    path = tmp_path / "network.toml"
+    path.write_text(text)
+    with pytest.raises(methods.Unreadable, match=words):
+        centre.read(path)
+
+
+def test_network_read():
+    design = centre.read(NETWORK)
+    assert design["inductor_h"] == pytest.approx(94.13e-9)
+    assert design["shunt_f"] == pytest.approx(96.6e-15)
+    assert design["source_shunt_f"] == 0
+    assert design["resistance_ohm"] == pytest.approx(OMEGA * 94.13e-9 / 20)
+
+
+def test_committed_network():
+    """The committed network is the L form that the study's methods give, and every bench reads it."""
+    design = centre.read()
+    assert design["form"] in ("L", "pi")
+    assert 10e-9 < design["inductor_h"] < 1e-6
+
+
+def test_hand_pin_matches_the_matched_network():
+    """The hand formula against a match worked out afresh: a network matched to the stand-in
+    needs the absorbed power over the inductor's efficiency."""
+    amplitude = 0.8
+    matched = methods.network(ADMITTANCE.real, ADMITTANCE.imag)
+    series = complex(50 + matched["resistance_ohm"], OMEGA * matched["inductor_h"])
+    load = ADMITTANCE + complex(0, OMEGA * matched["shunt_f"])
+    available = (amplitude * abs(1 + series * load)) ** 2 / 400
+    absorbed = amplitude ** 2 * ADMITTANCE.real / 2
+    assert available == pytest.approx(absorbed / matched["efficiency"], rel=1e-9)
+
+
+def load_checks():
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import checks
+    finally:
+        sys.path.remove(str(ROOT / "benches"))
+    return checks
+
+
+def test_feedthrough_charge_of_a_linear_stand_in(tmp_path, monkeypatch):
+    checks = load_checks()
+    monkeypatch.setattr(checks, "FOLDER", tmp_path)
+    found = checks.capacitances(CASES / "feedthrough_standin.spice", "tt", 1.6, -1.4, 0.4)
+    assert found["feedthrough_ff"] == pytest.approx(30, rel=1e-3)
+    assert found["feedthrough_low_ff"] == pytest.approx(30, rel=1e-3)
+    assert found["whole_ff"] == pytest.approx(5030, rel=1e-3)
+    assert found["charge_fc"] == pytest.approx(30 * 1.8, rel=1e-3)
+
+
+def test_feedthrough_refuses_a_swing_upside_down(tmp_path, monkeypatch):
+    checks = load_checks()
+    monkeypatch.setattr(checks, "FOLDER", tmp_path)
+    with pytest.raises(methods.NoFigure, match="swings"):
+        checks.capacitances(CASES / "feedthrough_standin.spice", "tt", 1.6, 0.4, -1.4)

@@ -71,3 +71,14 @@ the sign-off's rebuilt check holds the committed copy to the one typed now.
 only and as R and C, and writes the extracted capacitance and the netlists'
 sizes and transient times into doc/rectifier/extraction.rst, and the layout
 picture doc/rectifier/layout.png.
+
+The rectifier's benches, sens, ripple and startup, are commands in
+benches/rectifier.py that signoff runs on the extracted netlist at every
+corner. They drive it from a 50 ohm source through the boost network of
+benches/network.toml, which `make network` centres on the extracted netlist
+at ss_cold (about 3 min on one core, outside CI). A change to the rectifier's
+layout or sizes needs `make network` again. `make rectifier-checks`, outside
+CI, compares the benches' figures with second simulations and hand estimates,
+runs them once on the R and C extraction and finds the input power for 1.8 V
+at OUT, into doc/rectifier/checks.rst. It runs eight jobs, one ngspice thread
+each, `CHECK_JOBS` at once.
