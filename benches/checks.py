@@ -117,7 +117,8 @@ def capacitances(netlist, corner, bias, low, high):
 
 def ripple_hand(netlist, network, corner="ff_hot"):
     """ripple's figure, 2 A Cf / (Cf + C) from the run's RF amplitude, and the charge that the last
-    device feeds through over P2's swing, with the load's discharge over a cycle, over C."""
+    device and the wiring from the other swinging nets feed into OUT over each swing in the run,
+    with the load's discharge over one cycle, over OUT's whole capacitance."""
     folder, found = setup(f"ripple_{corner}", corner, netlist)
     lines = chosen.ripple_deck(None, None, None, None, network, folder, span_us=bench.RIPPLE_US, **found)
     lines = [line.replace(".save v(out) v(rf)", ".save v(out) v(rf) " + " ".join(
@@ -130,8 +131,8 @@ def ripple_hand(netlist, network, corner="ff_hot"):
     stopped, log = runs.run("\n".join(lines), folder / "ripple")
     if stopped is not None:
         raise runs.RunFailed(f"the ripple run stopped at {stopped:.4g} s")
-    keys = ["top", "bottom", "late", "rftop", "rfbottom"] + [f"{node}{end}" for node in SWINGING
-                                                             for end in ("top", "bottom")]
+    keys = ["top", "bottom", "late", "rftop", "rfbottom"] + [f"{node}{side}" for node in SWINGING
+                                                             for side in ("top", "bottom")]
     figures = {key: runs.measured(log, key) for key in keys}
     amplitude = (figures["rftop"] - figures["rfbottom"]) / 2
     mean = figures["late"]

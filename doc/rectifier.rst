@@ -254,16 +254,18 @@ each bad input above.
 
 The benches run on the C-only extraction, because the CI budget gives the
 rectifier's benches 20 min on two cores at three corners and the R and C
-netlist ran 3.8 times slower (see Extracted capacitance). The nine runs took
-11.9 min of signoff's spec check on two cores, with two runs at a time: sens
-137 to 160 s, ripple 241 to 250 s and startup 61 to 76 s per corner. One R
-and C run of each bench at ss_cold is under Checks.
+netlist ran 3.8 times slower (see Extracted capacitance). In .ci/run on a
+clean clone pinned to two cores, the nine runs took 14.1 min of signoff's
+spec check, two at a time: sens 169 to 172 s, ripple 280 to 293 s and
+startup 82 to 95 s per corner. The whole of .ci/run took 16.5 min. One R and
+C run of each bench at ss_cold is under Checks.
 
 Figures
 -------
 
-``signoff run signoff/rectifier.toml`` on the extracted netlist, pinned to
-two cores, on the views of the commit that added the benches.
+``signoff run signoff/rectifier.toml`` on the extracted netlist, in .ci/run on
+a clean clone of the commit that added the benches, pinned to two cores. An
+earlier run on the same views gave the same figures.
 
 .. list-table::
    :header-rows: 1

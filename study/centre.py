@@ -71,7 +71,7 @@ def centre(netlist, folder=FOLDER, corner=CORNER):
             "sensitivity_amplitude": sensitivity, "cin_ff": admittance.imag / omega * 1e15}
 
 
-def page(found, schematic, netlist, minutes):
+def written(found, schematic, netlist, minutes):
     design = found["design"]
     g, b = found["admittance"].real, found["admittance"].imag
     capacitor = design["shunt_f"] + design["source_shunt_f"]
@@ -117,7 +117,7 @@ def main(argv=None):
         return 1
     shown = pathlib.Path(netlist).resolve()
     shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
-    text = page(found, schematic, shown, (time.monotonic() - began) / 60)
+    text = written(found, schematic, shown, (time.monotonic() - began) / 60)
     args.out.write_text(text)
     print(text)
     return 0
