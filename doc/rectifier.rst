@@ -256,8 +256,9 @@ The benches run on the C-only extraction, because the CI budget gives the
 rectifier's benches 20 min on two cores at three corners and the R and C
 netlist ran 3.8 times slower (see Extracted capacitance). In .ci/run on a
 clean clone pinned to two cores, the nine runs took 14.1 min of signoff's
-spec check, two at a time: sens 169 to 172 s, ripple 280 to 293 s and
-startup 82 to 95 s per corner. The whole of .ci/run took 16.5 min. One R and
+spec check, two at a time. Each sens run took 169 to 172 s, each ripple run
+280 to 293 s and each startup run 82 to 95 s. The whole of .ci/run took
+16.5 min. One R and
 C run of each bench at ss_cold is under Checks.
 
 Figures
