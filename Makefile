@@ -56,7 +56,7 @@ rectifier-sheet: views
 
 # the boost network centred on the extracted rectifier at ss_cold, which every rectifier bench
 # reads from benches/network.toml, and the benches' figures against second simulations and hand
-# estimates in doc/rectifier/checks.rst; both outside CI, CHECK_JOBS runs at once
+# estimates in doc/rectifier/checks.rst, both outside CI with CHECK_JOBS runs at once
 CHECK_JOBS ?= $(shell nproc)
 network: views
 	$(PY) -m study.centre

@@ -26,7 +26,10 @@ CORNER = point.REFERENCE
 
 
 def read(path=NETWORK):
-    """The one network of the file, as methods.held gives it; Unreadable for a file that lacks it."""
+    """The one network of the file, as methods.held gives it.
+
+    A file that is missing, garbled or lacks a valid network raises Unreadable.
+    """
     try:
         with open(path, "rb") as handle:
             found = tomllib.load(handle)

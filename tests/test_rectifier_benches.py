@@ -138,17 +138,17 @@ def test_bench_refuses(tmp_path, bench, damage):
 
 
 # the network file: a wrong form, a missing key, a word for a number and a negative value
-@pytest.mark.parametrize("text, words", [
+@pytest.mark.parametrize("text, word", [
     ('form = "T"\ninductor_nh = 94.13\ncapacitor_pf = 0.0966\n', "form"),
     ('form = "L"\ninductor_nh = 94.13\n', "capacitor_pf"),
     ('form = "L"\ninductor_nh = "94.13"\ncapacitor_pf = 0.0966\n', "types"),
     ('form = "L"\ninductor_nh = -94.13\ncapacitor_pf = 0.0966\n', "network"),
     ('form = "L"\ninductor_nh = 94.13\ncapacitor_pf = true\n', "types"),
 ])
-def test_network_refused(tmp_path, text, words):
+def test_network_refused(tmp_path, text, word):
     path = tmp_path / "network.toml"
     path.write_text(text)
-    with pytest.raises(methods.Unreadable, match=words):
+    with pytest.raises(methods.Unreadable, match=word):
         centre.read(path)
 
 
