@@ -31,11 +31,10 @@ sys.path.insert(0, str(ROOT))
 import extraction  # noqa: E402
 import pump_node  # noqa: E402
 import rectifier as bench  # noqa: E402
-from study import centre, chosen, corners, methods, point, runs  # noqa: E402
+from study import centre, corners, crosscheck, methods, point, runs  # noqa: E402
 
 FOLDER = ROOT / "build" / "checks"
 CELL = "rectifier"
-LIMIT_DB = 0.5
 CEILING_V = 1.8
 STARTUP_STOP_US = 300.0
 AC_FREQUENCY = 1e6
@@ -55,11 +54,7 @@ def full_bench(netlist, network):
     """sens's figure, then the 50 ohm source stepped in available power about it."""
     folder, found = setup("full_bench", "ss_cold", netlist)
     method = bench.sens(found, network, folder / "sens")["pin_dbm"]
-    steps = runs.power_staircase(None, None, None, None, network, method, folder / "bench", **found)
-    index, full, _ = methods.crossing([step["level_dbm"] for step in steps], [step["current"] for step in steps])
-    for step in steps[index:index + 2]:
-        if not step["settled"]:
-            raise methods.NoFigure(f"the full bench had not settled at {step['level_dbm']:.2f} dBm")
+    full = crosscheck.bench_dbm(None, None, None, None, network, method, folder / "bench", **found)
     return {"method_dbm": method, "bench_dbm": full, "difference_db": full - method}
 
 
@@ -120,20 +115,7 @@ def ripple_hand(netlist, network, corner="ff_hot"):
     device and the wiring from the other swinging nets feed into OUT over each swing in the run,
     with the load's discharge over one cycle, over OUT's whole capacitance."""
     folder, found = setup(f"ripple_{corner}", corner, netlist)
-    lines = chosen.ripple_deck(None, None, None, None, network, folder, span_us=bench.RIPPLE_US, **found)
-    lines = [line.replace(".save v(out) v(rf)", ".save v(out) v(rf) " + " ".join(
-        f"v(xrect.{node})" for node in SWINGING)) for line in lines]
-    end = bench.RIPPLE_US * 1e-6
-    last = end - chosen.WINDOW_CYCLES * runs.PERIOD
-    for node in SWINGING:
-        lines.insert(lines.index(".endc"), f"meas tran {node}top max v(xrect.{node}) from={last:.9e} to={end:.9e}")
-        lines.insert(lines.index(".endc"), f"meas tran {node}bottom min v(xrect.{node}) from={last:.9e} to={end:.9e}")
-    stopped, log = runs.run("\n".join(lines), folder / "ripple")
-    if stopped is not None:
-        raise runs.RunFailed(f"the ripple run stopped at {stopped:.4g} s")
-    keys = ["top", "bottom", "late", "rftop", "rfbottom"] + [f"{node}{side}" for node in SWINGING
-                                                             for side in ("top", "bottom")]
-    figures = {key: runs.measured(log, key) for key in keys}
+    figures = bench.settled_run(found, network, folder / "ripple", probes=[f"xrect.{node}" for node in SWINGING])
     amplitude = (figures["rftop"] - figures["rfbottom"]) / 2
     mean = figures["late"]
     found = capacitances(netlist, corner, mean, figures["p2bottom"] - mean, figures["p2top"] - mean)
@@ -208,7 +190,7 @@ def page(found, jobs, minutes):
          f"{value('full_bench', 'bench_dbm', 3)} (full 50 ohm bench)",
          f"{value('full_bench', 'difference_db', 3)} dB"
          + ("" if "error" in found["full_bench"] else
-            f" ({'within' if abs(found['full_bench']['difference_db']) <= LIMIT_DB else 'outside'} {LIMIT_DB} dB)"),
+            f" ({'within' if abs(found['full_bench']['difference_db']) <= crosscheck.LIMIT_DB else 'outside'} {crosscheck.LIMIT_DB} dB)"),
          found["full_bench"]["minutes"]),
         ("startup_us at ss_cold", value("full_startup", "method_us", 2),
          f"{value('full_startup', 'transient_us', 2)} (transient into 1 nF and 500 kohm)",
@@ -291,7 +273,7 @@ def main(argv=None):
     print(text)
     if any("error" in entry for entry in found.values()):
         return 1
-    return 0 if abs(found["full_bench"]["difference_db"]) <= LIMIT_DB else 1
+    return 0 if abs(found["full_bench"]["difference_db"]) <= crosscheck.LIMIT_DB else 1
 
 
 if __name__ == "__main__":

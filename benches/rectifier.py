@@ -38,16 +38,27 @@ def startup(bench, network, folder):
     return {"startup_us": us}
 
 
-def ripple(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM):
-    """Ripple, peak and mean output at level_dbm through the network into 500 kohm, after settling."""
-    lines = chosen.ripple_deck(None, None, None, None, network, folder, level_dbm, us, **bench)
+def settled_run(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM, probes=()):
+    """The ripple transient's measurements at level_dbm, refused where the output had not settled.
+
+    Each probe net adds its highest and lowest voltage over the last window (chosen.ripple_deck).
+    """
+    lines = chosen.ripple_deck(None, None, None, None, network, folder, level_dbm, us, probes, **bench)
     stopped, log = runs.run("\n".join(lines), folder)
     if stopped is not None:
         raise runs.RunFailed(f"ngspice stopped at {stopped:.4g} s")
-    found = {key: runs.measured(log, key) for key in ("top", "bottom", "late", "early")}
+    keys = ["top", "bottom", "late", "early", "rftop", "rfbottom"]
+    keys += [f"{net.split('.')[-1]}{side}" for net in probes for side in ("top", "bottom")]
+    found = {key: runs.measured(log, key) for key in keys}
     drift = abs(found["late"] - found["early"]) * 1e3
     if drift > chosen.SETTLED_MV:
         raise methods.NoFigure(f"the output moved {drift:.2f} mV over the last 2 us of {us:g} us")
+    return found
+
+
+def ripple(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM):
+    """Ripple, peak and mean output at level_dbm through the network into 500 kohm, after settling."""
+    found = settled_run(bench, network, folder, us, level_dbm)
     return {"ripple_mv": (found["top"] - found["bottom"]) * 1e3, "vout_max_v": found["top"],
             "vout_mean_v": found["late"]}
 

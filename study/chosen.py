@@ -107,7 +107,9 @@ def output_units(feedthrough, amplitude, storage_ff, unit_ff, target_mv=RIPPLE_T
 
 
 def ripple_deck(corner, stages, width, length, design, folder, level_dbm=methods.STARTUP_DBM, span_us=RIPPLE_US,
-                **bench):
+                probes=(), **bench):
+    """The ripple transient; probes are nets such as xrect.p2 whose highest and lowest voltage over
+    the last window are measured as NAMEtop and NAMEbottom, NAME being the net's last part."""
     period = runs.PERIOD
     end = span_us * 1e-6
     last = end - WINDOW_CYCLES * period
@@ -116,7 +118,8 @@ def ripple_deck(corner, stages, width, length, design, folder, level_dbm=methods
                       stages, width, length, folder, **bench)
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(level_dbm):.9g} {methods.FREQUENCY:g})"]
     lines += runs.source_lines(design)
-    lines += [f"Rload out 0 {methods.LOAD_RESISTANCE:g}", ".save v(out) v(rf)", ".options method=gear",
+    saved = " ".join(["v(out)", "v(rf)"] + [f"v({net})" for net in probes])
+    lines += [f"Rload out 0 {methods.LOAD_RESISTANCE:g}", f".save {saved}", ".options method=gear",
               ".control", "set num_threads=1",
               f"tran {period / 64:.9e} {end:.9e} 0 {runs.MAX_STEP:.9e}",
               f"meas tran top max v(out) from={last:.9e} to={end:.9e}",
@@ -125,8 +128,12 @@ def ripple_deck(corner, stages, width, length, design, folder, level_dbm=methods
               f"meas tran early avg v(out) from={earlier - WINDOW_CYCLES * period:.9e} to={earlier:.9e}",
               f"meas tran rftop max v(rf) from={last:.9e} to={end:.9e}",
               f"meas tran rfbottom min v(rf) from={last:.9e} to={end:.9e}",
-              f"meas tran peak max v(out) from=0 to={end:.9e}",
-              ".endc", ".end", ""]
+              f"meas tran peak max v(out) from=0 to={end:.9e}"]
+    for net in probes:
+        name = net.split(".")[-1]
+        lines += [f"meas tran {name}top max v({net}) from={last:.9e} to={end:.9e}",
+                  f"meas tran {name}bottom min v({net}) from={last:.9e} to={end:.9e}"]
+    lines += [".endc", ".end", ""]
     return lines
 
 

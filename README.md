@@ -81,5 +81,5 @@ layout or sizes needs `make network` again. `make rectifier-checks`, outside
 CI, compares the benches' figures with second simulations and hand estimates,
 runs them once on the R and C extraction and finds the input power for 1.8 V
 at OUT, into doc/rectifier/checks.rst. It runs eight jobs, one ngspice thread
-each, `CHECK_JOBS` at once, and took 30 min with six at once, most of it the
+each, `CHECK_JOBS` at once, and took 27 to 30 min with six at once, most of it the
 full start-up transient.
