@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 
 SCHEMATICS := dickson_stage rectifier
 
-.PHONY: all views test check signoff-primitives signoff-rectifier crossings rectifier-sheet network rectifier-checks study study-point clean
+.PHONY: all views test check check-rings signoff-primitives signoff-rectifier crossings rectifier-sheet network rectifier-checks study study-point clean
 
 all: views signoff-rectifier
 
@@ -41,7 +41,11 @@ signoff-primitives: views
 signoff-rectifier: views
 	$(SIGNOFF) run signoff/rectifier.toml
 
-check: test signoff-primitives signoff-rectifier
+# the own guard-ring rule over every built layout (gwarn/rings.py)
+check-rings: views
+	$(PY) -m gwarn.rings build/gds/*.gds
+
+check: test check-rings signoff-primitives signoff-rectifier
 
 # corners that the ranges allow beyond the signed-off three, run outside CI
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot

@@ -111,9 +111,14 @@ built.
      - high
      - Over deep n-well the rule requires both the inner p-tap ring and a
        closed n-tap ring around the deep n-well.
-     - A rule test in which an isolated nfet with its n-tap ring removed and
-       its n-well kept must fail. Not built yet. It comes with the own
-       guard-ring rule (``make check-rings``) and its tests.
+     - ``tests/test_ring_rule.py`` erases the n-tap ring of an isolated nfet,
+       keeping its n-well, and the rule must fail on both gates. The fault
+       ``ring_deleted`` of the rectifier's sign-off erases one main diode's
+       n-tap ring the same way, and the rule fails on it in signoff's faults
+       check. With that patch applied, signoff's LVS of the rectifier still
+       passes and its DRC fails only on nwell.4, an n-well with no tap
+       (``signoff run signoff/rectifier.toml --only lvs,drc`` on a patched
+       copy).
    * - 7
      - The half-width fault cannot fail LVS when the layout and the reference
        netlist take W from the same parameter. Generator netlists and xschem

@@ -73,6 +73,55 @@ with an n-tap ring in its middle. The p-well inside is the body (B) and the
 tub is ISO. Magic extracts no junction between them, only a capacitance
 (7.4 fF for nfet_01v8_lvt_iso_w30_l0p15_f6, from ``signoff extract``).
 
+Guard-ring rule
+---------------
+
+Neither the kit's DRC decks nor LVS judge whether a device is guarded, so
+``gwarn.rings`` does (``make check-rings``, part of ``make check``). It reads
+each GDS with one top cell, flattens and merges the layers it needs, and
+judges them with klayout.db region operations.
+
+Every tap is a ring. A p-tap is tap under psdm outside n-well, and an n-tap is
+tap under nsdm inside n-well. Tap of any other kind is a fault. Each merged tap
+polygon must have a hole, and every point of it must lie within 0.5 um of a
+licon under local interconnect and within 0.5 um of an mcon between local
+interconnect and metal1, so no two neighbouring cuts are more than 1.0 um
+apart. A ring that meets both is closed and contacted.
+
+A MOS gate is poly over diffusion. The implant that covers the whole gate
+names the device, and the device must lie in the hole of a closed, contacted
+ring of its body:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Ring around the gate
+   * - nfet in the substrate
+     - p-tap ring outside deep n-well
+   * - nfet over deep n-well
+     - p-tap ring on the same deep n-well, and an n-tap ring in n-well that
+       touches that deep n-well
+   * - pfet
+     - n-tap ring inside the n-well of the gate
+
+A gate across an n-well or deep n-well edge, an nfet in n-well, a pfet outside
+n-well and a gate under neither implant are faults. A lone ring cell passes
+when its rings are closed and contacted.
+
+The rule prints one line per layout, with the number of gates guarded and
+rings judged, or the faults with the device's gate centre and the missing
+ring, and ends with the count of layouts that pass. It exits non-zero when any
+layout fails, including a missing or unreadable file.
+
+The rule does not judge the distance between a ring and what it guards, the
+well and latch-up spacing (DRC's), or which net a ring carries (LVS's, and
+the ring connectivity test for the lone ring cells). A gate inside several
+good rings of its body passes on any one of them, and a ring that guards no
+gate, such as the rectifier's block ring, is judged only as a ring. On the 31
+layouts that ``make views`` writes, every one passes, the rectifier with 34
+gates and 16 rings (``make check-rings`` on this commit's build).
+
 Finger rows
 -----------
 

@@ -133,7 +133,8 @@ of the specification. The stretch rows efficiency and vout_max are missed
    * - area
      - 20,910 um2, at most 100,000 um2
    * - faults
-     - half_width caught by lvs (A1, B1, A2 and B2 at W 20 um against 40 um)
+     - half_width caught by lvs (A1, B1, A2 and B2 at W 20 um against 40 um),
+       ring_deleted caught by the own guard-ring rule
    * - spec
      - sensitivity, ripple and startup met at tt, ss_cold and ff_hot on the
        extracted netlist, efficiency and vout_max missed (stretch)
@@ -144,6 +145,14 @@ lines say that it is a deliberate test bug. The extracted netlist holds 32
 fingers of W 5 um and L 0.3 um in the two stages (4 devices of W 40 um in 8
 fingers), 2 of W 5 um in the auxiliary stage, and 42 MIM units of 12 um, in
 the chosen stage count and sizes.
+
+The planted fault tests/faults/ring_deleted.patch erases the n-tap ring of the
+top stage's second main diode (tap, implant, licons and mcons) and keeps its
+n-well, local interconnect and metal1. The own guard-ring rule then reports
+each of the diode's 8 gates without a closed, contacted n-tap ring on its deep
+n-well, in the faults check of ``make check`` on the commit that added the
+rule. On a patched copy, ``signoff run signoff/rectifier.toml --only lvs,drc``
+passed LVS and failed DRC only on Magic's nwell.4, an n-well without a tap.
 
 LVS merges parallel devices before it compares sizes, so it judges total W
 and total MIM area but neither the finger count nor the unit size, as for the

@@ -14,7 +14,7 @@ On a fresh machine of the project's kind these two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make` | builds every view and runs the sign-off of the rectifier |
-| `make check` | builds every view, runs the unit tests and signs off every configuration |
+| `make check` | builds every view, runs the unit tests and the guard-ring rule, and signs off every configuration |
 
 The stage and size study runs outside CI. `make study` types the study's
 netlists, runs the sweep at ss_cold and its leading points at tt and ff_hot
@@ -41,17 +41,19 @@ the specification not built yet (rows under plan) and every own test case that
 fails (rows under tests).
 
 The specification is a locked copy in signoff/*.limits.toml and is never
-edited here. `make crossings` runs every bench of the primitives at the
+edited here. `make check-rings` runs the project's own guard-ring rule over
+every built layout, because neither the kit's DRC decks nor LVS judge whether
+a device is guarded. `make crossings` runs every bench of the primitives at the
 corners that the ranges allow beyond the signed-off three, outside CI.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, and the views writer |
+| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, the views writer and the guard-ring rule (rings) |
 | xschem/ | block schematics and symbols, the script that types the rectifier's schematic, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, and their scripts |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | study/ | the stage and size study: netlist writer and its netlists, methods, sweep, variants, budget, chosen design, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
