@@ -5,8 +5,8 @@ import sys
 
 import klayout.db as kdb
 
-from gwarn import nets
-from gwarn.tech import DBU, LAYERS
+from gwarn import draw, nets
+from gwarn.tech import DBU
 
 LAYER_NAMES = ["diff", "tap", "poly", "nsdm", "psdm", "nwell", "dnwell", "licon", "li", "mcon", "met1"]
 
@@ -18,17 +18,14 @@ CONTACT_SPAN = 1000
 class Ring:
     """One merged tap polygon, with its kind and its faults as a ring."""
 
-    def __init__(self, polygon, kind, shapes):
+    def __init__(self, polygon, kind, contacts):
         self.region = kdb.Region(polygon)
         self.kind = kind
         self.faults = []
         if self.region.holes().is_empty():
             self.faults.append(f"{kind} {span(self.region)} is not a closed ring")
-        licon = shapes["licon"] & self.region & shapes["li"]
-        mcon = shapes["mcon"] & self.region & shapes["li"] & shapes["met1"]
-        for cut, cuts in (("licon under local interconnect", licon),
-                          ("mcon between local interconnect and metal1", mcon)):
-            bare = self.region - cuts.sized(CONTACT_SPAN // 2)
+        for cut, cuts in contacts.items():
+            bare = self.region - (cuts & self.region).sized(CONTACT_SPAN // 2)
             if not bare.is_empty():
                 first = min(bare.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
                 self.faults.append(
@@ -45,16 +42,6 @@ def span(region):
     return f"from {point(box.p1)} to {point(box.p2)}"
 
 
-def regions(layout, top):
-    """Each layer of LAYER_NAMES in top and below, flattened and merged."""
-    found = {}
-    for name in LAYER_NAMES:
-        number, datatype = LAYERS[name]
-        index = layout.find_layer(number, datatype)
-        found[name] = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
-    return found
-
-
 def judge(path):
     """Return (gate count, ring count, faults) for the layout at path.
 
@@ -63,8 +50,8 @@ def judge(path):
     substrate for an nfet there, a p-tap ring on its deep n-well and an n-tap ring in n-well on
     that deep n-well for an isolated nfet, and an n-tap ring in its n-well for a pfet.
     """
-    layout, top = nets.read(path)
-    shapes = regions(layout, top)
+    _, top = nets.read(path)
+    shapes = {name: draw.merged(top, name) for name in LAYER_NAMES}
     nwell = shapes["nwell"]
     ptap = (shapes["tap"] & shapes["psdm"]) - nwell
     ntap = shapes["tap"] & shapes["nsdm"] & nwell
@@ -73,8 +60,10 @@ def judge(path):
     # every tap a closed, contacted ring
     for polygon in (shapes["tap"] - ptap - ntap).each():
         faults.append(f"tap {span(kdb.Region(polygon))} is neither p-tap outside n-well nor n-tap in n-well")
-    rings = [Ring(polygon, "p-tap", shapes) for polygon in ptap.each()]
-    rings += [Ring(polygon, "n-tap", shapes) for polygon in ntap.each()]
+    contacts = {"licon under local interconnect": shapes["licon"] & shapes["li"],
+                "mcon between local interconnect and metal1": shapes["mcon"] & shapes["li"] & shapes["met1"]}
+    rings = [Ring(polygon, "p-tap", contacts) for polygon in ptap.each()]
+    rings += [Ring(polygon, "n-tap", contacts) for polygon in ntap.each()]
     good = {"p-tap": kdb.Region(), "n-tap": kdb.Region()}
     for ring in rings:
         faults += ring.faults

@@ -19,10 +19,6 @@ def drawn(entry):
     return layout, layout.top_cells()[0]
 
 
-def region(cell, name):
-    return draw.merged(cell, name)
-
-
 def replace(cell, name, shapes):
     """Put the region shapes in place of the layer name of cell."""
     index = draw.layer(cell.layout(), name)
@@ -32,7 +28,7 @@ def replace(cell, name, shapes):
 
 def erase(cell, names, where):
     for name in names:
-        replace(cell, name, region(cell, name) - where)
+        replace(cell, name, draw.merged(cell, name) - where)
 
 
 def judged(tmp_path, layout, name="scratch"):
@@ -46,11 +42,10 @@ def faults_of(tmp_path, layout):
 
 
 def tap_side(cell, side):
-    """The bottom or left side of the outermost tap ring, as a box across its whole width."""
-    box = region(cell, "tap").bbox()
-    if side == "bottom":
-        return kdb.Box(box.left, box.bottom, box.right, box.bottom + guard.TAP_WIDTH)
-    return kdb.Box(box.left, box.bottom, box.left + guard.TAP_WIDTH, box.top)
+    """The left or right side of the outermost tap ring, as a region across its whole width."""
+    box = draw.merged(cell, "tap").bbox()
+    left = box.left if side == "left" else box.right - guard.TAP_WIDTH
+    return kdb.Region(kdb.Box(left, box.bottom, left + guard.TAP_WIDTH, box.top))
 
 
 def bare_gate(implant):
@@ -89,7 +84,7 @@ def test_verdict_lines(tmp_path):
 @pytest.mark.parametrize("entry", [NFET, "ptap_ring"], ids=str)
 def test_gap_of_one_grid_step_fails(tmp_path, entry):
     layout, cell = drawn(entry)
-    box = region(cell, "tap").bbox()
+    box = draw.merged(cell, "tap").bbox()
     middle = (box.left + box.right) // 2
     erase(cell, ["tap"], kdb.Region(kdb.Box(middle, box.bottom, middle + 5, box.bottom + guard.TAP_WIDTH)))
     faults = faults_of(tmp_path, layout)
@@ -104,9 +99,9 @@ def test_gap_of_one_grid_step_fails(tmp_path, entry):
 ], ids=["nfet", "pfet"])
 def test_ring_of_wrong_implant_fails(tmp_path, entry, ring_implant, other, device):
     layout, cell = drawn(entry)
-    ring = region(cell, ring_implant)
+    ring = draw.merged(cell, ring_implant)
     erase(cell, [ring_implant], ring)
-    replace(cell, other, region(cell, other) + ring)
+    replace(cell, other, draw.merged(cell, other) + ring)
     faults = faults_of(tmp_path, layout)
     assert any("neither p-tap outside n-well nor n-tap in n-well" in fault for fault in faults)
     assert any(fault.startswith(device) and "ring" in fault for fault in faults)
@@ -126,7 +121,7 @@ def test_nfet_in_n_tap_ring_fails(tmp_path):
 ])
 def test_side_without_contacts_fails(tmp_path, layer_name, words):
     layout, cell = drawn(NFET)
-    erase(cell, [layer_name], kdb.Region(tap_side(cell, "left")))
+    erase(cell, [layer_name], tap_side(cell, "left"))
     faults = faults_of(tmp_path, layout)
     assert any(words in fault for fault in faults)
     assert any("p-tap ring in the substrate" in fault for fault in faults)
@@ -166,7 +161,7 @@ def test_contact_gap_past_limit_fails(tmp_path):
 def test_isolated_nfet_without_its_n_tap_ring_fails(tmp_path):
     """Finding 6: the n-tap ring is gone, its n-well and metal stay."""
     layout, cell = drawn(ISO)
-    erase(cell, ["tap", "nsdm", "licon", "mcon"], region(cell, "nwell"))
+    erase(cell, ["tap", "nsdm", "licon", "mcon"], draw.merged(cell, "nwell"))
     faults = faults_of(tmp_path, layout)
     assert len(faults) == 2
     for fault in faults:
@@ -176,9 +171,9 @@ def test_isolated_nfet_without_its_n_tap_ring_fails(tmp_path):
 
 def test_isolated_nfet_with_substrate_ring_only_fails(tmp_path):
     layout, cell = drawn(ISO)
-    erase(cell, ["tap", "psdm", "licon", "mcon"], region(cell, "dnwell") - region(cell, "nwell"))
+    erase(cell, ["tap", "psdm", "licon", "mcon"], draw.merged(cell, "dnwell") - draw.merged(cell, "nwell"))
     outer = draw.Canvas(layout, "substrate_ring", labels=False)
-    box = region(cell, "nwell").bbox()
+    box = draw.merged(cell, "nwell").bbox()
     guard.ptap_guard(outer, (box.left, box.bottom, box.right, box.top))
     cell.insert(kdb.CellInstArray(outer.cell.cell_index(), kdb.Trans()))
     faults = faults_of(tmp_path, layout)
@@ -188,7 +183,7 @@ def test_isolated_nfet_with_substrate_ring_only_fails(tmp_path):
 
 def test_pfet_outside_its_ring_fails(tmp_path):
     layout, cell = drawn(PFET)
-    well = region(cell, "nwell").bbox()
+    well = draw.merged(cell, "nwell").bbox()
     right = well.right + 2000
     cell.shapes(draw.layer(layout, "nwell")).insert(kdb.Box(well.right, well.bottom, right, well.top))
     cell.shapes(draw.layer(layout, "diff")).insert(kdb.Box(right - 1500, 0, right - 500, 420))
@@ -201,7 +196,7 @@ def test_pfet_outside_its_ring_fails(tmp_path):
 
 def test_gate_across_n_well_edge_fails(tmp_path):
     layout, cell = drawn(PFET)
-    gate = (region(cell, "poly") & region(cell, "diff")).bbox()
+    gate = (draw.merged(cell, "poly") & draw.merged(cell, "diff")).bbox()
     erase(cell, ["nwell"], kdb.Region(kdb.Box(gate.left, gate.bottom, gate.center().x, gate.top)))
     faults = faults_of(tmp_path, layout)
     assert any(fault.endswith("crosses the n-well edge") for fault in faults)
@@ -248,10 +243,8 @@ def test_main_passes_and_needs_a_file(tmp_path, capsys):
 @pytest.mark.parametrize("sides, first_x", [(["left"], -1.035), (["right"], 1.235), (["right", "left"], -1.035)])
 def test_first_bare_stretch_is_leftmost(tmp_path, sides, first_x):
     layout, cell = drawn(NFET)
-    box = region(cell, "tap").bbox()
     for side in sides:
-        left = box.left if side == "left" else box.right - guard.TAP_WIDTH
-        erase(cell, ["licon"], kdb.Region(kdb.Box(left, box.bottom, left + guard.TAP_WIDTH, box.top)))
+        erase(cell, ["licon"], tap_side(cell, side))
     fault = faults_of(tmp_path, layout)[0]
     assert f"along {len(sides)} stretch" in fault
     assert f"the first at ({first_x:.3f}," in fault
