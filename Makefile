@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 
 SCHEMATICS := dickson_stage rectifier
 
-.PHONY: all views test check check-rings signoff-primitives signoff-rectifier crossings rectifier-sheet network rectifier-checks study study-point clean
+.PHONY: all views test check check-rings signoff-primitives signoff-rectifier crossings long rectifier-sheet network rectifier-checks study study-point clean
 
 all: views signoff-rectifier
 
@@ -47,10 +47,16 @@ check-rings: views
 
 check: test check-rings signoff-primitives signoff-rectifier
 
-# corners that the ranges allow beyond the signed-off three, run outside CI
+# corners that the ranges allow beyond the signed-off three, run outside CI with CROSSING_JOBS
+# runs at once; the rectifier has no supply, so it leaves out ff at 85 C at the lowest supply
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
+RECTIFIER_CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_JOBS ?= $(shell nproc)
 crossings: views
-	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair moscap mim pump --corner $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair moscap mim pump --corner $(CROSSINGS) \
+	  -j $(CROSSING_JOBS) --out build/crossings
+	$(SIGNOFF) sim signoff/rectifier-crossings.toml startup sens ripple --corner $(RECTIFIER_CROSSINGS) \
+	  -j $(CROSSING_JOBS) --out build/crossings-rectifier
 
 # the rectifier's datasheet figures, outside CI: extracted capacitance and netlist size
 # (C only against R and C, with one timed transient each), and the layout picture
@@ -67,6 +73,12 @@ network: views
 
 rectifier-checks: views
 	$(PY) benches/checks.py --jobs $(CHECK_JOBS) doc/rectifier/checks.rst
+
+# the rectifier's long forms against its short forms and the junction run at three corners,
+# outside CI, LONG_JOBS runs at once
+LONG_JOBS ?= $(shell nproc)
+long: views
+	$(PY) benches/long.py --jobs $(LONG_JOBS) doc/rectifier/long.rst
 
 # stage and size study, outside CI; STUDY_JOBS points run at once, one ngspice thread each
 STUDY_JOBS ?= $(shell nproc)

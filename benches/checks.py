@@ -42,9 +42,9 @@ FEEDTHROUGH_STEPS = 21
 SWINGING = ("p1", "p2", "px")
 
 
-def setup(name, corner, netlist):
-    """A run folder with the corner's models, and the bench arguments for the netlist."""
-    folder = FOLDER / name
+def setup(name, corner, netlist, base=FOLDER):
+    """A run folder under base with the corner's models, and the bench arguments for the netlist."""
+    folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
     return folder, {"kind": None, "header": folder / "header.spice", "netlist": (netlist, CELL)}
@@ -58,9 +58,9 @@ def full_bench(netlist, network):
     return {"method_dbm": method, "bench_dbm": full, "difference_db": full - method}
 
 
-def full_startup(netlist, network, corner="ss_cold"):
+def full_startup(netlist, network, corner="ss_cold", base=FOLDER):
     """startup's figure, then a transient from 0 V into 1 nF and 500 kohm, stopped past 1.0 V."""
-    folder, found = setup(f"full_startup_{corner}", corner, netlist)
+    folder, found = setup(f"full_startup_{corner}", corner, netlist, base)
     method = bench.startup(found, network, folder / "startup")["startup_us"]
     lines = runs.head("full start-up: -12 dBm through the network into 1 nF and 500 kohm", None, None, None,
                       None, folder, **found)

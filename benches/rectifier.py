@@ -38,12 +38,15 @@ def startup(bench, network, folder):
     return {"startup_us": us}
 
 
-def settled_run(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM, probes=()):
+def settled_run(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM, probes=(),
+                window=chosen.WINDOW_CYCLES, max_step=None):
     """The ripple transient's measurements at level_dbm, refused where the output had not settled.
 
-    Each probe net adds its highest and lowest voltage over the last window (chosen.ripple_deck).
+    Each probe net adds its highest and lowest voltage over the last window of window cycles, and
+    max_step is the largest time step, runs.MAX_STEP unless told (chosen.ripple_deck).
     """
-    lines = chosen.ripple_deck(None, None, None, None, network, folder, level_dbm, us, probes, **bench)
+    lines = chosen.ripple_deck(None, None, None, None, network, folder, level_dbm, us, probes, window, max_step,
+                               **bench)
     stopped, log = runs.run("\n".join(lines), folder)
     if stopped is not None:
         raise runs.RunFailed(f"ngspice stopped at {stopped:.4g} s")

@@ -102,8 +102,12 @@ built.
        ground (``python -m study.variants``). On the extracted rectifier
        Magic sees 10.5 fF to 11.9 fF of each main tub against the study's
        34.6 fF at zero bias (*Rectifier*, Extracted capacitance). The
-       long-form junction run at three corners on the extracted rectifier
-       netlist is not built yet.
+       junction run of ``make long`` adds 22.7 fF to 24.2 fF to each main
+       tub at tt and misses sensitivity at ss_cold (-10.87 dBm) and
+       start-up at ss_cold and tt with the committed network, because the
+       tubs detune it. Networks centred afresh meet every binding row with
+       the tubs (*Rectifier*, Long forms and the junction run). The misses
+       stand in signoff/pending.
    * - 6
      - The guard-ring rule passes an isolated nfet whose n-tap ring is deleted
        while its n-well stays, because the gate still lies inside a closed
@@ -155,7 +159,11 @@ built.
      - low
      - ff at 85 C at the lowest supply is added for every block with a
        supply.
-     - The crossings run. Not built yet.
+     - ``make crossings`` runs the primitives' benches at eight crossings,
+       ff at 85 C and 1.0 V among them, and every row holds (*Primitive
+       library*, Crossings). It runs the rectifier's three benches at the
+       seven crossings that apply to a block with no supply, and every
+       binding row holds (*Rectifier*, Crossings).
    * - 10
      - Ripple comes from the capacitance of the last device feeding the pump
        swing through to the output (28 mV against 3 mV from I / (f C) in one
@@ -182,9 +190,11 @@ built.
        last device and the wiring feed through gives 17.01 mV against the
        bench's 17.47 mV (``make rectifier-checks``). Quasi-static against
        full-transient start-up at ss_cold gives 92.12 us against 89.79 us,
-       2.6 % on the safe side (``make rectifier-checks``). The same
-       comparison at tt and ff_hot belongs to the long forms and is not built
-       yet.
+       2.6 % on the safe side (``make rectifier-checks``). ``make long``
+       repeats it at tt and ff_hot, 1.9 % and 1.4 % on the safe side, and
+       its ripple long form, with a longer window at a finer step, reads
+       within 0.2 % of the ripple bench at the three corners (*Rectifier*,
+       Long forms and the junction run).
    * - 11
      - The junction loss test of the top stage counts the lost current as
        delivered to OUT. The pw2dn diode of the kit has two terminals
@@ -207,8 +217,10 @@ built.
        sensitivity point and over start-up (*Stage and size study*). The 5 %
        test at ff_hot (``python -m study.chosen`` on the ff_hot rows): 9.53 %
        over start-up for the chosen point, so it takes the auxiliary stage,
-       with which the share is 0.11 %. The long-form junction run is not
-       built yet.
+       with which the share is 0.11 %. The junction run of ``make long``
+       draws the same current on the extracted rectifier. At ff_hot the top
+       stage's share is 0.0144 % at the sensitivity point and 0.13 % at
+       most over start-up (*Rectifier*, Long forms and the junction run).
 
 Figure that did not hold
 ------------------------

@@ -323,8 +323,8 @@ at ss_cold, 0.08 dB at tt and 0.66 dB at ff_hot, where the study's tub
 junctions conduct most. Start-up moves by 2.3 % at most. Ripple falls from
 18.8 to 20.0 mV to 15.4 to 17.5 mV, and the peak output rises by 6 to
 249 mV. The extracted netlist has neither the tubs' junction current nor
-their full capacitance (finding 5), and the junction run of the long forms
-adds both back.
+their full capacitance (finding 5). The junction run under Long forms and the
+junction run adds both back.
 
 The efficiency row is missed at every corner. At ss_cold the rectifier
 converts 32.3 % of the power that it absorbs at the sensitivity point, and
@@ -372,6 +372,214 @@ At ff_hot OUT holds 1.8 V from -12.33 dBm into 500 kohm. The ripple bench's
 transient at that power settles at a mean of 1.774 V, 26 mV below, with a
 peak of 1.783 V. With no load OUT holds 1.8 V from -14.78 dBm. At the
 specification's -12 dBm the loaded peak is 1.883 V (finding 8).
+
+Long forms and the junction run
+-------------------------------
+
+``make long`` (``python benches/long.py``) checks the two methods that the
+benches rest on against full transients, and adds back the tub junctions that
+Magic does not extract. It extracts the rectifier with ``signoff extract``,
+wiring as capacitors, drives it through the network of benches/network.toml
+at tt, ff_hot and ss_cold, and writes doc/rectifier/long.rst. Each run takes
+one ngspice thread, ``LONG_JOBS`` runs go at once (one per core by default),
+and nothing of it runs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Long form
+   * - sens
+     - 500 kohm and no hold capacitor at the short form's power and at
+       -0.25, +0.25 and +0.5 dB from it, each for 20 us from 0 V. The mean of
+       OUT over the last 1000 cycles, refused if it differs by more than 2 mV
+       from that of the 1000 cycles that end 2 us earlier. The power for a
+       mean of 1.0 V is interpolated on log voltage.
+   * - startup
+     - -12 dBm from 0 V into 1 nF and 500 kohm, stopped past the 1.0 V
+       crossing, as under Checks.
+   * - ripple
+     - -12 dBm into 500 kohm for 30 us, at most 1/400 of the RF period per
+       step, with peak to peak and peak of OUT over the last 1000 cycles
+       against the short form's 15 us, 1/100 of the period and 200 cycles.
+
+A short form may err on the optimistic side by at most 0.5 dB of power, 5 %
+of start-up time, 10 % of ripple and 0.01 V of peak output. Every row that
+the long forms check is a bound from above, so a short form that reads lower
+than its long form is optimistic. The 0.5 dB is the architecture's allowance
+for the sensitivity method, and the 5 % is the start-up bench's own settling
+test.
+
+.. include:: rectifier/long.rst
+
+Every short form agrees with its long form. The sensitivity method is
+optimistic by 0.10 to 0.11 dB at the three corners, because the 500 kohm load
+settles at 0.973 to 0.978 V at the power that the method found. The
+quasi-static start-up is 1.4 % to 2.6 % longer than the full transient, and
+the short ripple run reads 0.1 % to 0.2 % more ripple and 13 to 17 mV more
+peak output than the long one, all on the safe side. No method needed a
+change.
+
+The junction run runs the three short forms on the extracted netlist with
+every tub added as the study carries it (*Stage and size study*). Each tub
+holds the study's fitted pw2dn current on its area, drawn from the deep n-well
+to GND, and each deep n-well holds the kit's ps2dn junction to the substrate.
+Each tub also holds the study's zero-bias pw2dn capacitance, less what Magic
+already extracts between the same two nets. The tub of A1 lies between GND
+and OUT, where Magic's 483.5 fF holds all of OUT's wiring to the substrate.
+The tub's part of it cannot be told apart, so that tub is added whole.
+The run adds 22.7 fF to 24.2 fF to each main tub beside OUT or AUX at tt, in
+line with the 25 fF per pump node of finding 5.
+
+With the committed network the junction run misses two binding rows.
+Sensitivity at ss_cold is -10.87 dBm against the limit of -12 dBm, and the
+start-up never arrives at ss_cold, where the net charging current is
+-0.535 uA at 0.6 V. At tt the start-up estimate does not settle, and both of
+its windows lie past 200 us (434.9 and 501.5 us). Both misses stand in
+signoff/pending. At ff_hot every binding row holds, with -14.36 dBm and
+97.2 us. The top stage's junction current, with the auxiliary stage, is
+0.0144 % of the 2 uA load at the sensitivity point and 0.13 % at most over
+start-up at ff_hot. The tubs of every stage together draw 11.4 % of the load
+at most over start-up there, in the first steps, where every pump node
+crests above OUT. A reverse-biased tub draws its small saturation current the
+other way, so the share of every stage can lie just below the top stage's.
+
+The misses come from detuning, not from the junctions' current. Centred on
+the netlist with the tubs at ss_cold, the rectifier's input at the start-up
+operating point is 314.0 fF in parallel with 11.76 kohm, against 259.8 fF and
+10.86 kohm without them, and the amplitude for 2 uA at 1.0 V rises from
+0.7873 V to 0.7960 V, about 0.1 dB. With the network held, the study's layout
+budget puts 30 fF at the RF pin past the start-up row, and the tubs add 54 fF.
+The study carries the tub at zero bias, while at 1 V of reverse bias the kit's
+card gives 67 % of that capacitance at ff_hot, 71 % at tt and 75 % at ss_cold
+(``study.junction.measure``, run once for this page). The run therefore
+overstates the detuning by about a quarter.
+
+Two networks were centred afresh at ss_cold by ``python -m study.centre``,
+one on the ss_cold netlist with the tubs that ``make long`` wrote and one on
+the mean of the start-up admittances of that netlist and of the netlist that
+``make long`` extracted. Their files are in benches/attempts, and their first
+lines give the commands. Each network then ran in the junction run alone
+(``python benches/long.py --parts junction --netlist NETLIST --network
+NETWORK``) on a copy of the same extracted netlist, two runs at once, and
+wrote the tables of doc/rectifier/junction_centred.rst and
+doc/rectifier/junction_mean.rst in 29 min each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Series inductor, shunt capacitor
+     - Without the tubs
+     - With the tubs
+   * - Committed, centred without the tubs
+     - 94.131 nH, 96.6 fF
+     - every binding row holds
+     - sensitivity and start-up missed at ss_cold, start-up at tt
+   * - Centred with the tubs (network_tubs.toml)
+     - 96.599 nH, 33.4 fF
+     - sensitivity missed at every corner (-11.54 to -11.96 dBm), no start-up
+     - every binding row holds, at least 2.24 dB and 107.6 us of margin
+   * - Centred on the mean admittance of both (network_mean.toml)
+     - 95.338 nH, 65.0 fF
+     - every binding row holds, at least 1.55 dB and 106.6 us of margin
+     - every binding row holds, at least 0.96 dB and 13.4 us of margin
+
+The network matched to the mean of the two start-up admittances meets every
+binding row with the tubs and without them, so the misses are within reach of
+the network alone. Its thinnest margins lie at ss_cold with the tubs, -12.96
+dBm and 186.6 us, where the zero-bias tubs overstate the detuning. A new
+network changes the rule by which the architecture centres it, so it waits
+for a design review, and the committed network stays.
+
+The figures come from ``make LONG_JOBS=5 long`` on the views of the commit
+that added the long forms. It ran 33 jobs, five at once on 8 cores, beside
+the two junction runs above for their first 29 min, and took 62 min. An
+earlier run on the same views with eight at once took 49.8 min and gave the
+same figures to the printed digit. The full start-up transients and the
+ripple long forms are the longest jobs, 20 to 36 min each. ``make long``
+exits 1 while any job gives no figure, as the junction run's start-up does
+at tt and ss_cold.
+
+Crossings
+---------
+
+``make crossings`` runs the three benches of signoff/rectifier.toml on the
+extracted netlist, through the one network, at the crossings that the ranges
+allow beyond the three corners of the specification, outside CI. The corners
+come from signoff/rectifier-crossings.toml. The rectifier has no supply, so
+the crossing of ff at 85 C at the lowest supply does not apply to it. Every
+binding row holds at every crossing. fs at -40 C is the worst crossing for
+sensitivity and start-up, with 1.97 dB and 99.8 us of margin, 0.24 dB and
+8.1 us less than at ss_cold. ss at -40 C with low passives is the worst for
+ripple, with 30.8 mV of margin. The stretch rows are missed as at the three
+corners. Efficiency is missed at every crossing, and the peak output passes
+1.8 V at ff with high passives, sf at 85 C and ss at 85 C.
+
+The figures come from ``signoff sim signoff/rectifier-crossings.toml startup
+sens ripple`` at the seven crossings with six runs at once on 8 cores, beside
+eight runs of ``make long``, on the views of the commit that added the long
+forms. It took 17.7 min.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature, passives
+     - pin_dbm
+     - eff_pct
+     - ripple_mv
+     - vout_max_v
+     - startup_us
+   * - ss_cold_lowrc
+     - ss, -40 C, low
+     - -14.09
+     - 5.12
+     - 19.2
+     - 1.622
+     - 91.3
+   * - ff_hot_highrc
+     - ff, 85 C, high
+     - -15.63
+     - 7.31
+     - 14.0
+     - 1.955
+     - 65.5
+   * - ss_hot
+     - ss, 85 C, high
+     - -14.87
+     - 6.14
+     - 15.6
+     - 1.866
+     - 84.6
+   * - sf_cold
+     - sf, -40 C, typical
+     - -14.49
+     - 5.62
+     - 14.6
+     - 1.657
+     - 72.8
+   * - sf_hot
+     - sf, 85 C, typical
+     - -15.61
+     - 7.27
+     - 14.9
+     - 1.901
+     - 62.7
+   * - fs_cold
+     - fs, -40 C, typical
+     - -13.97
+     - 4.98
+     - 17.6
+     - 1.619
+     - 100.2
+   * - fs_hot
+     - fs, 85 C, typical
+     - -14.58
+     - 5.74
+     - 17.7
+     - 1.792
+     - 92.4
 
 Extracted capacitance
 ---------------------

@@ -3,7 +3,9 @@
 Run as ``python -m study.centre`` (make network). It extracts the rectifier with signoff, holds
 its output at 1.0 V at ss_cold and steps the pin amplitude, as the study does on its own
 netlists, and matches the network where -12 dBm through it gives the amplitude of that step,
-the start-up operating point. Every rectifier bench reads the one network from the file.
+the start-up operating point. Every rectifier bench reads the one network from the file. Given
+several netlists, it centres on each and matches the network to the mean of their start-up
+admittances.
 """
 
 import argparse
@@ -74,17 +76,32 @@ def centre(netlist, folder=FOLDER, corner=CORNER):
             "sensitivity_amplitude": sensitivity, "cin_ff": admittance.imag / omega * 1e15}
 
 
-def written(found, schematic, netlist, minutes):
+def mean(points):
+    """One centring from several: the network matched to the mean start-up admittance, with the
+    mean amplitudes and input capacitance."""
+    if not points:
+        raise methods.NoFigure("no centring to take the mean of")
+    count = len(points)
+    admittance = sum(found["admittance"] for found in points) / count
+    omega = 2 * math.pi * methods.FREQUENCY
+    return {"design": methods.network(admittance.real, admittance.imag),
+            "amplitude": sum(found["amplitude"] for found in points) / count, "admittance": admittance,
+            "sensitivity_amplitude": sum(found["sensitivity_amplitude"] for found in points) / count,
+            "cin_ff": admittance.imag / omega * 1e15}
+
+
+def written(found, schematic, netlists, minutes, command="python -m study.centre (make network)"):
     design = found["design"]
     g, b = found["admittance"].real, found["admittance"].imag
     capacitor = design["shunt_f"] + design["source_shunt_f"]
-    lines = [f"# written by python -m study.centre (make network) from {netlist} at {CORNER} in {minutes:.1f} min,",
+    lines = [f"# written by {command} from {' and '.join(netlists)} at {CORNER} in {minutes:.1f} min,",
              "# one ngspice thread; edit the script, not this file",
              f'form = "{design["form"]}"',
              f"inductor_nh = {design['inductor_h'] * 1e9:.5f}",
              f"capacitor_pf = {capacitor * 1e12:.6f}",
              "",
-             "# the start-up operating point: output held at 1.0 V, -12 dBm through the matched network",
+             "# the start-up operating point: output held at 1.0 V, -12 dBm through the matched network"
+             + (", the mean over the netlists" if len(netlists) > 1 else ""),
              "[centring]",
              f'corner = "{CORNER}"',
              f"amplitude_v = {found['amplitude']:.5f}",
@@ -105,22 +122,27 @@ def written(found, schematic, netlist, minutes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--netlist", type=pathlib.Path, help="an extracted netlist in place of signoff extract's")
+    parser.add_argument("--netlist", type=pathlib.Path, action="append",
+                        help="an extracted netlist in place of signoff extract's; given again, the mean")
     parser.add_argument("--out", type=pathlib.Path, default=NETWORK)
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
         with open(point.RESULTS / "chosen.toml", "rb") as handle:
             schematic = tomllib.load(handle)
-        netlist = args.netlist or extract()
-        found = centre(netlist)
+        netlists = [path.resolve() for path in args.netlist] if args.netlist else [extract()]
+        points = [centre(netlist, FOLDER / str(k)) if len(netlists) > 1 else centre(netlist)
+                  for k, netlist in enumerate(netlists)]
+        found = mean(points)
     except (methods.NoFigure, methods.Unreadable, runs.RunFailed, OSError, KeyError,
             tomllib.TOMLDecodeError, subprocess.TimeoutExpired) as error:
         print(f"centre: {error}", file=sys.stderr)
         return 1
-    shown = pathlib.Path(netlist).resolve()
-    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
-    text = written(found, schematic, shown, (time.monotonic() - began) / 60)
+    shown = [str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path) for path in netlists]
+    command = "python -m study.centre (make network)"
+    if args.netlist or args.out.resolve() != NETWORK:
+        command = "python -m study.centre " + " ".join(sys.argv[1:] if argv is None else argv)
+    text = written(found, schematic, shown, (time.monotonic() - began) / 60, command)
     args.out.write_text(text)
     print(text)
     return 0

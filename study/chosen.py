@@ -107,25 +107,31 @@ def output_units(feedthrough, amplitude, storage_ff, unit_ff, target_mv=RIPPLE_T
 
 
 def ripple_deck(corner, stages, width, length, design, folder, level_dbm=methods.STARTUP_DBM, span_us=RIPPLE_US,
-                probes=(), **bench):
+                probes=(), window=WINDOW_CYCLES, max_step=None, **bench):
     """The ripple transient; probes are nets such as xrect.p2 whose highest and lowest voltage over
-    the last window are measured as NAMEtop and NAMEbottom, NAME being the net's last part."""
+    the last window are measured as NAMEtop and NAMEbottom, NAME being the net's last part.
+
+    window is the count of cycles over which the figures are taken, and max_step the largest
+    time step, runs.MAX_STEP unless told.
+    """
     period = runs.PERIOD
     end = span_us * 1e-6
-    last = end - WINDOW_CYCLES * period
+    last = end - window * period
     earlier = end - 2e-6
-    lines = runs.head("ripple: -12 dBm through the network into 500 kohm, no hold capacitor", corner,
+    if last <= 0 or earlier - window * period < 0:
+        raise methods.NoFigure(f"a window of {window} cycles 2 us apart does not fit in {span_us:g} us")
+    lines = runs.head(f"ripple: {level_dbm:g} dBm through the network into 500 kohm, no hold capacitor", corner,
                       stages, width, length, folder, **bench)
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(level_dbm):.9g} {methods.FREQUENCY:g})"]
     lines += runs.source_lines(design)
     saved = " ".join(["v(out)", "v(rf)"] + [f"v({net})" for net in probes])
     lines += [f"Rload out 0 {methods.LOAD_RESISTANCE:g}", f".save {saved}", ".options method=gear",
               ".control", "set num_threads=1",
-              f"tran {period / 64:.9e} {end:.9e} 0 {runs.MAX_STEP:.9e}",
+              f"tran {period / 64:.9e} {end:.9e} 0 {max_step or runs.MAX_STEP:.9e}",
               f"meas tran top max v(out) from={last:.9e} to={end:.9e}",
               f"meas tran bottom min v(out) from={last:.9e} to={end:.9e}",
               f"meas tran late avg v(out) from={last:.9e} to={end:.9e}",
-              f"meas tran early avg v(out) from={earlier - WINDOW_CYCLES * period:.9e} to={earlier:.9e}",
+              f"meas tran early avg v(out) from={earlier - window * period:.9e} to={earlier:.9e}",
               f"meas tran rftop max v(rf) from={last:.9e} to={end:.9e}",
               f"meas tran rfbottom min v(rf) from={last:.9e} to={end:.9e}",
               f"meas tran peak max v(out) from=0 to={end:.9e}"]

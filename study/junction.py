@@ -14,6 +14,7 @@ from study import corners
 
 MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 NAME = "study_tub"
+ADDED = "added_tub"
 # the kit's n-well to substrate junction, under a pfet diode
 WELL_MODEL = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 WELL = "study_well"
@@ -95,16 +96,21 @@ def fit(rows):
     return math.exp(offset), 1 / slope
 
 
-def carried(rows, card, name, ports, current, plates):
-    """A subcircuit of the fitted junction per um2: current is the B source's law in I0, a and area."""
+def carried(rows, card, name, ports, current, plates, capacitance=None):
+    """A subcircuit of the fitted junction per um2: current is the B source's law in I0, a and area.
+
+    The capacitance is the zero-bias value on the area unless capacitance names a parameter in F.
+    """
     saturation, slope = fit(rows)
     law = current.format(saturation=f"{saturation:.6e}", slope=f"{slope:.6e}")
+    parameters = f"area=1 {capacitance}=0" if capacitance else "area=1"
+    value = f"{{{capacitance}}}" if capacitance else f"{{area * {zero_bias(rows):.6e}}}"
     return "\n".join([
         f"* {card} per um2: I0 {saturation:.4e} A, a {slope * 1e3:.3f} mV, C0 {zero_bias(rows):.4e} F",
-        f".subckt {name} {ports} area=1",
+        f".subckt {name} {ports} {parameters}",
         f"Bjunction {plates[0]} sense i = {law}",
         "Vsense sense ground 0",
-        f"Cjunction {plates[0]} {plates[1]} {{area * {zero_bias(rows):.6e}}}",
+        f"Cjunction {plates[0]} {plates[1]} {value}",
         f".ends {name}",
         "",
     ])
@@ -120,6 +126,13 @@ def subcircuit(rows):
     """
     return carried(rows, "pw2dn", NAME, "pwell deep ground",
                    "area * {saturation} * (exp(v(pwell, deep) / {slope}) - 1)", ("pwell", "deep"))
+
+
+def added_subcircuit(rows):
+    """The tub of subcircuit() for a netlist that already holds part of its capacitance: the
+    junction current on area, and the capacitance that is missing given apart as cap in F."""
+    return carried(rows, "pw2dn", ADDED, "pwell deep ground",
+                   "area * {saturation} * (exp(v(pwell, deep) / {slope}) - 1)", ("pwell", "deep"), "cap")
 
 
 def well_subcircuit(rows):

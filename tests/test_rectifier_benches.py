@@ -167,6 +167,49 @@ def test_committed_network():
     assert 10e-9 < design["inductor_h"] < 1e-6
 
 
+# centring on several netlists: the network of the mean admittance
+def centring(capacitance_ff, conductance=ADMITTANCE.real, amplitude=0.8):
+    return {"admittance": complex(conductance, OMEGA * capacitance_ff * 1e-15), "amplitude": amplitude,
+            "sensitivity_amplitude": amplitude - 0.05}
+
+
+def test_mean_of_one_centring_is_its_own_network():
+    found = centre.mean([centring(260)])
+    assert found["design"] == pytest.approx(methods.network(ADMITTANCE.real, OMEGA * 260e-15))
+    assert found["cin_ff"] == pytest.approx(260)
+
+
+def test_mean_centring_in_either_order():
+    """260 fF and 314 fF at 100 uS and 90 uS: the mean input is 287 fF and 95 uS, and the L form's
+    shunt capacitor shrinks by the 27 fF that the mean adds, less the change with conductance."""
+    first, second = centring(260, 100e-6, 0.84), centring(314, 90e-6, 0.80)
+    one, other = centre.mean([first, second]), centre.mean([second, first])
+    assert one["design"] == pytest.approx(other["design"])
+    assert one["cin_ff"] == pytest.approx(287)
+    assert one["admittance"].real == pytest.approx(95e-6)
+    assert one["amplitude"] == pytest.approx(0.82)
+    low = methods.network(100e-6, OMEGA * 260e-15)
+    high = methods.network(90e-6, OMEGA * 314e-15)
+    assert high["shunt_f"] < one["design"]["shunt_f"] < low["shunt_f"]
+
+
+def test_mean_of_no_centring_refused():
+    with pytest.raises(methods.NoFigure, match="no centring"):
+        centre.mean([])
+
+
+def test_written_network_reads_back(tmp_path):
+    found = centre.mean([centring(260), centring(314)])
+    schematic = {"network_form": "L", "inductor_nh": 94.169, "shunt_pf": 0.101122}
+    text = centre.written(found, schematic, ["a.spice", "b.spice"], 3.0, "python -m study.centre --netlist a")
+    assert "from a.spice and b.spice" in text and "the mean over the netlists" in text
+    path = tmp_path / "network.toml"
+    path.write_text(text)
+    design = centre.read(path)
+    assert design["inductor_h"] == pytest.approx(found["design"]["inductor_h"], rel=1e-6)
+    assert design["shunt_f"] == pytest.approx(found["design"]["shunt_f"], rel=1e-5)
+
+
 def test_hand_pin_matches_the_matched_network():
     """The hand formula against a match worked out afresh: a network matched to the stand-in
     needs the absorbed power over the inductor's efficiency."""

@@ -43,8 +43,11 @@ fails (rows under tests).
 The specification is a locked copy in signoff/*.limits.toml and is never
 edited here. `make check-rings` runs the project's own guard-ring rule over
 every built layout, because neither the kit's DRC decks nor LVS judge whether
-a device is guarded. `make crossings` runs every bench of the primitives at the
-corners that the ranges allow beyond the signed-off three, outside CI.
+a device is guarded. `make crossings` runs every bench of the primitives and
+the rectifier's three benches at the corners that the ranges allow beyond the
+signed-off three, outside CI, `CROSSING_JOBS` runs at once (one per core by
+default). The rectifier's seven crossings took 17.7 min with six runs at once
+on 8 cores.
 
 ## Layout
 
@@ -52,7 +55,7 @@ corners that the ranges allow beyond the signed-off three, outside CI.
 |---|---|
 | gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, the views writer and the guard-ring rule (rings) |
 | xschem/ | block schematics and symbols, the script that types the rectifier's schematic, and the project's xschemrc |
-| benches/ | ngspice bench decks that signoff runs on the extracted cells, and their scripts |
+| benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts, the boost network, and in benches/attempts the networks that the junction run tried |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | study/ | the stage and size study: netlist writer and its netlists, methods, sweep, variants, budget, chosen design, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
@@ -85,3 +88,10 @@ runs them once on the R and C extraction and finds the input power for 1.8 V
 at OUT, into doc/rectifier/checks.rst. It runs eight jobs, one ngspice thread
 each, `CHECK_JOBS` at once, and took 27 to 30 min with six at once, most of it the
 full start-up transient.
+
+`make long`, outside CI, runs the long form of each rectifier bench beside
+its short form at tt, ff_hot and ss_cold, and the junction run, which adds the
+tubs that Magic does not extract, into doc/rectifier/long.rst. It runs 33
+jobs, one ngspice thread each, `LONG_JOBS` at once (one per core by
+default), and took 62 min with five at once on 8 cores and 49.8 min with
+eight. It exits 1 while any job gives no figure.
