@@ -30,13 +30,14 @@ sys.path.insert(0, str(ROOT))
 import checks  # noqa: E402
 import extraction  # noqa: E402
 import rectifier as bench  # noqa: E402
-from study import centre, corners, junction, methods, netlists, point, runs  # noqa: E402
+from gwarn import rectifier as block  # noqa: E402
+from gwarn.tech import RuleError  # noqa: E402
+from study import centre, junction, methods, netlists, runs  # noqa: E402
 
 FOLDER = ROOT / "build" / "long"
 OUT = ROOT / "doc" / "rectifier" / "long.rst"
 CELL = "rectifier"
 CORNERS = ("tt", "ff_hot", "ss_cold")
-CHOSEN = point.RESULTS / "chosen.toml"
 LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
 # sens long form: levels about the short form's power, each run to steady state
 SENS_US = 20.0
@@ -175,18 +176,9 @@ def junction_bench(base, name, corner, netlist, network, stages):
     current as a share of the 2 uA load where the bench measures it."""
     folder, found = checks.setup(f"junction_{name}_{corner}", corner, netlist, base)
     found.update(kind="auxiliary")
-    if name == "sens":
-        steps = runs.located(None, stages, None, None, folder / "sens", above_db=bench.SENS_ABOVE_DB, **found)
-        amplitude, admittance, top = point.sensitivity(steps)
-        available = methods.required_power(network, admittance.real, admittance.imag, amplitude)
-        whole = methods.between([step["whole"] for step in steps], *point.crossing_of(steps))
-        return {"pin_dbm": methods.dbm(available),
-                "eff_pct": 100 * methods.LOAD_CURRENT * methods.OUTPUT_VOLTAGE / available,
-                "top_pct": 100 * top / methods.LOAD_CURRENT, "whole_pct": 100 * whole / methods.LOAD_CURRENT}
-    if name == "startup":
-        us, top, whole = point.startup(None, stages, None, None, network, folder / "startup", **found)
-        return {"startup_us": us, "top_pct": top, "whole_pct": whole}
-    return bench.ripple(found, network, folder / "ripple")
+    if name == "ripple":
+        return bench.ripple(found, network, folder / "ripple")
+    return bench.BENCHES[name](found, network, folder / name, stages)
 
 
 def work(job):
@@ -328,8 +320,7 @@ def main(argv=None):
     try:
         network = centre.read(args.network)
         netlist = args.netlist.resolve() if args.netlist else centre.extract()
-        with open(CHOSEN, "rb") as handle:
-            design = tomllib.load(handle)
+        design = block.read()
         ratios = netlists.perimeter_ratios()
         tub_table, tubbed = {}, {}
         for corner in args.corners:
@@ -338,8 +329,8 @@ def main(argv=None):
             tubbed[corner] = base / f"tubs_{corner}" / f"{CELL}.spice"
             tubbed[corner].parent.mkdir(parents=True, exist_ok=True)
             tubbed[corner].write_text(text)
-    except (methods.NoFigure, methods.Unreadable, extraction.Unreadable, RuntimeError, OSError, KeyError,
-            tomllib.TOMLDecodeError, subprocess.TimeoutExpired) as error:
+    except (methods.NoFigure, methods.Unreadable, extraction.Unreadable, RuleError, RuntimeError, OSError,
+            KeyError, subprocess.TimeoutExpired) as error:
         print(f"long: {error}", file=sys.stderr)
         return 1
 

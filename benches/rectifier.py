@@ -23,19 +23,34 @@ SENS_ABOVE_DB = 1.0
 RIPPLE_US = 15.0
 
 
-def sens(bench, network, folder):
-    """Available power for 2 uA at 1.0 V through the network, and the harvester efficiency."""
-    steps = runs.located(None, None, None, None, folder, above_db=SENS_ABOVE_DB, **bench)
-    amplitude, admittance, _ = point.sensitivity(steps)
+def sens(bench, network, folder, stages=None):
+    """Available power for 2 uA at 1.0 V through the network, and the harvester efficiency.
+
+    Given the stage count of a netlist whose tubs carry their junctions, it adds the junction
+    current of the top stage and of every stage in % of the load as top_pct and whole_pct.
+    """
+    steps = runs.located(None, stages, None, None, folder, above_db=SENS_ABOVE_DB, **bench)
+    amplitude, admittance, top = point.sensitivity(steps)
     available = methods.required_power(network, admittance.real, admittance.imag, amplitude)
-    return {"pin_dbm": methods.dbm(available),
-            "eff_pct": 100 * methods.LOAD_CURRENT * methods.OUTPUT_VOLTAGE / available}
+    found = {"pin_dbm": methods.dbm(available),
+             "eff_pct": 100 * methods.LOAD_CURRENT * methods.OUTPUT_VOLTAGE / available}
+    if top is not None:
+        whole = methods.between([step["whole"] for step in steps], *point.crossing_of(steps))
+        found.update(top_pct=100 * top / methods.LOAD_CURRENT, whole_pct=100 * whole / methods.LOAD_CURRENT)
+    return found
 
 
-def startup(bench, network, folder):
-    """Quasi-static start-up at -12 dBm through the network into 1 nF and 500 kohm."""
-    us, _, _ = point.startup(None, None, None, None, network, folder, **bench)
-    return {"startup_us": us}
+def startup(bench, network, folder, stages=None):
+    """Quasi-static start-up at -12 dBm through the network into 1 nF and 500 kohm.
+
+    Given the stage count of a netlist whose tubs carry their junctions, it adds the largest
+    junction current over the steps, of the top stage and of every stage in % of the load.
+    """
+    us, top, whole = point.startup(None, stages, None, None, network, folder, **bench)
+    found = {"startup_us": us}
+    if top is not None:
+        found.update(top_pct=top, whole_pct=whole)
+    return found
 
 
 def settled_run(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM, probes=(),

@@ -82,7 +82,8 @@ def mean(points):
     if not points:
         raise methods.NoFigure("no centring to take the mean of")
     count = len(points)
-    admittance = sum(found["admittance"] for found in points) / count
+    admittance = complex(sum(found["admittance"].real for found in points) / count,
+                         sum(found["admittance"].imag for found in points) / count)
     omega = 2 * math.pi * methods.FREQUENCY
     return {"design": methods.network(admittance.real, admittance.imag),
             "amplitude": sum(found["amplitude"] for found in points) / count, "admittance": admittance,

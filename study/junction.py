@@ -18,6 +18,8 @@ ADDED = "added_tub"
 # the kit's n-well to substrate junction, under a pfet diode
 WELL_MODEL = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 WELL = "study_well"
+# the fitted forward law of a tub, in the B source's terms
+TUB_LAW = "area * {saturation} * (exp(v(pwell, deep) / {slope}) - 1)"
 REVERSE = [round(-3.0 + 0.2 * k, 2) for k in range(14)]
 FORWARD = [round(-0.2 + 0.02 * k, 2) for k in range(71)]
 BIASES = REVERSE + FORWARD
@@ -124,15 +126,13 @@ def subcircuit(rows):
     charge was tried and dropped, because ngspice's time derivative in a B source halved the
     rectifier's parallel resistance against a capacitor of the same value.
     """
-    return carried(rows, "pw2dn", NAME, "pwell deep ground",
-                   "area * {saturation} * (exp(v(pwell, deep) / {slope}) - 1)", ("pwell", "deep"))
+    return carried(rows, "pw2dn", NAME, "pwell deep ground", TUB_LAW, ("pwell", "deep"))
 
 
 def added_subcircuit(rows):
     """The tub of subcircuit() for a netlist that already holds part of its capacitance: the
     junction current on area, and the capacitance that is missing given apart as cap in F."""
-    return carried(rows, "pw2dn", ADDED, "pwell deep ground",
-                   "area * {saturation} * (exp(v(pwell, deep) / {slope}) - 1)", ("pwell", "deep"), "cap")
+    return carried(rows, "pw2dn", ADDED, "pwell deep ground", TUB_LAW, ("pwell", "deep"), "cap")
 
 
 def well_subcircuit(rows):

@@ -174,8 +174,9 @@ def centring(capacitance_ff, conductance=ADMITTANCE.real, amplitude=0.8):
 
 
 def test_mean_of_one_centring_is_its_own_network():
-    found = centre.mean([centring(260)])
-    assert found["design"] == pytest.approx(methods.network(ADMITTANCE.real, OMEGA * 260e-15))
+    alone = centring(260)
+    found = centre.mean([alone])
+    assert found["design"] == methods.network(alone["admittance"].real, alone["admittance"].imag)
     assert found["cin_ff"] == pytest.approx(260)
 
 
