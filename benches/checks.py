@@ -31,7 +31,8 @@ sys.path.insert(0, str(ROOT))
 import extraction  # noqa: E402
 import pump_node  # noqa: E402
 import rectifier as bench  # noqa: E402
-from study import centre, corners, crosscheck, methods, point, runs  # noqa: E402
+from measure import corners, methods, runs, sensitivity, transient  # noqa: E402
+from study import centre, crosscheck  # noqa: E402
 
 FOLDER = ROOT / "build" / "checks"
 CELL = "rectifier"
@@ -43,18 +44,18 @@ SWINGING = ("p1", "p2", "px")
 
 
 def setup(name, corner, netlist, base=FOLDER):
-    """A run folder under base with the corner's models, and the bench arguments for the netlist."""
+    """A run folder under base with the corner's models, and the netlist, its cell and the header."""
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
-    return folder, {"kind": None, "header": folder / "header.spice", "netlist": (netlist, CELL)}
+    return folder, (netlist, CELL, folder / "header.spice")
 
 
 def full_bench(netlist, network):
     """sens's figure, then the 50 ohm source stepped in available power about it."""
     folder, found = setup("full_bench", "ss_cold", netlist)
     method = bench.sens(found, network, folder / "sens")["pin_dbm"]
-    full = crosscheck.bench_dbm(None, None, None, None, network, method, folder / "bench", **found)
+    full = sensitivity.bench_dbm(*found, network, method, folder / "bench")
     return {"method_dbm": method, "bench_dbm": full, "difference_db": full - method}
 
 
@@ -62,8 +63,7 @@ def full_startup(netlist, network, corner="ss_cold", base=FOLDER):
     """startup's figure, then a transient from 0 V into 1 nF and 500 kohm, stopped past 1.0 V."""
     folder, found = setup(f"full_startup_{corner}", corner, netlist, base)
     method = bench.startup(found, network, folder / "startup")["startup_us"]
-    lines = runs.head("full start-up: -12 dBm through the network into 1 nF and 500 kohm", None, None, None,
-                      None, folder, **found)
+    lines = runs.head("full start-up: -12 dBm through the network into 1 nF and 500 kohm", *found)
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(methods.STARTUP_DBM):.9g} {methods.FREQUENCY:g})"]
     lines += runs.source_lines(network)
     lines += [f"Chold out 0 {methods.HOLD_CAPACITANCE:g}", f"Rload out 0 {methods.LOAD_RESISTANCE:g}",
@@ -115,7 +115,8 @@ def ripple_hand(netlist, network, corner="ff_hot"):
     device and the wiring from the other swinging nets feed into OUT over each swing in the run,
     with the load's discharge over one cycle, over OUT's whole capacitance."""
     folder, found = setup(f"ripple_{corner}", corner, netlist)
-    figures = bench.settled_run(found, network, folder / "ripple", probes=[f"xrect.{node}" for node in SWINGING])
+    figures = transient.settled_run(*found, network, folder / "ripple", bench.RIPPLE_US,
+                                    probes=[f"xrect.{node}" for node in SWINGING])
     amplitude = (figures["rftop"] - figures["rfbottom"]) / 2
     mean = figures["late"]
     found = capacitances(netlist, corner, mean, figures["p2bottom"] - mean, figures["p2top"] - mean)
@@ -151,8 +152,8 @@ def ceiling(netlist, network, loaded, corner="ff_hot"):
     name = f"ceiling_{'loaded' if loaded else 'unloaded'}_{corner}"
     folder, found = setup(name, corner, netlist)
     target = CEILING_V / methods.LOAD_RESISTANCE if loaded else 0.0
-    steps = runs.located(None, None, None, None, folder, above_db=1.0, target=target, held=CEILING_V, **found)
-    amplitude, admittance, _ = point.sensitivity(steps, target)
+    steps = sensitivity.located(*found, folder, above_db=1.0, target=target, held=CEILING_V)
+    amplitude, admittance, _ = sensitivity.sensitivity(steps, target)
     level = methods.dbm(methods.required_power(network, admittance.real, admittance.imag, amplitude))
     result = {"pin_dbm": level, "amplitude_v": amplitude}
     if loaded:

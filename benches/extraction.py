@@ -18,7 +18,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from study import corners, junction  # noqa: E402
+from measure import corners  # noqa: E402
+from study import junction  # noqa: E402
 
 CELL = "rectifier"
 CONFIG = ROOT / "signoff" / "rectifier.toml"

@@ -32,7 +32,8 @@ import extraction  # noqa: E402
 import rectifier as bench  # noqa: E402
 from gwarn import rectifier as block  # noqa: E402
 from gwarn.tech import RuleError  # noqa: E402
-from study import centre, junction, methods, netlists, runs  # noqa: E402
+from measure import methods, runs, transient  # noqa: E402
+from study import centre, junction, netlists  # noqa: E402
 
 FOLDER = ROOT / "build" / "long"
 OUT = ROOT / "doc" / "rectifier" / "long.rst"
@@ -144,8 +145,7 @@ def short_sens(base, corner, netlist, network):
 def sens_level(base, corner, netlist, network, level):
     """The output's mean and peak at steady state into 500 kohm at one available power."""
     folder, found = checks.setup(f"sens_long_{corner}_{level:.3f}", corner, netlist, base)
-    figures = bench.settled_run(found, network, folder / "run", us=SENS_US, level_dbm=level,
-                                window=WINDOW_CYCLES)
+    figures = transient.settled_run(*found, network, folder / "run", SENS_US, level, window=WINDOW_CYCLES)
     return {"level_dbm": level, "mean_v": figures["late"], "drift_mv": abs(figures["late"] - figures["early"]) * 1e3}
 
 
@@ -165,8 +165,8 @@ def short_ripple(base, corner, netlist, network):
 
 def long_ripple(base, corner, netlist, network):
     folder, found = checks.setup(f"ripple_long_{corner}", corner, netlist, base)
-    figures = bench.settled_run(found, network, folder / "ripple", us=RIPPLE_US, window=WINDOW_CYCLES,
-                                max_step=runs.PERIOD / STEPS_PER_PERIOD)
+    figures = transient.settled_run(*found, network, folder / "ripple", RIPPLE_US, window=WINDOW_CYCLES,
+                                    max_step=runs.PERIOD / STEPS_PER_PERIOD)
     return {"ripple_mv": (figures["top"] - figures["bottom"]) * 1e3, "vout_max_v": figures["top"],
             "vout_mean_v": figures["late"]}
 
@@ -175,10 +175,9 @@ def junction_bench(base, name, corner, netlist, network, stages):
     """One short form on the netlist with tubs, with the top stage's and every stage's junction
     current as a share of the 2 uA load where the bench measures it."""
     folder, found = checks.setup(f"junction_{name}_{corner}", corner, netlist, base)
-    found.update(kind="auxiliary")
     if name == "ripple":
         return bench.ripple(found, network, folder / "ripple")
-    return bench.BENCHES[name](found, network, folder / name, stages)
+    return bench.BENCHES[name](found, network, folder / name, netlists.junctions(stages, "auxiliary"))
 
 
 def work(job):

@@ -15,7 +15,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from study import centre, chosen, methods, point, runs  # noqa: E402
+from measure import charging, methods, runs, sensitivity, transient  # noqa: E402
+from study import centre  # noqa: E402
 
 CELL = "rectifier"
 # fine steps reach this far over the 2 uA bracket's lower level, past its upper one
@@ -23,60 +24,39 @@ SENS_ABOVE_DB = 1.0
 RIPPLE_US = 15.0
 
 
-def sens(bench, network, folder, stages=None):
+def sens(bench, network, folder, junctions=None):
     """Available power for 2 uA at 1.0 V through the network, and the harvester efficiency.
 
-    Given the stage count of a netlist whose tubs carry their junctions, it adds the junction
+    Given the junction probes of a netlist whose tubs carry their junctions, it adds the junction
     current of the top stage and of every stage in % of the load as top_pct and whole_pct.
     """
-    steps = runs.located(None, stages, None, None, folder, above_db=SENS_ABOVE_DB, **bench)
-    amplitude, admittance, top = point.sensitivity(steps)
+    steps = sensitivity.located(*bench, folder, above_db=SENS_ABOVE_DB, junctions=junctions)
+    amplitude, admittance, top = sensitivity.sensitivity(steps)
     available = methods.required_power(network, admittance.real, admittance.imag, amplitude)
     found = {"pin_dbm": methods.dbm(available),
              "eff_pct": 100 * methods.LOAD_CURRENT * methods.OUTPUT_VOLTAGE / available}
     if top is not None:
-        whole = methods.between([step["whole"] for step in steps], *point.crossing_of(steps))
+        whole = methods.between([step["whole"] for step in steps], *sensitivity.crossing_of(steps))
         found.update(top_pct=100 * top / methods.LOAD_CURRENT, whole_pct=100 * whole / methods.LOAD_CURRENT)
     return found
 
 
-def startup(bench, network, folder, stages=None):
+def startup(bench, network, folder, junctions=None):
     """Quasi-static start-up at -12 dBm through the network into 1 nF and 500 kohm.
 
-    Given the stage count of a netlist whose tubs carry their junctions, it adds the largest
+    Given the junction probes of a netlist whose tubs carry their junctions, it adds the largest
     junction current over the steps, of the top stage and of every stage in % of the load.
     """
-    us, top, whole = point.startup(None, stages, None, None, network, folder, **bench)
+    us, top, whole = charging.startup(*bench, network, folder, junctions=junctions)
     found = {"startup_us": us}
     if top is not None:
         found.update(top_pct=top, whole_pct=whole)
     return found
 
 
-def settled_run(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM, probes=(),
-                window=chosen.WINDOW_CYCLES, max_step=None):
-    """The ripple transient's measurements at level_dbm, refused where the output had not settled.
-
-    Each probe net adds its highest and lowest voltage over the last window of window cycles, and
-    max_step is the largest time step, runs.MAX_STEP unless told (chosen.ripple_deck).
-    """
-    lines = chosen.ripple_deck(None, None, None, None, network, folder, level_dbm, us, probes, window, max_step,
-                               **bench)
-    stopped, log = runs.run("\n".join(lines), folder)
-    if stopped is not None:
-        raise runs.RunFailed(f"ngspice stopped at {stopped:.4g} s")
-    keys = ["top", "bottom", "late", "early", "rftop", "rfbottom"]
-    keys += [f"{net.split('.')[-1]}{side}" for net in probes for side in ("top", "bottom")]
-    found = {key: runs.measured(log, key) for key in keys}
-    drift = abs(found["late"] - found["early"]) * 1e3
-    if drift > chosen.SETTLED_MV:
-        raise methods.NoFigure(f"the output moved {drift:.2f} mV over the last 2 us of {us:g} us")
-    return found
-
-
-def ripple(bench, network, folder, us=RIPPLE_US, level_dbm=methods.STARTUP_DBM):
+def ripple(bench, network, folder, level_dbm=methods.STARTUP_DBM):
     """Ripple, peak and mean output at level_dbm through the network into 500 kohm, after settling."""
-    found = settled_run(bench, network, folder, us, level_dbm)
+    found = transient.settled_run(*bench, network, folder, RIPPLE_US, level_dbm)
     return {"ripple_mv": (found["top"] - found["bottom"]) * 1e3, "vout_max_v": found["top"],
             "vout_mean_v": found["late"]}
 
@@ -102,8 +82,7 @@ def main(argv=None):
             if not path.is_file():
                 raise methods.Unreadable(f"no file {path}")
         network = centre.read(args.network)
-        bench = {"kind": None, "header": header, "netlist": (netlist, CELL)}
-        figures = BENCHES[args.bench](bench, network, folder)
+        figures = BENCHES[args.bench]((netlist, CELL, header), network, folder)
     except (methods.NoFigure, methods.Unreadable, runs.RunFailed, OSError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -219,7 +219,8 @@ Benches
 Three command benches in signoff/rectifier.toml run ``python
 benches/rectifier.py BENCH`` on the extracted netlist ($SIGNOFF_NETLIST) with
 signoff's models at each corner ($SIGNOFF_HEADER). Each calls the study's
-methods (``study.methods``, ``study.runs``, ``study.point``) with the 50 ohm
+methods (``measure.methods``, ``measure.sensitivity``, ``measure.charging``,
+``measure.transient``) with the 50 ohm
 source and the network of benches/network.toml. Every transient takes at most
 1/100 of the RF period per step, in Gear's method, on one ngspice thread.
 

@@ -91,8 +91,8 @@ as ``plan:study-pw2dn-card``.
 Methods
 -------
 
-``study.methods`` holds the methods that the rectifier's benches call, and
-``study.runs`` the ngspice runs of one point, which the benches also use on
+``measure.methods`` holds the methods that the rectifier's benches call, and
+``measure.runs`` the ngspice runs of one point, which the benches also use on
 the extracted netlist. Every transient uses one thread, a maximum step of
 1/100 of the RF period and Gear integration. A maximum step of 1/40 is not
 enough. On the extracted rectifier at ss_cold it left the output of a 10 us
@@ -216,7 +216,7 @@ sensitivity and for start-up. The held network is the ss_cold row's
 network held, the sensitivity figure (``pin_fixed_dbm``) is the available
 power that gives the sensitivity amplitude at the rectifier's measured
 admittance, worked back through the held network's shunt capacitor and lossy
-inductor (``study.methods.required_power``). The start-up figure
+inductor (``measure.methods.required_power``). The start-up figure
 (``startup_fixed_us``) drives -12 dBm through the held network. The columns
 without ``fixed`` keep the network designed at each corner. The detuning loss
 is the held figure less the corner's own:

@@ -18,7 +18,8 @@ import platform
 import sys
 import time
 
-from study import methods, netlists, point, runs, sweep, variants
+from measure import methods, runs, sensitivity
+from study import netlists, point, sweep, variants
 
 BUDGET = point.RESULTS / "budget.csv"
 WIDTH = point.RESULTS / "width.csv"
@@ -86,8 +87,9 @@ def width_job(job):
     folder = point.BUILD / "width" / f"n{stages}_w{width:g}_l{length:g}"
     rows = []
     try:
-        steps = runs.amplitude_staircase("tt", stages, width, length, folder, list(LEVELS),
-                                         [WIDTH_SETTLE] * len(LEVELS))
+        bench = point.setup("tt", stages, width, length, folder)
+        steps = sensitivity.amplitude_staircase(*bench, folder, list(LEVELS), [WIDTH_SETTLE] * len(LEVELS),
+                                                junctions=netlists.junctions(stages))
     except (methods.Unreadable, runs.RunFailed) as error:
         return [{"stages": stages, "width_um": width, "length_um": length, "note": str(error)}]
     for step in steps:

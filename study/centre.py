@@ -16,7 +16,8 @@ import sys
 import time
 import tomllib
 
-from study import corners, methods, point, runs
+from measure import charging, corners, methods, runs, sensitivity
+from study import point
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "benches" / "network.toml"
@@ -66,14 +67,13 @@ def centre(netlist, folder=FOLDER, corner=CORNER):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(corner))
-    steps = runs.located(corner, None, None, None, folder, kind=None, header=folder / "header.spice",
-                         netlist=(netlist, CELL))
-    sensitivity, _, _ = point.sensitivity(steps)
-    amplitude, admittance = point.startup_point(steps)
+    steps = sensitivity.located(netlist, CELL, folder / "header.spice", folder)
+    sensitivity_amplitude, _, _ = sensitivity.sensitivity(steps)
+    amplitude, admittance = charging.startup_point(steps)
     design = methods.network(admittance.real, admittance.imag)
     omega = 2 * math.pi * methods.FREQUENCY
     return {"design": design, "amplitude": amplitude, "admittance": admittance,
-            "sensitivity_amplitude": sensitivity, "cin_ff": admittance.imag / omega * 1e15}
+            "sensitivity_amplitude": sensitivity_amplitude, "cin_ff": admittance.imag / omega * 1e15}
 
 
 def mean(points):

@@ -16,7 +16,8 @@ import sys
 import time
 
 from gwarn import dickson, draw, mim
-from study import corners, junction, methods, netlists, point, runs, sweep, variants
+from measure import corners, methods, runs, transient
+from study import junction, netlists, point, sweep, variants
 
 CHOSEN = point.RESULTS / "chosen.toml"
 CORNERS = ("ss_cold", "tt", "ff_hot")
@@ -31,8 +32,6 @@ JUNCTION_PCT = 5.0
 # the output capacitor holds the feedthrough ripple to half the specification's limit
 RIPPLE_TARGET_MV = 25.0
 RIPPLE_US = 40.0
-WINDOW_CYCLES = 200
-SETTLED_MV = 2.0
 FEEDTHROUGH_BIASES = (1.0, 1.5, 2.0, 2.5)
 AC_FREQUENCY = 1e6
 
@@ -91,7 +90,7 @@ def feedthrough_ff(corner, width, length, ratios):
                   f"let c{k} = imag(i(vout)) / {omega:.10g} * 1e15", f'echo "c{k} = $&c{k}"']
         keys.append(f"c{k}")
     lines += [".endc", ".end", ""]
-    found = netlists.figures(corners.batch("\n".join(lines)), keys)
+    found = netlists.figures(runs.batch("\n".join(lines)), keys)
     if min(found.values()) <= 0:
         raise RuntimeError(f"the feedthrough run gives {found} fF")
     return max(found.values())
@@ -106,43 +105,6 @@ def output_units(feedthrough, amplitude, storage_ff, unit_ff, target_mv=RIPPLE_T
     return units + units % 2
 
 
-def ripple_deck(corner, stages, width, length, design, folder, level_dbm=methods.STARTUP_DBM, span_us=RIPPLE_US,
-                probes=(), window=WINDOW_CYCLES, max_step=None, **bench):
-    """The ripple transient; probes are nets such as xrect.p2 whose highest and lowest voltage over
-    the last window are measured as NAMEtop and NAMEbottom, NAME being the net's last part.
-
-    window is the count of cycles over which the figures are taken, and max_step the largest
-    time step, runs.MAX_STEP unless told.
-    """
-    period = runs.PERIOD
-    end = span_us * 1e-6
-    last = end - window * period
-    earlier = end - 2e-6
-    if last <= 0 or earlier - window * period < 0:
-        raise methods.NoFigure(f"a window of {window} cycles 2 us apart does not fit in {span_us:g} us")
-    lines = runs.head(f"ripple: {level_dbm:g} dBm through the network into 500 kohm, no hold capacitor", corner,
-                      stages, width, length, folder, **bench)
-    lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(level_dbm):.9g} {methods.FREQUENCY:g})"]
-    lines += runs.source_lines(design)
-    saved = " ".join(["v(out)", "v(rf)"] + [f"v({net})" for net in probes])
-    lines += [f"Rload out 0 {methods.LOAD_RESISTANCE:g}", f".save {saved}", ".options method=gear",
-              ".control", "set num_threads=1",
-              f"tran {period / 64:.9e} {end:.9e} 0 {max_step or runs.MAX_STEP:.9e}",
-              f"meas tran top max v(out) from={last:.9e} to={end:.9e}",
-              f"meas tran bottom min v(out) from={last:.9e} to={end:.9e}",
-              f"meas tran late avg v(out) from={last:.9e} to={end:.9e}",
-              f"meas tran early avg v(out) from={earlier - window * period:.9e} to={earlier:.9e}",
-              f"meas tran rftop max v(rf) from={last:.9e} to={end:.9e}",
-              f"meas tran rfbottom min v(rf) from={last:.9e} to={end:.9e}",
-              f"meas tran peak max v(out) from=0 to={end:.9e}"]
-    for net in probes:
-        name = net.split(".")[-1]
-        lines += [f"meas tran {name}top max v({net}) from={last:.9e} to={end:.9e}",
-                  f"meas tran {name}bottom min v({net}) from={last:.9e} to={end:.9e}"]
-    lines += [".endc", ".end", ""]
-    return lines
-
-
 def ripple(job):
     """ripple_mv, vout_max_v and the RF amplitude of one corner, or a note of why not."""
     corner, stages, width, length, design, units, kind = job
@@ -154,15 +116,8 @@ def ripple(job):
     cell = text.split(".subckt ", 1)[1].split()[0]
     found = {"corner": corner, "output_units": units}
     try:
-        stopped, log = runs.run("\n".join(ripple_deck(corner, stages, width, length, design, folder,
-                                                      netlist=(folder / "rectifier.spice", cell))), folder)
-        if stopped is not None:
-            raise runs.RunFailed(f"ngspice stopped at {stopped:.4g} s")
-        figures = {key: runs.measured(log, key) for key in
-                   ("top", "bottom", "late", "early", "rftop", "rfbottom", "peak")}
-        drift = abs(figures["late"] - figures["early"]) * 1e3
-        if drift > SETTLED_MV:
-            raise methods.NoFigure(f"the output moved {drift:.2f} mV over the last 2 us")
+        bench = point.setup(corner, stages, width, length, folder, kind, (folder / "rectifier.spice", cell))
+        figures = transient.settled_run(*bench, design, folder, RIPPLE_US)
         found.update({"ripple_mv": (figures["top"] - figures["bottom"]) * 1e3, "vout_max_v": figures["top"],
                       "vout_mean_v": figures["late"], "peak_v": figures["peak"],
                       "rf_amplitude_v": (figures["rftop"] - figures["rfbottom"]) / 2})

@@ -10,34 +10,25 @@ power worked back through it (pin_fixed_dbm), and the result goes to crosscheck_
 import argparse
 import sys
 
-from study import methods, point, runs, sweep
+from measure import methods, runs, sensitivity
+from study import netlists, point, sweep
 
 LIMIT_DB = 0.5
 
 
-def bench_dbm(corner, stages, width, length, design, method_dbm, folder, **bench):
-    """Available power for 2 uA from the full bench stepped about the method's figure, refused
-    where the bench had not settled at the two steps that bracket it."""
-    steps = runs.power_staircase(corner, stages, width, length, design, method_dbm, folder, **bench)
-    index, found, _ = methods.crossing([step["level_dbm"] for step in steps],
-                                       [step["current"] for step in steps])
-    for step in steps[index:index + 2]:
-        if not step["settled"]:
-            raise methods.NoFigure(f"the bench had not settled at {step['level_dbm']:.2f} dBm")
-    return found
-
-
 def compare(corner, stages, width, length, held=False):
     folder = point.folder_of(corner, stages, width, length) / ("crosscheck_held" if held else "crosscheck")
-    steps = runs.located(corner, stages, width, length, folder / "amplitude")
-    amplitude, admittance, _ = point.sensitivity(steps)
+    bench = point.setup(corner, stages, width, length, folder)
+    junctions = netlists.junctions(stages)
+    steps = sensitivity.located(*bench, folder / "amplitude", junctions=junctions)
+    amplitude, admittance, _ = sensitivity.sensitivity(steps)
     if held:
         design = point.network_of(stages, width, length)
         method_dbm = methods.dbm(methods.required_power(design, admittance.real, admittance.imag, amplitude))
     else:
         design = methods.network(admittance.real, admittance.imag)
         method_dbm = methods.dbm(0.5 * amplitude ** 2 * admittance.real / design["efficiency"])
-    full = bench_dbm(corner, stages, width, length, design, method_dbm, folder / "bench")
+    full = sensitivity.bench_dbm(*bench, design, method_dbm, folder / "bench", junctions=junctions)
     return {"method_pin_dbm": method_dbm, "bench_pin_dbm": full,
             "difference_db": full - method_dbm, "inductor_nh": design["inductor_h"] * 1e9,
             "shunt_pf": (design["shunt_f"] + design["source_shunt_f"]) * 1e12, "form": design["form"]}

@@ -10,7 +10,7 @@ carries that current and the card's zero-bias capacitance.
 import math
 import re
 
-from study import corners
+from measure import corners, runs
 
 MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 NAME = "study_tub"
@@ -67,7 +67,7 @@ def parse(output):
 
 
 def measure(corner, model=MODEL):
-    return parse(corners.batch(deck(corner, model)))
+    return parse(runs.batch(deck(corner, model)))
 
 
 def zero_bias(rows):

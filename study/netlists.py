@@ -10,7 +10,8 @@ import re
 import sys
 
 from gwarn import dickson, draw, mim, mos
-from study import corners, junction
+from measure import corners, runs
+from study import junction
 
 FOLDER = pathlib.Path(__file__).resolve().parent / "netlists"
 STAGES = (2, 3, 4, 5, 6, 7)
@@ -54,6 +55,13 @@ def name(stages, width, length, kind="isolated"):
     return f"{PREFIX[kind]}_n{stages}_w{mos.number(width)}_l{mos.number(length)}"
 
 
+def netlist_path(stages, width, length, kind="isolated"):
+    path = FOLDER / f"{name(stages, width, length, kind)}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"no netlist {path.name}; run python -m study.netlists")
+    return path
+
+
 def fingers(width):
     return max(1, round(width / FINGER_WIDTH))
 
@@ -91,6 +99,11 @@ def probes(stages, kind="isolated", top=True):
     if kind == "auxiliary":
         found += [sense.format(f"{part}x") for part in ("a", "b")]
     return found
+
+
+def junctions(stages, kind="isolated"):
+    """The junction current to ground as the benches measure it, of the top stage and of all stages."""
+    return " + ".join(probes(stages, kind)), " + ".join(probes(stages, kind, top=False))
 
 
 def magic_coefficients():
@@ -149,7 +162,7 @@ def perimeter_ratios():
     for node, expression in probes.items():
         lines += [f"let {node} = {expression}", f'echo "{node} = $&{node}"']
     lines += [".endc", ".end", ""]
-    found = figures(corners.batch("\n".join(lines)), probes)
+    found = figures(runs.batch("\n".join(lines)), probes)
     ratios = {}
     for key in ("pw", "ps", "nw"):
         area, both = found[f"{key}area"], found[f"{key}both"]
@@ -190,7 +203,7 @@ def node_capacitance(width, length, ratios, kind="isolated"):
         lines += [f"let unit = imag(-i(vu)) / {omega:.10g} * 1e15", 'echo "unit = $&unit"',
                   ".endc", ".end", ""]
         keys = [f"node{k}" for k in range(len(SIZING_BIASES))] + ["unit"]
-        found = figures(corners.batch("\n".join(lines)), keys)
+        found = figures(runs.batch("\n".join(lines)), keys)
         largest = max(largest, *(found[key] for key in keys[:-1]))
         unit = min(unit, found["unit"])
     return largest, unit

@@ -13,7 +13,8 @@ import platform
 import sys
 import time
 
-from study import methods, netlists, point, runs
+from measure import methods, runs
+from study import netlists, point
 
 RESULTS = point.RESULTS
 SWEEP = RESULTS / "sweep.csv"

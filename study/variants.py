@@ -16,7 +16,8 @@ import platform
 import sys
 import time
 
-from study import corners, methods, netlists, point, runs, sweep
+from measure import corners, methods, runs
+from study import netlists, point, sweep
 
 VARIANTS = point.RESULTS / "variants.csv"
 LEAKAGE = point.RESULTS / "leakage.csv"
@@ -91,7 +92,7 @@ def leakage(width, length):
     rows = []
     for corner in CORNERS:
         keys = [f"{part}{k}" for k in range(len(REVERSE_VOLTS)) for part in ("plain", "compensated")]
-        found = netlists.figures(corners.batch(leakage_deck(corner, width, length)), keys)
+        found = netlists.figures(runs.batch(leakage_deck(corner, width, length)), keys)
         for k, volts in enumerate(REVERSE_VOLTS):
             rows.append({"corner": corner, "width_um": width, "length_um": length, "reverse_v": volts,
                          "gate_v": netlists.FRACTION * methods.OUTPUT_VOLTAGE / 2,

@@ -10,7 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import long  # noqa: E402
-from study import junction, methods  # noqa: E402
+from measure import methods  # noqa: E402
+from study import junction  # noqa: E402
 
 STANDIN = (ROOT / "tests" / "cases" / "extracted_standin.spice").read_text()
 DESIGN = {"stages": 2, "width_um": 40.0, "auxiliary_stage": True, "auxiliary_width_um": 5.0}

@@ -7,7 +7,8 @@ import sys
 
 import pytest
 
-from study import centre, methods
+from measure import methods
+from study import centre
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

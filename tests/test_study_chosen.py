@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from study import chosen, methods, runs, variants
+from measure import methods
+from study import chosen, variants
 
 
 def row(corner, stages, pin, start, width=40, length=0.3):
@@ -65,20 +66,6 @@ def test_best_variant_in_either_order():
     assert variants.best(rows[::-1], "pfet")["stages"] == 3
     with pytest.raises(methods.NoFigure):
         variants.best(rows, "compensated")
-
-
-def test_located_starts_lower_when_the_lowest_level_already_gives_2_ua(monkeypatch, tmp_path):
-    calls = []
-
-    def staircase(corner, stages, width, length, folder, levels, settle=None, window=None, **bench):
-        calls.append(levels[0])
-        # a rectifier that gives 2 uA at 0.3 V
-        return [{"amplitude": level, "current": 2e-6 * (level / 0.3) ** 4, "before": 0.0} for level in levels]
-
-    monkeypatch.setattr(runs, "amplitude_staircase", staircase)
-    runs.located("tt", 2, 40.0, 0.3, tmp_path)
-    assert calls[:2] == [runs.AMPLITUDE_LOW, runs.AMPLITUDE_LOW / 2] and calls[2] < 0.3
-    assert len(calls) == 3
 
 
 def test_budget_takes_the_chosen_point_and_refuses_a_missing_or_garbled_file(tmp_path):

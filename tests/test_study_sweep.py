@@ -1,6 +1,7 @@
 import pytest
 
-from study import methods, point, sweep
+from measure import methods
+from study import point, sweep
 
 
 def row(corner, stages, width, length, pin, **extra):

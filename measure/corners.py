@@ -1,9 +1,7 @@
-"""Corner headers for the study's own ngspice runs, from the locked corner table, and a scratch runner."""
+"""Corner headers, the ngspice lines that load the kit's models at a corner of the locked corner table."""
 
 import os
 import pathlib
-import subprocess
-import tempfile
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -55,13 +53,3 @@ def header(name, path=LIMITS):
     lines += [f".temp {corner['temp']}", ""]
     return "\n".join(lines)
 
-
-def batch(deck):
-    """Run a small deck in a scratch folder and return what ngspice printed."""
-    with tempfile.TemporaryDirectory() as folder:
-        (pathlib.Path(folder) / "deck.spice").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
-                              text=True, timeout=600)
-    if done.returncode:
-        raise RuntimeError(f"ngspice exited with {done.returncode}: {done.stderr[-400:]}")
-    return done.stdout

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from study import methods
+from measure import methods
 
 CASES = pathlib.Path(__file__).parent / "cases"
 F = methods.FREQUENCY

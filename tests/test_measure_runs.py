@@ -1,0 +1,51 @@
+import pytest
+
+from measure import methods, runs
+from study import netlists
+
+LOG = """Note: deck
+d0a                 =  1.900000e-06 from=  1.0e-07 to=  1.2e-07
+d0b                 =  2.000000e-06 from=  1.2e-07 to=  1.4e-07
+j0                  =  -3.000000e-09 from=  1.2e-07 to=  1.4e-07
+"""
+
+
+def test_measure_read():
+    assert runs.measured(LOG, "d0b") == pytest.approx(2e-6)
+    assert runs.measured(LOG, "j0") == pytest.approx(-3e-9)
+
+
+@pytest.mark.parametrize("log, words", [
+    (LOG.replace("d0b                 =  2.000000e-06", "d0b                 =  failed"), "d0b = failed"),
+    ("\n".join(LOG.splitlines()[:2]), "d0b 0 times"),
+    (LOG + LOG, "d0b 2 times"),
+])
+def test_bad_measure_fails(log, words):
+    with pytest.raises(methods.Unreadable, match=words):
+        runs.measured(log, "d0b")
+
+
+def test_steps_before_a_stop():
+    steps = runs.schedule(4)
+    assert runs.complete(steps, None) == 4
+    assert runs.complete(steps, steps[1][2] * runs.PERIOD * 1.0001) == 2
+    assert runs.complete(steps, steps[1][2] * runs.PERIOD * 0.9999) == 1
+
+
+def test_schedule_gives_each_step_its_settling():
+    steps = runs.schedule(3, [0, 300, 100], 10)
+    assert steps == [(0, runs.FIRST_SETTLE, runs.FIRST_SETTLE + 20),
+                     (runs.FIRST_SETTLE + 20, runs.FIRST_SETTLE + 320, runs.FIRST_SETTLE + 340),
+                     (runs.FIRST_SETTLE + 340, runs.FIRST_SETTLE + 440, runs.FIRST_SETTLE + 460)]
+
+
+def test_extracted_run_measures_no_junction(tmp_path):
+    steps = runs.schedule(2)
+    plain = "\n".join(runs.control(steps, "-i(brf)"))
+    assert "junction" not in plain and "whole" not in plain and "meas tran d1b" in plain
+    assert "let junction" in "\n".join(runs.control(steps, "-i(brf)", netlists.junctions(2, "isolated")))
+    header = tmp_path / "header.spice"
+    lines = runs.head("title", tmp_path / "cell.spice", "rectifier", header)
+    assert lines[1] == f".include {header.resolve()}"
+    assert "Xrect rf out 0 rectifier" in lines
+    assert not (tmp_path / "tub.spice").exists()

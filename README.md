@@ -57,7 +57,8 @@ on 8 cores.
 | xschem/ | block schematics and symbols, the script that types the rectifier's schematic, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts, the boost network, and in benches/attempts the networks that the junction run tried |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| study/ | the stage and size study: netlist writer and its netlists, methods, sweep, variants, budget, chosen design, results |
+| measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, and the ripple transient |
+| study/ | the stage and size study: netlist writer and its netlists, sweep, variants, budget, chosen design, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
 | build/ | every built view (GDS, reference netlists, sign-off runs), never committed |
