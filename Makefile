@@ -4,9 +4,9 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 XSCHEM ?= xschem
 
-SCHEMATICS := dickson_stage rectifier
+SCHEMATICS := dickson_stage rectifier reference
 
-.PHONY: all views test check check-rings signoff-primitives signoff-rectifier crossings long rectifier-sheet network rectifier-checks study study-point clean
+.PHONY: all views test check check-rings signoff-primitives signoff-rectifier signoff-wakeup crossings long rectifier-sheet network rectifier-checks study study-point clean
 
 all: views signoff-rectifier
 
@@ -19,12 +19,14 @@ $(VENV)/installed: pyproject.toml
 # xschem needs a .xschem folder in HOME before it runs. With -r it keeps its messages
 # when make's output is piped, and lvs_netlist writes each schematic's top level as a
 # .subckt in the symbols' LVS format.
-# The rectifier's schematic is typed from the chosen design by xschem/rectifier.py: the copy
-# in build/xschem is what the sign-off's rebuilt check compares with the committed one.
+# The rectifier's schematic is typed from the chosen design by xschem/rectifier.py, and the
+# reference's by xschem/reference.py: the copies in build/xschem are what the sign-off's rebuilt
+# checks compare with the committed ones.
 views: $(VENV)/installed
 	mkdir -p "$(HOME)/.xschem"
 	$(PY) -m gwarn.views build
 	$(PY) xschem/rectifier.py build/xschem/rectifier.sch
+	$(PY) xschem/reference.py build/xschem/reference.sch
 	for cell in $(SCHEMATICS); do \
 	  rm -f build/netlist/$$cell.spice; \
 	  $(XSCHEM) -n -s -q -x -r --tcl 'set undo_type memory; set lvs_netlist 1' --rcfile xschem/xschemrc \
@@ -41,11 +43,14 @@ signoff-primitives: views
 signoff-rectifier: views
 	$(SIGNOFF) run signoff/rectifier.toml
 
+signoff-wakeup: views
+	$(SIGNOFF) run signoff/wakeup.toml
+
 # the own guard-ring rule over every built layout (gwarn/rings.py)
 check-rings: views
 	$(PY) -m gwarn.rings build/gds/*.gds
 
-check: test check-rings signoff-primitives signoff-rectifier
+check: test check-rings signoff-primitives signoff-rectifier signoff-wakeup
 
 # corners that the ranges allow beyond the signed-off three, run outside CI with CROSSING_JOBS
 # runs at once; the rectifier has no supply, so it leaves out ff at 85 C at the lowest supply

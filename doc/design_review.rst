@@ -1,8 +1,8 @@
 Design review
 =============
 
-This table holds the findings on the first-release plan of reviewers who had
-no part in it, reading the requirements, *Gwarn tag front end: architecture*
+The first table holds the findings on the first-release plan of reviewers who
+had no part in it, reading the requirements, *Gwarn tag front end: architecture*
 and the locked specification. Findings 1 to 10 come from the first review,
 reported in *Design review of the first-release plan*, and their fixes stand
 in the architecture under Rectifier, Primitive library, Benches, Study,
@@ -47,9 +47,9 @@ built.
      - high
      - The startup bench prints no start-up figure when the net current is
        zero or negative at any step, and the row then fails.
-     - Unit tests in tests/test_study_methods.py in which a current table that
-       turns negative at the last step gives no figure, and one that stays
-       just positive gives the hand-computed time. The startup bench
+     - Unit tests in tests/test_measure_methods.py in which a current table
+       that turns negative at the last step gives no figure, and one that
+       stays just positive gives the hand-computed time. The startup bench
        (benches/rectifier.py) calls the same method, and
        tests/test_rectifier_benches.py runs it on a stand-in rectifier whose
        net current is -0.1 uA at 1.0 V. It prints no figure and exits 1.
@@ -229,3 +229,115 @@ The first review reported that a hold capacitor a thousand times the internal
 capacitors implies 0.1 pF capacitors. This misread the ratio, because 1 nF is
 a thousand times the planned 1 pF units. The point behind it stands as
 finding 10.
+
+Wake-up path plan
+-----------------
+
+Findings W1 to W8 come from *Design review of the wake-up path plan*. W1 to W5
+come from two reviewers who probed the schematic rectifier, and W6 to W8 from
+a third, who read the final plan against the project's recorded bench times.
+Their fixes stand in the architecture under Wake-up path. A part named as not
+built yet stands as a ``plan`` or ``wakeup:spec`` row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - W1
+     - A passive shunt clamp cannot meet both clamp rows. Held at 1.8 V, the
+       extracted rectifier pushes 39.7 uA into OUT at -6 dBm at ss_cold and
+       43.7 uA at ff_hot, while a diode stack sized to leak 20 nA at 1.0 V at
+       ff_hot carries 1.5 nA to 1.6 uA at 1.8 V at ss_cold.
+     - high
+     - The clamp is a shunt regulator set from the reference, and its bias
+       and leakage count in the current row. clamp_max runs at every corner
+       from power-up.
+     - Not built yet: the clamp and its bench (``plan:supply-clamp``,
+       ``plan:bench-clamp``, ``wakeup:spec:clamp_max``). The reference gives
+       the clamp its bias, ICLAMP (10.4 nA at ff_hot), and the budget of the
+       current row gives the clamp 35 nA (*Wake-up path*, Current
+       reference).
+   * - W2
+     - The wake-up benches as first drafted do not fit the CI budget. 20 us of
+       868 MHz transient on the schematic rectifier took 25.6 s of one core,
+       and an RF start-up short form alone needs about 6.2 min per corner.
+     - high
+     - No short form runs a whole pattern at RF. Start-up and clamp benches
+       run from the rectifier's current table, the comparator from a
+       piecewise-linear ENV, and the detector from steps of about 25 us.
+     - Not built yet: the pattern, clamp and first_symbol benches. The
+       current-table method exists in ``measure.charging`` with its tests.
+       The reference bench runs no carrier, and its 39 runs in
+       ``signoff run signoff/wakeup.toml`` took 8 min of core time in all.
+   * - W3
+     - A detector bench with OUT held at 1.0 V understates the pin amplitude.
+       OUT rises to the clamp in operation, and at -12 dBm and 1.8 V the pin
+       amplitude rises from 0.83 V to 1.04 V at ss_cold.
+     - medium
+     - Detector and comparator benches run with OUT at 1.0 V and 1.8 V, and
+       the comparator's ENV is built from the extreme pair.
+     - Not built yet: the detector and comparator benches. The reference
+       bench already runs at both supply ends, and its bias currents are
+       given at both in *Wake-up path*.
+   * - W4
+     - A detector of a few femtofarads at the RF pin gives no output. With a
+       4.5 fF pump capacitor ENV never built up at -12 dBm, while 100 fF gives
+       0.60 V at ss_cold and presents 9.3 fF at the pin before wiring.
+     - medium
+     - The detector's pump capacitor is about 100 fF, the network is centred
+       again on the front end, and rows frontend_sens and frontend_startup
+       measure the rectifier with it.
+     - Not built yet: the detector, the front end and the frontend bench
+       (``plan:envelope-detector``, ``plan:frontend-cell``,
+       ``plan:bench-frontend``).
+   * - W5
+     - The clamped rectifier compresses the depth at the pin, so a REF at a
+       fixed fraction of mean ENV has almost no window. 80 % sent stays near
+       100 % at the pin at -12 dBm at ss_cold, but falls to 49 % at -6 dBm at
+       ff_hot and to 17 % at 0 dBm.
+     - medium
+     - REF is the midpoint of a peak and a valley follower of ENV, the
+       detector bench reports the depth at the pin, and the clamp is sized
+       for the highest input of any row.
+     - Not built yet: the threshold and the detector bench. The reference
+       gives the followers their currents, IPEAK and IVALLEY.
+   * - W6
+     - The RF cost was taken from the schematic. On the extracted rectifier a
+       transient costs about 20 s of a core per microsecond, and 3.8 times
+       that on R and C, so ENV steps at RF for every level, depth, supply and
+       corner would take about 95 min on two cores.
+     - high
+     - The front end runs at RF only for two shared tables per corner (pin
+       amplitude and current into OUT) and one short RF step per corner and
+       supply end. The detector, threshold and comparator run on the wakeup
+       cell alone with an ideal RF source.
+     - Not built yet: the pin table and the current table
+       (``plan:pin-table``, ``plan:current-table``). The CI time is to be
+       recorded when the detector and clamp are built.
+   * - W7
+     - The current row cannot be measured on the flat front end, because the
+       source that holds OUT also carries the rectifier's output, about
+       7.9 uA at 1.0 V at -12 dBm at ss_cold.
+     - high
+     - The current bench runs on the extracted wakeup cell alone, RF at the
+       pin amplitude of -12 dBm and at zero, printing the larger, and its
+       tests include a case in which the carrier-on current is the larger.
+     - Not built yet: the current bench (``plan:bench-current``,
+       ``wakeup:spec:current``). The reference's own supply current is
+       measured the same way, on the reference cell alone with OUT held by
+       the measuring source (row reference_supply).
+   * - W8
+     - pattern_wide at -15 dBm with OUT held at 1.8 V judges a state that
+       never occurs. Unloaded, the extracted rectifier reaches 1.8 V only
+       from -14.78 dBm at ff_hot.
+     - low
+     - The upper supply end of a stretch level below that runs at the OUT
+       that the current table gives with the wake-up path as the only load,
+       and the bench says so.
+     - Not built yet: the pattern bench and its long form
+       (``plan:bench-pattern``).

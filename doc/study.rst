@@ -143,8 +143,9 @@ with 10 nF to ground, so the holding source carries little of the carrier.
      - The top stage's two tub currents, averaged, as a percentage of 2 uA at
        the sensitivity point and at the worst step of start-up.
 
-The methods' tests are tests/test_study_methods.py, test_study_runs.py,
-test_study_junction.py and test_study_netlists.py, which run in CI.
+The methods' tests are tests/test_measure_methods.py, test_measure_runs.py,
+test_measure_sensitivity.py, test_measure_charging.py, test_study_junction.py
+and test_study_netlists.py, which run in CI.
 
 Checks of the method
 --------------------

@@ -97,6 +97,17 @@ class Strip:
             canvas.box("mcon", x, y + cut, x + mcon, y + cut + mcon)
 
 
+def diffusion(canvas, spec, width, w_finger):
+    """Diffusion of width by w_finger at the origin, its implant and, for an lvt device, its marker."""
+    implant = rule("implant_enclosure")
+    canvas.box("diff", 0, 0, width, w_finger)
+    canvas.box("nsdm" if spec["polarity"] == "n" else "psdm", -implant, -implant,
+               width + implant, w_finger + implant)
+    if spec["lvt"]:
+        lvtn = rule("lvtn_gate_enclosure")
+        canvas.box("lvtn", -lvtn, -rule("poly_endcap") - lvtn, width + lvtn, w_finger + lvtn)
+
+
 def gate_contact(canvas, x, y):
     """Poly contact up to metal1 in a GATE_PAD by BAR_HEIGHT pad at (x, y); the poly is the caller's."""
     licon = rule("licon_size")
@@ -117,13 +128,7 @@ def _fingers(canvas, spec, w_finger, length, fingers):
     mcon = rule("mcon_size")
     pitch = length + SD_WIDTH
     width = fingers * length + (fingers + 1) * SD_WIDTH
-    implant = rule("implant_enclosure")
-    polarity = spec["polarity"]
-
-    # diffusion and implant
-    canvas.box("diff", 0, 0, width, w_finger)
-    canvas.box("nsdm" if polarity == "n" else "psdm", -implant, -implant,
-               width + implant, w_finger + implant)
+    diffusion(canvas, spec, width, w_finger)
 
     # gates and poly bar, contacted at its left end
     bar_low = w_finger + BAR_GAP
@@ -136,10 +141,6 @@ def _fingers(canvas, spec, w_finger, length, fingers):
     canvas.box("poly", pad_left, bar_low, last_gate, bar_high)
     gate_contact(canvas, pad_left, bar_low)
     canvas.pin("G", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
-
-    if spec["lvt"]:
-        lvtn = rule("lvtn_gate_enclosure")
-        canvas.box("lvtn", -lvtn, -rule("poly_endcap") - lvtn, width + lvtn, w_finger + lvtn)
 
     # source and drain strips
     m1_side = rule("met1_mcon_enclosure")

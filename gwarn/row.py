@@ -63,7 +63,6 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
     pitch = length + SD_WIDTH
     width = count * length + (count + 1) * SD_WIDTH
     offset = (SD_WIDTH - licon) // 2
-    implant = rule("implant_enclosure")
 
     def gate_x(k):
         return SD_WIDTH + k * pitch
@@ -71,13 +70,7 @@ def draw_row(canvas, spec, w_finger, length, gates, regions, source, drains,
     def column(j):
         return j * pitch + offset
 
-    # diffusion and implant
-    canvas.box("diff", 0, 0, width, w_finger)
-    canvas.box("nsdm" if spec["polarity"] == "n" else "psdm", -implant, -implant,
-               width + implant, w_finger + implant)
-    if spec["lvt"]:
-        lvtn = rule("lvtn_gate_enclosure")
-        canvas.box("lvtn", -lvtn, -endcap - lvtn, width + lvtn, w_finger + lvtn)
+    mos.diffusion(canvas, spec, width, w_finger)
 
     # levels above and below the diffusion
     up_low = w_finger + ROW_GAP

@@ -3,7 +3,7 @@
 import pathlib
 import sys
 
-from gwarn import dickson, draw, guard, mim, mirror, moscap, mos, netlist, pair, rectifier
+from gwarn import dickson, draw, guard, mim, mirror, moscap, mos, netlist, pair, rectifier, reference
 from gwarn.tech import RuleError
 
 # device, W, L, fingers, isolated
@@ -102,6 +102,13 @@ def block(design):
     return canvas.cell.name, layout, None
 
 
+def bias():
+    """The current reference, whose LVS reference is its xschem schematic and not written here."""
+    layout = draw.new_layout()
+    canvas = reference.draw_reference(layout)
+    return canvas.cell.name, layout, None
+
+
 def ring(name, generator, width, height, ports):
     layout = draw.new_layout()
     generator(layout, name, width, height)
@@ -124,6 +131,7 @@ def cells(design):
         yield moscap_array(*entry)
     yield stage(design)
     yield block(design)
+    yield bias()
 
 
 def save(build, name, layout, reference):

@@ -69,7 +69,10 @@ def test_canvas_refuses_off_grid_box():
 
 
 def test_signoff_lists_every_view():
-    config = pathlib.Path(__file__).parent.parent / "signoff" / "primitives.toml"
-    with open(config, "rb") as handle:
+    folder = pathlib.Path(__file__).parent.parent / "signoff"
+    with open(folder / "primitives.toml", "rb") as handle:
         listed = tomllib.load(handle)["library"]["cells"]
-    assert listed + ["rectifier"] == [name for name, _, _ in views.cells(rectifier.read())]
+    for name in ("rectifier", "wakeup"):
+        with open(folder / f"{name}.toml", "rb") as handle:
+            listed += [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+    assert listed == [name for name, _, _ in views.cells(rectifier.read())]

@@ -1,0 +1,48 @@
+import pytest
+
+from gwarn import draw, reference, route
+
+
+def test_columns_keep_a_pitch_apart_and_place_narrow_ports_first():
+    found = [("A", "met1", (0, 0, 5000, 290)), ("B", "met1", (2000, 1000, 2330, 1330))]
+    a, b = route.columns(found)
+    assert b == 2165
+    assert abs(a - b) >= route.PITCH
+
+
+def test_two_narrow_ports_closer_than_a_pitch_are_refused():
+    found = [("A", "met1", (0, 0, 330, 330)), ("B", "met1", (600, 1000, 930, 1330))]
+    with pytest.raises(route.RouteError, match="no free column for the B port"):
+        route.columns(found)
+
+
+def test_two_narrow_ports_just_a_pitch_apart_are_placed():
+    found = [("A", "met1", (0, 0, 330, 330)), ("B", "met1", (route.PITCH, 1000, route.PITCH + 330, 1330))]
+    assert route.columns(found) == [165, route.PITCH + 165]
+
+
+def test_a_metal2_track_too_short_for_a_via_takes_its_centre():
+    assert route.columns([("A", "met2", (1000, 0, 1260, 320))]) == [1130]
+
+
+def test_a_port_the_part_lacks_is_refused():
+    layout = draw.new_layout()
+    canvas = reference.draw_stack(layout, "stack", reference.SINK, 1, source_on_body=True)
+    assert set(canvas.ports) == {"D", "G", "B"}
+    with pytest.raises(route.RouteError, match="has no port S"):
+        route.terminals(canvas, 0, 0, {"S": "GND"})
+
+
+def test_a_label_with_no_track_is_refused():
+    layout = draw.new_layout()
+    canvas = draw.Canvas(layout, "top")
+    router = route.Router(canvas)
+    router.shelf([("A", "met1", (0, 0, 5000, 290))], 1000)
+    with pytest.raises(route.RouteError, match="no track for the port B"):
+        router.finish(6000, labels=["A", "B"])
+
+
+def test_outputs_split_about_the_diodes():
+    assert reference.order(["G"], {"IBLEED": 4, "IPEAK": 2, "ICLAMP": 2}) == \
+        ["IBLEED", "IBLEED", "IPEAK", "ICLAMP", "G", "ICLAMP", "IPEAK", "IBLEED", "IBLEED"]
+    assert reference.order(["PB"], {"ICOMP": 3}) == ["ICOMP", "PB", "ICOMP", "ICOMP"]

@@ -53,8 +53,8 @@ on 8 cores.
 
 | Path | Contents |
 |---|---|
-| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, the views writer and the guard-ring rule (rings) |
-| xschem/ | block schematics and symbols, the script that types the rectifier's schematic, and the project's xschemrc |
+| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, the wake-up path's current reference (reference) and the shelf router that wires it (route), the views writer and the guard-ring rule (rings) |
+| xschem/ | block schematics and symbols, the scripts that type the rectifier's and the reference's schematics, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts, the boost network, and in benches/attempts the networks that the junction run tried |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, and the ripple transient |
@@ -63,8 +63,8 @@ on 8 cores.
 | doc/ | datasheets and the design review table |
 | build/ | every built view (GDS, reference netlists, sign-off runs), never committed |
 
-`make views` writes each cell of signoff/primitives.toml and the rectifier as
-build/gds/CELL.gds, with the reference netlist of what its generator was asked
+`make views` writes each cell of signoff/primitives.toml, the rectifier and
+the wake-up path's current reference as build/gds/CELL.gds, with the reference netlist of what its generator was asked
 to draw in build/reference/CELL.spice. The Dickson stage and the rectifier
 take their sizes from study/results/chosen.toml, and a chosen.toml that can't
 be read or drawn stops the build with no view written. Neither has a generator
@@ -72,6 +72,15 @@ netlist. xschem netlists their schematics, xschem/dickson_stage.sch and
 xschem/rectifier.sch, into build/netlist, where they are the LVS references.
 xschem/rectifier.sch is typed from chosen.toml by xschem/rectifier.py, and
 the sign-off's rebuilt check holds the committed copy to the one typed now.
+The reference has no generator netlist either: xschem/reference.sch, typed by
+xschem/reference.py from a device table of its own, is its LVS reference.
+
+signoff/wakeup.toml signs off the wake-up path. It holds every row of the
+locked specification, the reference's DRC, LVS and extraction, and the
+reference bench (benches/reference.py) at every corner with OUT at 1.0 V and
+1.8 V and over 30 mismatch samples at tt. The blocks and benches not built yet
+stand in signoff/pending, so the run ends SIGNOFF OPEN. It takes about 1 min
+on 8 cores. doc/wakeup.rst is the wake-up path's datasheet.
 
 `make rectifier-sheet`, outside CI, extracts the rectifier with wiring as C
 only and as R and C, and writes the extracted capacitance and the netlists'
