@@ -201,7 +201,8 @@ output stays above 90 % of its settled current, and an output that settles
 below 0.5 nA gives no figure, because the reference then stayed in its
 zero-current state. The supply current is OUT's current less the two source
 outputs, and the total adds the sink outputs, whose current the blocks draw
-from OUT as well.
+from OUT as well. The bench is a full transient with no quasi-static step, so
+it has no long form of its own.
 
 The figures come from ``signoff run signoff/wakeup.toml`` on the extracted
 netlist (C only, 738 fF of wiring), at each corner with OUT at 1.0 V and

@@ -71,10 +71,19 @@ def test_reference_that_never_starts_gives_no_figure(tmp_path):
     assert "zero-current state" in error
 
 
-def test_one_output_left_at_zero_gives_no_figure():
-    finals = FINALS[:4] + [0.2e-9] + FINALS[5:]
+def test_one_output_left_at_zero_gives_no_figure_in_either_place():
+    valley = FINALS[:4] + [0.2e-9] + FINALS[5:]
     with pytest.raises(methods.NoFigure, match="IVALLEY settles at 0.2 nA"):
-        reference.figures(ramp_rows(finals, TIMES, [2e-6] * 6, [10e-6] * 6))
+        reference.figures(ramp_rows(valley, TIMES, [2e-6] * 6, [10e-6] * 6))
+    bleed = FINALS[:1] + [0.2e-9] + FINALS[2:]
+    with pytest.raises(methods.NoFigure, match="IBLEED settles at 0.2 nA"):
+        reference.figures(ramp_rows(bleed, TIMES, [2e-6] * 6, [10e-6] * 6))
+
+
+def test_weak_output_just_above_the_zero_current_floor_is_measured():
+    finals = FINALS[:4] + [0.6e-9] + FINALS[5:]
+    found = reference.figures(ramp_rows(finals, TIMES, [2e-6] * 6, [10e-6] * 6))
+    assert found["valley_na"] == pytest.approx(0.6, rel=1e-6)
 
 
 def test_current_still_moving_gives_no_figure(tmp_path):
