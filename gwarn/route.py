@@ -7,7 +7,7 @@ another terminal's stack.
 """
 
 from gwarn import draw
-from gwarn.tech import GRID, rule
+from gwarn.tech import rule
 
 PAD = 600
 LANDING = rule("via_size") + 2 * rule("met1_via_enclosure_end")
@@ -150,5 +150,3 @@ class Router:
         missing = set(labels) - labelled
         if missing:
             raise RouteError(f"no track for the port {', '.join(sorted(missing))}")
-        if any(value % GRID for value in spine_x.values()):
-            raise RouteError("a spine is off the grid")
