@@ -46,9 +46,7 @@ SWINGING = ("p1", "p2", "px")
 def setup(name, corner, netlist, base=FOLDER):
     """A run folder under base with the corner's models, and the netlist, its cell and the header."""
     folder = base / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(corners.header(corner))
-    return folder, (netlist, CELL, folder / "header.spice")
+    return folder, (netlist, CELL, corners.header_file(corner, folder))
 
 
 def full_bench(netlist, network):

@@ -54,26 +54,13 @@ def deck(netlist, header, supply):
     return "\n".join(lines)
 
 
-def mean(times, values, start, end):
-    """Time average of a sampled value from start to end."""
-    def at(k, t):
-        return values[k - 1] + (values[k] - values[k - 1]) * (t - times[k - 1]) / (times[k] - times[k - 1])
-
-    total = 0.0
-    for k in range(1, len(times)):
-        t0, t1 = max(times[k - 1], start), min(times[k], end)
-        if t1 > t0:
-            total += (at(k, t0) + at(k, t1)) / 2 * (t1 - t0)
-    return total / (end - start)
-
-
 def settled(times, values, window=WINDOW_US * 1e-6):
     """The mean over the last window, refused where it moved from the window before."""
     end = times[-1]
     if end - 2 * window < times[0]:
         raise methods.NoFigure(f"the run spans {(end - times[0]) * 1e6:.1f} us, less than two windows")
-    late = mean(times, values, end - window, end)
-    early = mean(times, values, end - 2 * window, end - window)
+    late = methods.window_mean(times, values, end - window, end)
+    early = methods.window_mean(times, values, end - 2 * window, end - window)
     if abs(late - early) > max(SETTLED_FLOOR, SETTLED_SHARE * abs(late)):
         raise methods.NoFigure(f"a current moved from {early * 1e9:.3f} nA to {late * 1e9:.3f} nA "
                                f"between the last two windows")

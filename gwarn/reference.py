@@ -30,7 +30,6 @@ COUPLING = ("pfet_01v8", 4.0, 4.0)
 SINKS = {"IBLEED": 4, "IPEAK": 2, "ICLAMP": 2}
 SOURCES = {"IVALLEY": 2, "ICOMP": 4}
 
-CELL_GAP = 1500
 SERIES_GAP = 300
 END_BUS = 600
 SHELF_GAP = 1000
@@ -129,24 +128,6 @@ def draw_stack(layout, cell_name, part, count, source_on_body=False):
     return canvas
 
 
-class Shelf:
-    """Parts placed left to right on one base line, with the nets of their ports."""
-
-    def __init__(self, base):
-        self.base = base
-        self.x = 0
-        self.found = []
-        self.top = base
-
-    def place(self, parent, canvas, nets):
-        box = canvas.cell.bbox()
-        dx, dy = self.x - box.left, self.base - box.bottom
-        parent.insert(canvas.cell, dx, dy)
-        self.found += route.terminals(canvas, dx, dy, nets)
-        self.x += box.width() + CELL_GAP
-        self.top = max(self.top, box.top + dy)
-
-
 def draw_reference(layout, cell_name=CELL):
     """Draw the reference; return its canvas. Ports: OUT GND IBLEED IPEAK ICLAMP IVALLEY ICOMP."""
     canvas = draw.Canvas(layout, cell_name)
@@ -163,7 +144,7 @@ def draw_reference(layout, cell_name=CELL):
     coupling, _ = moscap.draw_array(layout, COUPLING[0], COUPLING[1], COUPLING[2], 1, 1, labels=False)
 
     # shelf one: the nfet diode with its copies, and the start-up path
-    first = Shelf(0)
+    first = route.Shelf(0)
     first.place(canvas, sinks, own(sinks))
     first.place(canvas, kick, {"D": "PB", "G": "ST", "B": "GND"})
     first.place(canvas, sink, {"D": "ST", "G": "G", "B": "GND"})
@@ -171,21 +152,21 @@ def draw_reference(layout, cell_name=CELL):
     top = router.shelf(first.found, first.top)
 
     # shelf two: the pfet core
-    second = Shelf(top + SHELF_GAP)
+    second = route.Shelf(top + SHELF_GAP)
     second.place(canvas, core, own(core))
     top = router.shelf(second.found, second.top)
 
     # shelf three: the wide half of the pair and the pfet outputs
-    third = Shelf(top + SHELF_GAP)
+    third = route.Shelf(top + SHELF_GAP)
     third.place(canvas, pair, own(pair))
     third.place(canvas, sources, own(sources))
     top = router.shelf(third.found, third.top)
 
     # shelf four: the saturated stack from Y down to X, the conducting one from X to GND
-    fourth = Shelf(top + SHELF_GAP)
+    fourth = route.Shelf(top + SHELF_GAP)
     fourth.place(canvas, cascode, {"D": "Y", "G": "Y", "S": "X", "B": "GND"})
     fourth.place(canvas, cascode, {"D": "X", "G": "Y", "S": "GND", "B": "GND"})
     router.shelf(fourth.found, fourth.top)
 
-    router.finish(max(shelf.x for shelf in (first, second, third, fourth)) - CELL_GAP, labels=PORTS)
+    router.finish(max(shelf.x for shelf in (first, second, third, fourth)) - route.CELL_GAP, labels=PORTS)
     return canvas

@@ -18,6 +18,7 @@ TRACK_PITCH = 700
 TRACK_LEAST = 800
 CHANNEL_GAP = 800
 SPINE_GAP = 1500
+CELL_GAP = 1500
 SEARCH_STEP = 100
 LEVELS = ("met1", "met2", "met3", "met4")
 
@@ -35,6 +36,24 @@ def terminals(canvas, dx, dy, nets):
         for metal, (x0, y0, x1, y1) in canvas.ports[port]:
             found.append((net, metal, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
     return found
+
+
+class Shelf:
+    """Parts placed left to right on one base line, with the nets of their ports."""
+
+    def __init__(self, base):
+        self.base = base
+        self.x = 0
+        self.found = []
+        self.top = base
+
+    def place(self, parent, canvas, nets):
+        box = canvas.cell.bbox()
+        dx, dy = self.x - box.left, self.base - box.bottom
+        parent.insert(canvas.cell, dx, dy)
+        self.found += terminals(canvas, dx, dy, nets)
+        self.x += box.width() + CELL_GAP
+        self.top = max(self.top, box.top + dy)
 
 
 def _square(canvas, layer_name, x, y, size):

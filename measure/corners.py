@@ -53,3 +53,12 @@ def header(name, path=LIMITS):
     lines += [f".temp {corner['temp']}", ""]
     return "\n".join(lines)
 
+
+def header_file(name, folder, extra=""):
+    """Write the corner's header, and extra lines after it, to folder/header.spice; return its path."""
+    text = header(name) + extra
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path

@@ -71,19 +71,30 @@ def _span(times, frequency, cycles=None):
     return times[0] + available * period
 
 
-def _integral(times, values, end):
-    """Trapezoidal integral of values from times[0] to end, the last piece interpolated."""
+def _integral(times, values, end, start=None):
+    """Trapezoidal integral of values from start, times[0] unless told, to end, the pieces at
+    both ends interpolated."""
     total = 0.0
     for k in range(1, len(times)):
         t0, t1 = times[k - 1], times[k]
         if t0 >= end:
             break
+        if start is not None and t1 <= start:
+            continue
         v0, v1 = values[k - 1], values[k]
+        if start is not None and t0 < start:
+            v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
+            t0 = start
         if t1 > end:
             v1 = v0 + (v1 - v0) * (end - t0) / (t1 - t0)
             t1 = end
         total += (v0 + v1) / 2 * (t1 - t0)
     return total
+
+
+def window_mean(times, values, start, end):
+    """Time average of sampled values from start to end, both within the samples."""
+    return _integral(times, values, end, start) / (end - start)
 
 
 def average(times, values, frequency=FREQUENCY, cycles=None):

@@ -65,9 +65,7 @@ def extract():
 def centre(netlist, folder=FOLDER, corner=CORNER):
     """The start-up operating point of the netlist at the corner and the network matched there."""
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(corners.header(corner))
-    steps = sensitivity.located(netlist, CELL, folder / "header.spice", folder)
+    steps = sensitivity.located(netlist, CELL, corners.header_file(corner, folder), folder)
     sensitivity_amplitude, _, _ = sensitivity.sensitivity(steps)
     amplitude, admittance = charging.startup_point(steps)
     design = methods.network(admittance.real, admittance.imag)

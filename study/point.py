@@ -55,14 +55,11 @@ def setup(corner, stages, width, length, folder, kind="isolated", netlist=None):
     header, the kit's models at the corner with the study's tub and well subcircuits, is written
     into folder.
     """
-    folder = pathlib.Path(folder)
     path, cell = netlist or (netlists.netlist_path(stages, width, length, kind),
                              netlists.name(stages, width, length, kind))
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner) + junction.subcircuit(junction.measure(corner)) + "\n"
-                      + junction.well_subcircuit(junction.measure(corner, junction.WELL_MODEL)))
-    return path, cell, header
+    tubs = (junction.subcircuit(junction.measure(corner)) + "\n"
+            + junction.well_subcircuit(junction.measure(corner, junction.WELL_MODEL)))
+    return path, cell, corners.header_file(corner, folder, tubs)
 
 
 def evaluate(corner, stages, width, length, folder=None, network=None, kind="isolated", extra=(), netlist=None):

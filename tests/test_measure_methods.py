@@ -272,3 +272,12 @@ def test_drift_of_the_crossing_in_both_orders():
     assert methods.drift_db(LEVELS, early, late) == pytest.approx(
         20 * math.log10((0.64 + 0.02 * math.log(2) / math.log(3)) / 0.65), rel=1e-9)
     assert methods.drift_db(LEVELS, early, early) == 0
+
+
+def test_window_mean_interpolates_both_ends_of_the_window():
+    # v = t sampled at whole seconds; its mean from 1.5 s to 3.25 s is (1.5 + 3.25) / 2
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert methods.window_mean(times, times, 1.5, 3.25) == pytest.approx(2.375, rel=1e-12)
+    # a step between samples counts only its part inside the window
+    steps = [0.0, 0.0, 1.0, 1.0, 1.0]
+    assert methods.window_mean(times, steps, 0.5, 1.5) == pytest.approx(0.125, rel=1e-12)

@@ -1,6 +1,6 @@
 import pytest
 
-from measure import methods, runs
+from measure import corners, methods, runs
 from study import netlists
 
 LOG = """Note: deck
@@ -49,3 +49,18 @@ def test_extracted_run_measures_no_junction(tmp_path):
     assert lines[1] == f".include {header.resolve()}"
     assert "Xrect rf out 0 rectifier" in lines
     assert not (tmp_path / "tub.spice").exists()
+
+
+def test_header_file_holds_the_corner_and_the_lines_after_it(tmp_path):
+    path = corners.header_file("ss_cold", tmp_path / "run", "* after the models\n")
+    text = path.read_text()
+    assert path == tmp_path / "run" / "header.spice"
+    assert text.startswith("* ss_cold\n")
+    assert ".temp -40\n" in text
+    assert text.endswith(".temp -40\n* after the models\n")
+
+
+def test_header_file_of_an_unknown_corner_writes_nothing(tmp_path):
+    with pytest.raises(KeyError, match="no corner unknown"):
+        corners.header_file("unknown", tmp_path / "run")
+    assert not (tmp_path / "run").exists()

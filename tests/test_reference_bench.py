@@ -41,7 +41,7 @@ TIMES = [k * 0.5e-6 for k in range(601)]
 FINALS = [25e-9, 20e-9, 10e-9, 10e-9, 10e-9, 20e-9]
 
 
-# figures of the stand-in worked by hand: the sources' 30 nA come out of OUT's 35 nA, and a
+# the stand-in's figures follow from its sources: the sources' 30 nA come out of OUT's 35 nA, and a
 # linear ramp from 2 us over 10 us passes 90 % at 11 us, over 20 us at 20 us
 def test_standin_figures_match_the_hand_values(tmp_path):
     code, figures, error = run(tmp_path, CASES / "reference_standin.spice")

@@ -10,8 +10,9 @@ import itertools
 import pathlib
 import sys
 
+from rectifier import HEADER, label, number
+
 HERE = pathlib.Path(__file__).resolve().parent
-HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PORTS = [("ipin", "OUT"), ("iopin", "GND"), ("opin", "IBLEED"), ("opin", "IPEAK"), ("opin", "ICLAMP"),
          ("opin", "IVALLEY"), ("opin", "ICOMP")]
 
@@ -41,15 +42,6 @@ STACKS = [("MA", "Y", "X"), ("MB", "X", "GND")]
 STACK_DEVICE = ("nfet_01v8_lvt", 0.42, 20)
 STACK_SERIES = 4
 PITCH = 200
-
-
-def number(value):
-    return f"{value:g}"
-
-
-def label(names, x, y, net, side):
-    """A lab_pin on (x, y), its text to the right (side 0) or to the left (side 1)."""
-    return f"C {{devices/lab_pin.sym}} {x} {y} 0 {side} {{name=l{next(names)} lab={net}}}"
 
 
 def device(names, x, y, entry, polarity):
