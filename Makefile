@@ -74,7 +74,7 @@ rectifier-sheet: views
 # estimates in doc/rectifier/checks.rst, both outside CI with CHECK_JOBS runs at once
 CHECK_JOBS ?= $(shell nproc)
 network: views
-	$(PY) -m study.centre
+	$(PY) -m measure.centre
 
 rectifier-checks: views
 	$(PY) benches/checks.py --jobs $(CHECK_JOBS) doc/rectifier/checks.rst

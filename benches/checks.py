@@ -2,15 +2,16 @@
 
 python benches/checks.py [--jobs N] [OUT]   (make rectifier-checks; default doc/rectifier/checks.rst)
 
-Every run takes the extracted rectifier (signoff extract, wiring as capacitors) and the one
-network of benches/network.toml, one ngspice thread each, the runs in parallel:
+Every run takes the extracted rectifier (signoff extract, wiring as capacitors) with the tubs of
+its layout (measure.tubs), and the one network of benches/network.toml, one ngspice thread each,
+the runs in parallel:
 - sens at ss_cold against the full bench, a 50 ohm source stepped in available power through
   the network with the output held at 1.0 V;
 - startup at ss_cold against a full transient into 1 nF and 500 kohm, stopped at 1.0 V;
 - ripple at ff_hot against 2 A Cf / (Cf + C), with the last device's feedthrough Cf and the
   output's other capacitance C from a small-signal run on the same netlist, and against the
   charge that the last device and the wiring feed through over each node's swing in the run;
-- the three benches at ss_cold on the R and C extraction;
+- the three benches at ss_cold on the R and C extraction, which carries no tub;
 - the available power at which OUT reaches 1.8 V at ff_hot, with 500 kohm and with no load,
   the loaded figure against a transient at that power.
 """
@@ -31,8 +32,7 @@ sys.path.insert(0, str(ROOT))
 import extraction  # noqa: E402
 import pump_node  # noqa: E402
 import rectifier as bench  # noqa: E402
-from measure import corners, methods, runs, sensitivity, transient  # noqa: E402
-from study import centre, crosscheck  # noqa: E402
+from measure import centre, compare, corners, methods, runs, sensitivity, transient, tubs  # noqa: E402
 
 FOLDER = ROOT / "build" / "checks"
 CELL = "rectifier"
@@ -179,8 +179,9 @@ def page(found, jobs, minutes):
         return entry["error"] if "error" in entry else f"{entry[key]:.{digits}f}"
 
     lines = [".. written by python benches/checks.py (make rectifier-checks); edit the script, not this file", "",
-             f"Runs on the extracted rectifier with the network of benches/network.toml, one ngspice thread "
-             f"each, {jobs} at once on {os.cpu_count()} cores ({platform.machine()}), {minutes:.0f} min in all.", "",
+             f"Runs on the extracted rectifier with the tubs of its layout and the network of benches/network.toml, "
+             f"one ngspice thread each, {jobs} at once on {os.cpu_count()} cores ({platform.machine()}), "
+             f"{minutes:.0f} min in all.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - Bench", "     - Second simulation or estimate", "     - Difference",
              "     - Run (min)"]
@@ -189,7 +190,7 @@ def page(found, jobs, minutes):
          f"{value('full_bench', 'bench_dbm', 3)} (full 50 ohm bench)",
          f"{value('full_bench', 'difference_db', 3)} dB"
          + ("" if "error" in found["full_bench"] else
-            f" ({'within' if abs(found['full_bench']['difference_db']) <= crosscheck.LIMIT_DB else 'outside'} {crosscheck.LIMIT_DB} dB)"),
+            f" ({'within' if abs(found['full_bench']['difference_db']) <= compare.LIMIT_DB else 'outside'} {compare.LIMIT_DB} dB)"),
          found["full_bench"]["minutes"]),
         ("startup_us at ss_cold", value("full_startup", "method_us", 2),
          f"{value('full_startup', 'transient_us', 2)} (transient into 1 nF and 500 kohm)",
@@ -219,7 +220,8 @@ def page(found, jobs, minutes):
                               for node in ripple["swings"])
                   + f" peak to peak, {ripple['others_fc']:.2f} fC in all, and the load's discharge over one cycle, "
                   f"{ripple['discharge_mv']:.2f} mV."]
-    lines += ["", "The three benches at ss_cold on the R and C extraction, beside signoff's on C only.", "",
+    lines += ["", "The three benches at ss_cold on Magic's R and C extraction alone. The tub method reads no "
+              "resistor, so these runs carry no tub and compare with Magic's C-only netlist alone.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Figure", "     - R and C", "     - Run (min)"]
     for name, key in (("rc_sens", "pin_dbm"), ("rc_sens", "eff_pct"), ("rc_ripple", "ripple_mv"),
@@ -250,9 +252,9 @@ def main(argv=None):
     began = time.monotonic()
     try:
         network = centre.read()
-        netlist = centre.extract()
+        netlist = tubs.written(centre.LAYOUT, centre.extract(), CELL, FOLDER / "tubs")
         extraction.extract("rc")
-    except (methods.Unreadable, extraction.Unreadable, OSError, subprocess.TimeoutExpired) as error:
+    except (methods.Unreadable, extraction.Unreadable, tubs.TubError, OSError, subprocess.TimeoutExpired) as error:
         print(f"checks: {error}", file=sys.stderr)
         return 1
     resistive = extraction.SCRATCH / "rc" / f"{CELL}.spice"
@@ -272,7 +274,7 @@ def main(argv=None):
     print(text)
     if any("error" in entry for entry in found.values()):
         return 1
-    return 0 if abs(found["full_bench"]["difference_db"]) <= crosscheck.LIMIT_DB else 1
+    return 0 if abs(found["full_bench"]["difference_db"]) <= compare.LIMIT_DB else 1
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import corners  # noqa: E402
-from study import junction  # noqa: E402
+from measure import junction  # noqa: E402
 
 CELL = "rectifier"
 CONFIG = ROOT / "signoff" / "rectifier.toml"

@@ -1,21 +1,24 @@
-"""The rectifier's long forms against its short forms, and the junction run, outside CI.
+"""The rectifier's long forms against its short forms, Magic's netlist alone and the layout budget, outside CI.
 
-python benches/long.py [--jobs N] [--corners tt ff_hot ss_cold] [OUT]   (make long; default doc/rectifier/long.rst)
+python benches/long.py [--jobs N] [--corners tt ff_hot ss_cold] [--parts long magic budget] [OUT]
+(make long; default doc/rectifier/long.rst)
 
-Every run takes the extracted rectifier (signoff extract, wiring as capacitors) and the one
-network of benches/network.toml, one ngspice thread each, the runs in parallel:
+Every run takes the extracted rectifier (signoff extract, wiring as capacitors) with the tubs of
+its layout added (measure.tubs), and the one network of benches/network.toml, one ngspice thread
+each, the runs in parallel:
 - sens: the short form, then 500 kohm with no hold capacitor at its power and at steps about
   it, each run to steady state, and the power at which the output's mean is 1.0 V;
 - startup: the quasi-static short form, then a full transient from 0 V into 1 nF and
   500 kohm, stopped at 1.0 V (checks.full_startup);
 - ripple: the short form, then a longer transient, a longer window and a finer time step;
-- the junction run: the three short forms on the extracted netlist with every tub's pw2dn
-  junction and the capacitance that Magic leaves out added, as the study carries them, and
-  each deep n-well's ps2dn junction to the substrate.
+- Magic's netlist alone: the three short forms with no tub added, for comparison only;
+- the layout budget: the full 50 ohm bench at ss_cold with 10, 20 and 30 fF added to the RF
+  pin and taken from it, and with none.
 """
 
 import argparse
 import concurrent.futures
+import json
 import os
 import pathlib
 import platform
@@ -28,12 +31,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import checks  # noqa: E402
-import extraction  # noqa: E402
 import rectifier as bench  # noqa: E402
-from gwarn import rectifier as block  # noqa: E402
-from gwarn.tech import RuleError  # noqa: E402
-from measure import methods, runs, transient  # noqa: E402
-from study import centre, junction, netlists  # noqa: E402
+from measure import centre, compare, methods, runs, sensitivity, transient, tubs  # noqa: E402
 
 FOLDER = ROOT / "build" / "long"
 OUT = ROOT / "doc" / "rectifier" / "long.rst"
@@ -47,35 +46,11 @@ SENS_OFFSETS_DB = (-0.25, 0.0, 0.25, 0.5)
 RIPPLE_US = 30.0
 WINDOW_CYCLES = 1000
 STEPS_PER_PERIOD = 400
-# how far each short form may err on the optimistic side, in the difference's unit
-TOLERANCE = {"pin_dbm": 0.5, "startup_us": 5.0, "ripple_mv": 10.0, "vout_max_v": 0.01}
-UNIT = {"pin_dbm": "dB", "startup_us": "%", "ripple_mv": "%", "vout_max_v": "V"}
-PARTS = ("long", "junction")
-
-
-def difference(figure, short, long):
-    """How far the short form lies below the long form, negative where it is optimistic.
-
-    Every row of the rectifier is a maximum, so a short form that reads lower than its long form
-    errs on the optimistic side. Power and voltage differ in dB and V, times in % of the long form.
-    """
-    if figure not in UNIT:
-        raise methods.NoFigure(f"no tolerance for {figure}")
-    if UNIT[figure] == "%":
-        if long <= 0:
-            raise methods.NoFigure(f"a long form of {long:g} for {figure}")
-        return 100 * (short / long - 1)
-    return short - long
-
-
-def verdict(figure, short, long):
-    """Whether the short form agrees with the long form within its tolerance on the optimistic side."""
-    found = difference(figure, short, long)
-    if found < -TOLERANCE[figure]:
-        return found, "optimistic beyond the tolerance"
-    if found < 0:
-        return found, "optimistic within the tolerance"
-    return found, "on the safe side"
+# the layout budget: capacitance added to the RF pin in fF, negative where it is taken away
+BUDGET_FF = (-30, -20, -10, 0, 10, 20, 30)
+BUDGET_CORNER = "ss_cold"
+BUDGET_STEPS = 11
+PARTS = ("long", "magic", "budget")
 
 
 def level_for(levels, means, target=methods.OUTPUT_VOLTAGE):
@@ -86,59 +61,8 @@ def level_for(levels, means, target=methods.OUTPUT_VOLTAGE):
     return found
 
 
-# tubs of the extracted netlist: (device, p-well net, deep n-well net, width)
-def tubs(design):
-    """Every device's tub as the layout ties it: p-well on the anode, deep n-well on OUT, except
-    the top stage's second device and the auxiliary stage, whose deep n-wells are on AUX."""
-    stages, width = design["stages"], design["width_um"]
-    auxiliary = design.get("auxiliary_stage", False)
-    found, anode = [], "GND"
-    for k in range(1, stages + 1):
-        pump, cathode = f"p{k}", "OUT" if k == stages else f"o{k}"
-        found.append((f"A{k}", anode, "OUT", width))
-        found.append((f"B{k}", pump, "aux" if auxiliary and k == stages else "OUT", width))
-        anode = cathode
-    if auxiliary:
-        found += [("AX", "OUT", "aux", design["auxiliary_width_um"]),
-                  ("BX", "px", "aux", design["auxiliary_width_um"])]
-    return found
-
-
-def with_junctions(text, design, length, rows, ratios, cell=CELL):
-    """The extracted netlist with every tub's pw2dn junction and ps2dn junction added.
-
-    Each tub carries the study's junction current on its area, and the part of the study's
-    zero-bias capacitance that Magic's capacitance between the same two nets does not already
-    give. A pair of nets that also holds GND carries more than the tub, so the tub there is added
-    whole. Returns the netlist and, per tub, (device, nets, study fF, Magic fF, added fF).
-    """
-    wiring = extraction.capacitances(text)
-    nets = {extraction.net(word).lower(): extraction.net(word) for line in extraction.body(text, cell)
-            for word in line.split()[1:3]}
-    capacitance = junction.zero_bias(rows)
-    lines, table = [], []
-    for device, pwell, deep, width in tubs(design):
-        for name in (pwell, deep):
-            if name.lower() not in nets:
-                raise methods.Unreadable(f"the extracted netlist has no net {name} for the tub of {device}")
-        pwell, deep = nets[pwell.lower()], nets[deep.lower()]
-        area, deep_area = netlists.equivalent_areas(width, length, ratios)
-        study = area * capacitance * 1e15
-        magic = 0.0 if "GND" in (pwell, deep) else extraction.between(wiring, pwell, deep)
-        added = max(study - magic, 0.0)
-        lines += [f"XJ{device} {pwell} {deep} GND {junction.ADDED} area={area:.6g} cap={added * 1e-15:.6e}",
-                  f"XD{device} GND {deep} {netlists.PS2DN} area={deep_area:.6g} perim=0"]
-        table.append((device, f"{pwell} to {deep}", study, magic, added))
-    body = text.splitlines()
-    end = next((k for k, line in enumerate(body) if line.lower().startswith(f".ends {cell}")), None)
-    if end is None:
-        raise methods.Unreadable(f"the extracted netlist has no .ends {cell}")
-    out = [junction.added_subcircuit(rows)] + body[:end] + ["* tubs added by benches/long.py"] + lines + body[end:]
-    return "\n".join(out) + "\n", table
-
-
-def short_sens(base, corner, netlist, network):
-    folder, found = checks.setup(f"sens_{corner}", corner, netlist, base)
+def short_sens(base, corner, netlist, network, name="sens"):
+    folder, found = checks.setup(f"{name}_{corner}", corner, netlist, base)
     return bench.sens(found, network, folder / "sens")
 
 
@@ -153,13 +77,13 @@ def startup(base, corner, netlist, network):
     return checks.full_startup(netlist, network, corner, base)
 
 
-def short_startup(base, corner, netlist, network):
-    folder, found = checks.setup(f"startup_{corner}", corner, netlist, base)
+def short_startup(base, corner, netlist, network, name="startup"):
+    folder, found = checks.setup(f"{name}_{corner}", corner, netlist, base)
     return {"method_us": bench.startup(found, network, folder / "startup")["startup_us"]}
 
 
-def short_ripple(base, corner, netlist, network):
-    folder, found = checks.setup(f"ripple_{corner}", corner, netlist, base)
+def short_ripple(base, corner, netlist, network, name="ripple"):
+    folder, found = checks.setup(f"{name}_{corner}", corner, netlist, base)
     return bench.ripple(found, network, folder / "ripple")
 
 
@@ -171,13 +95,12 @@ def long_ripple(base, corner, netlist, network):
             "vout_mean_v": figures["late"]}
 
 
-def junction_bench(base, name, corner, netlist, network, stages):
-    """One short form on the netlist with tubs, with the top stage's and every stage's junction
-    current as a share of the 2 uA load where the bench measures it."""
-    folder, found = checks.setup(f"junction_{name}_{corner}", corner, netlist, base)
-    if name == "ripple":
-        return bench.ripple(found, network, folder / "ripple")
-    return bench.BENCHES[name](found, network, folder / name, netlists.junctions(stages, "auxiliary"))
+def budget(base, netlist, network, added_ff, centre_dbm):
+    """The full bench's available power for 2 uA with added_ff at the RF pin, stepped about centre_dbm."""
+    folder, found = checks.setup(f"budget_{added_ff:+d}", BUDGET_CORNER, netlist, base)
+    extra = [f"Cbudget rf 0 {added_ff * 1e-15:.6e}"] if added_ff else []
+    level = sensitivity.bench_dbm(*found, network, centre_dbm, folder / "bench", extra, count=BUDGET_STEPS)
+    return {"added_ff": added_ff, "pin_dbm": level}
 
 
 def work(job):
@@ -201,25 +124,44 @@ def row_holds(row, value):
     return not (("max" in row and value > row["max"]) or ("min" in row and value < row["min"]))
 
 
-def page(found, tub_table, corners_run, jobs, minutes, parts=PARTS, command="python benches/long.py (make long)",
+def shown(entry, key, digits):
+    if "error" in entry:
+        return f"no figure ({entry['error']})"
+    return f"{entry[key]:.{digits}f}"
+
+
+def page(found, found_tubs, corners_run, jobs, minutes, parts=PARTS, command="python benches/long.py (make long)",
          network="benches/network.toml"):
     """The report in reStructuredText, with every figure and the run that made it."""
-    def shown(entry, key, digits):
-        if "error" in entry:
-            return f"no figure ({entry['error']})"
-        return f"{entry[key]:.{digits}f}"
-
     lines = [f".. written by {command}; edit the script, not this file", "",
-             f"Runs on the extracted rectifier with the network of {network}, one ngspice thread "
-             f"each, {jobs} at once on {os.cpu_count()} cores ({platform.machine()}), {minutes:.0f} min in all.", ""]
+             f"Runs on the extracted rectifier with the tubs of its layout and the network of {network}, one "
+             f"ngspice thread each, {jobs} at once on {os.cpu_count()} cores ({platform.machine()}), "
+             f"{minutes:.0f} min in all.", ""]
+    lines += tub_table(found_tubs)
     if "long" in parts:
-        lines += long_tables(found, corners_run, shown)
-    if "junction" in parts:
-        lines += junction_tables(found, tub_table, corners_run, shown)
+        lines += long_tables(found, corners_run)
+    if "magic" in parts:
+        lines += magic_table(found, corners_run)
+    if "budget" in parts:
+        lines += budget_table(found)
     return "\n".join(lines) + "\n"
 
 
-def long_tables(found, corners_run, shown):
+def tub_table(found_tubs):
+    lines = ["The tubs that every run adds, read from build/gds/rectifier.gds, with Magic's overlap of "
+             "p-well over deep n-well that each tub's capacitor leaves out.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Tub", "     - P-well", "     - Deep n-well", "     - Area (um2)", "     - Perimeter (um)",
+             "     - Magic's overlap (fF)"]
+    overlap = tubs.magic_overlap()
+    for tub in found_tubs:
+        lines += [f"   * - ({tub.where[0]:.2f}, {tub.where[1]:.2f})", f"     - {tub.pwell}", f"     - {tub.deep}",
+                  f"     - {tub.area_um2:.3f}", f"     - {tub.perimeter_um:.3f}",
+                  f"     - {tub.area_um2 * overlap * 1e15:.2f}"]
+    return lines + [""]
+
+
+def long_tables(found, corners_run):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - Corner", "     - Short form", "     - Long form", "     - Difference",
              "     - Verdict", "     - Run (min)"]
@@ -236,13 +178,14 @@ def long_tables(found, corners_run, shown):
             if "error" in short_entry or "error" in long_entry:
                 gap, word = "none", "no comparison"
             else:
-                gap, word = verdict(figure, short_entry[short_key], long_entry[long_key])
-                gap = f"{gap:+.{2 if UNIT[figure] != 'V' else 4}f} {UNIT[figure]}"
+                gap, word = compare.verdict(figure, short_entry[short_key], long_entry[long_key])
+                gap = f"{gap:+.{2 if compare.UNIT[figure] != 'V' else 4}f} {compare.UNIT[figure]}"
             lines += [f"   * - {figure}", f"     - {corner}", f"     - {shown(short_entry, short_key, digits)}",
                       f"     - {shown(long_entry, long_key, digits)}", f"     - {gap}", f"     - {word}",
                       f"     - {timed['minutes']:.1f}"]
     lines += ["", "Tolerances on the optimistic side: "
-              + ", ".join(f"{figure} {TOLERANCE[figure]:g} {UNIT[figure]}" for figure in TOLERANCE)
+              + ", ".join(f"{figure} {compare.TOLERANCE[figure]:g} {compare.UNIT[figure]}"
+                          for figure in compare.TOLERANCE)
               + ". A negative difference means that the short form reads below its long form.", "",
               "The sens long form's steady output into 500 kohm with no hold capacitor, after "
               f"{SENS_US:g} us, averaged over the last {WINDOW_CYCLES} cycles.", "",
@@ -259,48 +202,46 @@ def long_tables(found, corners_run, shown):
     return lines + [""]
 
 
-def junction_tables(found, tub_table, corners_run, shown):
+def magic_table(found, corners_run):
     rows = limits()
-    lines = ["The junction run: the short forms on the extracted netlist with the tubs added, beside the same "
-              "short forms on the extracted netlist alone, with each binding row's verdict with the tubs.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Figure", "     - Corner", "     - Extracted", "     - With tubs", "     - Limit",
-              "     - With tubs, row", "     - Run (min)"]
+    lines = ["The short forms with the tubs, as signoff runs them, beside the same short forms on Magic's netlist "
+             "alone through the same network, which is never a bound.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", "     - Corner", "     - With the tubs", "     - Limit", "     - Row",
+             "     - Magic's netlist alone", "     - Run (min)"]
+    parts = {"pin_dbm": ("sens", "pin_dbm"), "eff_pct": ("sens", "eff_pct"), "startup_us": ("startup", "method_us"),
+             "ripple_mv": ("ripple", "ripple_mv"), "vout_max_v": ("ripple", "vout_max_v")}
     for corner in corners_run:
-        sens, start, ripple = found[f"sens_{corner}"], found[f"startup_{corner}"], found[f"ripple_{corner}"]
-        plain = {"pin_dbm": (sens, "pin_dbm"), "eff_pct": (sens, "eff_pct"), "startup_us": (start, "method_us"),
-                 "ripple_mv": (ripple, "ripple_mv"), "vout_max_v": (ripple, "vout_max_v")}
-        tubbed = {"pin_dbm": "sens", "eff_pct": "sens", "startup_us": "startup", "ripple_mv": "ripple",
-                  "vout_max_v": "ripple"}
-        for figure, part in tubbed.items():
-            entry = found[f"junction_{part}_{corner}"]
+        for figure, (part, key) in parts.items():
+            tubbed, alone = found[f"{part}_{corner}"], found[f"magic_{part}_{corner}"]
             row = rows[figure]
             limit = (f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}") + \
                 (" (stretch)" if row.get("stretch") else "")
-            held = "no figure" if "error" in entry else ("holds" if row_holds(row, entry[figure]) else "missed")
-            lines += [f"   * - {figure}", f"     - {corner}", f"     - {shown(*plain[figure], 3)}",
-                      f"     - {shown(entry, figure, 3)}", f"     - {limit}", f"     - {held}",
-                      f"     - {entry['minutes']:.1f}"]
-    lines += ["", "The junction current drawn to ground as a share of the 2 uA load, of the top stage with the "
-              "auxiliary stage and of every stage, at the sensitivity point and its largest over the start-up "
-              "steps, with the tubs added.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Corner", "     - Top, sensitivity (%)", "     - All, sensitivity (%)",
-              "     - Top, start-up (%)", "     - All, start-up (%)"]
-    for corner in corners_run:
-        sens, start = found[f"junction_sens_{corner}"], found[f"junction_startup_{corner}"]
-        lines += [f"   * - {corner}", f"     - {shown(sens, 'top_pct', 4)}", f"     - {shown(sens, 'whole_pct', 4)}",
-                  f"     - {shown(start, 'top_pct', 4)}", f"     - {shown(start, 'whole_pct', 4)}"]
-    lines += ["", "Tub capacitance in fF at each corner: the study's zero-bias pw2dn capacitance on the tub's "
-              "area, the part that Magic's extraction already holds between the same two nets, and what the "
-              "run adds.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Device", "     - Nets", "     - Corner", "     - Study", "     - Magic", "     - Added"]
-    for corner in corners_run:
-        for device, nets, study, magic, added in tub_table[corner]:
-            lines += [f"   * - {device}", f"     - {nets}", f"     - {corner}", f"     - {study:.1f}",
-                      f"     - {magic:.1f}", f"     - {added:.1f}"]
-    return lines
+            held = "no figure" if "error" in tubbed else ("holds" if row_holds(row, tubbed[key]) else "missed")
+            lines += [f"   * - {figure}", f"     - {corner}", f"     - {shown(tubbed, key, 3)}", f"     - {limit}",
+                      f"     - {held}", f"     - {shown(alone, key, 3)}", f"     - {alone['minutes']:.1f}"]
+    return lines + [""]
+
+
+def budget_table(found):
+    lines = [f"The layout budget: the full 50 ohm bench at {BUDGET_CORNER}, output held at 1.0 V and the available "
+             f"power stepped in {BUDGET_STEPS} steps of {sensitivity.CHECK_STEP_DB:g} dB, with capacitance added to "
+             "the RF pin or taken from it.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Added at RF (fF)", "     - Sensitivity (dBm)", "     - Change (dB)", "     - Run (min)"]
+    base = found.get("budget_+0", {"error": "not run"})
+    for added in BUDGET_FF:
+        entry = found.get(f"budget_{added:+d}", {"error": "not run", "minutes": 0.0})
+        change = "none" if "error" in entry or "error" in base else f"{entry['pin_dbm'] - base['pin_dbm']:+.3f}"
+        lines += [f"   * - {added:+d}", f"     - {shown(entry, 'pin_dbm', 3)}", f"     - {change}",
+                  f"     - {entry['minutes']:.1f}"]
+    sens = found.get(f"sens_{BUDGET_CORNER}")
+    if sens and "error" not in sens and "error" not in base:
+        gap = base["pin_dbm"] - sens["pin_dbm"]
+        word = "within" if abs(gap) <= compare.LIMIT_DB else "outside"
+        lines += ["", f"With nothing added, the full bench needs {gap:+.3f} dB against the sens short form's "
+                  f"{sens['pin_dbm']:.3f} dBm, {word} the {compare.LIMIT_DB:g} dB that the method may differ by."]
+    return lines + [""]
 
 
 def main(argv=None):
@@ -308,7 +249,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     parser.add_argument("--parts", nargs="+", default=list(PARTS), choices=PARTS,
-                        help="the long forms, the junction run or both")
+                        help="the long forms, Magic's netlist alone, the layout budget")
     parser.add_argument("--network", type=pathlib.Path, default=centre.NETWORK)
     parser.add_argument("--runs", type=pathlib.Path, default=FOLDER, help="folder of the runs")
     parser.add_argument("--netlist", type=pathlib.Path, help="an extracted netlist in place of signoff extract's")
@@ -318,36 +259,27 @@ def main(argv=None):
     base = args.runs.resolve()
     try:
         network = centre.read(args.network)
-        netlist = args.netlist.resolve() if args.netlist else centre.extract()
-        design = block.read()
-        ratios = netlists.perimeter_ratios()
-        tub_table, tubbed = {}, {}
-        for corner in args.corners:
-            text, tub_table[corner] = with_junctions(netlist.read_text(), design, design["length_um"],
-                                                     junction.measure(corner), ratios)
-            tubbed[corner] = base / f"tubs_{corner}" / f"{CELL}.spice"
-            tubbed[corner].parent.mkdir(parents=True, exist_ok=True)
-            tubbed[corner].write_text(text)
-    except (methods.NoFigure, methods.Unreadable, extraction.Unreadable, RuleError, RuntimeError, OSError,
-            KeyError, subprocess.TimeoutExpired) as error:
+        magic = args.netlist.resolve() if args.netlist else centre.extract()
+        netlist = tubs.written(centre.LAYOUT, magic, CELL, base / "tubs")
+        found_tubs = tubs.read(centre.LAYOUT, magic.read_text(), CELL)
+    except (methods.Unreadable, tubs.TubError, OSError, subprocess.TimeoutExpired) as error:
         print(f"long: {error}", file=sys.stderr)
         return 1
 
-    # the longest runs first; each sens short form's levels follow it
+    # the longest runs first; each sens short form's levels and the budget follow it
     common = (netlist, network)
     jobs = []
     if "long" in args.parts:
         jobs += [(f"startup_{corner}", startup, (base, corner, *common)) for corner in args.corners]
-    jobs += [(f"sens_{corner}", short_sens, (base, corner, *common)) for corner in args.corners]
-    if "long" in args.parts:
         jobs += [(f"ripple_long_{corner}", long_ripple, (base, corner, *common)) for corner in args.corners]
-    else:
+    jobs += [(f"sens_{corner}", short_sens, (base, corner, *common)) for corner in args.corners]
+    if "long" not in args.parts:
         jobs += [(f"startup_{corner}", short_startup, (base, corner, *common)) for corner in args.corners]
     jobs += [(f"ripple_{corner}", short_ripple, (base, corner, *common)) for corner in args.corners]
-    if "junction" in args.parts:
-        jobs += [(f"junction_{name}_{corner}", junction_bench,
-                  (base, name, corner, tubbed[corner], network, design["stages"]))
-                 for corner in args.corners for name in ("ripple", "sens", "startup")]
+    if "magic" in args.parts:
+        jobs += [(f"magic_{name}_{corner}", function, (base, corner, magic, network, f"magic_{name}"))
+                 for corner in args.corners
+                 for name, function in (("sens", short_sens), ("startup", short_startup), ("ripple", short_ripple))]
     found = {}
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         waiting = {pool.submit(work, job) for job in jobs}
@@ -357,12 +289,17 @@ def main(argv=None):
                 name, entry = future.result()
                 found[name] = entry
                 print(f"{name}: {entry}", flush=True)
-                if "long" in args.parts and name.startswith("sens_") and not name.startswith("sens_level") \
-                        and "error" not in entry:
-                    corner = name.removeprefix("sens_")
+                if not name.startswith("sens_") or name.startswith("sens_level") or "error" in entry:
+                    continue
+                corner = name.removeprefix("sens_")
+                if "long" in args.parts:
                     waiting |= {pool.submit(work, (f"sens_level_{corner}_{offset:+.2f}", sens_level,
                                                    (base, corner, *common, entry["pin_dbm"] + offset)))
                                 for offset in SENS_OFFSETS_DB}
+                if "budget" in args.parts and corner == BUDGET_CORNER:
+                    waiting |= {pool.submit(work, (f"budget_{added:+d}", budget,
+                                                   (base, *common, added, entry["pin_dbm"])))
+                                for added in BUDGET_FF}
 
     if "long" in args.parts:
         for corner in args.corners:
@@ -378,13 +315,14 @@ def main(argv=None):
                 entry["error"] = str(error)
             found[f"sens_long_{corner}"] = entry
 
+    (base / "found.json").write_text(json.dumps(found, indent=1))
     network_path = args.network.resolve()
     command = "python benches/long.py (make long)"
     if args.out.resolve() != OUT or args.parts != list(PARTS) or network_path != centre.NETWORK or args.netlist:
         command = "python benches/long.py " + " ".join(sys.argv[1:] if argv is None else argv)
-    shown = network_path.relative_to(ROOT) if network_path.is_relative_to(ROOT) else network_path
-    text = page(found, tub_table, args.corners, args.jobs, (time.monotonic() - began) / 60, args.parts, command,
-                shown)
+    shown_network = network_path.relative_to(ROOT) if network_path.is_relative_to(ROOT) else network_path
+    text = page(found, found_tubs, args.corners, args.jobs, (time.monotonic() - began) / 60, args.parts, command,
+                shown_network)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
     print(text)

@@ -1,10 +1,12 @@
 """Print the rectifier's sens, ripple or startup figures at one corner.
 
-python benches/rectifier.py sens|ripple|startup [--network FILE]
+python benches/rectifier.py sens|ripple|startup [--network FILE] [--layout GDS | --magic]
 
 A command bench of signoff, run from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_CORNER set. The 50 ohm source and the boost network of benches/network.toml
-are ideal elements of the bench. A bench that gets no figure prints why on stderr and exits 1.
+SIGNOFF_DIR and SIGNOFF_CORNER set. The tubs of the layout are added to the extracted netlist
+(measure.tubs) unless --magic asks for Magic's netlist alone. The 50 ohm source and the boost
+network of benches/network.toml are ideal elements of the bench. A bench that gets no figure
+prints why on stderr and exits 1.
 """
 
 import argparse
@@ -15,10 +17,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import charging, methods, runs, sensitivity, transient  # noqa: E402
-from study import centre  # noqa: E402
+from measure import centre, charging, methods, runs, sensitivity, transient, tubs  # noqa: E402
 
 CELL = "rectifier"
+LAYOUT = pathlib.Path("build") / "gds" / f"{CELL}.gds"
 # fine steps reach this far over the 2 uA bracket's lower level, past its upper one
 SENS_ABOVE_DB = 1.0
 RIPPLE_US = 15.0
@@ -68,6 +70,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--network", type=pathlib.Path, default=centre.NETWORK)
+    parser.add_argument("--layout", type=pathlib.Path, default=LAYOUT, help="the layout whose tubs are added")
+    parser.add_argument("--magic", action="store_true", help="Magic's netlist alone, with no tub added")
     args = parser.parse_args(argv)
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
                if not os.environ.get(name)]
@@ -82,8 +86,10 @@ def main(argv=None):
             if not path.is_file():
                 raise methods.Unreadable(f"no file {path}")
         network = centre.read(args.network)
+        if not args.magic:
+            netlist = tubs.written(args.layout, netlist, CELL, folder / "tubs")
         figures = BENCHES[args.bench]((netlist, CELL, header), network, folder)
-    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, OSError) as error:
+    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, tubs.TubError, OSError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

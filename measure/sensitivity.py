@@ -96,10 +96,10 @@ def sensitivity(steps, target=methods.LOAD_CURRENT):
     return amplitude, admittance, junction
 
 
-def power_staircase(netlist, cell, header, design, centre_dbm, folder, extra=(), junctions=None):
+def power_staircase(netlist, cell, header, design, centre_dbm, folder, extra=(), junctions=None, count=CHECK_STEPS):
     """Full bench: the 50 ohm source stepped in available power about centre_dbm through the
-    network, output held at 1.0 V; per step the level, output current and settling."""
-    levels = [centre_dbm + (k - CHECK_STEPS // 2) * CHECK_STEP_DB for k in range(CHECK_STEPS)]
+    network, output held at 1.0 V, in count steps; per step the level, output current and settling."""
+    levels = [centre_dbm + (k - count // 2) * CHECK_STEP_DB for k in range(count)]
     steps = runs.schedule(len(levels))
     lines = runs.head("full bench, 50 ohm source through the boost network, output held at 1.0 V",
                       netlist, cell, header, extra)
@@ -111,10 +111,10 @@ def power_staircase(netlist, cell, header, design, centre_dbm, folder, extra=(),
             for figures, level in zip(runs.finished(lines, folder, steps, junctions is not None), levels)]
 
 
-def bench_dbm(netlist, cell, header, design, method_dbm, folder, extra=(), junctions=None):
-    """Available power for 2 uA from the full bench stepped about the method's figure, refused
-    where the bench had not settled at the two steps that bracket it."""
-    steps = power_staircase(netlist, cell, header, design, method_dbm, folder, extra, junctions)
+def bench_dbm(netlist, cell, header, design, method_dbm, folder, extra=(), junctions=None, count=CHECK_STEPS):
+    """Available power for 2 uA from the full bench stepped about the method's figure in count
+    steps, refused where the bench had not settled at the two steps that bracket it."""
+    steps = power_staircase(netlist, cell, header, design, method_dbm, folder, extra, junctions, count)
     index, found, _ = methods.crossing([step["level_dbm"] for step in steps],
                                        [step["current"] for step in steps])
     for step in steps[index:index + 2]:

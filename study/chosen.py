@@ -16,8 +16,8 @@ import sys
 import time
 
 from gwarn import dickson, draw, mim
-from measure import corners, methods, runs, transient
-from study import junction, netlists, point, sweep, variants
+from measure import corners, junction, methods, runs, transient
+from study import netlists, point, sweep, variants
 
 CHOSEN = point.RESULTS / "chosen.toml"
 CORNERS = ("ss_cold", "tt", "ff_hot")

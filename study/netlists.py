@@ -10,8 +10,7 @@ import re
 import sys
 
 from gwarn import dickson, draw, mim, mos
-from measure import corners, runs
-from study import junction
+from measure import corners, junction, runs
 
 FOLDER = pathlib.Path(__file__).resolve().parent / "netlists"
 STAGES = (2, 3, 4, 5, 6, 7)

@@ -9,8 +9,8 @@ import math
 import pathlib
 import sys
 
-from measure import charging, corners, methods, runs, sensitivity
-from study import junction, netlists
+from measure import charging, corners, junction, methods, runs, sensitivity
+from study import netlists
 
 BUILD = pathlib.Path(__file__).resolve().parent.parent / "build" / "study"
 

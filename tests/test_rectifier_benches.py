@@ -1,14 +1,15 @@
 import math
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-from measure import methods
-from study import centre
+from gwarn import rectifier, views
+from measure import centre, corners, methods
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,12 +21,14 @@ OMEGA = 2 * math.pi * 868e6
 ADMITTANCE = complex(1e-4, OMEGA * 260e-15)
 
 
-def run(tmp_path, bench, netlist, network=NETWORK, header=HEADER, environment=None):
+def run(tmp_path, bench, netlist, network=NETWORK, header=HEADER, environment=None, layout=None):
     """Run the bench command as signoff does; return (exit code, figures printed, stderr)."""
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_HEADER=str(header), SIGNOFF_CORNER="tt")
     env.update(environment or {})
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "rectifier.py"), bench, "--network", str(network)],
+    # the stand-ins are ideal elements with no layout, so no tub is added to them
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "rectifier.py"), bench, "--network", str(network),
+                           *(["--magic"] if layout is None else ["--layout", str(layout)])],
                           cwd=ROOT, capture_output=True, text=True, env=env, timeout=300)
     figures = {}
     for line in done.stdout.splitlines():
@@ -136,6 +139,55 @@ def test_bench_refuses(tmp_path, bench, damage):
     assert code == 1
     assert not figures
     assert error.strip()
+
+
+# the tubs: a layout that is not the netlist's, a missing layout and a kit card without its
+# series-resistance line each stop the bench before it simulates
+@pytest.fixture(scope="module")
+def block_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("block")
+    views.save(folder, *views.block(rectifier.read()))
+    return folder / "gds" / "rectifier.gds"
+
+
+def test_tubs_carried_into_the_run(tmp_path, block_gds):
+    # the stand-in header holds no kit model, so the run stops after the tubs are written
+    code, _, error = run(tmp_path, "sens", CASES / "rectifier_extracted.spice", layout=block_gds)
+    assert code == 1 and "ngspice" in error
+    text = (tmp_path / "sens" / "tubs" / "rectifier.spice").read_text()
+    assert len(re.findall(r"^Xtub\d+ ", text, re.MULTILINE)) == 6
+    assert "Xtub4 p2 aux gwarn_tub" in text
+
+
+def test_tub_of_another_netlist_named(tmp_path, block_gds):
+    other = tmp_path / "other.spice"
+    text = (CASES / "dickson_stage_extracted.spice").read_text()
+    other.write_text(text.replace("dickson_stage", "rectifier"))
+    code, figures, error = run(tmp_path, "sens", other, layout=block_gds)
+    assert code == 1 and not figures
+    assert "the tub at (" in error
+
+
+def test_missing_layout(tmp_path):
+    code, figures, error = run(tmp_path, "sens", CASES / "rectifier_extracted.spice", layout=tmp_path / "none.gds")
+    assert code == 1 and not figures
+    assert "no GDS" in error
+
+
+def test_card_without_its_series_resistance(tmp_path, block_gds):
+    kit = tmp_path / "kit" / "sky130A" / "libs.tech"
+    real = corners.kit()
+    card = kit / "combined" / "continuous" / "models_diodes.spice"
+    card.parent.mkdir(parents=True)
+    text = (real / "combined" / "continuous" / "models_diodes.spice").read_text()
+    start = text.index(".subckt  sky130_fd_pr__model__parasitic__diode_pw2dn a c")
+    card.write_text(text[:start] + text[start:].replace("+ rs = {900*1e-12}\n", "", 1))
+    (kit / "magic").mkdir()
+    shutil.copy(real / "magic" / "sky130A.tech", kit / "magic" / "sky130A.tech")
+    code, figures, error = run(tmp_path, "sens", CASES / "rectifier_extracted.spice", layout=block_gds,
+                               environment={"PDK_ROOT": str(tmp_path / "kit")})
+    assert code == 1 and not figures
+    assert "series resistance" in error
 
 
 # the network file: a wrong form, a missing key, a word for a number and a negative value

@@ -1,10 +1,10 @@
 """The boost network centred on the extracted rectifier, written to benches/network.toml.
 
-Run as ``python -m study.centre`` (make network). It extracts the rectifier with signoff, holds
-its output at 1.0 V at ss_cold and steps the pin amplitude, as the study does on its own
-netlists, and matches the network where -12 dBm through it gives the amplitude of that step,
-the start-up operating point. Every rectifier bench reads the one network from the file. Given
-several netlists, it centres on each and matches the network to the mean of their start-up
+Run as ``python -m measure.centre`` (make network). It extracts the rectifier with signoff and
+adds the tubs of its layout (measure.tubs), holds its output at 1.0 V at ss_cold and steps the
+pin amplitude, and matches the network where -12 dBm through it gives the amplitude of that
+step, the start-up operating point. Every rectifier bench reads the one network from the file.
+Given several netlists, it centres on each and matches the network to the mean of their start-up
 admittances.
 """
 
@@ -16,8 +16,7 @@ import sys
 import time
 import tomllib
 
-from measure import charging, corners, methods, runs, sensitivity
-from study import point
+from measure import charging, corners, methods, runs, sensitivity, tubs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "benches" / "network.toml"
@@ -25,7 +24,10 @@ CONFIG = "signoff/rectifier.toml"
 CELL = "rectifier"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 FOLDER = ROOT / "build" / "centre"
-CORNER = point.REFERENCE
+CORNER = "ss_cold"
+LAYOUT = ROOT / "build" / "gds" / f"{CELL}.gds"
+CHOSEN = ROOT / "study" / "results" / "chosen.toml"
+COMMAND = "python -m measure.centre (make network)"
 
 
 def read(path=NETWORK):
@@ -89,7 +91,7 @@ def mean(points):
             "cin_ff": admittance.imag / omega * 1e15}
 
 
-def written(found, schematic, netlists, minutes, command="python -m study.centre (make network)"):
+def written(found, schematic, netlists, minutes, command=COMMAND):
     design = found["design"]
     g, b = found["admittance"].real, found["admittance"].imag
     capacitor = design["shunt_f"] + design["source_shunt_f"]
@@ -124,23 +126,27 @@ def main(argv=None):
     parser.add_argument("--netlist", type=pathlib.Path, action="append",
                         help="an extracted netlist in place of signoff extract's; given again, the mean")
     parser.add_argument("--out", type=pathlib.Path, default=NETWORK)
+    parser.add_argument("--magic", action="store_true", help="Magic's netlist alone, with no tub added")
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
-        with open(point.RESULTS / "chosen.toml", "rb") as handle:
+        with open(CHOSEN, "rb") as handle:
             schematic = tomllib.load(handle)
         netlists = [path.resolve() for path in args.netlist] if args.netlist else [extract()]
+        shown = [str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path) for path in netlists]
+        if not args.magic:
+            netlists = [tubs.written(LAYOUT, netlist, CELL, FOLDER / f"tubs{k}") for k, netlist in enumerate(netlists)]
+            shown = [f"{path} with the tubs of {LAYOUT.relative_to(ROOT)}" for path in shown]
         points = [centre(netlist, FOLDER / str(k)) if len(netlists) > 1 else centre(netlist)
                   for k, netlist in enumerate(netlists)]
         found = mean(points)
-    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, OSError, KeyError,
+    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, tubs.TubError, OSError, KeyError,
             tomllib.TOMLDecodeError, subprocess.TimeoutExpired) as error:
         print(f"centre: {error}", file=sys.stderr)
         return 1
-    shown = [str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path) for path in netlists]
-    command = "python -m study.centre (make network)"
-    if args.netlist or args.out.resolve() != NETWORK:
-        command = "python -m study.centre " + " ".join(sys.argv[1:] if argv is None else argv)
+    command = COMMAND
+    if args.netlist or args.magic or args.out.resolve() != NETWORK:
+        command = "python -m measure.centre " + " ".join(sys.argv[1:] if argv is None else argv)
     text = written(found, schematic, shown, (time.monotonic() - began) / 60, command)
     args.out.write_text(text)
     print(text)

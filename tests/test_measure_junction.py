@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from study import junction
+from measure import junction
 
 
 def output(current=lambda v: 3e-23 * (math.exp(v / 0.0217) - 1), capacitance=lambda v: 4e-16 + 1e-16 * v):

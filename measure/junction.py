@@ -14,7 +14,6 @@ from measure import corners, runs
 
 MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 NAME = "study_tub"
-ADDED = "added_tub"
 # the kit's n-well to substrate junction, under a pfet diode
 WELL_MODEL = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 WELL = "study_well"
@@ -127,12 +126,6 @@ def subcircuit(rows):
     rectifier's parallel resistance against a capacitor of the same value.
     """
     return carried(rows, "pw2dn", NAME, "pwell deep ground", TUB_LAW, ("pwell", "deep"))
-
-
-def added_subcircuit(rows):
-    """The tub of subcircuit() for a netlist that already holds part of its capacitance: the
-    junction current on area, and the capacitance that is missing given apart as cap in F."""
-    return carried(rows, "pw2dn", ADDED, "pwell deep ground", TUB_LAW, ("pwell", "deep"), "cap")
 
 
 def well_subcircuit(rows):

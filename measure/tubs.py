@@ -1,0 +1,417 @@
+"""Deep n-well tubs read from a layout and added to the netlist that Magic extracts from it.
+
+Magic's netlist holds only an overlap capacitance of p-well over deep n-well and no junction at
+all. Each tub is added back between its p-well and its deep n-well in two parts, both from the
+kit's pw2dn card. The forward current is the card with its capacitance set to zero and its
+series resistance set to 900 ohm um2, because the card writes 900e-12 while its capacitances take
+the area in um2. The capacitance is a capacitor that follows the card's area and sidewall law
+with the tub's bias, held at its value at the card's forward limit above it, less Magic's
+overlap. The card's own capacitance stops an 868 MHz transient once a tub is forward biased.
+"""
+
+import dataclasses
+import pathlib
+import re
+import tempfile
+
+import klayout.db as kdb
+
+from gwarn.tech import DBU, LAYERS
+from measure import corners
+
+CARD = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+CARD_FILE = pathlib.Path("combined") / "continuous" / "models_diodes.spice"
+MAGIC_FILE = pathlib.Path("magic") / "sky130A.tech"
+CARD_RS = "{900*1e-12}"
+MENDED_RS = "900"
+SUBCIRCUIT = "gwarn_tub"
+FORWARD_MODEL = "gwarn_tub_forward"
+# ngspice takes the card's temperature coefficients about its own tnom of 27 C, not the card's
+# tref of 30 C; the law below agrees with the card's small-signal capacitance that way
+NOMINAL_TEMP = 27.0
+# ngspice's defaults for the forward limits of the area and sidewall capacitance
+DEFAULT_FC = "0.5"
+DEFAULT_FCS = "0.5"
+LAW_KEYS = ("cj", "mj", "pb", "cjsw", "mjsw", "php", "cta", "ctp", "tpb", "tphp")
+# a unit capacitor on a copy of the tub's voltage gives dv/dt as a current
+UNIT_F = 1e-15
+
+# conductors from the wells up to metal5, and the via that joins each pair
+METALS = ("li", "met1", "met2", "met3", "met4", "met5")
+CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2",
+        ("met4", "met5"): "via4"}
+LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label",
+          "met4": "met4_label", "met5": "met5_label"}
+NMOS = "NMOS"
+PMOS = "PMOS"
+MIM = "MIM"
+# the MIM density that both sides of the match give their units, in F per um2
+MIM_DENSITY = 2e-15
+
+
+class TubError(ValueError):
+    """A layout, netlist or card from which the tubs cannot be added."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Tub:
+    """One deep n-well: where it lies, its p-well's area and perimeter, and its two nets."""
+
+    where: tuple
+    area_um2: float
+    perimeter_um: float
+    pwell: str
+    deep: str
+
+    @property
+    def name(self):
+        return f"tub at ({self.where[0]:.3f}, {self.where[1]:.3f}) um"
+
+
+# the kit's card
+
+def card_text(kit=None):
+    path = (kit or corners.kit()) / CARD_FILE
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise TubError(f"cannot read the pw2dn card: {error}") from None
+
+
+def card(text):
+    """The model parameters of the pw2dn card, name to value as written, from the models' text."""
+    start = re.search(rf"^\.subckt\s+{CARD}\s", text, re.MULTILINE)
+    if start is None:
+        raise TubError(f"the kit's diode models hold no subcircuit {CARD}")
+    end = re.search(rf"^\.ends\s+{CARD}\s*$", text[start.end():], re.MULTILINE)
+    if end is None:
+        raise TubError(f"the subcircuit {CARD} has no .ends")
+    body = text[start.end():start.end() + end.start()]
+    model = re.search(r"^\.model\s+(\S+)\s+d\b", body, re.MULTILINE)
+    if model is None:
+        raise TubError(f"the subcircuit {CARD} holds no diode model")
+    parameters = {}
+    for line in body[model.end():].splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\+\s*(\w+)\s*=\s*(\S+)", line)
+        if found is None:
+            break
+        parameters[found.group(1).lower()] = found.group(2)
+    if parameters.get("rs") != CARD_RS:
+        raise TubError(f"the pw2dn card's series resistance is {parameters.get('rs')!r}, not {CARD_RS}, "
+                       "so the mend of 900 ohm um2 no longer applies")
+    missing = [key for key in LAW_KEYS if key not in parameters]
+    if missing:
+        raise TubError(f"the pw2dn card has no {', '.join(missing)}")
+    return parameters
+
+
+def forward_model(parameters):
+    """The card as a diode model with no capacitance and its series resistance in ohm um2."""
+    mended = dict(parameters, cj="0", cjsw="0", rs=MENDED_RS)
+    return "\n".join([f".model {FORWARD_MODEL} d"] + [f"+ {key} = {value}" for key, value in mended.items()])
+
+
+def law(parameters, voltage="v(pwell, deep)"):
+    """ngspice expression of the card's capacitance in F on area and perim at the voltage, held
+    above the forward limit of each of its two terms."""
+    p = {key: parameters[key] for key in LAW_KEYS}
+    fc, fcs = parameters.get("fc", DEFAULT_FC), parameters.get("fcs", DEFAULT_FCS)
+    rise = f"(temper - {NOMINAL_TEMP:g})"
+    pb, php = f"({p['pb']} - {p['tpb']} * {rise})", f"({p['php']} - {p['tphp']} * {rise})"
+    bottom = (f"area * {unbraced(p['cj'])} * (1 + {p['cta']} * {rise})"
+              f" * pow(1 - min({voltage}, {fc} * {pb}) / {pb}, -{p['mj']})")
+    side = (f"perim * {unbraced(p['cjsw'])} * (1 + {p['ctp']} * {rise})"
+            f" * pow(1 - min({voltage}, {fcs} * {php}) / {php}, -{p['mjsw']})")
+    return f"({bottom} + {side})"
+
+
+def unbraced(value):
+    return f"({value[1:-1]})" if value.startswith("{") and value.endswith("}") else value
+
+
+def subcircuit(parameters):
+    """The tub from pwell to deep, on area in um2, perim in um and overlap, Magic's part, in F."""
+    return "\n".join([
+        f"* deep n-well tub from the kit's {CARD} card, added by measure.tubs",
+        f".subckt {SUBCIRCUIT} pwell deep area=1 perim=1 overlap=0",
+        f"Djunction pwell deep {FORWARD_MODEL} area={{area}} pj={{perim}}",
+        "Ecopy copy 0 pwell deep 1",
+        f"Cunit copy sense {UNIT_F:g}",
+        "Vsense sense 0 0",
+        f"Bcapacitance pwell deep i = i(vsense) / {UNIT_F:g} * ({law(parameters)} - overlap)",
+        forward_model(parameters),
+        f".ends {SUBCIRCUIT}",
+        "",
+    ])
+
+
+def magic_overlap(kit=None):
+    """Magic's capacitance of p-well over deep n-well in F per um2, from its nominal technology."""
+    path = (kit or corners.kit()) / MAGIC_FILE
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TubError(f"cannot read Magic's technology: {error}") from None
+    found = re.search(r"^\s*defaultoverlap\s+pwell\s+well\s+dnwell\s+dwell\s+(\S+)\s*$", text, re.MULTILINE)
+    if found is None:
+        raise TubError(f"{path} gives no overlap of pwell over dnwell")
+    try:
+        return float(found.group(1)) * 1e-18
+    except ValueError:
+        raise TubError(f"{path} gives the overlap of pwell over dnwell as {found.group(1)}") from None
+
+
+# the layout
+
+def _layout(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TubError(f"no GDS at {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TubError(f"cannot read {path}: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise TubError(f"{path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def _inside(polygon):
+    """A point inside the polygon."""
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    return kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
+def extracted(path):
+    """The layout's netlist with its MOS and MIM devices, and every tub with its two layout nets."""
+    layout, top = _layout(path)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+    drawn = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+             for name in ("dnwell", "nwell", "diff", "tap", "poly", "licon", "capm", "via3", *METALS,
+                          *CUTS.values())}
+    nwell, dnwell = drawn["nwell"], drawn["dnwell"]
+    extent = kdb.Region(top.bbox().enlarged(1000))
+    derived = {
+        "pwell": extent - nwell,
+        "ndiff": (drawn["diff"] - nwell) - drawn["poly"],
+        "pdiff": (drawn["diff"] & nwell) - drawn["poly"],
+        "ngate": (drawn["diff"] - nwell) & drawn["poly"],
+        "pgate": (drawn["diff"] & nwell) & drawn["poly"],
+        "ptap": drawn["tap"] - nwell,
+        "ntap": drawn["tap"] & nwell,
+        "plate": drawn["capm"] & drawn["met3"],
+        "via3_capm": drawn["via3"] & drawn["capm"],
+        "via3_met3": drawn["via3"] - drawn["capm"],
+    }
+    for name, region in derived.items():
+        l2n.register(region, name)
+    layers = {**drawn, **derived}
+
+    l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(NMOS),
+                        {"SD": layers["ndiff"], "G": layers["ngate"], "P": layers["poly"], "W": layers["pwell"]})
+    l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor(PMOS),
+                        {"SD": layers["pdiff"], "G": layers["pgate"], "P": layers["poly"], "W": nwell})
+    l2n.extract_devices(kdb.DeviceExtractorCapacitor(MIM, MIM_DENSITY),
+                        {"P1": layers["met3"], "P2": layers["capm"]})
+
+    # wells, taps and diffusion up to local interconnect
+    for name in ("pwell", "nwell", "dnwell", "ndiff", "pdiff", "ptap", "ntap", "poly", "licon", "capm",
+                 "via3_capm", "via3_met3", *METALS, *CUTS.values()):
+        l2n.connect(layers[name])
+    l2n.connect(dnwell, nwell)
+    l2n.connect(nwell, layers["ntap"])
+    l2n.connect(layers["pwell"], layers["ptap"])
+    for name in ("ndiff", "pdiff", "ptap", "ntap", "poly", "li"):
+        l2n.connect(layers["licon"], layers[name])
+    for (lower, upper), cut in CUTS.items():
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.connect(layers["met3"], layers["via3_met3"])
+    l2n.connect(layers["via3_met3"], layers["met4"])
+    l2n.connect(layers["capm"], layers["via3_capm"])
+    l2n.connect(layers["via3_capm"], layers["met4"])
+    for metal, label in LABELS.items():
+        texts = l2n.make_text_layer(layout.layer(*LAYERS[label]), label)
+        l2n.connect(layers[metal], texts)
+    l2n.extract_netlist()
+
+    tubs = []
+    for deep in dnwell.merged().each():
+        pieces = (kdb.Region(deep) - nwell).merged()
+        where = deep.bbox().center()
+        named = f"tub at ({where.x * DBU:.3f}, {where.y * DBU:.3f}) um"
+        if pieces.is_empty():
+            raise TubError(f"the {named} has no p-well inside its n-well ring")
+        bodies = {l2n.probe_net(layers["pwell"], _inside(piece)) for piece in pieces.each()}
+        if None in bodies or len({net.cluster_id for net in bodies}) != 1:
+            raise TubError(f"the {named} holds p-wells on {len(bodies)} nets, not one body")
+        ring = l2n.probe_net(dnwell, _inside(deep))
+        if ring is None:
+            raise TubError(f"the {named} has no net on its deep n-well")
+        tubs.append({"where": (where.x * DBU, where.y * DBU), "area_um2": pieces.area() * DBU ** 2,
+                     "perimeter_um": pieces.perimeter() * DBU, "pwell": next(iter(bodies)), "deep": ring})
+    return l2n, top.name, tubs
+
+
+# the netlist that Magic extracted
+
+class _Reader(kdb.NetlistSpiceReaderDelegate):
+    """Reads the kit's MOS and MIM subcircuits as devices and drops Magic's wiring capacitors."""
+
+    def wants_subcircuit(self, name):
+        return name.lower().startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet", "sky130_fd_pr__cap_mim"))
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        if element == "C":
+            return True
+        if element != "X":
+            raise TubError(f"the extracted netlist holds a {element} element ({name}), which the tub "
+                           "method cannot match")
+        kind = model.lower()
+        if "cap_mim" in kind:
+            device = circuit.create_device(self._class(circuit, MIM, kdb.DeviceClassCapacitor), name)
+            terminals = ("A", "B")
+        else:
+            polarity = NMOS if "nfet" in kind else PMOS
+            device = circuit.create_device(self._class(circuit, polarity, kdb.DeviceClassMOS4Transistor), name)
+            terminals = ("D", "G", "S", "B")
+        if len(nets) != len(terminals):
+            raise TubError(f"{name} has {len(nets)} nets, not {len(terminals)}")
+        for terminal, net in zip(terminals, nets):
+            device.connect_terminal(terminal, net)
+        sizes = {key.lower(): value for key, value in parameters.items()}
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, TypeError, ValueError):
+            raise TubError(f"{name} has no w and l") from None
+        if terminals == ("A", "B"):
+            device.set_parameter("A", width * length)
+            device.set_parameter("C", width * length * MIM_DENSITY)
+        else:
+            device.set_parameter("W", width)
+            device.set_parameter("L", length)
+        return True
+
+    @staticmethod
+    def _class(circuit, name, kind):
+        netlist = circuit.netlist()
+        found = netlist.device_class_by_name(name)
+        if found is None:
+            found = kind()
+            found.name = name
+            netlist.add(found)
+        return found
+
+
+def _reference(text, cell):
+    """The extracted netlist's cell as a KLayout netlist, and its net names by upper case."""
+    netlist = kdb.Netlist()
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "extracted.spice"
+        path.write_text(text)
+        try:
+            netlist.read(str(path), kdb.NetlistSpiceReader(_Reader()))
+        except RuntimeError as error:
+            raise TubError(f"cannot read the extracted netlist: {error}") from None
+    circuit = netlist.circuit_by_name(cell.upper()) or netlist.circuit_by_name(cell)
+    if circuit is None:
+        raise TubError(f"the extracted netlist has no subcircuit {cell}")
+    names = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and not line.startswith(("*", "+", ".")):
+            for word in words[1:]:
+                if "=" not in word:
+                    names.setdefault(word.upper(), word)
+    return netlist, circuit, names
+
+
+def read(gds, text, cell):
+    """Every tub of the layout in gds with its p-well and deep n-well nets named as the extracted
+    netlist text names them, matched through the devices of both."""
+    l2n, top, found = extracted(gds)
+    if not found:
+        raise TubError(f"{gds} holds no deep n-well tub")
+    reference, circuit, names = _reference(text, cell)
+    drawn = l2n.netlist()
+    drawn.flatten()
+    drawn.circuit_by_name(top).name = circuit.name
+    for netlist in (drawn, reference):
+        netlist.combine_devices()
+    pairs = kdb.NetlistCrossReference()
+    equal = kdb.NetlistComparer().compare(drawn, reference, pairs)
+    matched = {}
+    for circuits in pairs.each_circuit_pair():
+        for nets in pairs.each_net_pair(circuits):
+            if nets.first() is not None and nets.second() is not None:
+                matched[nets.first().cluster_id] = nets.second().name
+    tubs, unmatched = [], []
+    for tub in found:
+        named = {}
+        for side, word in (("pwell", "p-well"), ("deep", "deep n-well")):
+            # a net that joins no device, such as a tub tie brought out as a port, pairs by its label
+            name = matched.get(tub[side].cluster_id) or tub[side].name
+            if name and name.upper() in names:
+                named[side] = names[name.upper()]
+            else:
+                unmatched.append(f"the tub at ({tub['where'][0]:.3f}, {tub['where'][1]:.3f}) um has no {word} "
+                                 "net in the extracted netlist")
+        if len(named) == 2:
+            tubs.append(Tub(tub["where"], tub["area_um2"], tub["perimeter_um"], named["pwell"], named["deep"]))
+    if unmatched:
+        raise TubError("; ".join(unmatched))
+    if not equal:
+        raise TubError(f"the devices of {pathlib.Path(gds).name} do not match those of the extracted netlist, "
+                       "so the tubs' nets cannot be trusted")
+    return sorted(tubs, key=lambda tub: (tub.where[1], tub.where[0]))
+
+
+def added(text, cell, tubs, parameters, overlap):
+    """The netlist text with every tub added inside the subcircuit cell, the tub subcircuit before it.
+
+    overlap is Magic's capacitance of p-well over deep n-well in F per um2, which each tub's
+    capacitor leaves out.
+    """
+    lines = text.splitlines()
+    end = next((k for k, line in enumerate(lines) if re.match(rf"\.ends\s+{re.escape(cell)}\s*$", line, re.I)), None)
+    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)),
+                 None)
+    if start is None or end is None or end < start:
+        raise TubError(f"the extracted netlist has no whole subcircuit {cell}")
+    instances = [f"* tubs added by measure.tubs, {len(tubs)} of them"]
+    for k, tub in enumerate(sorted(tubs, key=lambda tub: (tub.where[1], tub.where[0])), 1):
+        instances.append(f"Xtub{k} {tub.pwell} {tub.deep} {SUBCIRCUIT} area={tub.area_um2:.6g} "
+                         f"perim={tub.perimeter_um:.6g} overlap={tub.area_um2 * overlap:.6e}")
+    out = lines[:start] + [subcircuit(parameters)] + lines[start:end] + instances + lines[end:]
+    return "\n".join(out) + "\n"
+
+
+def carried(gds, text, cell, kit=None):
+    """The extracted netlist text with the tubs of the layout in gds, and the tubs."""
+    parameters = card(card_text(kit))
+    tubs = read(gds, text, cell)
+    return added(text, cell, tubs, parameters, magic_overlap(kit)), tubs
+
+
+def written(gds, netlist, cell, folder, kit=None):
+    """Write the netlist with its tubs to folder/CELL.spice, and each tub to folder/tubs.txt; return the path."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise TubError(f"cannot read the extracted netlist: {error}") from None
+    carrying, found = carried(gds, text, cell, kit)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.spice"
+    path.write_text(carrying)
+    (folder / "tubs.txt").write_text("".join(
+        f"{tub.name}: p-well {tub.pwell}, deep n-well {tub.deep}, {tub.area_um2:.4f} um2, "
+        f"{tub.perimeter_um:.3f} um\n" for tub in found))
+    return path

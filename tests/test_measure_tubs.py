@@ -1,0 +1,210 @@
+import math
+import pathlib
+import re
+
+import klayout.db as kdb
+import pytest
+
+from gwarn import rectifier, views
+from gwarn.tech import LAYERS
+from measure import corners, runs, tubs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+STAGE = (CASES / "dickson_stage_extracted.spice").read_text()
+CARD = tubs.card_text()
+PARAMETERS = tubs.card(CARD)
+BOLTZMANN_Q = 8.617333262e-5
+
+
+@pytest.fixture(scope="module")
+def stage_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stage")
+    views.save(folder, *views.stage(rectifier.read()))
+    return folder / "gds" / "dickson_stage.gds"
+
+
+def card_number(key):
+    return float(PARAMETERS[key])
+
+
+def tub_deck(lines, temperature):
+    """The tub on its own at a temperature, with the two process parameters that the card reads."""
+    return "\n".join(["* tub alone", ".param sw_pw_dnw_cj = 3.824e-4", ".param sw_func_pw_dnw_cj = 1",
+                      f".temp {temperature}", tubs.subcircuit(PARAMETERS), *lines, ".end", ""])
+
+
+# the tubs of a Dickson stage and their nets
+def test_stage_tubs_named_as_the_extracted_netlist_names_them(stage_gds):
+    found = tubs.read(stage_gds, STAGE, "dickson_stage")
+    assert sorted((tub.pwell, tub.deep) for tub in found) == [("IN", "ISO"), ("p", "ISO")]
+    # Magic's own p-well of each tub, 2408616 and 6210 in the 5 nm units of its .ext file
+    for tub in found:
+        assert tub.area_um2 == pytest.approx(2408616 * 0.005 ** 2, rel=1e-6, abs=0)
+        assert tub.perimeter_um == pytest.approx(6210 * 0.005, rel=1e-6, abs=0)
+
+
+def test_added_tubs_sit_inside_the_cell(stage_gds):
+    text, found = tubs.carried(stage_gds, STAGE, "dickson_stage")
+    body = text[text.index(".subckt dickson_stage"):text.index(".ends dickson_stage")]
+    placed = re.findall(r"^Xtub\d+ (\S+) (\S+) gwarn_tub area=(\S+) perim=(\S+) overlap=(\S+)$", body, re.MULTILINE)
+    assert sorted(line[:2] for line in placed) == [("IN", "ISO"), ("p", "ISO")]
+    for _, _, area, _, overlap in placed:
+        assert float(overlap) == pytest.approx(float(area) * 0.12e-15, rel=1e-6)
+    assert text.index(".subckt gwarn_tub") < text.index(".subckt dickson_stage")
+
+
+def test_tubs_in_either_order_give_one_netlist():
+    small = tubs.Tub((0.0, 0.0), 10.0, 20.0, "a", "deep")
+    large = tubs.Tub((0.0, 50.0), 60.0, 31.0, "b", "deep")
+    text = ".subckt cell a b deep\nR1 a b 1\n.ends cell\n"
+    one = tubs.added(text, "cell", [small, large], PARAMETERS, 0.12e-15)
+    other = tubs.added(text, "cell", [large, small], PARAMETERS, 0.12e-15)
+    assert one == other
+    assert "Xtub1 a deep gwarn_tub area=10 perim=20 overlap=1.200000e-15" in one
+    assert "Xtub2 b deep gwarn_tub area=60 perim=31 overlap=7.200000e-15" in one
+
+
+# tubs that cannot be added
+def two_bodies_gds(folder):
+    """Two isolated devices side by side under one deep n-well, each body its own net."""
+    layout, top = kdb.Layout(), None
+    for k in range(2):
+        name, drawn, _ = views.device("nfet_01v8_lvt", 0.84, 0.15, 2, isolated=True)
+        path = folder / f"device{k}.gds"
+        drawn.write(str(path))
+        layout.read(str(path))
+    cells = [cell for cell in layout.each_cell() if cell.name == name]
+    top = layout.create_cell("two")
+    width = cells[0].bbox().width()
+    top.insert(kdb.CellInstArray(cells[0].cell_index(), kdb.Trans(0, 0)))
+    top.insert(kdb.CellInstArray(cells[0].cell_index(), kdb.Trans(width + 2000, 0)))
+    top.shapes(layout.layer(*LAYERS["dnwell"])).insert(top.bbox())
+    path = folder / "two.gds"
+    layout.write(str(path), kdb.SaveLayoutOptions())
+    return path
+
+
+def test_tub_with_two_bodies_fails(tmp_path):
+    path = two_bodies_gds(tmp_path)
+    with pytest.raises(tubs.TubError, match="nets, not one body"):
+        tubs.extracted(path)
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(tubs.TubError, match="no GDS"):
+        tubs.read(tmp_path / "missing.gds", STAGE, "dickson_stage")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes((CASES / "garbled_stream.bin").read_bytes())
+    with pytest.raises(tubs.TubError, match="cannot read"):
+        tubs.read(path, STAGE, "dickson_stage")
+
+
+@pytest.mark.parametrize("text, words", [
+    ((CASES / "garbled_stream.bin").read_bytes().decode("latin-1"), "extracted netlist"),
+    (STAGE.replace(".ends dickson_stage", ""), "extracted netlist"),
+    (STAGE.replace(" p p p sky130", " p q p sky130"), "do not match"),
+    (STAGE.replace("Cw0 GND ISO", "Lw0 GND ISO"), "L element"),
+])
+def test_garbled_netlist_fails(stage_gds, text, words):
+    with pytest.raises(tubs.TubError, match=words):
+        tubs.carried(stage_gds, text, "dickson_stage")
+
+
+def test_netlist_of_another_cell_fails(stage_gds):
+    other = (CASES / "extracted_standin.spice").read_text()
+    with pytest.raises(tubs.TubError):
+        tubs.read(stage_gds, other, "rectifier")
+
+
+def in_card(old, new):
+    """The kit's models with one edit inside the pw2dn card, past the _defet card that precedes it."""
+    start = CARD.index(f".subckt  {tubs.CARD} a c")
+    return CARD[:start] + CARD[start:].replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("+ rs = {900*1e-12}\n", "", "series resistance"),
+    ("+ rs = {900*1e-12}", "+ rs = {900*1e-6}", "series resistance"),
+    ("+ mjsw = 0.23357\n", "", "no mjsw"),
+    (f".subckt  {tubs.CARD} a c", ".subckt  other a c", "no subcircuit"),
+])
+def test_card_without_its_lines_fails(old, new, words):
+    edited = in_card(old, new)
+    assert edited != CARD
+    with pytest.raises(tubs.TubError, match=words):
+        tubs.card(edited)
+
+
+def test_mended_card_changes_only_capacitance_and_resistance():
+    model = tubs.forward_model(PARAMETERS)
+    assert "+ rs = 900\n" in model and "+ cj = 0\n" in model and "+ cjsw = 0\n" in model
+    for key in ("js", "jsw", "n", "ik", "bv", "eg", "xti"):
+        assert f"+ {key} = {PARAMETERS[key]}" in model
+
+
+# the added current and capacitance against the card's own parameters by hand
+def hand_current(area, perimeter, voltage, temperature):
+    """The card's diode law at its reference temperature, where no temperature term acts."""
+    thermal = BOLTZMANN_Q * (temperature + 273.15)
+    saturation = card_number("js") * area + card_number("jsw") * perimeter
+    return saturation * (math.exp(voltage / (card_number("n") * thermal)) - 1)
+
+
+def hand_capacitance(area, perimeter, voltage, overlap=0.0):
+    """Area and sidewall terms at 27 C, each held at half its built-in potential above it."""
+    cj, cjsw = 3.824e-4 * 1e-12, 3.743e-10 * 1e-6
+    pb, php = card_number("pb"), card_number("php")
+    bottom = area * cj * (1 - min(voltage, 0.5 * pb) / pb) ** -card_number("mj")
+    side = perimeter * cjsw * (1 - min(voltage, 0.5 * php) / php) ** -card_number("mjsw")
+    return bottom + side - overlap
+
+
+def test_added_current_at_one_forward_bias():
+    # 200 um2 and 20 um make a swap of area and perimeter cost 43 %
+    deck = tub_deck(["Vbias a 0 0.55", "Xtub a 0 gwarn_tub area=200 perim=20 overlap=0",
+                     ".control", "op", "print -i(vbias)", ".endc"], 30)
+    found = float(re.search(r"-i\(vbias\) = (\S+)", runs.batch(deck)).group(1))
+    assert found == pytest.approx(hand_current(200, 20, 0.55, 30), rel=0.02, abs=0)
+    assert found != pytest.approx(hand_current(20, 200, 0.55, 30), rel=0.3, abs=0)
+    assert found != pytest.approx(2 * hand_current(200, 20, 0.55, 30), rel=0.3, abs=0)
+
+
+@pytest.mark.parametrize("voltage", [0.0, -2.0, 0.4])
+def test_added_capacitance_at_a_bias(voltage):
+    # 10 um2 and 100 um: at -2 V a swap of area and perimeter costs 9 %
+    deck = tub_deck([f"Vbias a 0 dc {voltage} ac 1", "Xtub a 0 gwarn_tub area=10 perim=100 overlap=5e-15",
+                     ".control", "ac lin 1 1meg 1meg", "let c = imag(-i(vbias)) / (2 * pi * 1e6)", "print c",
+                     ".endc"], 27)
+    found = float(re.search(r"^c = (\S+)", runs.batch(deck), re.MULTILINE).group(1))
+    assert found == pytest.approx(hand_capacitance(10, 100, voltage, 5e-15), rel=0.005, abs=0)
+    if voltage < 0:
+        assert found != pytest.approx(hand_capacitance(100, 10, voltage, 5e-15), rel=0.05, abs=0)
+
+
+def test_capacitance_follows_the_card_in_reverse_bias_at_every_corner():
+    lines = []
+    for name in ("tt", "ss_cold", "ff_hot"):
+        deck = "\n".join(["* tub against the card", corners.header(name), tubs.subcircuit(PARAMETERS),
+                          "Vbias a 0 dc -1 ac 1", "Xtub a 0 gwarn_tub area=60 perim=31 overlap=0",
+                          "Vcard c 0 dc -1 ac 1", f"Xcard c 0 {tubs.CARD} area=60 perim=31",
+                          ".control", "ac lin 1 1meg 1meg", "let ratio = imag(i(vbias)) / imag(i(vcard))",
+                          "print ratio", ".endc", ".end", ""])
+        ratio = float(re.search(r"^ratio = (\S+)", runs.batch(deck), re.MULTILINE).group(1))
+        lines.append((name, ratio))
+    for name, ratio in lines:
+        assert ratio == pytest.approx(1.0, abs=1e-3), name
+
+
+def test_magic_overlap_from_its_technology():
+    assert tubs.magic_overlap() == pytest.approx(0.12e-15)
+
+
+def test_magic_technology_without_the_overlap_fails(tmp_path):
+    (tmp_path / "magic").mkdir()
+    (tmp_path / "magic" / "sky130A.tech").write_text("defaultareacap dnwell dwell 120\n")
+    with pytest.raises(tubs.TubError, match="no overlap"):
+        tubs.magic_overlap(tmp_path)
