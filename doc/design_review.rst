@@ -341,3 +341,77 @@ built yet stands as a ``plan`` or ``wakeup:spec`` row of ``signoff/pending``.
        and the bench says so.
      - Not built yet: the pattern bench and its long form
        (``plan:bench-pattern``).
+
+Tub change
+----------
+
+Findings T1 to T5 come from *Design review of the tub change*, in which one
+reviewer who had no part in the change read the requirements, the changed plan
+and the measured figures, and probed the kit's pw2dn card in DC, AC and
+transient runs. Their fixes stand in the architecture under Rectifier and
+Benches, and the tub method that carries them is ``measure.tubs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - T1
+     - The kit's pw2dn card writes its series resistance as 900e-12 while
+       its capacitances take the area in um2, so a main tub carries about
+       1e-11 ohm. Rounding across it gives a false current in fixed steps,
+       7.63 uA at 1.0 V of reverse bias at ss_cold, and the transient stops.
+       A forward law fitted to those currents is unsound.
+     - high
+     - The forward current is the card read from PDK_ROOT with its
+       capacitance set to zero and its series resistance set to 900 ohm um2.
+       The capacitance is a capacitor that follows the card's area and
+       sidewall law with bias. A card that no longer holds the expected
+       series-resistance line stops the bench.
+     - tests/test_measure_tubs.py: the added current at 0.55 V forward on
+       200 um2 and 20 um against the card's diode law by hand (within 2 %,
+       and 43 % off with area and perimeter swapped), the added capacitance
+       at 0 V, -2 V and +0.4 V on 10 um2 and 100 um against its area and
+       sidewall terms by hand (within 0.5 %, and 11 % off at -2 V with area
+       and perimeter swapped), the capacitance against the card's own
+       small-signal capacitance at -1 V at tt, ss_cold and ff_hot (within
+       0.1 %), and a card without its series-resistance line, with it
+       changed, or without mjsw, each refused. The study's junction table
+       is not yet taken again with the mended card
+       (``plan:study-pw2dn-card``).
+   * - T2
+     - A capacitance fixed at the tubs' bias with OUT at 1.0 V is 10 fF to
+       15 fF too small in the first steps of start-up, where B1's tub is
+       0.3 V to 0.5 V forward.
+     - low
+     - Each tub's capacitor follows its bias at every time step and is held
+       at its value at the card's forward limit above it.
+     - The startup bench against its long form from 0 V at three corners,
+       doc/rectifier/long.rst (``make long``).
+   * - T3
+     - A lower bound that leaves the tubs out is no credible tub value, and
+       fails both rows on the centred network.
+     - low
+     - Magic's netlist alone is printed for comparison only, and the tubs'
+       spread over process is covered by the sf and fs crossings.
+     - The Magic-only table of doc/rectifier/long.rst and the crossings of
+       doc/rectifier.rst, both with the tubs.
+   * - T4
+     - Bounds at ss_cold and Magic-only figures at three corners in CI would
+       take CI to about 69 min against its 60 min.
+     - low
+     - Both run in ``make long``. CI runs only the short forms, with the
+       tubs.
+     - ``make long``, and the time of .ci/run on two cores in
+       doc/rectifier.rst.
+   * - T5
+     - A budget in decibels per 10 fF misstates the loss at the RF pin, which
+       is neither linear nor symmetric.
+     - low
+     - The datasheet gives the sensitivity at ss_cold against 10, 20 and
+       30 fF added to the RF pin and taken from it, from the full bench.
+     - The layout budget table of doc/rectifier/long.rst (``make long``).

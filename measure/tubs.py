@@ -7,6 +7,10 @@ series resistance set to 900 ohm um2, because the card writes 900e-12 while its 
 the area in um2. The capacitance is a capacitor that follows the card's area and sidewall law
 with the tub's bias, held at its value at the card's forward limit above it, less Magic's
 overlap. The card's own capacitance stops an 868 MHz transient once a tub is forward biased.
+
+The vertical pnp of p-well, deep n-well and substrate sends most of a forward tub's current to
+the substrate, so each tub draws a current equal to its junction current from its deep n-well
+to ground, and the whole junction current is lost from the chain.
 """
 
 import dataclasses
@@ -133,15 +137,21 @@ def unbraced(value):
 
 
 def subcircuit(parameters):
-    """The tub from pwell to deep, on area in um2, perim in um and overlap, Magic's part, in F."""
+    """The tub from pwell to deep, on area in um2, perim in um and overlap, Magic's part, in F.
+
+    The junction current passes through VJUNCTION, and as much again leaves deep for ground.
+    """
     return "\n".join([
         f"* deep n-well tub from the kit's {CARD} card, added by measure.tubs",
         f".subckt {SUBCIRCUIT} pwell deep area=1 perim=1 overlap=0",
-        f"Djunction pwell deep {FORWARD_MODEL} area={{area}} pj={{perim}}",
+        f"Djunction pwell sense {FORWARD_MODEL} area={{area}} pj={{perim}}",
+        "Vjunction sense deep 0",
+        "* the vertical pnp: the junction current leaves the deep n-well for the substrate",
+        "Fsubstrate deep 0 vjunction 1",
         "Ecopy copy 0 pwell deep 1",
-        f"Cunit copy sense {UNIT_F:g}",
-        "Vsense sense 0 0",
-        f"Bcapacitance pwell deep i = i(vsense) / {UNIT_F:g} * ({law(parameters)} - overlap)",
+        f"Cunit copy rate {UNIT_F:g}",
+        "Vrate rate 0 0",
+        f"Bcapacitance pwell deep i = i(vrate) / {UNIT_F:g} * ({law(parameters)} - overlap)",
         forward_model(parameters),
         f".ends {SUBCIRCUIT}",
         "",

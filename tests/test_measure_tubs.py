@@ -164,10 +164,13 @@ def hand_capacitance(area, perimeter, voltage, overlap=0.0):
 
 
 def test_added_current_at_one_forward_bias():
-    # 200 um2 and 20 um make a swap of area and perimeter cost 43 %
-    deck = tub_deck(["Vbias a 0 0.55", "Xtub a 0 gwarn_tub area=200 perim=20 overlap=0",
-                     ".control", "op", "print -i(vbias)", ".endc"], 30)
-    found = float(re.search(r"-i\(vbias\) = (\S+)", runs.batch(deck)).group(1))
+    # 200 um2 and 20 um make a swap of area and perimeter cost 43 %; the deep n-well's source
+    # carries none of the current, which the vertical pnp sends to ground
+    deck = tub_deck(["Vbias a 0 0.55", "Vdeep deep 0 0", "Xtub a deep gwarn_tub area=200 perim=20 overlap=0",
+                     ".control", "op", "print -i(vbias) i(vdeep)", ".endc"], 30)
+    printed = runs.batch(deck)
+    found = float(re.search(r"-i\(vbias\) = (\S+)", printed).group(1))
+    assert abs(float(re.search(r"i\(vdeep\) = (\S+)", printed).group(1))) < 1e-3 * found
     assert found == pytest.approx(hand_current(200, 20, 0.55, 30), rel=0.02, abs=0)
     assert found != pytest.approx(hand_current(20, 200, 0.55, 30), rel=0.3, abs=0)
     assert found != pytest.approx(2 * hand_current(200, 20, 0.55, 30), rel=0.3, abs=0)
