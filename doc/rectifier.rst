@@ -167,6 +167,112 @@ W 10 um in 2 fingers and arrays of 8 and 20 units (68,433 um2), 2 stages of
 W 5 um in 1 finger with arrays of 2 units (9,199 um2), and 4 stages of W 40 um
 at L 0.15 um with an auxiliary stage of W 0.84 um in 2 fingers (31,783 um2).
 
+Tubs
+----
+
+Magic's netlist holds no junction in a deep n-well tub. Between a tub's
+p-well and its deep n-well it holds only an overlap capacitance of
+0.12 fF/um2, with no sidewall, while the kit's pw2dn card gives about
+0.38 fF/um2 and 0.37 fF/um of perimeter at zero bias. On the rectifier that
+leaves about 24 fF out of each main pump node, which detunes a network
+centred without it by several decibels. Every bench of the rectifier
+therefore adds the tubs to the netlist that signoff hands it before it runs
+(``measure.tubs``), and the network is centred on that netlist.
+
+Each tub is a deep n-well of build/gds/rectifier.gds less its n-well ring.
+Its area and perimeter are those of the p-well that remains, 60.215 um2 and
+31.050 um for a main diode and 27.320 um2 and 22.790 um for an auxiliary
+one, the same figures that Magic's own extraction gives its p-well nodes.
+The nets come from KLayout's extraction of the same layout, with its MOS
+and MIM devices, matched to Magic's netlist device by device by KLayout's
+netlist comparer. The p-well net is the body of the devices that the tub
+holds, and the deep n-well net is the tie of its n-well ring. A tub that
+holds p-wells on more than one net, a tub whose nets have no match, a layout
+whose devices do not match the netlist's, and a missing or garbled GDS or
+netlist each stop the bench with a message that names the tub or the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - P-well
+     - Deep n-well
+     - Area (um2)
+     - Perimeter (um)
+   * - A1
+     - GND
+     - OUT
+     - 60.215
+     - 31.050
+   * - B1
+     - P1
+     - OUT
+     - 60.215
+     - 31.050
+   * - A2
+     - O1
+     - OUT
+     - 60.215
+     - 31.050
+   * - B2
+     - P2
+     - AUX
+     - 60.215
+     - 31.050
+   * - AX
+     - OUT
+     - AUX
+     - 27.320
+     - 22.790
+   * - BX
+     - PX
+     - AUX
+     - 27.320
+     - 22.790
+
+Each tub is added as one subcircuit between its two nets, in three parts,
+all read from the pw2dn card under PDK_ROOT when the bench runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Model
+   * - Junction current
+     - The card's diode with its capacitance set to zero and its series
+       resistance set to 900 ohm um2 (15 ohm on a main tub). The card writes
+       900e-12 while its capacitances take the area in um2, which leaves a
+       main tub with about 1e-11 ohm and a false current of microamperes
+       from rounding (finding T1). A card whose series resistance no longer
+       reads {900*1e-12} stops the bench.
+   * - Substrate current
+     - A current equal to the junction current, drawn from the deep n-well
+       to GND. It stands for the vertical pnp of p-well, deep n-well and
+       substrate, which sends most of a forward tub's current to the
+       substrate (finding 11), so the whole junction current is lost from
+       the chain.
+   * - Capacitance
+     - The card's area and sidewall law, area CJ (1 - V/PB)^-MJ plus
+       perimeter CJSW (1 - V/PHP)^-MJSW with the card's temperature terms,
+       each held at its value at half its built-in potential above it, less
+       Magic's overlap of 0.12 fF/um2 on the tub's area, which is read from
+       Magic's technology file. The capacitor follows the tub's bias at every
+       time step (finding T2). A unit capacitor on a copy of the tub's
+       voltage gives its rate of change, and a behavioural source multiplies
+       it by the law.
+
+The card's own capacitance is not used, because it stops or stalls an
+868 MHz transient once a tub is forward biased. ngspice takes the card's
+capacitance temperature terms about its nominal 27 C and its current's about
+the card's 30 C, and the law follows it. At -1 V the law gives the card's
+own small-signal capacitance within 0.1 % at tt, ss_cold and ff_hot
+(tests/test_measure_tubs.py). The tests also hold the added current at
+0.55 V forward to the card's diode law by hand within 2 %, where area and
+perimeter swapped would be 43 % off, and the added capacitance at 0 V, -2 V
+and +0.4 V to the area and sidewall terms by hand within 0.5 %, where a swap
+would be 11 % off at -2 V. At zero bias the card gives a main tub 34.6 fF at
+tt, 38.2 fF at ss_cold and 29.4 fF at ff_hot, of which Magic holds 7.2 fF.
+
 Boost network
 -------------
 
@@ -175,54 +281,64 @@ A series inductor runs from the 50 ohm source to RF, with a series resistance
 of 2 pi f L / 20 for its Q of 20, and a shunt capacitor runs from RF to GND.
 One set of values serves every bench at every corner.
 
-``make network`` (``python -m study.centre``) extracts the rectifier with
-``signoff extract``, wiring as capacitors, as signoff hands it to the benches.
-At ss_cold it holds OUT at 1.0 V and steps the pin amplitude on that netlist,
-as the study does on its own netlists, and matches the network where -12 dBm
-through it gives the amplitude of that step, the start-up operating point. It
-writes benches/network.toml, which every bench reads. The run on the views of
-the commit that added the benches took 2.9 min on one ngspice thread.
+``make network`` (``python -m measure.centre``) extracts the rectifier with
+``signoff extract``, wiring as capacitors, as signoff hands it to the benches,
+and adds the tubs of its layout as the benches do. At ss_cold it holds OUT at
+1.0 V and steps the pin amplitude on that netlist, and matches the network
+where -12 dBm through it gives the amplitude of that step, the start-up
+operating point. It writes benches/network.toml, which every bench reads. The
+run on the views of the commit that added the tubs took 4.3 min on one
+ngspice thread.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Extracted netlist (benches/network.toml)
+     - Extracted netlist with the tubs (benches/network.toml)
+     - Magic's netlist alone, before the tubs
      - Schematic (study/results/chosen.toml)
    * - Form
      - L
      - L
+     - L
    * - Series inductor
+     - 96.338 nH
      - 94.131 nH
      - 94.169 nH
    * - Shunt capacitor at RF
+     - 35.2 fF
      - 96.6 fF
      - 101.1 fF
    * - Pin amplitude for 2 uA at 1.0 V
+     - 0.7951 V
      - 0.7873 V
      - 0.7878 V
    * - Start-up operating point
+     - 0.8506 V, 11.66 kohm in parallel with 313.1 fF
      - 0.8445 V, 10.86 kohm in parallel with 259.8 fF
      - not recorded
 
-The inductor agrees within 0.04 %. The extracted block needs 4.5 fF less
-shunt capacitance than the schematic, which the extracted 16.4 fF from RF to
-GND and the tub capacitance that Magic leaves out (see Extracted capacitance)
-together explain only in part, because the large-signal admittance does not
-add up element by element. The centring was run once and is not rerun by CI.
-A change to the block's layout or sizes needs ``make network`` again before
-its bench figures count.
+The tubs add 53.3 fF to the rectifier's input at the start-up operating
+point, and the shunt capacitor gives up 61.4 fF of its 96.6 fF. Of the
+35.2 fF that remain, the wake-up path's detector must take its own
+capacitance at the pin, about 10 fF before wiring. The network is centred
+on the netlist at the start-up operating point, where every tub's capacitor
+stands at its bias, not at zero bias. The centring was run once and is not
+rerun by CI. A change to the block's layout or sizes needs ``make network``
+again before its bench figures count.
 
 Benches
 -------
 
 Three command benches in signoff/rectifier.toml run ``python
 benches/rectifier.py BENCH`` on the extracted netlist ($SIGNOFF_NETLIST) with
-signoff's models at each corner ($SIGNOFF_HEADER). Each calls the study's
-methods (``measure.methods``, ``measure.sensitivity``, ``measure.charging``,
-``measure.transient``) with the 50 ohm
-source and the network of benches/network.toml. Every transient takes at most
-1/100 of the RF period per step, in Gear's method, on one ngspice thread.
+signoff's models at each corner ($SIGNOFF_HEADER). Each first adds the tubs
+of build/gds/rectifier.gds to the netlist (see Tubs), then calls the methods
+of ``measure`` (``measure.methods``, ``measure.sensitivity``,
+``measure.charging``, ``measure.transient``) with the 50 ohm source and the
+network of benches/network.toml. ``--magic`` runs a bench on Magic's netlist
+alone, for comparison. Every transient takes at most 1/100 of the RF period
+per step, in Gear's method, on one ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +376,12 @@ runs each bench on stand-in rectifiers whose figures follow from a hand
 calculation. Each has one stand-in just inside its limit and one just
 outside (-12.05 and -11.95 dBm, 198 and 202 us, 49.5 and 50.5 mV), and the
 tests add a start-up that never arrives, an output that has not settled and
-each bad input above.
+each bad input above. The stand-ins are ideal elements with no layout, so
+they run with ``--magic``. Four more tests run the bench on Magic's netlist of
+the rectifier: the tubs are written into the run's netlist, and a layout that
+is not the netlist's, a missing layout and a kit card without its
+series-resistance line each stop the bench with the reason before it
+simulates.
 
 The benches run on the C-only extraction, because the CI budget gives the
 rectifier's benches 20 min on two cores at three corners and the R and C

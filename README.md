@@ -55,9 +55,9 @@ on 8 cores.
 |---|---|
 | gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, the wake-up path's current reference (reference) and the shelf router that wires it (route), the views writer and the guard-ring rule (rings) |
 | xschem/ | block schematics and symbols, the scripts that type the rectifier's and the reference's schematics, and the project's xschemrc |
-| benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts, the boost network, and in benches/attempts the networks that the junction run tried |
+| benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts and the boost network |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, and the ripple transient |
+| measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, the ripple transient, the network centring (centre), the tubs that Magic leaves out (tubs), the study's junction card (junction) and the tolerance of a short form against its second simulation (compare) |
 | study/ | the stage and size study: netlist writer and its netlists, sweep, variants, budget, chosen design, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
@@ -89,10 +89,12 @@ picture doc/rectifier/layout.png.
 
 The rectifier's benches, sens, ripple and startup, are commands in
 benches/rectifier.py that signoff runs on the extracted netlist at every
-corner. They drive it from a 50 ohm source through the boost network of
-benches/network.toml, which `make network` centres on the extracted netlist
-at ss_cold (about 3 min on one core, outside CI). A change to the rectifier's
-layout or sizes needs `make network` again. `make rectifier-checks`, outside
+corner. Each first adds the deep n-well tubs that Magic does not extract,
+read from build/gds/rectifier.gds and modelled from the kit's pw2dn card
+(measure.tubs). They drive the block from a 50 ohm source through the boost
+network of benches/network.toml, which `make network` centres on the
+extracted netlist with its tubs at ss_cold (about 4 min on one core, outside
+CI). A change to the rectifier's layout or sizes needs `make network` again. `make rectifier-checks`, outside
 CI, compares the benches' figures with second simulations and hand estimates,
 runs them once on the R and C extraction and finds the input power for 1.8 V
 at OUT, into doc/rectifier/checks.rst. It runs eight jobs, one ngspice thread
@@ -100,8 +102,9 @@ each, `CHECK_JOBS` at once, and took 27 to 30 min with six at once, most of it t
 full start-up transient.
 
 `make long`, outside CI, runs the long form of each rectifier bench beside
-its short form at tt, ff_hot and ss_cold, and the junction run, which adds the
-tubs that Magic does not extract, into doc/rectifier/long.rst. It runs 33
-jobs, one ngspice thread each, `LONG_JOBS` at once (one per core by
-default), and took 62 min with five at once on 8 cores and 49.8 min with
-eight. It exits 1 while any job gives no figure.
+its short form at tt, ff_hot and ss_cold, the three short forms on Magic's
+netlist alone for comparison, and the layout budget, the full 50 ohm bench at
+ss_cold with 10, 20 and 30 fF added to the RF pin and taken from it, into
+doc/rectifier/long.rst. Every run but Magic's carries the tubs. It runs 40
+jobs, one ngspice thread each, `LONG_JOBS` at once (one per core by default),
+and took LONGTIME. It exits 1 while any job gives no figure.
