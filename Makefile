@@ -69,7 +69,7 @@ rectifier-sheet: views
 	$(PY) benches/extraction.py doc/rectifier/extraction.rst
 	$(PY) doc/picture.py build/gds/rectifier.gds doc/rectifier/layout.png
 
-# the boost network centred on the extracted rectifier at ss_cold, which every rectifier bench
+# the boost network centred on the extracted rectifier with its tubs at ss_cold, which every rectifier bench
 # reads from benches/network.toml, and the benches' figures against second simulations and hand
 # estimates in doc/rectifier/checks.rst, both outside CI with CHECK_JOBS runs at once
 CHECK_JOBS ?= $(shell nproc)
@@ -79,8 +79,8 @@ network: views
 rectifier-checks: views
 	$(PY) benches/checks.py --jobs $(CHECK_JOBS) doc/rectifier/checks.rst
 
-# the rectifier's long forms against its short forms and the junction run at three corners,
-# outside CI, LONG_JOBS runs at once
+# the rectifier's long forms against its short forms, its short forms on Magic's netlist alone and
+# the layout budget at the RF pin, with the tubs, outside CI, LONG_JOBS runs at once
 LONG_JOBS ?= $(shell nproc)
 long: views
 	$(PY) benches/long.py --jobs $(LONG_JOBS) doc/rectifier/long.rst

@@ -35,10 +35,11 @@ built.
        of *Stage and size study*, chosen by its slowest start-up over the
        three corners with the held network: 107.4 us of margin on start-up
        and 2.17 dB on sensitivity at ss_cold, at schematic level
-       (``python -m study.chosen``). On the extracted rectifier with the one
-       network, signoff's sens and startup benches give 92.1 us (107.9 us of
-       margin) and -14.20 dBm (2.20 dB) at ss_cold, the worst corner of both
-       (``signoff run signoff/rectifier.toml``, *Rectifier*, Figures).
+       (``python -m study.chosen``). On the extracted rectifier with its tubs
+       and the one network centred on them, signoff's sens and startup
+       benches give 97.4 us (102.6 us of margin) and -14.23 dBm (2.23 dB) at
+       ss_cold, the worst corner of both (``signoff run
+       signoff/rectifier.toml``, *Rectifier*, Figures).
    * - 2
      - The quasi-static start-up returns a finite time when the net charging
        current turns negative. For a rectifier that gives 1.9 uA at 1.0 V,
@@ -68,11 +69,14 @@ built.
        RF to GND and 19.7 fF with OUT, AUX and O1 counted as AC ground,
        with its RF bus on metal5 over the pump arrays (*Rectifier*,
        Extracted capacitance, ``make rectifier-sheet``). ``make network``
-       centres the network on the extracted netlist at ss_cold, 94.131 nH and
-       96.6 fF against the schematic's 94.169 nH and 101.1 fF, into
-       benches/network.toml, which every bench reads. The full 50 ohm bench
-       through it needs -14.012 dBm, 0.19 dB more than the sens bench's
-       -14.202 dBm (``make rectifier-checks``, *Rectifier*, Checks).
+       centres the network on the extracted netlist with its tubs at ss_cold,
+       96.338 nH and 35.2 fF against the schematic's 94.169 nH and 101.1 fF,
+       into benches/network.toml, which every bench reads. The full 50 ohm
+       bench through it needs -14.04 dBm, 0.19 dB more than the sens bench's
+       -14.23 dBm (``make rectifier-checks``, *Rectifier*, Checks). The
+       layout budget with the tubs, from the full bench at ss_cold, costs
+       0.30 dB for 10 fF added and 1.57 dB for 30 fF (``make long``, finding
+       T5).
    * - 4
      - The fallback network (shunt inductor, series capacitor) costs about
        2 dB against a retuned series inductor when the input capacitance
@@ -101,13 +105,13 @@ built.
      - The body and device table of the study with its junction currents to
        ground (``python -m study.variants``). On the extracted rectifier
        Magic sees 10.5 fF to 11.9 fF of each main tub against the study's
-       34.6 fF at zero bias (*Rectifier*, Extracted capacitance). The
-       junction run of ``make long`` adds 22.7 fF to 24.2 fF to each main
-       tub at tt and misses sensitivity at ss_cold (-10.87 dBm) and
-       start-up at ss_cold and tt with the committed network, because the
-       tubs detune it. Networks centred afresh meet every binding row with
-       the tubs (*Rectifier*, Long forms and the junction run). The misses
-       stand in signoff/pending.
+       34.6 fF at zero bias (*Rectifier*, Extracted capacitance). The first
+       junction run of ``make long`` missed sensitivity at ss_cold
+       (-10.87 dBm) and start-up at ss_cold and tt with the network centred
+       without the tubs. Every bench now carries the tubs from the mended
+       card (``measure.tubs``, *Rectifier*, Tubs), the network is centred on
+       them, and every binding row holds at the three corners and the seven
+       crossings (findings T1 to T5).
    * - 6
      - The guard-ring rule passes an isolated nfet whose n-tap ring is deleted
        while its n-well stays, because the gate still lies inside a closed
@@ -148,11 +152,12 @@ built.
        input power for 1.8 V at OUT, loaded and unloaded, at ff_hot. No block
        is signed off on this supply until its specification allows it or a
        clamp or limiter is in place.
-     - ``vout_max_v`` from the ripple bench at every corner: 1.809, 1.676 and
-       1.883 V at tt, ss_cold and ff_hot, so the stretch row is missed at tt
-       and ff_hot (``signoff run signoff/rectifier.toml``). At ff_hot OUT
-       holds 1.8 V from -12.33 dBm into 500 kohm and from -14.78 dBm with no
-       load (``make rectifier-checks``, *Rectifier*, Checks).
+     - ``vout_max_v`` from the ripple bench at every corner, with the tubs:
+       1.647, 1.667 and 1.480 V at tt, ss_cold and ff_hot (``signoff run
+       signoff/rectifier.toml``), and 1.880 V at ss at 85 C (``make
+       crossings``). At ff_hot OUT holds 1.8 V from -10.84 dBm into
+       500 kohm and from -13.01 dBm with no load (``make
+       rectifier-checks``, *Rectifier*, Checks).
    * - 9
      - The crossings left out fast and hot at low supply, and the benches of
        the primitives therefore never ran ff at 85 C and 1.0 V.
@@ -180,21 +185,21 @@ built.
        pump node carries 12.4 fF to 32.5 fF to GND and each main diode's
        metal 8.6 fF to 10.8 fF from anode to cathode (*Rectifier*, Extracted
        capacitance). The last device's feedthrough on the extracted netlist
-       is 34.0 fF at ff_hot with P2 0.2 V below OUT, the 10.8 fF across B2
-       included. The study sized the output array of the chosen design from
-       63.2 fF at 0.983 V, which counted B2's tub from P2 to OUT, though the
-       auxiliary stage puts that tub on AUX. Its ripple run at -12 dBm into 500 kohm at every
-       corner (``python -m study.chosen``) gave 57.8 to 61.8 mV without the
-       array and 18.8 to 20.0 mV with it. On the extracted rectifier the
-       ripple bench gives 15.4 to 17.5 mV, and at ff_hot the charge that the
-       last device and the wiring feed through gives 17.01 mV against the
-       bench's 17.47 mV (``make rectifier-checks``). Quasi-static against
-       full-transient start-up at ss_cold gives 92.12 us against 89.79 us,
-       2.6 % on the safe side (``make rectifier-checks``). ``make long``
-       repeats it at tt and ff_hot, 1.9 % and 1.4 % on the safe side, and
-       its ripple long form, with a longer window at a finer step, reads
-       within 0.2 % of the ripple bench at the three corners (*Rectifier*,
-       Long forms and the junction run).
+       with its tubs is 35.1 fF at ff_hot with P2 0.2 V below OUT, the
+       10.8 fF across B2 included. The study sized the output array of the
+       chosen design from 63.2 fF at 0.983 V, which counted B2's tub from P2
+       to OUT, though the auxiliary stage puts that tub on AUX. Its ripple
+       run at -12 dBm into 500 kohm at every corner (``python -m
+       study.chosen``) gave 57.8 to 61.8 mV without the array and 18.8 to
+       20.0 mV with it. On the extracted rectifier with its tubs the ripple
+       bench gives 19.3 to 21.2 mV, and at ff_hot the charge that the last
+       device and the wiring feed through gives 14.99 mV against the bench's
+       19.28 mV, an estimate that counts no tub (``make rectifier-checks``).
+       Quasi-static against full-transient start-up from 0 V with the tubs
+       is 4.3 %, 2.1 % and 0.4 % on the safe side at ss_cold, tt and ff_hot,
+       and the ripple long form, with a longer window at a finer step, reads
+       within 0.6 % of the ripple bench at the three corners (``make long``,
+       *Rectifier*, Long forms, Magic's netlist and the layout budget).
    * - 11
      - The junction loss test of the top stage counts the lost current as
        delivered to OUT. The pw2dn diode of the kit has two terminals
@@ -217,10 +222,12 @@ built.
        sensitivity point and over start-up (*Stage and size study*). The 5 %
        test at ff_hot (``python -m study.chosen`` on the ff_hot rows): 9.53 %
        over start-up for the chosen point, so it takes the auxiliary stage,
-       with which the share is 0.11 %. The junction run of ``make long``
-       draws the same current on the extracted rectifier. At ff_hot the top
-       stage's share is 0.0144 % at the sensitivity point and 0.13 % at
-       most over start-up (*Rectifier*, Long forms and the junction run).
+       with which the share is 0.11 %. Every bench of the rectifier draws
+       a current equal to each tub's junction current from its deep n-well
+       to GND (``measure.tubs``, *Rectifier*, Tubs), and
+       tests/test_measure_tubs.py holds the deep n-well's own current at
+       zero with the tub forward biased. The study's share is not yet taken
+       again with the mended card (``plan:study-pw2dn-card``).
 
 Figure that did not hold
 ------------------------

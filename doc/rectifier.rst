@@ -114,9 +114,9 @@ Sign-off
 --------
 
 ``signoff run signoff/rectifier.toml`` on the views of the commit that added
-its benches passed drc, lvs, pex, rebuilt, lock, faults and every binding row
-of the specification. The stretch rows efficiency and vout_max are missed
-(see Figures).
+the tubs passed drc, lvs, pex, rebuilt, lock, faults and every binding row of
+the specification, with the tubs carried by every bench. The stretch row
+efficiency is missed, and vout_max is met (see Figures).
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,8 @@ of the specification. The stretch rows efficiency and vout_max are missed
        ring_deleted caught by the own guard-ring rule
    * - spec
      - sensitivity, ripple and startup met at tt, ss_cold and ff_hot on the
-       extracted netlist, efficiency and vout_max missed (stretch)
+       extracted netlist with its tubs, efficiency missed and vout_max met
+       (stretch)
 
 The planted fault tests/faults/half_width.patch halves W in the call of
 ``gwarn.rectifier`` that draws the stage diodes, and nothing else. Its first
@@ -173,7 +174,7 @@ Tubs
 Magic's netlist holds no junction in a deep n-well tub. Between a tub's
 p-well and its deep n-well it holds only an overlap capacitance of
 0.12 fF/um2, with no sidewall, while the kit's pw2dn card gives about
-0.38 fF/um2 and 0.37 fF/um of perimeter at zero bias. On the rectifier that
+0.382 fF/um2 and 0.374 fF/um of perimeter at zero bias at tt. On the rectifier that
 leaves about 24 fF out of each main pump node, which detunes a network
 centred without it by several decibels. Every bench of the rectifier
 therefore adds the tubs to the netlist that signoff hands it before it runs
@@ -319,9 +320,9 @@ ngspice thread.
      - not recorded
 
 The tubs add 53.3 fF to the rectifier's input at the start-up operating
-point, and the shunt capacitor gives up 61.4 fF of its 96.6 fF. Of the
-35.2 fF that remain, the wake-up path's detector must take its own
-capacitance at the pin, about 10 fF before wiring. The network is centred
+point, and the shunt capacitor gives up 61.4 fF of its 96.6 fF. The
+wake-up path's detector, about 10 fF at the pin before wiring, must fit in
+the 35.2 fF that remain, or the network takes the pi section. The network is centred
 on the netlist at the start-up operating point, where every tub's capacitor
 stands at its bias, not at zero bias. The centring was run once and is not
 rerun by CI. A change to the block's layout or sizes needs ``make network``
@@ -383,21 +384,23 @@ is not the netlist's, a missing layout and a kit card without its
 series-resistance line each stop the bench with the reason before it
 simulates.
 
-The benches run on the C-only extraction, because the CI budget gives the
-rectifier's benches 20 min on two cores at three corners and the R and C
-netlist ran 3.8 times slower (see Extracted capacitance). In .ci/run on a
-clean clone pinned to two cores, the nine runs took 14.1 min of signoff's
-spec check, two at a time. Each sens run took 169 to 172 s, each ripple run
-280 to 293 s and each startup run 82 to 95 s. The whole of .ci/run took
-16.5 min. One R and
-C run of each bench at ss_cold is under Checks.
+The benches run on the C-only extraction, because the R and C netlist ran
+3.8 times slower (see Extracted capacitance). In .ci/run on a clean clone of
+the commit that added the tubs, pinned to two cores with an empty HOME, the
+nine runs took 18.4 min of signoff's spec check, two at a time, against
+14.1 min before the tubs and the 15 min that the architecture budgets for
+them. The whole of .ci/run took 22.8 min against its 60 min. The tubs
+lengthen each run by about a quarter. One R and C run of each bench at
+ss_cold is under Checks.
 
 Figures
 -------
 
-``signoff run signoff/rectifier.toml`` on the extracted netlist, in .ci/run on
-a clean clone of the commit that added the benches, pinned to two cores. An
-earlier run on the same views gave the same figures.
+``signoff run signoff/rectifier.toml`` on the extracted netlist with its
+tubs, on the views of the commit that added the tubs. The short forms of
+``make long`` on the same netlist gave the same figures to the printed digit.
+Beside them stand the same short forms on Magic's netlist alone through the
+same network (``make long``), which are never a bound.
 
 .. list-table::
    :header-rows: 1
@@ -408,56 +411,66 @@ earlier run on the same views gave the same figures.
      - ss_cold
      - ff_hot
      - Margin at the worst corner
+     - Magic's netlist alone, worst corner
    * - Sensitivity (dBm)
      - at most -12
-     - -14.87
-     - -14.20
-     - -15.45
-     - 2.20 dB at ss_cold
+     - -14.77
+     - -14.23
+     - -14.53
+     - 2.23 dB at ss_cold
+     - -11.62 at ss_cold
    * - Ripple (mV)
      - at most 50
-     - 16.5
-     - 15.4
-     - 17.5
-     - 32.5 mV at ff_hot
+     - 20.9
+     - 21.2
+     - 19.3
+     - 28.8 mV at ss_cold
+     - 12.8 at ff_hot
    * - Start-up (us)
      - at most 200
-     - 76.0
-     - 92.1
-     - 65.2
-     - 107.9 us at ss_cold
+     - 75.3
+     - 97.4
+     - 67.9
+     - 102.6 us at ss_cold
+     - no start-up at any corner
    * - Efficiency (%), stretch
      - at least 10
-     - 6.14
-     - 5.26
-     - 7.02
-     - missed by 4.74 points at ss_cold
+     - 6.00
+     - 5.30
+     - 5.67
+     - missed by 4.70 points at ss_cold
+     - 2.90 at ss_cold
    * - Peak output (V), stretch
      - at most 1.8
-     - 1.809
-     - 1.676
-     - 1.883
-     - missed by 0.083 V at ff_hot
+     - 1.647
+     - 1.667
+     - 1.480
+     - 0.133 V at ss_cold
+     - 0.986 at ff_hot
 
-Against the study's schematic figures with its own held network
-(study/results/chosen.toml), the extracted block is 0.03 dB more sensitive
-at ss_cold, 0.08 dB at tt and 0.66 dB at ff_hot, where the study's tub
-junctions conduct most. Start-up moves by 2.3 % at most. Ripple falls from
-18.8 to 20.0 mV to 15.4 to 17.5 mV, and the peak output rises by 6 to
-249 mV. The extracted netlist has neither the tubs' junction current nor
-their full capacitance (finding 5). The junction run under Long forms and the
-junction run adds both back.
+On Magic's netlist alone through the network centred with the tubs the
+rectifier misses sensitivity at every corner and never starts up, because the
+network then resonates 53 fF too little capacitance. Before the tubs, the
+same netlist through its own network gave -14.20 dBm, 15.4 mV and 92.1 us at
+ss_cold. Once the network is centred on the tubs, the rectifier with its tubs
+is 0.03 dB more sensitive there and starts up 5.3 us later. The net charging current of the
+start-up on Magic's netlist alone turns negative at 0.9 V to 1.0 V, so those
+runs give no figure.
 
-The efficiency row is missed at every corner. At ss_cold the rectifier
-converts 32.3 % of the power that it absorbs at the sensitivity point, and
-the network passes 16.3 % of the available power to it. The network is
-matched at the start-up operating point, where the rectifier draws 92 uS,
-while at the sensitivity point it draws 20.0 uS in parallel with 257.0 fF.
-A network matched there would give -15.48 dBm and an efficiency of 7.1 %,
-still below the row. These figures were recomputed from the steps of the
-sens run at ss_cold. The peak output passes 1.8 V at tt and ff_hot. The
-first release has no clamp, so no block may be signed off on this supply
-(finding 8).
+The efficiency row is missed at every corner, as it was before the tubs. The
+peak output now stays below 1.8 V at every corner, where Magic's netlist with
+its own network gave 1.883 V at ff_hot. At ff_hot OUT settles at 1.470 V into
+500 kohm at -12 dBm, 0.19 V below ss_cold. A ripple run at ff_hot with AUX, PX and P2 probed,
+held apart from the project, shows the top stage's tubs reverse biased there,
+AUX at 2.48 V to 2.59 V against OUT's 1.48 V peak and P2 at most 1.86 V, so
+they draw next to nothing, and RF swings 0.82 V peak. The card gives the
+tubs about a quarter less capacitance at ff_hot than at ss_cold, 29.4 fF
+against 38.2 fF on a main tub at zero bias, so the network centred at
+ss_cold lies further from ff_hot than it did without the tubs. The cause of
+the lower output was not traced further. The first release has no
+clamp, so the supply still reaches 1.8 V at higher input, and no block may
+be signed off on this supply (finding 8). Under Checks, OUT holds 1.8 V at
+ff_hot from -10.84 dBm into 500 kohm and from -13.01 dBm with no load.
 
 Checks
 ------
@@ -465,46 +478,50 @@ Checks
 .. include:: rectifier/checks.rst
 
 The figures come from ``make rectifier-checks`` on the views of the commit
-that added the benches. The full 50 ohm bench steps the source's available
-power in 0.5 dB steps about the sens bench's figure with OUT held at 1.0 V,
-and interpolates 2 uA as the bench does. It needs 0.19 dB more than the sens
+that added the tubs. The full 50 ohm bench steps the source's available power
+in 0.5 dB steps about the sens bench's figure with OUT held at 1.0 V, and
+interpolates 2 uA as the bench does. It needs 0.19 dB more than the sens
 bench, within the 0.5 dB that the architecture allows, so the sens bench errs
 by that much on the optimistic side at ss_cold. The quasi-static start-up is
-2.6 % longer than the full transient from 0 V into 1 nF and 500 kohm, so it
+4.3 % longer than the full transient from 0 V into 1 nF and 500 kohm, so it
 errs on the safe side. eff_pct is 2 uW over the available power, and
--14.2029 dBm is 37.997 uW, which gives 5.2636 % against the printed 5.26406 %
-(recomputed from the printed pin_dbm).
+-14.2343 dBm is 37.720 uW, which gives 5.3022 % against the printed
+5.30225 % (recomputed from the printed pin_dbm).
 
-The ripple's charge estimate comes within 3 % of the bench. The
-architecture's 2 A Cf / (Cf + C) gives two thirds of it, for two reasons. The
-feedthrough rises from 29 fF to 72 fF as P2 passes OUT near the crest, and
-P1, PX and RF reach OUT through 15.2 fF of wiring, P1 alone through 11.9 fF,
-while they swing as far as P2 does.
+Before the tubs, the ripple's charge estimate came within 3 % of the bench.
+With the tubs it reads 14.99 mV against the bench's 19.28 mV at ff_hot,
+22 % low, and the architecture's 2 A Cf / (Cf + C) reads 10.01 mV. The
+estimate counts the last device's feedthrough, 30.6 fF to 72.2 fF over P2's
+swing, and the wiring from P1, PX and RF to OUT, but no tub. The tubs on OUT
+add little charge there, since A1's lies on GND and AX's on AUX, which swings
+0.10 V peak to peak in a ripple run at ff_hot held apart from the project.
+The difference was not traced further.
 
-On the R and C extraction at ss_cold, with the same network, the benches are
-worse than on C only by 0.80 dB of sensitivity, 13.3 mV of ripple and 34.3 us
-of start-up, and the peak output falls by 0.30 V. Every binding row still
-holds there, with 1.40 dB, 21.4 mV and 73.6 us of margin. The signed-off
-figures on C only are optimistic by that much at ss_cold, and the R and C
-runs at tt and ff_hot were not made. The R and C netlist holds 1547
-resistors, the poly of each finger's gate between its contacts among them,
-and where the loss arises was not traced.
+The R and C runs take Magic's R and C netlist alone, because the tub method
+reads no resistor, through the network centred with the tubs. That network
+resonates 53 fF that this netlist lacks, so the runs are detuned as Magic's
+C-only netlist alone is (see Figures), and they miss sensitivity (-11.04 dBm)
+and start-up at ss_cold. They say nothing of the resistive loss. Before the
+tubs, with the network centred on Magic's netlist, the R and C extraction cost
+0.80 dB of sensitivity, 13.3 mV of ripple and 34.3 us of start-up at ss_cold
+against C only.
 
-At ff_hot OUT holds 1.8 V from -12.33 dBm into 500 kohm. The ripple bench's
-transient at that power settles at a mean of 1.774 V, 26 mV below, with a
-peak of 1.783 V. With no load OUT holds 1.8 V from -14.78 dBm. At the
-specification's -12 dBm the loaded peak is 1.883 V (finding 8).
+At ff_hot OUT holds 1.8 V from -10.84 dBm into 500 kohm. The ripple bench's
+transient at that power settles at a mean of 1.750 V, 50 mV below, with a
+peak of 1.761 V. With no load OUT holds 1.8 V from -13.01 dBm. Before the
+tubs the two figures were -12.33 dBm and -14.78 dBm.
 
-Long forms and the junction run
--------------------------------
+Long forms, Magic's netlist and the layout budget
+-------------------------------------------------
 
-``make long`` (``python benches/long.py``) checks the two methods that the
-benches rest on against full transients, and adds back the tub junctions that
-Magic does not extract. It extracts the rectifier with ``signoff extract``,
-wiring as capacitors, drives it through the network of benches/network.toml
-at tt, ff_hot and ss_cold, and writes doc/rectifier/long.rst. Each run takes
-one ngspice thread, ``LONG_JOBS`` runs go at once (one per core by default),
-and nothing of it runs in CI.
+``make long`` (``python benches/long.py``) checks the methods that the
+benches rest on against full transients, runs the short forms on Magic's
+netlist alone for comparison, and measures the layout budget at the RF pin.
+It extracts the rectifier with ``signoff extract``, wiring as capacitors,
+adds the tubs of its layout, drives it through the network of
+benches/network.toml at tt, ff_hot and ss_cold, and writes
+doc/rectifier/long.rst. Each run takes one ngspice thread, ``LONG_JOBS`` runs
+go at once (one per core by default), and nothing of it runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -519,11 +536,18 @@ and nothing of it runs in CI.
        mean of 1.0 V is interpolated on log voltage.
    * - startup
      - -12 dBm from 0 V into 1 nF and 500 kohm, stopped past the 1.0 V
-       crossing, as under Checks.
+       crossing, as under Checks. Every tub's capacitor follows its bias from
+       the first step, where the pump nodes crest above OUT and several tubs
+       are forward biased (finding T2).
    * - ripple
      - -12 dBm into 500 kohm for 30 us, at most 1/400 of the RF period per
        step, with peak to peak and peak of OUT over the last 1000 cycles
        against the short form's 15 us, 1/100 of the period and 200 cycles.
+   * - layout budget
+     - The full 50 ohm bench at ss_cold, OUT held at 1.0 V and the available
+       power stepped in 11 steps of 0.5 dB about the sens short form's
+       figure, with 10, 20 and 30 fF added to the RF pin and taken from it
+       by a capacitor from RF to GND, and with none (finding T5).
 
 A short form may err on the optimistic side by at most 0.5 dB of power, 5 %
 of start-up time, 10 % of ripple and 0.01 V of peak output. Every row that
@@ -534,114 +558,61 @@ test.
 
 .. include:: rectifier/long.rst
 
-Every short form agrees with its long form. The sensitivity method is
-optimistic by 0.10 to 0.11 dB at the three corners, because the 500 kohm load
-settles at 0.973 to 0.978 V at the power that the method found. The
-quasi-static start-up is 1.4 % to 2.6 % longer than the full transient, and
-the short ripple run reads 0.1 % to 0.2 % more ripple and 13 to 17 mV more
-peak output than the long one, all on the safe side. No method needed a
-change.
+Every short form agrees with its long form with the tubs. The sensitivity
+method is optimistic by 0.09 to 0.19 dB at the three corners, because the
+500 kohm load settles at 0.967 to 0.976 V at the power that the method found.
+The quasi-static start-up is 0.4 % to 4.3 % longer than the full transient
+from 0 V, and the short ripple run reads 0.1 % to 0.6 % more ripple and 8 to
+13 mV more peak output than the long one, all on the safe side. No method
+needed a change.
 
-The junction run runs the three short forms on the extracted netlist with
-every tub added as the study carries it (*Stage and size study*). Each tub
-holds the study's fitted pw2dn current on its area, drawn from the deep n-well
-to GND, and each deep n-well holds the kit's ps2dn junction to the substrate.
-Each tub also holds the study's zero-bias pw2dn capacitance, less what Magic
-already extracts between the same two nets. The tub of A1 lies between GND
-and OUT, where Magic's 483.5 fF holds all of OUT's wiring to the substrate.
-The tub's part of it cannot be told apart, so that tub is added whole.
-The run adds 22.7 fF to 24.2 fF to each main tub beside OUT or AUX at tt, in
-line with the 25 fF per pump node of finding 5.
+Magic's netlist alone through the same network misses sensitivity at every
+corner (-11.62 dBm at ss_cold) and never starts up, because the net charging
+current turns negative at 0.9 V to 1.0 V. That netlist is never a bound
+(finding T3). It shows what the network would lose if it were centred
+without the tubs.
 
-With the committed network the junction run misses two binding rows.
-Sensitivity at ss_cold is -10.87 dBm against the limit of -12 dBm, and the
-start-up never arrives at ss_cold, where the net charging current is
--0.535 uA at 0.6 V. At tt the start-up estimate does not settle, and both of
-its windows lie past 200 us (434.9 and 501.5 us). Both misses stand in
-signoff/pending. At ff_hot every binding row holds, with -14.36 dBm and
-97.2 us. The top stage's junction current, with the auxiliary stage, is
-0.0144 % of the 2 uA load at the sensitivity point and 0.13 % at most over
-start-up at ff_hot. The tubs of every stage together draw 11.4 % of the load
-at most over start-up there, in the first steps, where every pump node
-crests above OUT. A reverse-biased tub draws its small saturation current the
-other way, so the share of every stage can lie just below the top stage's.
-
-The misses come from detuning, not from the junctions' current. Centred on
-the netlist with the tubs at ss_cold, the rectifier's input at the start-up
-operating point is 314.0 fF in parallel with 11.76 kohm, against 259.8 fF and
-10.86 kohm without them, and the amplitude for 2 uA at 1.0 V rises from
-0.7873 V to 0.7960 V, about 0.1 dB. With the network held, the study's layout
-budget puts 30 fF at the RF pin past the start-up row, and the tubs add 54 fF.
-The study carries the tub at zero bias, while at 1 V of reverse bias the kit's
-card gives 67 % of that capacitance at ff_hot, 71 % at tt and 75 % at ss_cold
-(``study.junction.measure``, run once for this page). The run therefore
-overstates the detuning by about a quarter.
-
-Two networks were centred afresh at ss_cold by ``python -m study.centre``,
-one on the ss_cold netlist with the tubs that ``make long`` wrote and one on
-the mean of the start-up admittances of that netlist and of the netlist that
-``make long`` extracted. Their files are in benches/attempts, and their first
-lines give the commands. Each network then ran in the junction run alone
-(``python benches/long.py --parts junction --netlist NETLIST --network
-NETWORK``) on a copy of the same extracted netlist, two runs at once, and
-wrote the tables of doc/rectifier/junction_centred.rst and
-doc/rectifier/junction_mean.rst in 29 min each.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Network
-     - Series inductor, shunt capacitor
-     - Without the tubs
-     - With the tubs
-   * - Committed, centred without the tubs
-     - 94.131 nH, 96.6 fF
-     - every binding row holds
-     - sensitivity and start-up missed at ss_cold, start-up at tt
-   * - Centred with the tubs (network_tubs.toml)
-     - 96.599 nH, 33.4 fF
-     - sensitivity missed at every corner (-11.54 to -11.96 dBm), no start-up
-     - every binding row holds, at least 2.24 dB and 107.6 us of margin
-   * - Centred on the mean admittance of both (network_mean.toml)
-     - 95.338 nH, 65.0 fF
-     - every binding row holds, at least 1.55 dB and 106.6 us of margin
-     - every binding row holds, at least 0.96 dB and 13.4 us of margin
-
-The network matched to the mean of the two start-up admittances meets every
-binding row with the tubs and without them, so the misses are within reach of
-the network alone. Its thinnest margins lie at ss_cold with the tubs, -12.96
-dBm and 186.6 us, where the zero-bias tubs overstate the detuning. A new
-network changes the rule by which the architecture centres it, so it waits
-for a design review, and the committed network stays.
-
-The figures come from ``make LONG_JOBS=5 long`` on the views of the commit
-that added the long forms. It ran 33 jobs, five at once on 8 cores, beside
-the two junction runs above for their first 29 min, and took 62 min. An
-earlier run on the same views with eight at once took 49.8 min and gave the
-same figures to the printed digit. The full start-up transients and the
-ripple long forms are the longest jobs, 20 to 36 min each. ``make long``
-exits 1 while any job gives no figure, as the junction run's start-up does
-at tt and ss_cold.
+The layout budget holds the sensitivity row for every case, 0.47 dB inside
+it with 30 fF added. The loss is neither linear nor symmetric. Taking 10 fF
+away costs nothing (0.02 dB better), and 20 fF and 30 fF away cost 0.25 dB
+and 0.77 dB. Adding 10, 20 and 30 fF costs 0.30, 0.85 and 1.57 dB. The
+optimum lies a little below the centred value, because the network is
+centred at the start-up operating point and the sensitivity point draws
+slightly less capacitance. With nothing added the full bench needs
+-14.04 dBm, 0.20 dB more than the sens short form, within the 0.5 dB that the
+method may differ by, as under Checks. The wake-up path's detector adds its
+own capacitance at the pin, and the network is centred again on the front
+end with it, as the architecture plans.
 
 Crossings
 ---------
 
 ``make crossings`` runs the three benches of signoff/rectifier.toml on the
-extracted netlist, through the one network, at the crossings that the ranges
-allow beyond the three corners of the specification, outside CI. The corners
-come from signoff/rectifier-crossings.toml. The rectifier has no supply, so
-the crossing of ff at 85 C at the lowest supply does not apply to it. Every
-binding row holds at every crossing. fs at -40 C is the worst crossing for
-sensitivity and start-up, with 1.97 dB and 99.8 us of margin, 0.24 dB and
-8.1 us less than at ss_cold. ss at -40 C with low passives is the worst for
-ripple, with 30.8 mV of margin. The stretch rows are missed as at the three
-corners. Efficiency is missed at every crossing, and the peak output passes
-1.8 V at ff with high passives, sf at 85 C and ss at 85 C.
+extracted netlist with its tubs, through the one network, at the crossings
+that the ranges allow beyond the three corners of the specification, outside
+CI. The corners come from signoff/rectifier-crossings.toml. The rectifier has
+no supply, so the crossing of ff at 85 C at the lowest supply does not apply
+to it. The card's tub capacitance follows the transistor corner, so the sf
+and fs crossings carry the tubs' spread over process (finding T3).
+
+Sensitivity and start-up hold at every crossing. sf at -40 C is the worst
+for sensitivity, with 0.60 dB of margin, 1.63 dB less than at ss_cold: the
+card gives the tubs 42 % less capacitance there than at ss_cold and the slow nfet needs
+more swing, so the network centred at ss_cold is detuned where the chain is
+weakest. fs at 85 C is the worst for start-up, with 58.1 us of margin, where
+the tubs are largest. Ripple holds at every crossing that gives a figure, ss
+at -40 C with low passives the worst with 23.5 mV of margin. At fs at 85 C
+the ripple bench gives no figure, because OUT still rises 2.69 mV over the
+last 2 us of its 15 us, at 1.78 V. The same transient over 30 us, run once
+from the crossing's netlist and header held apart from the project, settles
+(0.6 mV over the last 2 us) at 25.4 mV of ripple and a peak of 1.800 V. The
+miss stands in signoff/pending. Efficiency is missed at every crossing, and
+the peak output passes 1.8 V at ss at 85 C.
 
 The figures come from ``signoff sim signoff/rectifier-crossings.toml startup
-sens ripple`` at the seven crossings with six runs at once on 8 cores, beside
-eight runs of ``make long``, on the views of the commit that added the long
-forms. It took 17.7 min.
+sens ripple`` at the seven crossings with two runs at once on 8 cores, beside
+``make long`` and ``make rectifier-checks``, on the views of the commit that
+added the tubs. It took 48.7 min.
 
 .. list-table::
    :header-rows: 1
@@ -655,53 +626,53 @@ forms. It took 17.7 min.
      - startup_us
    * - ss_cold_lowrc
      - ss, -40 C, low
-     - -14.09
-     - 5.12
-     - 19.2
-     - 1.622
-     - 91.3
+     - -14.11
+     - 5.16
+     - 26.5
+     - 1.575
+     - 93.7
    * - ff_hot_highrc
      - ff, 85 C, high
-     - -15.63
-     - 7.31
-     - 14.0
-     - 1.955
-     - 65.5
+     - -14.97
+     - 6.28
+     - 15.7
+     - 1.590
+     - 65.7
    * - ss_hot
      - ss, 85 C, high
-     - -14.87
-     - 6.14
-     - 15.6
-     - 1.866
-     - 84.6
+     - -14.65
+     - 5.84
+     - 21.7
+     - 1.880
+     - 106.7
    * - sf_cold
      - sf, -40 C, typical
-     - -14.49
-     - 5.62
-     - 14.6
-     - 1.657
-     - 72.8
+     - -12.60
+     - 3.64
+     - 14.8
+     - 1.099
+     - 122.4
    * - sf_hot
      - sf, 85 C, typical
-     - -15.61
-     - 7.27
-     - 14.9
-     - 1.901
-     - 62.7
+     - -14.26
+     - 5.33
+     - 15.5
+     - 1.409
+     - 69.0
    * - fs_cold
      - fs, -40 C, typical
-     - -13.97
-     - 4.98
-     - 17.6
-     - 1.619
-     - 100.2
+     - -13.87
+     - 4.87
+     - 25.0
+     - 1.632
+     - 116.4
    * - fs_hot
      - fs, 85 C, typical
-     - -14.58
-     - 5.74
-     - 17.7
-     - 1.792
-     - 92.4
+     - -14.07
+     - 5.10
+     - no figure (25.4 over 30 us)
+     - no figure (1.800 over 30 us)
+     - 141.9
 
 Extracted capacitance
 ---------------------
@@ -724,9 +695,10 @@ With OUT, AUX and O1 counted as AC ground, the RF pin carries 19.7 fF. The
 study's layout budget with the network held at its schematic value prices
 10 fF at 0.25 dB and 12.9 us of start-up, and 30 fF at 211.7 us, past the
 start-up row. Centred afresh on the extracted netlist, no case of the budget
-cost more than 0.03 dB. The boost network must therefore be centred on this
-netlist at ss_cold, as the architecture requires, before any bench figure
-counts.
+cost more than 0.03 dB. The boost network must therefore be centred on the
+extracted netlist with its tubs at ss_cold, as the architecture requires,
+before any bench figure counts. The layout budget with the tubs is under Long
+forms.
 
 Each pump node carries more than the study's netlist gave it. To GND, P1
 carries 32.5 fF against 23.0 fF, because the metal of A1's anode, which is
@@ -735,11 +707,13 @@ the 8.6 fF that A2's anode O1 gives P2. P2 and PX come within 1 fF and
 2.3 fF of the study's bottom-plate estimate. The metal of each main diode
 couples its anode to its cathode by 8.6 fF to 10.8 fF (P1 to O1 across B1,
 O1 to P2 across A2, P2 to OUT across B2), which the study did not model.
-Magic sees 10.5 fF to 11.9 fF of each main tub (P1 and O1 to OUT, P2 to AUX)
-where the study's pw2dn card gives 34.6 fF at zero bias, which is the partial
-tub of finding 5. The long-form junction run must add only the missing part.
-The 10.8 fF across B2 is part of the last device's feedthrough, which
-Checks measures at 34.0 fF at ff_hot with P2 0.2 V below OUT. The study sized
+Magic sees 10.5 fF to 11.9 fF between each main tub's nets (P1 and O1 to
+OUT, P2 to AUX) where the kit's pw2dn card gives 34.6 fF at zero bias at tt,
+which is the partial tub of finding 5. Of it, 7.2 fF is Magic's overlap of
+p-well over deep n-well and the rest is wiring, and the benches add the card's
+capacitance less that overlap (see Tubs). The 10.8 fF across B2 is part of the
+last device's feedthrough, which Checks measures at 35.1 fF at ff_hot with P2
+0.2 V below OUT. The study sized
 the output array from 63.2 fF, which counted B2's tub from P2 to OUT, though
 the auxiliary stage puts that tub on AUX.
 

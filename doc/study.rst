@@ -64,7 +64,7 @@ evaluates its forward current with a floor of about 1.2e-7 A per um2 that jumps
 between Newton steps, and every transient with a forward-biased tub stopped with
 a time step too small, from the first cycle in some start-up runs. A copy of the
 tub voltage across the card delays the stop but does not remove it, and with the
-card's perimeter it stops at once. ``study.junction`` therefore measures the
+card's perimeter it stops at once. ``measure.junction`` therefore measures the
 card at the run's corner, per um2 of area, with an operating point and a small-
 signal capacitance at 85 biases from -3.0 V to +1.2 V.
 
@@ -144,7 +144,7 @@ with 10 nF to ground, so the holding source carries little of the carrier.
        the sensitivity point and at the worst step of start-up.
 
 The methods' tests are tests/test_measure_methods.py, test_measure_runs.py,
-test_measure_sensitivity.py, test_measure_charging.py, test_study_junction.py
+test_measure_sensitivity.py, test_measure_charging.py, test_measure_junction.py
 and test_study_netlists.py, which run in CI.
 
 Checks of the method

@@ -20,6 +20,7 @@ import tempfile
 
 import klayout.db as kdb
 
+from gwarn import nets
 from gwarn.tech import DBU, LAYERS
 from measure import corners
 
@@ -30,8 +31,8 @@ CARD_RS = "{900*1e-12}"
 MENDED_RS = "900"
 SUBCIRCUIT = "gwarn_tub"
 FORWARD_MODEL = "gwarn_tub_forward"
-# ngspice takes the card's temperature coefficients about its own tnom of 27 C, not the card's
-# tref of 30 C; the law below agrees with the card's small-signal capacitance that way
+# ngspice takes the card's capacitance temperature terms about its tnom of 27 C, though the
+# card's current follows its tref of 30 C; the law agrees with the card's own capacitance so
 NOMINAL_TEMP = 27.0
 # ngspice's defaults for the forward limits of the area and sidewall capacitance
 DEFAULT_FC = "0.5"
@@ -177,18 +178,10 @@ def magic_overlap(kit=None):
 # the layout
 
 def _layout(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise TubError(f"no GDS at {path}")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TubError(f"cannot read {path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise TubError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
+        return nets.read(path)
+    except nets.LayoutError as error:
+        raise TubError(str(error)) from None
 
 
 def _inside(polygon):
@@ -278,7 +271,7 @@ class _Reader(kdb.NetlistSpiceReaderDelegate):
     def wants_subcircuit(self, name):
         return name.lower().startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet", "sky130_fd_pr__cap_mim"))
 
-    def element(self, circuit, element, name, model, value, nets, parameters):
+    def element(self, circuit, element, name, model, value, pins, parameters):
         if element == "C":
             return True
         if element != "X":
@@ -292,9 +285,9 @@ class _Reader(kdb.NetlistSpiceReaderDelegate):
             polarity = NMOS if "nfet" in kind else PMOS
             device = circuit.create_device(self._class(circuit, polarity, kdb.DeviceClassMOS4Transistor), name)
             terminals = ("D", "G", "S", "B")
-        if len(nets) != len(terminals):
-            raise TubError(f"{name} has {len(nets)} nets, not {len(terminals)}")
-        for terminal, net in zip(terminals, nets):
+        if len(pins) != len(terminals):
+            raise TubError(f"{name} has {len(pins)} nets, not {len(terminals)}")
+        for terminal, net in zip(terminals, pins):
             device.connect_terminal(terminal, net)
         sizes = {key.lower(): value for key, value in parameters.items()}
         try:

@@ -1,6 +1,54 @@
 .. written by python benches/long.py (make long); edit the script, not this file
 
-Runs on the extracted rectifier with the network of benches/network.toml, one ngspice thread each, 5 at once on 8 cores (x86_64), 62 min in all.
+Runs on the extracted rectifier with the tubs of its layout and the network of benches/network.toml, one ngspice thread each, 5 at once on 8 cores (x86_64), 83 min in all.
+
+The tubs that every run adds, read from build/gds/rectifier.gds, with Magic's overlap of p-well over deep n-well that each tub's capacitor leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tub
+     - P-well
+     - Deep n-well
+     - Area (um2)
+     - Perimeter (um)
+     - Magic's overlap (fF)
+   * - (6.88, 39.93)
+     - GND
+     - OUT
+     - 60.215
+     - 31.050
+     - 7.23
+   * - (22.95, 39.93)
+     - p1
+     - OUT
+     - 60.215
+     - 31.050
+     - 7.23
+   * - (6.88, 87.94)
+     - o1
+     - OUT
+     - 60.215
+     - 31.050
+     - 7.23
+   * - (22.95, 87.94)
+     - p2
+     - aux
+     - 60.215
+     - 31.050
+     - 7.23
+   * - (4.82, 135.96)
+     - OUT
+     - aux
+     - 27.320
+     - 22.790
+     - 3.28
+   * - (16.75, 135.96)
+     - px
+     - aux
+     - 27.320
+     - 22.790
+     - 3.28
 
 .. list-table::
    :header-rows: 1
@@ -14,88 +62,88 @@ Runs on the extracted rectifier with the network of benches/network.toml, one ng
      - Run (min)
    * - pin_dbm
      - tt
-     - -14.874
-     - -14.768
-     - -0.11 dB
+     - -14.769
+     - -14.632
+     - -0.14 dB
      - optimistic within the tolerance
-     - 26.1
+     - 31.0
    * - startup_us
      - tt
-     - 75.96
-     - 74.53
-     - +1.92 %
+     - 75.30
+     - 73.76
+     - +2.09 %
      - on the safe side
-     - 23.5
+     - 34.5
    * - ripple_mv
      - tt
-     - 16.50
-     - 16.48
-     - +0.13 %
+     - 20.88
+     - 20.80
+     - +0.39 %
      - on the safe side
-     - 33.7
+     - 51.4
    * - vout_max_v
      - tt
-     - 1.8090
-     - 1.7944
-     - +0.0146 V
+     - 1.6466
+     - 1.6333
+     - +0.0133 V
      - on the safe side
-     - 33.7
+     - 51.4
    * - pin_dbm
      - ff_hot
-     - -15.455
-     - -15.350
-     - -0.10 dB
+     - -14.527
+     - -14.336
+     - -0.19 dB
      - optimistic within the tolerance
-     - 22.8
+     - 32.0
    * - startup_us
      - ff_hot
-     - 65.14
-     - 64.23
-     - +1.41 %
+     - 67.95
+     - 67.70
+     - +0.37 %
      - on the safe side
-     - 19.8
+     - 32.2
    * - ripple_mv
      - ff_hot
-     - 17.47
-     - 17.43
-     - +0.20 %
+     - 19.28
+     - 19.16
+     - +0.62 %
      - on the safe side
-     - 33.4
+     - 49.7
    * - vout_max_v
      - ff_hot
-     - 1.8830
-     - 1.8658
-     - +0.0172 V
+     - 1.4803
+     - 1.4676
+     - +0.0128 V
      - on the safe side
-     - 33.4
+     - 49.7
    * - pin_dbm
      - ss_cold
-     - -14.202
-     - -14.104
-     - -0.10 dB
+     - -14.234
+     - -14.149
+     - -0.09 dB
      - optimistic within the tolerance
-     - 27.7
+     - 31.5
    * - startup_us
      - ss_cold
-     - 92.12
-     - 89.79
-     - +2.60 %
+     - 97.40
+     - 93.35
+     - +4.34 %
      - on the safe side
-     - 29.3
+     - 43.4
    * - ripple_mv
      - ss_cold
-     - 15.35
-     - 15.34
-     - +0.10 %
+     - 21.16
+     - 21.13
+     - +0.11 %
      - on the safe side
-     - 35.8
+     - 46.7
    * - vout_max_v
      - ss_cold
-     - 1.6758
-     - 1.6628
-     - +0.0129 V
+     - 1.6671
+     - 1.6593
+     - +0.0078 V
      - on the safe side
-     - 35.8
+     - 46.7
 
 Tolerances on the optimistic side: pin_dbm 0.5 dB, startup_us 5 %, ripple_mv 10 %, vout_max_v 0.01 V. A negative difference means that the short form reads below its long form.
 
@@ -110,326 +158,221 @@ The sens long form's steady output into 500 kohm with no hold capacitor, after 2
      - Drift over 2 us (mV)
      - Run (min)
    * - tt
-     - -15.124
-     - 0.9158
-     - 0.114
-     - 6.3
+     - -15.019
+     - 0.9190
+     - 0.408
+     - 7.7
    * - tt
-     - -14.874
-     - 0.9746
-     - 0.128
-     - 6.3
+     - -14.769
+     - 0.9712
+     - 0.462
+     - 7.7
    * - tt
-     - -14.624
-     - 1.0355
-     - 0.093
-     - 6.7
+     - -14.519
+     - 1.0246
+     - 0.503
+     - 7.8
    * - tt
-     - -14.374
-     - 1.0989
-     - 0.102
-     - 6.7
+     - -14.269
+     - 1.0792
+     - 0.544
+     - 7.8
    * - ff_hot
-     - -15.705
-     - 0.9261
-     - 0.019
-     - 5.7
+     - -14.777
+     - 0.9240
+     - 0.803
+     - 8.1
    * - ff_hot
-     - -15.455
-     - 0.9780
-     - 0.044
-     - 5.6
+     - -14.527
+     - 0.9667
+     - 0.818
+     - 7.8
    * - ff_hot
-     - -15.205
-     - 1.0316
-     - 0.045
-     - 5.7
+     - -14.277
+     - 1.0105
+     - 0.827
+     - 7.9
    * - ff_hot
-     - -14.955
-     - 1.0870
-     - 0.010
-     - 5.8
+     - -14.027
+     - 1.0555
+     - 0.836
+     - 8.0
    * - ss_cold
-     - -14.452
-     - 0.9038
-     - 0.200
-     - 7.1
+     - -14.484
+     - 0.9063
+     - 0.656
+     - 7.8
    * - ss_cold
-     - -14.202
-     - 0.9732
-     - 0.213
-     - 7.0
+     - -14.234
+     - 0.9763
+     - 0.522
+     - 7.8
    * - ss_cold
-     - -13.952
-     - 1.0429
-     - 0.185
-     - 6.9
+     - -13.984
+     - 1.0475
+     - 0.401
+     - 7.9
    * - ss_cold
-     - -13.702
-     - 1.1133
-     - 0.143
-     - 6.8
+     - -13.734
+     - 1.1199
+     - 0.288
+     - 8.0
 
-The junction run: the short forms on the extracted netlist with the tubs added, beside the same short forms on the extracted netlist alone, with each binding row's verdict with the tubs.
+The short forms with the tubs, as signoff runs them, beside the same short forms on Magic's netlist alone through the same network, which is never a bound.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Corner
-     - Extracted
-     - With tubs
+     - With the tubs
      - Limit
-     - With tubs, row
+     - Row
+     - Magic's netlist alone
      - Run (min)
    * - pin_dbm
      - tt
-     - -14.874
-     - -12.432
+     - -14.769
      - at most -12
      - holds
-     - 3.3
+     - -11.897
+     - 1.9
    * - eff_pct
      - tt
-     - 6.144
-     - 3.501
+     - 5.997
      - at least 10 (stretch)
      - missed
-     - 3.3
+     - 3.096
+     - 1.9
    * - startup_us
      - tt
-     - 75.962
-     - no figure (the start-up time moved from 501.5 us to 434.9 us between the last two windows)
+     - 75.296
      - at most 200
-     - no figure
-     - 1.5
+     - holds
+     - no figure (the net charging current is -7.59e-07 A at 1 V)
+     - 0.9
    * - ripple_mv
      - tt
-     - 16.497
-     - 18.343
+     - 20.882
      - at most 50
      - holds
-     - 5.7
+     - 12.501
+     - 3.2
    * - vout_max_v
      - tt
-     - 1.809
-     - 1.117
+     - 1.647
      - at most 1.8 (stretch)
      - holds
-     - 5.7
+     - 0.956
+     - 3.2
    * - pin_dbm
      - ff_hot
-     - -15.455
-     - -14.356
+     - -14.527
      - at most -12
      - holds
-     - 2.9
+     - -12.038
+     - 1.8
    * - eff_pct
      - ff_hot
-     - 7.023
-     - 5.453
+     - 5.672
      - at least 10 (stretch)
      - missed
-     - 2.9
+     - 3.198
+     - 1.8
    * - startup_us
      - ff_hot
-     - 65.140
-     - 97.238
+     - 67.946
      - at most 200
      - holds
-     - 1.5
+     - no figure (the net charging current is -2.68e-07 A at 1 V)
+     - 0.9
    * - ripple_mv
      - ff_hot
-     - 17.468
-     - 22.006
+     - 19.282
      - at most 50
      - holds
-     - 5.6
+     - 12.774
+     - 3.1
    * - vout_max_v
      - ff_hot
-     - 1.883
-     - 1.728
+     - 1.480
      - at most 1.8 (stretch)
      - holds
-     - 5.6
+     - 0.986
+     - 3.1
    * - pin_dbm
      - ss_cold
-     - -14.202
-     - -10.871
+     - -14.234
      - at most -12
-     - missed
-     - 3.1
+     - holds
+     - -11.619
+     - 1.9
    * - eff_pct
      - ss_cold
-     - 5.263
-     - 2.444
+     - 5.302
      - at least 10 (stretch)
      - missed
-     - 3.1
+     - 2.903
+     - 1.9
    * - startup_us
      - ss_cold
-     - 92.122
-     - no figure (the net charging current is -5.35e-07 A at 0.6 V)
+     - 97.400
      - at most 200
-     - no figure
+     - holds
+     - no figure (the net charging current is -2.75e-07 A at 0.9 V)
+     - 0.9
+   * - ripple_mv
+     - ss_cold
+     - 21.157
+     - at most 50
+     - holds
+     - 12.042
+     - 3.3
+   * - vout_max_v
+     - ss_cold
+     - 1.667
+     - at most 1.8 (stretch)
+     - holds
+     - 0.890
+     - 3.3
+
+The layout budget: the full 50 ohm bench at ss_cold, output held at 1.0 V and the available power stepped in 11 steps of 0.5 dB, with capacitance added to the RF pin or taken from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added at RF (fF)
+     - Sensitivity (dBm)
+     - Change (dB)
+     - Run (min)
+   * - -30
+     - -13.266
+     - +0.771
+     - 1.4
+   * - -20
+     - -13.787
+     - +0.250
+     - 1.4
+   * - -10
+     - -14.055
+     - -0.018
+     - 1.4
+   * - +0
+     - -14.037
+     - +0.000
+     - 1.5
+   * - +10
+     - -13.741
+     - +0.296
      - 1.6
-   * - ripple_mv
-     - ss_cold
-     - 15.353
-     - 15.286
-     - at most 50
-     - holds
-     - 5.2
-   * - vout_max_v
-     - ss_cold
-     - 1.676
-     - 0.610
-     - at most 1.8 (stretch)
-     - holds
-     - 5.2
+   * - +20
+     - -13.185
+     - +0.852
+     - 1.6
+   * - +30
+     - -12.467
+     - +1.570
+     - 1.5
 
-The junction current drawn to ground as a share of the 2 uA load, of the top stage with the auxiliary stage and of every stage, at the sensitivity point and its largest over the start-up steps, with the tubs added.
+With nothing added, the full bench needs +0.198 dB against the sens short form's -14.234 dBm, within the 0.5 dB that the method may differ by.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Top, sensitivity (%)
-     - All, sensitivity (%)
-     - Top, start-up (%)
-     - All, start-up (%)
-   * - tt
-     - 0.0005
-     - 0.0005
-     - no figure (the start-up time moved from 501.5 us to 434.9 us between the last two windows)
-     - no figure (the start-up time moved from 501.5 us to 434.9 us between the last two windows)
-   * - ff_hot
-     - 0.0144
-     - 0.0143
-     - 0.1304
-     - 11.3783
-   * - ss_cold
-     - 0.0000
-     - 0.0000
-     - no figure (the net charging current is -5.35e-07 A at 0.6 V)
-     - no figure (the net charging current is -5.35e-07 A at 0.6 V)
-
-Tub capacitance in fF at each corner: the study's zero-bias pw2dn capacitance on the tub's area, the part that Magic's extraction already holds between the same two nets, and what the run adds.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Nets
-     - Corner
-     - Study
-     - Magic
-     - Added
-   * - A1
-     - GND to OUT
-     - tt
-     - 34.6
-     - 0.0
-     - 34.6
-   * - B1
-     - p1 to OUT
-     - tt
-     - 34.6
-     - 11.9
-     - 22.7
-   * - A2
-     - o1 to OUT
-     - tt
-     - 34.6
-     - 11.8
-     - 22.9
-   * - B2
-     - p2 to aux
-     - tt
-     - 34.6
-     - 10.5
-     - 24.2
-   * - AX
-     - OUT to aux
-     - tt
-     - 19.0
-     - 11.9
-     - 7.1
-   * - BX
-     - px to aux
-     - tt
-     - 19.0
-     - 8.8
-     - 10.2
-   * - A1
-     - GND to OUT
-     - ff_hot
-     - 29.9
-     - 0.0
-     - 29.9
-   * - B1
-     - p1 to OUT
-     - ff_hot
-     - 29.9
-     - 11.9
-     - 17.9
-   * - A2
-     - o1 to OUT
-     - ff_hot
-     - 29.9
-     - 11.8
-     - 18.1
-   * - B2
-     - p2 to aux
-     - ff_hot
-     - 29.9
-     - 10.5
-     - 19.4
-   * - AX
-     - OUT to aux
-     - ff_hot
-     - 16.4
-     - 11.9
-     - 4.5
-   * - BX
-     - px to aux
-     - ff_hot
-     - 16.4
-     - 8.8
-     - 7.6
-   * - A1
-     - GND to OUT
-     - ss_cold
-     - 37.4
-     - 0.0
-     - 37.4
-   * - B1
-     - p1 to OUT
-     - ss_cold
-     - 37.4
-     - 11.9
-     - 25.5
-   * - A2
-     - o1 to OUT
-     - ss_cold
-     - 37.4
-     - 11.8
-     - 25.6
-   * - B2
-     - p2 to aux
-     - ss_cold
-     - 37.4
-     - 10.5
-     - 26.9
-   * - AX
-     - OUT to aux
-     - ss_cold
-     - 20.5
-     - 11.9
-     - 8.6
-   * - BX
-     - px to aux
-     - ss_cold
-     - 20.5
-     - 8.8
-     - 11.7

@@ -46,7 +46,7 @@ every built layout, because neither the kit's DRC decks nor LVS judge whether
 a device is guarded. `make crossings` runs every bench of the primitives and
 the rectifier's three benches at the corners that the ranges allow beyond the
 signed-off three, outside CI, `CROSSING_JOBS` runs at once (one per core by
-default). The rectifier's seven crossings took 17.7 min with six runs at once
+default). The rectifier's seven crossings took 48.7 min with two runs at once
 on 8 cores.
 
 ## Layout
@@ -94,12 +94,13 @@ read from build/gds/rectifier.gds and modelled from the kit's pw2dn card
 (measure.tubs). They drive the block from a 50 ohm source through the boost
 network of benches/network.toml, which `make network` centres on the
 extracted netlist with its tubs at ss_cold (about 4 min on one core, outside
-CI). A change to the rectifier's layout or sizes needs `make network` again. `make rectifier-checks`, outside
-CI, compares the benches' figures with second simulations and hand estimates,
-runs them once on the R and C extraction and finds the input power for 1.8 V
-at OUT, into doc/rectifier/checks.rst. It runs eight jobs, one ngspice thread
-each, `CHECK_JOBS` at once, and took 27 to 30 min with six at once, most of it the
-full start-up transient.
+CI). A change to the rectifier's layout or sizes needs `make network` again.
+`make rectifier-checks`, outside CI, compares the benches' figures with second
+simulations and hand estimates, runs them once on the R and C extraction,
+which carries no tub, and finds the input power for 1.8 V at OUT, into
+doc/rectifier/checks.rst. It runs eight jobs, one ngspice thread each,
+`CHECK_JOBS` at once, and took 51 min with two at once, most of it the full
+start-up transient.
 
 `make long`, outside CI, runs the long form of each rectifier bench beside
 its short form at tt, ff_hot and ss_cold, the three short forms on Magic's
@@ -107,4 +108,4 @@ netlist alone for comparison, and the layout budget, the full 50 ohm bench at
 ss_cold with 10, 20 and 30 fF added to the RF pin and taken from it, into
 doc/rectifier/long.rst. Every run but Magic's carries the tubs. It runs 40
 jobs, one ngspice thread each, `LONG_JOBS` at once (one per core by default),
-and took LONGTIME. It exits 1 while any job gives no figure.
+and took 83 min with five at once on 8 cores. It exits 1 while any job gives no figure.
