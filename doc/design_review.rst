@@ -380,12 +380,13 @@ Benches, and the tub method that carries them is ``measure.tubs``.
        sidewall law with bias. A card that no longer holds the expected
        series-resistance line stops the bench.
      - tests/test_measure_tubs.py: the added current at 0.55 V forward on
-       200 um2 and 20 um against the card's diode law by hand (within 2 %,
-       and 43 % off with area and perimeter swapped), the added capacitance
-       at 0 V, -2 V and +0.4 V on 10 um2 and 100 um against its area and
-       sidewall terms by hand (within 0.5 %, and 11 % off at -2 V with area
-       and perimeter swapped), the capacitance against the card's own
-       small-signal capacitance at -1 V at tt, ss_cold and ff_hot (within
+       200 um2 and 20 um against the card's diode law computed in the test
+       from the card's parameters (within 2 %, and 43 % off with area and
+       perimeter swapped), the added capacitance at 0 V, -2 V and +0.4 V on
+       10 um2 and 100 um against its area and sidewall terms computed the
+       same way (within 0.5 %, and 11 % off at -2 V with area and perimeter
+       swapped), the capacitance against the card's own small-signal
+       capacitance at -1 V at tt, ss_cold and ff_hot (within
        0.1 %), and a card without its series-resistance line, with it
        changed, or without mjsw, each refused. The study's junction table
        is not yet taken again with the mended card

@@ -268,9 +268,10 @@ capacitance temperature terms about its nominal 27 C and its current's about
 the card's 30 C, and the law follows it. At -1 V the law gives the card's
 own small-signal capacitance within 0.1 % at tt, ss_cold and ff_hot
 (tests/test_measure_tubs.py). The tests also hold the added current at
-0.55 V forward to the card's diode law by hand within 2 %, where area and
+0.55 V forward to the card's diode law, computed in the test from the
+card's parameters, within 2 %, where area and
 perimeter swapped would be 43 % off, and the added capacitance at 0 V, -2 V
-and +0.4 V to the area and sidewall terms by hand within 0.5 %, where a swap
+and +0.4 V to the area and sidewall terms computed the same way within 0.5 %, where a swap
 would be 11 % off at -2 V. At zero bias the card gives a main tub 34.6 fF at
 tt, 38.2 fF at ss_cold and 29.4 fF at ff_hot, of which Magic holds 7.2 fF.
 

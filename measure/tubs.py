@@ -209,7 +209,6 @@ def extracted(path):
         "pgate": (drawn["diff"] & nwell) & drawn["poly"],
         "ptap": drawn["tap"] - nwell,
         "ntap": drawn["tap"] & nwell,
-        "plate": drawn["capm"] & drawn["met3"],
         "via3_capm": drawn["via3"] & drawn["capm"],
         "via3_met3": drawn["via3"] - drawn["capm"],
     }
@@ -224,7 +223,7 @@ def extracted(path):
     l2n.extract_devices(kdb.DeviceExtractorCapacitor(MIM, MIM_DENSITY),
                         {"P1": layers["met3"], "P2": layers["capm"]})
 
-    # wells, taps and diffusion up to local interconnect
+    # every conductor, and what joins each pair
     for name in ("pwell", "nwell", "dnwell", "ndiff", "pdiff", "ptap", "ntap", "poly", "licon", "capm",
                  "via3_capm", "via3_met3", *METALS, *CUTS.values()):
         l2n.connect(layers[name])
@@ -252,14 +251,17 @@ def extracted(path):
         named = f"tub at ({where.x * DBU:.3f}, {where.y * DBU:.3f}) um"
         if pieces.is_empty():
             raise TubError(f"the {named} has no p-well inside its n-well ring")
-        bodies = {l2n.probe_net(layers["pwell"], _inside(piece)) for piece in pieces.each()}
-        if None in bodies or len({net.cluster_id for net in bodies}) != 1:
-            raise TubError(f"the {named} holds p-wells on {len(bodies)} nets, not one body")
+        bodies = [l2n.probe_net(layers["pwell"], _inside(piece)) for piece in pieces.each()]
+        if None in bodies:
+            raise TubError(f"the {named} has a p-well on no net")
+        count = len({net.cluster_id for net in bodies})
+        if count != 1:
+            raise TubError(f"the {named} holds p-wells on {count} nets, not one body")
         ring = l2n.probe_net(dnwell, _inside(deep))
         if ring is None:
             raise TubError(f"the {named} has no net on its deep n-well")
         tubs.append({"where": (where.x * DBU, where.y * DBU), "area_um2": pieces.area() * DBU ** 2,
-                     "perimeter_um": pieces.perimeter() * DBU, "pwell": next(iter(bodies)), "deep": ring})
+                     "perimeter_um": pieces.perimeter() * DBU, "pwell": bodies[0], "deep": ring})
     return l2n, top.name, tubs
 
 

@@ -68,7 +68,7 @@ def test_tubs_in_either_order_give_one_netlist():
 # tubs that cannot be added
 def two_bodies_gds(folder):
     """Two isolated devices side by side under one deep n-well, each body its own net."""
-    layout, top = kdb.Layout(), None
+    layout = kdb.Layout()
     for k in range(2):
         name, drawn, _ = views.device("nfet_01v8_lvt", 0.84, 0.15, 2, isolated=True)
         path = folder / f"device{k}.gds"
@@ -81,7 +81,7 @@ def two_bodies_gds(folder):
     top.insert(kdb.CellInstArray(cells[0].cell_index(), kdb.Trans(width + 2000, 0)))
     top.shapes(layout.layer(*LAYERS["dnwell"])).insert(top.bbox())
     path = folder / "two.gds"
-    layout.write(str(path), kdb.SaveLayoutOptions())
+    layout.write(str(path))
     return path
 
 
@@ -146,7 +146,7 @@ def test_mended_card_changes_only_capacitance_and_resistance():
         assert f"+ {key} = {PARAMETERS[key]}" in model
 
 
-# the added current and capacitance against the card's own parameters by hand
+# the added current and capacitance against formulas from the card's own parameters
 def hand_current(area, perimeter, voltage, temperature):
     """The card's diode law at its reference temperature, where no temperature term acts."""
     thermal = BOLTZMANN_Q * (temperature + 273.15)
