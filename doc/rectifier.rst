@@ -388,10 +388,11 @@ simulates.
 The benches run on the C-only extraction, because the R and C netlist ran
 3.8 times slower (see Extracted capacitance). In .ci/run on a clean clone of
 the commit that added the tubs, pinned to two cores with an empty HOME, the
-nine runs took 18.4 min of signoff's spec check, two at a time, against
+nine runs took 19.9 min of signoff's spec check, two at a time, against
 14.1 min before the tubs and the 15 min that the architecture budgets for
-them. The whole of .ci/run took 22.8 min against its 60 min. The tubs
-lengthen each run by about a quarter. One R and C run of each bench at
+them, and 18.4 min in an earlier run on the same code. The whole of .ci/run
+took 25.7 min against its 60 min. The tubs lengthen each run by about a
+quarter to a third. One R and C run of each bench at
 ss_cold is under Checks.
 
 Figures
