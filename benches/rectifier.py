@@ -20,7 +20,6 @@ sys.path.insert(0, str(ROOT))
 from measure import centre, charging, methods, runs, sensitivity, transient, tubs  # noqa: E402
 
 CELL = "rectifier"
-LAYOUT = pathlib.Path("build") / "gds" / f"{CELL}.gds"
 # fine steps reach this far over the 2 uA bracket's lower level, past its upper one
 SENS_ABOVE_DB = 1.0
 RIPPLE_US = 15.0
@@ -70,7 +69,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--network", type=pathlib.Path, default=centre.NETWORK)
-    parser.add_argument("--layout", type=pathlib.Path, default=LAYOUT, help="the layout whose tubs are added")
+    parser.add_argument("--layout", type=pathlib.Path, default=centre.LAYOUT, help="the layout whose tubs are added")
     parser.add_argument("--magic", action="store_true", help="Magic's netlist alone, with no tub added")
     args = parser.parse_args(argv)
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")

@@ -70,7 +70,12 @@ class Tub:
 
     @property
     def name(self):
-        return f"tub at ({self.where[0]:.3f}, {self.where[1]:.3f}) um"
+        return placed(self.where)
+
+
+def placed(where):
+    """A tub's name in messages, from where it lies in um."""
+    return f"tub at ({where[0]:.3f}, {where[1]:.3f}) um"
 
 
 # the kit's card
@@ -247,8 +252,9 @@ def extracted(path):
     tubs = []
     for deep in dnwell.merged().each():
         pieces = (kdb.Region(deep) - nwell).merged()
-        where = deep.bbox().center()
-        named = f"tub at ({where.x * DBU:.3f}, {where.y * DBU:.3f}) um"
+        centre = deep.bbox().center()
+        where = (centre.x * DBU, centre.y * DBU)
+        named = placed(where)
         if pieces.is_empty():
             raise TubError(f"the {named} has no p-well inside its n-well ring")
         bodies = [l2n.probe_net(layers["pwell"], _inside(piece)) for piece in pieces.each()]
@@ -260,7 +266,7 @@ def extracted(path):
         ring = l2n.probe_net(dnwell, _inside(deep))
         if ring is None:
             raise TubError(f"the {named} has no net on its deep n-well")
-        tubs.append({"where": (where.x * DBU, where.y * DBU), "area_um2": pieces.area() * DBU ** 2,
+        tubs.append({"where": where, "area_um2": pieces.area() * DBU ** 2,
                      "perimeter_um": pieces.perimeter() * DBU, "pwell": bodies[0], "deep": ring})
     return l2n, top.name, tubs
 
@@ -366,8 +372,7 @@ def read(gds, text, cell):
             if name and name.upper() in names:
                 named[side] = names[name.upper()]
             else:
-                unmatched.append(f"the tub at ({tub['where'][0]:.3f}, {tub['where'][1]:.3f}) um has no {word} "
-                                 "net in the extracted netlist")
+                unmatched.append(f"the {placed(tub['where'])} has no {word} net in the extracted netlist")
         if len(named) == 2:
             tubs.append(Tub(tub["where"], tub["area_um2"], tub["perimeter_um"], named["pwell"], named["deep"]))
     if unmatched:

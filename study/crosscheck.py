@@ -10,10 +10,9 @@ power worked back through it (pin_fixed_dbm), and the result goes to crosscheck_
 import argparse
 import sys
 
-from measure import compare, methods, runs, sensitivity
+from measure import methods, runs, sensitivity
+from measure.compare import LIMIT_DB
 from study import netlists, point, sweep
-
-LIMIT_DB = compare.LIMIT_DB
 
 
 def compare(corner, stages, width, length, held=False):
