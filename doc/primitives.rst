@@ -25,7 +25,8 @@ diffusion on every side.
 
 Each device sits in the guard ring of its kind: a p-tap ring for an nfet in
 the substrate, an n-tap ring inside one n-well with the device for a pfet, and
-deep n-well isolation for an isolated nfet.
+deep n-well isolation for an isolated nfet, whose cell also carries a substrate
+tie around its n-well ring.
 
 .. list-table::
    :header-rows: 1
@@ -43,6 +44,8 @@ deep n-well isolation for an isolated nfet.
        isolated p-well
    * - ISO
      - n-tap ring of the deep n-well tub, isolated nfet only
+   * - SUB
+     - substrate tie, a p-tap ring outside the n-well ring, isolated nfet only
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +75,21 @@ Deep n-well isolation adds, outside the inner p-tap ring, an n-well ring of
 with an n-tap ring in its middle. The p-well inside is the body (B) and the
 tub is ISO. Magic extracts no junction between them, only a capacitance
 (7.4 fF for nfet_01v8_lvt_iso_w30_l0p15_f6, from ``signoff extract``).
+
+An isolated device's cell carries a third ring, a p-tap ring on the substrate
+0.3 um outside the n-well ring, as the port SUB. It is there so that LVS can
+tell the body from the substrate. Without it the body ring is the cell's only
+contact to p-type silicon, and a cell whose deep n-well is gone still passes
+the kit's DRC, LVS and the guard-ring rule below: its device then sits in the
+substrate with its body ring around it, which is a valid nfet in its own
+ring. With SUB, a missing deep n-well joins B and SUB in one net, and LVS
+fails. The fault dnwell_deleted of signoff/primitives.toml deletes the deep
+n-well from ``gwarn.guard.dnwell_guard`` in a copy of the project, and
+``signoff run signoff/primitives.toml --only faults`` reported it caught in
+nfet_01v8_lvt_iso_w0p84_l0p15_f2: "the ports B and SUB are shorted (that net
+is the substrate's)". A cell that ties the substrate around its isolated
+devices itself, as the Dickson stage does with its ring on GND, draws them
+with ``substrate=False``, and its own ring plays that part.
 
 Guard-ring rule
 ---------------
@@ -386,6 +404,9 @@ drain, gate and body tied as the anode and the source as the cathode, in its
 own deep n-well tub. The pump array CP has its top plate on RF and its bottom
 plate on P. The storage array CS has its top plate on OUT and its bottom
 plate on GND. A p-tap ring on GND surrounds the stage and ties the substrate.
+No body of the stage is on GND, so GND is the stage's substrate port of its
+own: a diode without its deep n-well would join IN or P to GND, which LVS
+finds.
 
 .. list-table::
    :header-rows: 1
@@ -724,8 +745,9 @@ Sign-off cells
 
 The cells below are listed in signoff/primitives.toml. Areas are the area_um2
 figures of ``signoff run signoff/primitives.toml`` on the views of the commit
-that added each cell, and for the Dickson stage of the commit that set it to the
-chosen sizes. DRC is clean in the kit's KLayout deck and in Magic's
+that added each cell, for the Dickson stage of the commit that set it to the
+chosen sizes, and for the two isolated devices of the commit that added their
+substrate tie. DRC is clean in the kit's KLayout deck and in Magic's
 full rules for every cell. Every device, pair, mirror and array cell matches
 its reference netlist in LVS with sizes, and the Dickson stage matches its
 xschem schematic. The lone rings hold no device, which the lvs check refuses,
@@ -758,9 +780,9 @@ connectivity test of tests/test_rings.py stands in.
    * - pfet_01v8_w8_l1_f16
      - 72.86
    * - nfet_01v8_lvt_iso_w30_l0p15_f6
-     - 95.73
+     - 131.45
    * - nfet_01v8_lvt_iso_w0p84_l0p15_f2
-     - 44.42
+     - 69.48
    * - ptap_ring (4 um by 3 um inside)
      - 20.63
    * - ntap_ring (4 um by 3 um inside)

@@ -21,8 +21,9 @@ def draw_diode(layout, w, l, fingers, prefix=""):
     the bottom edge of the cell, as {net: (x0, x1)}, and the tub's n-tap ring as ISO.
     """
     name = f"{prefix}diode_{mos.default_name(DEVICE, w, l, fingers, True)}"
+    # the stage's own ring on GND ties the substrate around both diodes
     canvas, _ = mos.draw_device(layout, DEVICE, w, l, fingers, cell_name=name, isolated=True,
-                                labels=False)
+                                labels=False, substrate=False)
     (_, gate), = canvas.ports["G"]
     (_, drain), = canvas.ports["D"]
     (_, source), = canvas.ports["S"]

@@ -95,6 +95,15 @@ def dnwell_guard(canvas, core, body="B", iso="ISO"):
     return well_outer
 
 
+def substrate_tie(canvas, outer, net="SUB"):
+    """A p-tap ring on the substrate around outer, the outer box of an n-well ring; return its outer box.
+
+    An isolated device's cell carries it as a port of its own, so that LVS tells the device's
+    body from the substrate: without the deep n-well the body ring and this ring would be one net.
+    """
+    return tap_ring(canvas, grow(outer, CLEARANCE), "p", net)
+
+
 def _inner_box(width, height):
     w = dbu(width, "ring inner width")
     h = dbu(height, "ring inner height")

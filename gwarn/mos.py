@@ -40,23 +40,30 @@ def check(name, w, l, fingers, isolated=False):
     return w_finger, l_units
 
 
-def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False, labels=True):
-    """Draw a MOS device in its guard ring; return (canvas, reference netlist)."""
+def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False, labels=True, substrate=True):
+    """Draw a MOS device in its guard ring; return (canvas, reference netlist).
+
+    An isolated device's cell carries a substrate tie outside its n-well ring as the port SUB,
+    unless substrate is false because a larger cell ties the substrate around it.
+    """
     w_finger, length = check(name, w, l, fingers, isolated)
     spec = device(name)
     cell_name = cell_name or default_name(name, w, l, fingers, isolated)
     canvas = draw.Canvas(layout, cell_name, labels)
 
     core = _fingers(canvas, spec, w_finger, length, fingers)
+    tied = isolated and substrate
     if isolated:
-        guard.dnwell_guard(canvas, core)
+        outer = guard.dnwell_guard(canvas, core)
+        if tied:
+            guard.substrate_tie(canvas, outer)
     else:
         guard.body_guard(canvas, core, spec["polarity"])
 
     model = MODEL_PREFIX + name
     devices = [(f"M{k + 1}", ("D", "G", "S", "B"), model, {"w": w_finger / 1000, "l": length / 1000})
                for k in range(fingers)]
-    ports = ["D", "G", "S", "B"] + (["ISO"] if isolated else [])
+    ports = ["D", "G", "S", "B"] + (["ISO"] if isolated else []) + (["SUB"] if tied else [])
     return canvas, netlist.reference(cell_name, ports, devices)
 
 

@@ -3,8 +3,8 @@ import tomllib
 
 import pytest
 
-from gwarn import draw, rectifier, views
-from gwarn.tech import RuleError
+from gwarn import draw, mos, rectifier, views
+from gwarn.tech import LAYERS, RuleError
 
 
 def build(tmp_path, *entry):
@@ -59,7 +59,22 @@ def test_reference_netlist_from_parameters(tmp_path):
     devices = [line for line in reference.splitlines() if line.startswith("X")]
     assert len(devices) == 6
     assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15") for line in devices)
-    assert ".subckt nfet_01v8_lvt_iso_w30_l0p15_f6 D G S B ISO" in reference
+    assert ".subckt nfet_01v8_lvt_iso_w30_l0p15_f6 D G S B ISO SUB\n" in reference
+
+
+def test_substrate_tie_only_where_the_cell_ties_the_substrate_itself():
+    # the tie is a p-tap ring on SUB outside the n-well ring; a Dickson diode has none, since
+    # its stage's ring on GND ties the substrate
+    tied, _ = mos.draw_device(draw.new_layout(), "nfet_01v8_lvt", 0.84, 0.15, 2, isolated=True)
+    bare, reference = mos.draw_device(draw.new_layout(), "nfet_01v8_lvt", 0.84, 0.15, 2, isolated=True,
+                                      substrate=False)
+    assert "SUB" in tied.ports and "SUB" not in bare.ports
+    assert ".subckt nfet_01v8_lvt_iso_w0p84_l0p15_f2 D G S B ISO\n" in reference
+    well = tied.cell.bbox_per_layer(tied.layout.layer(*LAYERS["nwell"]))
+    (_, sub), = tied.ports["SUB"]
+    assert sub[1] < well.bottom
+    _, plain = mos.draw_device(draw.new_layout(), "nfet_01v8_lvt", 0.84, 0.15, 2)
+    assert " SUB" not in plain
 
 
 def test_canvas_refuses_off_grid_box():

@@ -68,14 +68,15 @@ def test_clean_layouts_pass(tmp_path, entry):
     layout, _ = drawn(entry)
     gates, ring_count, faults = judged(tmp_path, layout)
     assert faults == []
-    expected = {ISO: (2, 2), NFET: (1, 1), PFET: (1, 1)}.get(entry, (0, 2 if entry == "dnwell_ring" else 1))
+    # an isolated device: its body ring, its n-tap ring and its substrate tie
+    expected = {ISO: (2, 3), NFET: (1, 1), PFET: (1, 1)}.get(entry, (0, 2 if entry == "dnwell_ring" else 1))
     assert (gates, ring_count) == expected
 
 
 def test_verdict_lines(tmp_path):
     layout, _ = drawn(ISO)
     layout.write(str(tmp_path / "iso.gds"))
-    assert rings.verdict(tmp_path / "iso.gds") == (True, ["iso: pass, 2 gates guarded, 2 rings closed and contacted"])
+    assert rings.verdict(tmp_path / "iso.gds") == (True, ["iso: pass, 2 gates guarded, 3 rings closed and contacted"])
     layout, _ = drawn("ptap_ring")
     layout.write(str(tmp_path / "lone.gds"))
     assert rings.verdict(tmp_path / "lone.gds") == (True, ["lone: pass, no MOS gate, 1 ring closed and contacted"])
