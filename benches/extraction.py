@@ -19,7 +19,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import corners  # noqa: E402
-from measure import junction  # noqa: E402
+from measure import runs  # noqa: E402
+from measure import tubs  # noqa: E402
 
 CELL = "rectifier"
 CONFIG = ROOT / "signoff" / "rectifier.toml"
@@ -108,7 +109,8 @@ def sizes(text):
 
 
 def study_values(design):
-    """Per pump node of the study's netlist: bottom plate to GND in fF and tub area in um2, and its deep n-well."""
+    """Per pump node of the study's netlist: bottom plate to GND in fF, tub area in um2 and
+    perimeter in um, and its deep n-well."""
     name = f"rect_aux_n{design['stages']}" if design["auxiliary_stage"] else f"rect_n{design['stages']}"
     name += f"_w{number(design['width_um'])}_l{number(design['length_um'])}"
     path = STUDY / f"{name}.spice"
@@ -118,12 +120,34 @@ def study_values(design):
         words = line.split()
         if re.fullmatch(r"CBP\w+", words[0]):
             found.setdefault(words[1].lower(), {})["plate_ff"] = value(words[3]) * 1e15
-        if len(words) == 6 and words[4] == junction.NAME and words[1].lower().startswith("p"):
-            area = value(words[5].split("=")[1])
-            found.setdefault(words[1].lower(), {}).update(tub_um2=area, deep=words[2].lower())
+        if len(words) == 6 and words[3] == tubs.SUBCIRCUIT and words[1].lower().startswith("p"):
+            sizes = dict(word.split("=", 1) for word in words[4:])
+            found.setdefault(words[1].lower(), {}).update(
+                tub_um2=value(sizes["area"]), tub_um=value(sizes["perim"]), deep=words[2].lower())
     if not found:
         raise Unreadable(f"{path.name} gives no pump node")
     return name, found
+
+
+def tub_capacitance(corner=CORNER):
+    """The tub's capacitance at zero bias in F per um2 of area and per um of perimeter, from a
+    small-signal run of measure.tubs' tub at the corner."""
+    omega = 2 * math.pi * 1e6
+    lines = ["* tub at zero bias", corners.header(corner), tubs.subcircuit(tubs.card(tubs.card_text())),
+             "Va a 0 dc 0 ac 1", "Xa a 0 gwarn_tub area=100 perim=0",
+             "Vb b 0 dc 0 ac 1", "Xb b 0 gwarn_tub area=100 perim=100", ".control", "ac lin 1 1meg 1meg",
+             f"let ca = imag(-i(va)) / {omega:.10g}", f"let cb = imag(-i(vb)) / {omega:.10g}",
+             'echo "ca = $&ca"', 'echo "cb = $&cb"', ".endc", ".end", ""]
+    printed = runs.batch("\n".join(lines))
+    found = {}
+    for key in ("ca", "cb"):
+        match = re.findall(rf"^{key} = (\S+)$", printed, re.MULTILINE)
+        if len(match) != 1:
+            raise Unreadable(f"the tub run printed {key} {len(match)} times")
+        found[key] = float(match[0])
+    if not 0 < found["ca"] < found["cb"]:
+        raise Unreadable(f"the tub run gives {found['ca']:g} F on area alone and {found['cb']:g} F with perimeter")
+    return found["ca"] / 100, (found["cb"] - found["ca"]) / 100
 
 
 def number(width):
@@ -180,7 +204,7 @@ def timed(netlist_path, amplitude):
     return seconds, int(points[0])
 
 
-def page(found, sizes_c, sizes_rc, times, study, design, c0):
+def page(found, sizes_c, sizes_rc, times, study, design, tub):
     """The report in reStructuredText, the figures and the runs that made them."""
     name, nodes = study
     pumps = sorted(nodes)
@@ -188,9 +212,10 @@ def page(found, sizes_c, sizes_rc, times, study, design, c0):
     rows = [".. written by python benches/extraction.py (make rectifier-sheet) from the built rectifier;",
             "   edit the script, not this file", "",
             f"Capacitance in fF from Magic's extraction (``signoff extract``, wiring as capacitors only), "
-            f"beside the study's netlist {name} for the same design. The study's tub is its pw2dn junction "
-            f"at zero bias, {c0 * 1e15:.4f} fF/um2 at {CORNER} from the study's junction run, on the "
-            f"tub's area. The study's netlist holds no capacitance at RF besides the MIM devices.", "",
+            f"beside the study's netlist {name} for the same design. The study's tub is the pw2dn card's "
+            f"capacitance at zero bias, {tub[0] * 1e15:.4f} fF/um2 and {tub[1] * 1e15:.4f} fF/um at {CORNER} "
+            f"from a small-signal run of the tub of measure.tubs, on the tub's area and perimeter. The study's "
+            f"netlist holds no capacitance at RF besides the MIM devices.", "",
             ".. list-table::", "   :header-rows: 1", "",
             "   * - Node", "     - to GND", "     - to OUT", "     - to AUX", "     - to RF",
             "     - to other nets", "     - study: to GND", "     - study: tub to its deep n-well"]
@@ -200,8 +225,9 @@ def page(found, sizes_c, sizes_rc, times, study, design, c0):
         to_rf = "pump nodes: " + ", ".join(f"{between(found, node, pump):.1f}" for pump in pumps) \
             if node == "RF" else f"{between(found, node, 'RF'):.1f}"
         plate = nodes.get(node, {}).get("plate_ff", 0.0)
-        tub = nodes.get(node, {}).get("tub_um2")
-        tub_text = f"{tub * c0 * 1e15:.1f} (to {nodes[node]['deep'].upper()})" if tub else "none"
+        area = nodes.get(node, {}).get("tub_um2")
+        tub_text = (f"{(area * tub[0] + nodes[node]['tub_um'] * tub[1]) * 1e15:.1f} "
+                    f"(to {nodes[node]['deep'].upper()})" if area else "none")
         rows += [f"   * - {node}", f"     - {between(found, node, 'GND'):.1f}",
                  f"     - {between(found, node, 'OUT'):.1f}", f"     - {between(found, node, 'aux'):.1f}",
                  f"     - {to_rf}", f"     - {others:.1f}", f"     - {plate:.1f}", f"     - {tub_text}"]
@@ -227,9 +253,9 @@ def main(argv):
         if abs(sum(found.values()) - sum(capacitances(text_rc).values())) > 0.01 * sum(found.values()):
             raise Unreadable("the two extractions hold different wiring capacitance")
         study = study_values(design)
-        c0 = junction.zero_bias(junction.measure(CORNER))
+        tub = tub_capacitance()
         times = [timed(SCRATCH / kind / f"{CELL}.spice", design["rf_amplitude_v"]) for kind in ("c", "rc")]
-        text = page(found, sizes(text_c), sizes(text_rc), times, study, design, c0)
+        text = page(found, sizes(text_c), sizes(text_rc), times, study, design, tub)
     except (Unreadable, OSError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1

@@ -31,13 +31,15 @@ rectifier is a subcircuit with ports RF, OUT and GND.
        fingers of 5 um, with the drain and source areas and perimeters of the
        kit's xschem symbol.
    * - Tub junction
-     - Each device's p-well against its deep n-well, which is tied to OUT.
-       Area and perimeter come from ``gwarn.dickson.tub`` on the drawn diode.
-       The junction's current is drawn from the p-well to ground, so none of
-       it counts as delivered (*Design review*, finding 11).
+     - Each device's p-well against its deep n-well, which is tied to OUT,
+       carried by the tub method of the benches (``measure.tubs``). Area and
+       perimeter come from ``gwarn.dickson.tub`` on the drawn diode. As much
+       current as the junction passes leaves the deep n-well for ground, so
+       none of it counts as delivered (*Design review*, finding 11).
    * - Deep n-well
-     - The kit's ps2dn diode from substrate to OUT, with the area and
-       perimeter that ``gwarn.dickson.deep_nwell`` measures.
+     - The kit's ps2dn junction from substrate to OUT by the same method,
+       without the pnp, with the area and perimeter that
+       ``gwarn.dickson.deep_nwell`` measures.
    * - Pump capacitor
      - cap_mim_m3_1 units of 12 um by 12 um in two rows, top plate on RF,
        bottom plate on the pump node.
@@ -59,34 +61,32 @@ which the chosen design's layout must absorb.
 The tub junction
 ~~~~~~~~~~~~~~~~
 
-The kit's pw2dn card cannot be simulated in these transients. ngspice 45
-evaluates its forward current with a floor of about 1.2e-7 A per um2 that jumps
-between Newton steps, and every transient with a forward-biased tub stopped with
-a time step too small, from the first cycle in some start-up runs. A copy of the
-tub voltage across the card delays the stop but does not remove it, and with the
-card's perimeter it stops at once. ``measure.junction`` therefore measures the
-card at the run's corner, per um2 of area, with an operating point and a small-
-signal capacitance at 85 biases from -3.0 V to +1.2 V.
+The study carries each tub by the method of the benches (``measure.tubs``,
+*Architecture*, Benches). Its current is the kit's pw2dn card read from
+PDK_ROOT with its capacitance set to zero and its series resistance set to
+900 ohm um2. Its capacitance is a capacitor that follows the card's area and
+sidewall law with the tub's bias, held at its value at the card's forward limit
+above it. The card writes its series resistance as 900e-12 while its
+capacitances take the area in um2, and rounding across the 1e-11 ohm that this
+leaves gives a false current (*Design review*, finding T1). The kit's ps2dn card
+(deep n-well to substrate) and pd2nw card (a pfet's n-well to substrate) write
+it the same way, so the study carries them by the same method, without the pnp.
+``study.netlists.junction_subcircuits`` writes the three subcircuits into the
+header of every run, and each instance carries the area and perimeter of the
+drawn well. The pump sizing alone still reads the cards' small-signal
+capacitance, with each perimeter as extra area (sizes.csv is unchanged).
 
-* The DC current, fitted as I0 (exp(V / a) - 1) over the biases where it lies
-  between 1e-5 and 1 A per um2, far above the floor. The fit gives
-  a = 21.7 mV at ss_cold, 27.9 mV at tt and 33.3 mV at ff_hot, which is
-  1.079 times kT/q, the card's emission coefficient, and every fitted point
-  lies within 5 % of the line.
-* The capacitance at 0 V, as a linear capacitor between p-well and deep n-well.
-  A reverse-biased tub holds less, so this errs towards more load on the pump
-  nodes. A charge table through a B source's time derivative was tried and
-  dropped, because it halved the rectifier's parallel resistance against a
-  capacitor of the same value (24.0 kohm against 12.1 kohm at four stages,
-  W 20 um, L 0.15 um).
-
-The card's sidewall terms stop ngspice in the same way, so each tub's perimeter
-is carried as extra area with the same zero-bias capacitance, measured from the
-card as 0.979 um of area per um of perimeter for pw2dn and 10.5 um for ps2dn.
-The card's saturation current per um of perimeter is 0.504 um of area, about
-half that ratio, so the extra area overstates the junction current by 18 % to
-29 % across the widths. This errs towards loss, and it stands in signoff/pending
-as ``plan:study-pw2dn-card``.
+Until the issue *The mended tub card in the study, and isolation proved in
+every cell that holds an isolated device*, the study carried a forward law fitted
+to the card's DC current per um2 over 1e-5 to 1 A per um2 (a = 21.7 mV at
+ss_cold, 27.9 mV at tt and 33.3 mV at ff_hot), the card's capacitance at 0 V,
+and each perimeter as extra area, 0.979 um of area per um for pw2dn and 10.5 um
+for ps2dn, which overstated the junction current by 18 % to 29 % across the
+widths. The sweep, its leading points at tt and ff_hot, and the chosen design's
+figures in study/results/chosen.toml were run with that law and were not run
+again. The body and device table, the junction losses and the top stage's
+junction current at ff_hot were taken again with the card (see
+`Junction figures with the mended card`_).
 
 Methods
 -------
@@ -272,36 +272,41 @@ start-up operating point at ss_cold.
      - pfet_01v8_lvt with its source on the anode and gate, drain and n-well
        on the cathode. L is 0.35 um, the shortest that the kit's lvt pfet
        takes. Each n-well's junction to the substrate is the kit's pd2nw card,
-       carried as the study's well subcircuit, which holds its fitted DC current
-       and zero-bias capacitance with the perimeter as extra area.
+       carried by the tubs' method (`The tub junction`_), on the area and
+       perimeter of the drawn n-well.
 
 The junction current that reaches ground is the sum over every stage, drawn as
-the study draws it. For the isolated nfet it is each tub's pw2dn current from
-the p-well to ground, for the substrate-body nfet the current of each body
-into the substrate, and for the pfet each n-well's current into the
-substrate. A
-negative share is current drawn from ground into the chain.
+the study draws it. For the isolated nfet it is each tub's current, which
+leaves its deep n-well for ground, for the substrate-body nfet the current of
+each body into the substrate, and for the pfet each n-well's current into the
+substrate. A negative share is current drawn from ground into the chain.
 
 The runs were ``python -m study.variants --kinds isolated substrate pfet
 compensated --jobs 4``, 38 runs in 22.0 min on 8 cores, and ``--kinds pfet
 auxiliary``, 20 runs in 7.6 min, which reran the pfet after its length was
-set to 0.35 um. The first table below the text gives the best point of each
-kind at ss_cold and ff_hot, and the second the swept points at ss_cold.
+set to 0.35 um, both with the fitted law. ``--kinds isolated pfet compensated
+auxiliary --jobs 6``, 24 runs in 29.1 min on 8 cores, took every kind that
+carries a junction again with the mended card. The substrate-body nfet carries
+no junction card, and its rows are those of the first run. The first table
+below the text gives the best point of each kind at ss_cold and ff_hot, and the
+second the swept points at ss_cold, each from its latest run; `Junction
+figures with the mended card`_ sets both runs side by side.
 
 * The substrate-body nfet is the worst. Its best, 2 stages of W 40 um, needs
-  -13.58 dBm with the held network at ss_cold against -14.19 dBm for the
-  isolated nfet, and starts up in 134.2 us against 89.4 us. Through the body
+  -13.58 dBm with the held network at ss_cold against -14.20 dBm for the
+  isolated nfet, and starts up in 134.2 us against 92.4 us. Through the body
   effect, the upper stages' thresholds rise, and beyond 3 stages or 40 um it
   loses start-up.
 * The pfet is the best on every figure. Its best, 2 stages of W 80 um, needs
-  -14.72 dBm with the held network at ss_cold and starts up in 81.1 us. At
-  ff_hot it gives -17.13 dBm and 44.9 us. Its junction share is below 0.01 %
+  -14.73 dBm with the held network at ss_cold and starts up in 83.2 us. At
+  ff_hot it gives -17.06 dBm and 44.6 us. Its junction share is below 0.01 %
   at both corners, because the n-well sits at the cathode and the pump nodes
   seldom swing below ground.
 
-The rectifier keeps the isolated nfet. The pfet's gain at ss_cold is 0.53 dB
-and 8 us with the held network against the isolated nfet with its auxiliary
-stage (0.55 dB and 11 us against the plain stage), and both meet every row.
+The rectifier keeps the isolated nfet. The pfet's gain at ss_cold is 0.55 dB
+and 14.7 us with the held network against the isolated nfet with its
+auxiliary stage (0.53 dB and 9.3 us against the plain stage), and both meet
+every row.
 The architecture, the Dickson stage signed off in the primitive library and
 the layout of the next issue all rest on the isolated nfet, and changing the
 device changes the architecture. A change would first need a design review of
@@ -318,14 +323,15 @@ each, about 40 Mohm in all, between the device's anode and the same node one
 stage up. A MIM bypass array, as large as the pump array, holds the gate to the
 anode at RF. The top stage's second device has no node above it and stays
 diode-connected. It ran at the isolated nfet's best point, 2 stages of W 40 um
-and L 0.3 um, in the first variants run above.
+and L 0.3 um, in the first variants run above with the fitted law and again in
+the run with the mended card, whose figures follow.
 
-* ss_cold: -14.55 dBm with its own network and -14.42 dBm with the held one,
-  and 123.4 us, against -15.75 / -14.19 dBm and 89.4 us for the plain stage.
-  The held sensitivity gains 0.23 dB, and start-up loses 34 us.
-* ff_hot: -16.78 dBm with its own network, but -12.50 dBm with the network
+* ss_cold: -14.60 dBm with its own network and -14.47 dBm with the held one,
+  and 122.8 us, against -15.75 / -14.20 dBm and 92.4 us for the plain stage.
+  The held sensitivity gains 0.27 dB, and start-up loses 30 us.
+* ff_hot: -16.88 dBm with its own network, but -12.33 dBm with the network
   held from ss_cold. With the held network it does not start up, because the
-  net charging current is -2.92e-7 A at 0.8 V.
+  net charging current is -7.64e-7 A at 0.8 V.
 * The reverse current of one diode at W 40 um and L 0.3 um, gate 0.25 V
   above its anode, is 0.22 to 0.34 nA at ss_cold against 0.0003 to 0.001 nA for the
   plain diode, and 292 to 409 nA at ff_hot against 0.9 to 1.3 nA, over 0.25
@@ -338,23 +344,25 @@ Top-stage junction at ff_hot
 ----------------------------
 
 For the isolated nfet at 2 stages, W 40 um and L 0.3 um, the top stage's tub
-current drawn to ground at ff_hot is 0.37 % of the 2 uA load at the
-sensitivity point and 9.53 % at the worst step of start-up from 0 V, both with
-the held network (sweep.csv, the ff_hot run). The start-up share exceeds the
-architecture's 5 %, so the design takes the auxiliary stage. Counted over
-every stage, the tubs draw 26.35 % of 2 uA at the worst step of start-up at
+current drawn to ground at ff_hot, with the held network, is 0.352 % of the
+2 uA load at the sensitivity point and 8.76 % at the worst step of start-up
+from 0 V (the variants run with the mended card). The start-up share exceeds
+the architecture's 5 %, so the design takes the auxiliary stage. Counted over
+every stage, the tubs draw 24.17 % of 2 uA at the worst step of start-up at
 ff_hot, and this current is already lost in every start-up figure of the
-study.
+study. With the fitted law the same shares were 0.370 %, 9.53 % and 26.35 %
+(sweep.csv, the ff_hot run, and the first variants run), and the decision was
+the same.
 
 The auxiliary stage is one Dickson stage of two nfet_01v8_lvt of W 5 um from
 OUT to a node AUX, each in its own isolated tub, pumped from RF through two
 12 um units, with two units from AUX to ground. The top stage's second
 device, whose p-well is the top pump node, has its deep n-well on AUX instead
 of OUT (netlist study/netlists/rect_aux_n2_w40_l0p3.spice). With it, the top
-stage's share at ff_hot is 0.013 % at the sensitivity point and 0.11 % over
-start-up, and 16.74 % over every stage, the auxiliary stage's own tubs
-counted. The loss against the plain stage, each with its own held network
-(the second variants run):
+stage's share at ff_hot is 0.0123 % at the sensitivity point and 0.100 % over
+start-up, and 14.87 % over every stage, the auxiliary stage's own tubs
+counted (0.0126 %, 0.105 % and 16.74 % with the fitted law). The loss against
+the plain stage, each with its own held network:
 
 .. list-table::
    :header-rows: 1
@@ -365,22 +373,137 @@ counted. The loss against the plain stage, each with its own held network
      - startup_us, plain
      - startup_us, auxiliary
    * - ss_cold
-     - -14.19
-     - -14.17
-     - 89.4
-     - 92.6
+     - -14.20 (-14.19)
+     - -14.18 (-14.17)
+     - 92.4 (89.4)
+     - 97.8 (92.6)
    * - tt
-     - -14.84
-     - -14.79
-     - 72.9
-     - 74.5
+     - -14.82 (-14.84)
+     - -14.76 (-14.79)
+     - 73.7 (72.9)
+     - 75.5 (74.5)
    * - ff_hot
-     - -15.04
-     - -14.79
-     - 64.8
-     - 66.7
+     - -14.91 (-15.04)
+     - -14.62 (-14.79)
+     - 65.2 (64.8)
+     - 67.2 (66.7)
 
-The cost is at most 0.25 dB (ff_hot) and 3.3 us (ss_cold).
+The figures are from the variants run with the mended card, the plain stage
+at tt from one study point run with the plain stage's held network of that
+run; the fitted law's are in brackets (the second variants run and
+sweep.csv). With the card the stage costs at most 0.29 dB (ff_hot) and
+5.4 us (ss_cold).
+
+Junction figures with the mended card
+-------------------------------------
+
+``python -m study.variants --kinds isolated pfet compensated auxiliary --jobs
+6`` ran every kind that carries a junction again with the netlists and tubs of
+`The tub junction`_, 24 runs in 29.1 min on 8 cores. The two runs with the
+fitted law took 22.0 and 7.6 min for 58 runs at 4 at once, and a point takes
+about twice as long with the card (4.1 min against about 1.9 min for 2 stages
+at ss_cold). Each kind's best point, with the held network, the fitted law's
+figure in brackets (study/results/variants.csv of this commit and of the
+commit before it):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 13 13 13 13 14
+
+   * - Kind, corner (stages, W um)
+     - pin_fixed_dbm
+     - startup_fixed_us
+     - cin_ff
+     - Top stage over start-up (%)
+     - Every stage over start-up (%)
+     - Note
+   * - isolated, ss_cold (2, 40)
+     - -14.20 (-14.19)
+     - 92.4 (89.4)
+     - 213.0 (219.8)
+     - 0.0006 (0.0010)
+     - 0.0020 (0.0034)
+     -
+   * - isolated, ff_hot (2, 40)
+     - -14.91 (-15.04)
+     - 65.2 (64.8)
+     - 186.8 (196.4)
+     - 8.76 (9.53)
+     - 24.2 (26.4)
+     -
+   * - auxiliary, ss_cold (2, 40)
+     - -14.18 (-14.17)
+     - 97.8 (92.6)
+     - 241.0 (252.4)
+     - 0.0000 (0.0000)
+     - 0.0012 (0.0022)
+     -
+   * - auxiliary, tt (2, 40)
+     - -14.76 (-14.79)
+     - 75.5 (74.5)
+     - 227.4 (241.4)
+     - 0.0033 (0.0044)
+     - 0.47 (0.65)
+     -
+   * - auxiliary, ff_hot (2, 40)
+     - -14.62 (-14.79)
+     - 67.2 (66.7)
+     - 209.5 (224.6)
+     - 0.100 (0.105)
+     - 14.9 (16.7)
+     -
+   * - pfet, ss_cold (2, 80)
+     - -14.73 (-14.72)
+     - 83.2 (81.1)
+     - 244.1 (249.4)
+     - 0.0001 (0.0000)
+     - 0.0001 (-0.0001)
+     -
+   * - pfet, ff_hot (2, 80)
+     - -17.06 (-17.13)
+     - 44.6 (44.9)
+     - 230.5 (242.5)
+     - 0.0002 (0.0002)
+     - -0.006 (-0.013)
+     -
+   * - compensated, ss_cold (2, 40)
+     - -14.47 (-14.42)
+     - 122.8 (123.4)
+     - 396.4 (401.4)
+     - 0.0006 (0.0009)
+     - 0.0012 (0.0018)
+     -
+   * - compensated, ff_hot (2, 40)
+     - -12.33 (-12.50)
+     - none (none)
+     - 316.5 (324.3)
+     -
+     -
+     - no start-up with the held network
+
+* The decisions stand. The body and device table keeps its order (pfet,
+  isolated, substrate), the compensated stage still fails start-up at ff_hot,
+  and the top stage's share at ff_hot without the auxiliary stage, 8.76 %,
+  stays above 5 %, so the auxiliary stage stays and no change to the layout
+  follows from this run.
+* Each tub's capacitance now follows its bias. At the reverse bias of the
+  sensitivity point a tub holds less than at 0 V, so the capacitance at the RF
+  pin falls by 5 fF to 15 fF. Early in start-up the first stage's tubs are
+  forward biased and hold more (finding T2), and start-up at ss_cold takes
+  3.0 us (plain) and 5.2 us (auxiliary) longer.
+* The junction shares fall by 5 % to 11 % of their value at ff_hot. The fitted
+  law carried each perimeter as extra area at the capacitance's ratio, which
+  overstated the current (`The tub junction`_).
+* The pfet's rows at 4 and 5 stages moved by up to 1.07 dB (5 stages of W 10 um,
+  -14.04 against -15.11 dBm own network), and these moves are not the
+  junction's. A run held at 0.674 V for 8 us on that point, with and without
+  the pfet's well junctions, delivers 2.687 uA after 4 us either way, but with
+  the junctions 2.05 uA after 1 us against 2.69 uA. The operating point that
+  starts each run puts the stage nodes at 0.2, 0.4, 0.6 and 0.8 V without the
+  junctions and at 0.002 to 0.18 V with them, because ngspice adds its gmin
+  across every diode, and the staircase's steps of 0.69 us do not let five
+  stages settle from there. Both runs were made once outside the repository.
+  The 2-stage points that the decisions rest on moved by at most 0.17 dB.
 
 Layout budget
 -------------

@@ -88,18 +88,19 @@ def card_text(kit=None):
         raise TubError(f"cannot read the pw2dn card: {error}") from None
 
 
-def card(text):
-    """The model parameters of the pw2dn card, name to value as written, from the models' text."""
-    start = re.search(rf"^\.subckt\s+{CARD}\s", text, re.MULTILINE)
+def card(text, name=CARD):
+    """The model parameters of a junction card, pw2dn unless name gives another, name to value as
+    written, from the models' text. The card must write its series resistance as pw2dn does."""
+    start = re.search(rf"^\.subckt\s+{name}\s", text, re.MULTILINE)
     if start is None:
-        raise TubError(f"the kit's diode models hold no subcircuit {CARD}")
-    end = re.search(rf"^\.ends\s+{CARD}\s*$", text[start.end():], re.MULTILINE)
+        raise TubError(f"the kit's diode models hold no subcircuit {name}")
+    end = re.search(rf"^\.ends\s+{name}\s*$", text[start.end():], re.MULTILINE)
     if end is None:
-        raise TubError(f"the subcircuit {CARD} has no .ends")
+        raise TubError(f"the subcircuit {name} has no .ends")
     body = text[start.end():start.end() + end.start()]
     model = re.search(r"^\.model\s+(\S+)\s+d\b", body, re.MULTILINE)
     if model is None:
-        raise TubError(f"the subcircuit {CARD} holds no diode model")
+        raise TubError(f"the subcircuit {name} holds no diode model")
     parameters = {}
     for line in body[model.end():].splitlines():
         line = line.strip()
@@ -109,19 +110,20 @@ def card(text):
         if found is None:
             break
         parameters[found.group(1).lower()] = found.group(2)
+    short = name.rsplit("_", 1)[-1]
     if parameters.get("rs") != CARD_RS:
-        raise TubError(f"the pw2dn card's series resistance is {parameters.get('rs')!r}, not {CARD_RS}, "
+        raise TubError(f"the {short} card's series resistance is {parameters.get('rs')!r}, not {CARD_RS}, "
                        "so the mend of 900 ohm um2 no longer applies")
     missing = [key for key in LAW_KEYS if key not in parameters]
     if missing:
-        raise TubError(f"the pw2dn card has no {', '.join(missing)}")
+        raise TubError(f"the {short} card has no {', '.join(missing)}")
     return parameters
 
 
-def forward_model(parameters):
+def forward_model(parameters, model=FORWARD_MODEL):
     """The card as a diode model with no capacitance and its series resistance in ohm um2."""
     mended = dict(parameters, cj="0", cjsw="0", rs=MENDED_RS)
-    return "\n".join([f".model {FORWARD_MODEL} d"] + [f"+ {key} = {value}" for key, value in mended.items()])
+    return "\n".join([f".model {model} d"] + [f"+ {key} = {value}" for key, value in mended.items()])
 
 
 def law(parameters, voltage="v(pwell, deep)"):
@@ -147,21 +149,34 @@ def subcircuit(parameters):
 
     The junction current passes through VJUNCTION, and as much again leaves deep for ground.
     """
-    return "\n".join([
-        f"* deep n-well tub from the kit's {CARD} card, added by measure.tubs",
-        f".subckt {SUBCIRCUIT} pwell deep area=1 perim=1 overlap=0",
-        f"Djunction pwell sense {FORWARD_MODEL} area={{area}} pj={{perim}}",
-        "Vjunction sense deep 0",
-        "* the vertical pnp: the junction current leaves the deep n-well for the substrate",
-        "Fsubstrate deep 0 vjunction 1",
-        "Ecopy copy 0 pwell deep 1",
-        f"Cunit copy rate {UNIT_F:g}",
-        "Vrate rate 0 0",
-        f"Bcapacitance pwell deep i = i(vrate) / {UNIT_F:g} * ({law(parameters)} - overlap)",
-        forward_model(parameters),
-        f".ends {SUBCIRCUIT}",
-        "",
-    ])
+    return junction(parameters, SUBCIRCUIT, FORWARD_MODEL, f"deep n-well tub from the kit's {CARD} card",
+                    ("pwell", "deep"), substrate=True)
+
+
+def junction(parameters, name, model, what, ports=("anode", "cathode"), substrate=False):
+    """A junction of a card's parameters from ports[0] to ports[1], carried as a tub is.
+
+    The mended card gives the current through VJUNCTION and a capacitor follows the card's law on
+    area in um2 and perim in um, less overlap in F. With substrate, as much current again leaves
+    the second port for ground, as through a tub's vertical pnp.
+    """
+    anode, cathode = ports
+    lines = [f"* {what}, added by measure.tubs",
+             f".subckt {name} {anode} {cathode} area=1 perim=1 overlap=0",
+             f"Djunction {anode} sense {model} area={{area}} pj={{perim}}",
+             f"Vjunction sense {cathode} 0"]
+    if substrate:
+        lines += ["* the vertical pnp: the junction current leaves the deep n-well for the substrate",
+                  f"Fsubstrate {cathode} 0 vjunction 1"]
+    lines += [f"Ecopy copy 0 {anode} {cathode} 1",
+              f"Cunit copy rate {UNIT_F:g}",
+              "Vrate rate 0 0",
+              f"Bcapacitance {anode} {cathode} i = i(vrate) / {UNIT_F:g} * "
+              f"({law(parameters, f'v({anode}, {cathode})')} - overlap)",
+              forward_model(parameters, model),
+              f".ends {name}",
+              ""]
+    return "\n".join(lines)
 
 
 def magic_overlap(kit=None):

@@ -63,9 +63,8 @@ def budget_job(job):
     if place == "rf" and extra:
         bench["extra"] = [f"Cextra rf 0 {extra:g}f"]
     if place == "pump" and extra:
-        ratios = netlists.perimeter_ratios()
         units = sweep.units_of(width, length)
-        text = netlists.typed(stages, width, length, units, ratios, kind, extra_pump_ff=extra)
+        text = netlists.typed(stages, width, length, units, kind, extra_pump_ff=extra)
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "rectifier.spice"
         path.write_text(text)

@@ -110,8 +110,7 @@ def ripple(job):
     corner, stages, width, length, design, units, kind = job
     folder = point.BUILD / "chosen" / f"{kind}_n{stages}_w{width:g}_l{length:g}" / f"{corner}_co{units}"
     folder.mkdir(parents=True, exist_ok=True)
-    text = netlists.typed(stages, width, length, sweep.units_of(width, length), netlists.perimeter_ratios(),
-                          kind, output_units=units)
+    text = netlists.typed(stages, width, length, sweep.units_of(width, length), kind, output_units=units)
     (folder / "rectifier.spice").write_text(text)
     cell = text.split(".subckt ", 1)[1].split()[0]
     found = {"corner": corner, "output_units": units}

@@ -10,7 +10,7 @@ import re
 import sys
 
 from gwarn import dickson, draw, mim, mos
-from measure import corners, junction, runs
+from measure import corners, runs, tubs
 
 FOLDER = pathlib.Path(__file__).resolve().parent / "netlists"
 STAGES = (2, 3, 4, 5, 6, 7)
@@ -41,6 +41,10 @@ AUX_UNITS = 2
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+# the deep n-well's junction to the substrate and a pfet's n-well junction to the substrate, each
+# carried by the tubs' method of measure.tubs from its card, as the tub itself is
+DEEP = "study_deep"
+WELL = "study_well"
 SIZING_CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZING_BIASES = (-0.4, -0.2, 0.0, 0.2, 0.4)
 AC_FREQUENCY = 1e6
@@ -90,9 +94,11 @@ def device(label, anode, cathode, width, length, kind="isolated", gate=None, bod
 
 def probes(stages, kind="isolated", top=True):
     """ngspice currents whose sum is the junction current from the chain to ground, of the top stage or of all."""
-    sense = {"isolated": "i(v.xrect.xj{}.vsense)", "compensated": "i(v.xrect.xj{}.vsense)",
-             "auxiliary": "i(v.xrect.xj{}.vsense)",
-             "substrate": "i(v.xrect.vb{})", "pfet": "i(v.xrect.xw{}.vsense)"}[kind]
+    # a tub's current runs from its p-well to its deep n-well and leaves for ground; a pfet's
+    # n-well junction runs from the substrate into the well, so its loss is the current's negative
+    sense = {"isolated": "i(v.xrect.xj{}.vjunction)", "compensated": "i(v.xrect.xj{}.vjunction)",
+             "auxiliary": "i(v.xrect.xj{}.vjunction)",
+             "substrate": "i(v.xrect.vb{})", "pfet": "-i(v.xrect.xw{}.vjunction)"}[kind]
     first = stages if top else 1
     found = [sense.format(f"{part}{k}") for k in range(first, stages + 1) for part in ("a", "b")]
     if kind == "auxiliary":
@@ -103,6 +109,23 @@ def probes(stages, kind="isolated", top=True):
 def junctions(stages, kind="isolated"):
     """The junction current to ground as the benches measure it, of the top stage and of all stages."""
     return " + ".join(probes(stages, kind)), " + ".join(probes(stages, kind, top=False))
+
+
+def junction_subcircuits(kit=None):
+    """The tub, the deep n-well's junction and the pfet's n-well junction from the kit's cards.
+
+    Each is the benches' tub method of measure.tubs: the card with its series resistance mended to
+    900 ohm um2 and no capacitance for the current, and a capacitor that follows the card's area and
+    sidewall law with bias. A study netlist has no Magic overlap to leave out.
+    """
+    text = tubs.card_text(kit)
+    return "\n".join([
+        tubs.subcircuit(tubs.card(text)),
+        tubs.junction(tubs.card(text, PS2DN), DEEP, f"{DEEP}_forward",
+                      f"deep n-well to substrate from the kit's {PS2DN} card"),
+        tubs.junction(tubs.card(text, PD2NW), WELL, f"{WELL}_forward",
+                      f"n-well to substrate from the kit's {PD2NW} card"),
+    ])
 
 
 def magic_coefficients():
@@ -208,21 +231,42 @@ def node_capacitance(width, length, ratios, kind="isolated"):
     return largest, unit
 
 
-def nwell_area(width, length, ratios):
-    """Area in um2 that carries the n-well junction of one pfet diode in its ring, perimeter included."""
+def nwell(width, length):
+    """Area in um2 and perimeter in um of the n-well of one pfet diode in its ring."""
     layout = draw.new_layout()
     canvas, _ = mos.draw_device(layout, PFET.removeprefix("sky130_fd_pr__"), width, length, fingers(width),
                                 labels=False)
-    area, perimeter = draw.area_perimeter(draw.merged(canvas.cell, "nwell"), layout.dbu)
+    return draw.area_perimeter(draw.merged(canvas.cell, "nwell"), layout.dbu)
+
+
+def nwell_area(width, length, ratios):
+    """Area in um2 that carries the n-well junction of one pfet diode in its ring, perimeter
+    included, for the sizing of the pump node."""
+    area, perimeter = nwell(width, length)
     return area + perimeter * ratios["nw"]
 
 
 def equivalent_areas(width, length, ratios):
-    """Areas in um2 that carry the p-well and deep n-well junctions of one diode, perimeter included."""
+    """Areas in um2 that carry the p-well and deep n-well junctions of one diode, perimeter
+    included, for the sizing of the pump node."""
     count = fingers(width)
     area, perimeter = dickson.tub(width, length, count)
     deep_area, deep_perimeter = dickson.deep_nwell(width, length, count)
     return area + perimeter * ratios["pw"], deep_area + deep_perimeter * ratios["ps"]
+
+
+def wells(width, length):
+    """Area and perimeter of the p-well of one diode's tub and of its deep n-well, in um2 and um."""
+    count = fingers(width)
+    return dickson.tub(width, length, count), dickson.deep_nwell(width, length, count)
+
+
+def tub_lines(label, anode, tie, width, length):
+    """One diode's tub from its p-well on the anode to its deep n-well on tie, and that deep
+    n-well's junction to the substrate on GND, both by the tubs' method."""
+    (area, perimeter), (deep_area, deep_perimeter) = wells(width, length)
+    return [f"XJ{label} {anode} {tie} {tubs.SUBCIRCUIT} area={area:.6g} perim={perimeter:.6g}",
+            f"XD{label} GND {tie} {DEEP} area={deep_area:.6g} perim={deep_perimeter:.6g}"]
 
 
 def pump_units(node_ff, unit_ff):
@@ -233,14 +277,15 @@ def pump_units(node_ff, unit_ff):
     return units
 
 
-def typed(stages, width, length, units, ratios, kind="isolated", extra_pump_ff=0.0, output_units=0):
+def typed(stages, width, length, units, kind="isolated", extra_pump_ff=0.0, output_units=0):
     """The rectifier's subcircuit with ports RF OUT GND.
 
-    Each tub's junction sees its p-well against the deep n-well on OUT, and its current is drawn
-    from the p-well to ground, so none of it counts as delivered. The tub subcircuit comes from
-    study.junction at the corner of the run. The other kinds of diode: an nfet whose body is
-    the substrate, through a sense source to ground; a pfet whose n-well junction to the
-    substrate is the study's well subcircuit; and the compensated stage of FRACTION. For the
+    Each tub's junction sees its p-well against the deep n-well on OUT, and as much current as
+    it passes leaves the deep n-well for ground, so none of it counts as delivered. The tub, the
+    deep n-well's junction and the pfet's well are the subcircuits of junction_subcircuits,
+    which the run's header holds. The other kinds of diode: an nfet whose body is the substrate,
+    through a sense source to ground; a pfet whose n-well junction to the substrate is the
+    study's well subcircuit; and the compensated stage of FRACTION. For the
     layout budget, extra_pump_ff adds that capacitance from every pump node to ground, and
     output_units adds an output array of that many units on OUT; either names the cell apart.
     """
@@ -258,10 +303,8 @@ def typed(stages, width, length, units, ratios, kind="isolated", extra_pump_ff=0
              f"* {stages} stages of {what} W {width:g} um L {length:g} um in {fingers(width)} "
              f"fingers; pump and storage arrays of {units} units of {UNIT:g} um by {UNIT:g} um",
              f".subckt {cell} RF OUT GND"]
-    if kind in ("isolated", "compensated", "auxiliary"):
-        well, deep = equivalent_areas(width, length, ratios)
     if kind == "pfet":
-        nwell = nwell_area(width, length, ratios)
+        well_area, well_perimeter = nwell(width, length)
     anode = "GND"
     for k in range(1, stages + 1):
         pump, cathode = f"P{k}", "OUT" if k == stages else f"O{k}"
@@ -273,13 +316,12 @@ def typed(stages, width, length, units, ratios, kind="isolated", extra_pump_ff=0
                 lines += [device(label, a, c, width, length, body=f"S{label}"), f"VB{label} S{label} GND 0"]
             elif kind == "pfet":
                 lines += [device(label, a, c, width, length, kind),
-                          f"XW{label} {c} GND {junction.WELL} area={nwell:.6g}"]
+                          f"XW{label} GND {c} {WELL} area={well_area:.6g} perim={well_perimeter:.6g}"]
             else:
                 lines += compensated(label, a, c, width, length, units, k, stages)
             if kind in ("isolated", "compensated", "auxiliary"):
                 tie = "AUX" if kind == "auxiliary" and label == f"B{stages}" else "OUT"
-                lines += [f"XJ{label} {a} {tie} GND {junction.NAME} area={well:.6g}",
-                          f"XD{label} GND {tie} {PS2DN} area={deep:.6g} perim=0"]
+                lines += tub_lines(label, a, tie, width, length)
         lines += [f"XCP{k}_{u} RF {pump} {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, units + 1)]
         lines.append(f"CBP{k} {pump} GND {bottom:.6g}f")
         if extra_pump_ff:
@@ -287,7 +329,7 @@ def typed(stages, width, length, units, ratios, kind="isolated", extra_pump_ff=0
         lines += [f"XCS{k}_{u} {cathode} GND {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, units + 1)]
         anode = cathode
     if kind == "auxiliary":
-        lines += auxiliary(length, ratios)
+        lines += auxiliary(length)
     if output_units:
         lines.append("* output array")
         lines += [f"XCO_{u} OUT GND {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, output_units + 1)]
@@ -295,15 +337,12 @@ def typed(stages, width, length, units, ratios, kind="isolated", extra_pump_ff=0
     return "\n".join(lines)
 
 
-def auxiliary(length, ratios):
+def auxiliary(length):
     """A small stage from OUT to AUX, pumped from RF, whose deep n-wells sit on AUX."""
-    well, deep = equivalent_areas(AUX_WIDTH, length, ratios)
     bottom = bottom_plate_ff(AUX_UNITS)
     lines = [f"* auxiliary stage: nfet_01v8_lvt W {AUX_WIDTH:g} um, {AUX_UNITS} units each array"]
     for label, (a, c) in (("AX", ("OUT", "PX")), ("BX", ("PX", "AUX"))):
-        lines += [device(label, a, c, AUX_WIDTH, length),
-                  f"XJ{label} {a} AUX GND {junction.NAME} area={well:.6g}",
-                  f"XD{label} GND AUX {PS2DN} area={deep:.6g} perim=0"]
+        lines += [device(label, a, c, AUX_WIDTH, length), *tub_lines(label, a, "AUX", AUX_WIDTH, length)]
     lines += [f"XCPX_{u} RF PX {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, AUX_UNITS + 1)]
     lines.append(f"CBPX PX GND {bottom:.6g}f")
     lines += [f"XCSX_{u} AUX GND {MIM} W={UNIT:g} L={UNIT:g}" for u in range(1, AUX_UNITS + 1)]
@@ -375,7 +414,7 @@ def write(folder=FOLDER, kinds=KINDS):
             # the auxiliary stage changes no pump node, so the isolated sizing stands
             for stages, width, length in variant_points(kind):
                 units = sizing(width, length, kind, folder)["units"]
-                text = typed(stages, width, length, units, ratios, kind)
+                text = typed(stages, width, length, units, kind)
                 (folder / f"{name(stages, width, length, kind)}.spice").write_text(text)
             continue
         sizes = {}
@@ -389,7 +428,7 @@ def write(folder=FOLDER, kinds=KINDS):
                     "node_ff": f"{node_ff:.2f}", "bottom_plate_ff": f"{bottom:.2f}",
                     "unit_ff": f"{unit_ff:.2f}", "units": units,
                     "pump_ratio": f"{units * unit_ff / (node_ff + bottom):.2f}"}
-            text = typed(stages, width, length, sizes[(width, length)]["units"], ratios, kind)
+            text = typed(stages, width, length, sizes[(width, length)]["units"], kind)
             (folder / f"{name(stages, width, length, kind)}.spice").write_text(text)
         with open(sizes_path(kind, folder), "w", newline="") as handle:
             what = "" if kind == "isolated" else f" of the {kind} diode"

@@ -9,7 +9,7 @@ import math
 import pathlib
 import sys
 
-from measure import charging, corners, junction, methods, runs, sensitivity
+from measure import charging, corners, methods, runs, sensitivity
 from study import netlists
 
 BUILD = pathlib.Path(__file__).resolve().parent.parent / "build" / "study"
@@ -52,14 +52,12 @@ def setup(corner, stages, width, length, folder, kind="isolated", netlist=None):
     """The point's netlist, its cell and its corner header, as the bench methods take them.
 
     netlist, a (path, cell) pair, stands in for the study's typed netlist of the point. The
-    header, the kit's models at the corner with the study's tub and well subcircuits, is written
+    header, the kit's models at the corner with the study's junction subcircuits, is written
     into folder.
     """
     path, cell = netlist or (netlists.netlist_path(stages, width, length, kind),
                              netlists.name(stages, width, length, kind))
-    tubs = (junction.subcircuit(junction.measure(corner)) + "\n"
-            + junction.well_subcircuit(junction.measure(corner, junction.WELL_MODEL)))
-    return path, cell, corners.header_file(corner, folder, tubs)
+    return path, cell, corners.header_file(corner, folder, netlists.junction_subcircuits())
 
 
 def evaluate(corner, stages, width, length, folder=None, network=None, kind="isolated", extra=(), netlist=None):

@@ -60,20 +60,21 @@ def test_study_values_of_the_chosen_design(extraction):
     assert name == "rect_aux_n2_w40_l0p3"
     assert sorted(nodes) == ["p1", "p2", "px"]
     assert nodes["p1"]["plate_ff"] == pytest.approx(22.9516)
-    assert nodes["p2"] == {"plate_ff": pytest.approx(22.9516), "tub_um2": pytest.approx(90.6077), "deep": "aux"}
+    assert nodes["p2"] == {"plate_ff": pytest.approx(22.9516), "tub_um2": pytest.approx(60.2154),
+                           "tub_um": pytest.approx(31.05), "deep": "aux"}
     assert nodes["px"]["deep"] == "aux" and nodes["p1"]["deep"] == "out"
 
 
 def test_page_sets_each_figure_in_its_column(extraction):
     found = {("GND", "RF"): 16.4, ("RF", "p1"): 113.5, ("GND", "p1"): 32.5, ("OUT", "p1"): 11.9,
              ("o1", "p1"): 9.5, ("RF", "o1"): 0.9}
-    study = ("rect_x", {"p1": {"plate_ff": 22.95, "tub_um2": 100.0, "deep": "out"}})
+    study = ("rect_x", {"p1": {"plate_ff": 22.95, "tub_um2": 100.0, "tub_um": 30.0, "deep": "out"}})
     sizes = {"lines": 1, "devices": 2, "resistors": 3, "capacitors": 4, "nodes": 5}
     text = extraction.page(found, sizes, sizes, [(1.0, 10), (2.0, 20)], study,
-                           {"rf_amplitude_v": 0.98}, 1e-16)
+                           {"rf_amplitude_v": 0.98}, (1e-16, 2e-16))
     rows = text.split("   * - ")
     rf = next(row for row in rows if row.startswith("RF\n"))
     p1 = next(row for row in rows if row.startswith("p1\n")).split("\n\n")[0]
     assert rf.split("\n     - ")[1:6] == ["16.4", "0.0", "0.0", "pump nodes: 113.5", "0.9"]
-    # 100 um2 at 0.1 fF/um2 is 10 fF of tub
-    assert p1.split("\n     - ")[1:8] == ["32.5", "11.9", "0.0", "113.5", "9.5", "22.9", "10.0 (to OUT)"]
+    # 100 um2 at 0.1 fF/um2 and 30 um at 0.2 fF/um are 16 fF of tub; area and perimeter swapped give 23 fF
+    assert p1.split("\n     - ")[1:8] == ["32.5", "11.9", "0.0", "113.5", "9.5", "22.9", "16.0 (to OUT)"]

@@ -139,6 +139,18 @@ def test_card_without_its_lines_fails(old, new, words):
         tubs.card(edited)
 
 
+def test_another_card_is_read_by_its_name_and_checked_alike():
+    name = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+    assert tubs.card(CARD, name)["mj"] == "0.49"
+    start = CARD.index(f".subckt  {name} a c")
+    edited = CARD[:start] + CARD[start:].replace("+ rs = {900*1e-12}", "+ rs = {900*1e-6}", 1)
+    with pytest.raises(tubs.TubError, match="ps2dn card's series resistance"):
+        tubs.card(edited, name)
+    assert tubs.card(edited)["mj"] == PARAMETERS["mj"]
+    with pytest.raises(tubs.TubError, match="no subcircuit"):
+        tubs.card(CARD, "sky130_fd_pr__model__parasitic__diode_nokit")
+
+
 def test_mended_card_changes_only_capacitance_and_resistance():
     model = tubs.forward_model(PARAMETERS)
     assert "+ rs = 900\n" in model and "+ cj = 0\n" in model and "+ cjsw = 0\n" in model

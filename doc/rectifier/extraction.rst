@@ -1,7 +1,7 @@
 .. written by python benches/extraction.py (make rectifier-sheet) from the built rectifier;
    edit the script, not this file
 
-Capacitance in fF from Magic's extraction (``signoff extract``, wiring as capacitors only), beside the study's netlist rect_aux_n2_w40_l0p3 for the same design. The study's tub is its pw2dn junction at zero bias, 0.3824 fF/um2 at tt from the study's junction run, on the tub's area. The study's netlist holds no capacitance at RF besides the MIM devices.
+Capacitance in fF from Magic's extraction (``signoff extract``, wiring as capacitors only), beside the study's netlist rect_aux_n2_w40_l0p3 for the same design. The study's tub is the pw2dn card's capacitance at zero bias, 0.3824 fF/um2 and 0.3743 fF/um at tt from a small-signal run of the tub of measure.tubs, on the tub's area and perimeter. The study's netlist holds no capacitance at RF besides the MIM devices.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ Size of the extracted netlist, and one ngspice transient of 200 cycles at 868 MH
      - 0
      - 25
      - 8
-     - 1.8
+     - 1.7
      - 8008
    * - R and C
      - 1718
@@ -74,5 +74,5 @@ Size of the extracted netlist, and one ngspice transient of 200 cycles at 868 MH
      - 1547
      - 95
      - 276
-     - 6.8
+     - 6.5
      - 8008

@@ -72,6 +72,16 @@ compared in the same way:
        at ff_hot, where the network is furthest from its own match.
      - Method -15.036 dBm, bench -14.997 dBm, 0.039 dB apart against the
        0.5 dB limit (study/results/crosscheck_held.txt).
+   * - Top-stage junction current with the mended card
+     - Hand, from a run of the first start-up step of 2 stages at W 40 um,
+       L 0.3 um at ss_cold (the variants run with the mended card) with the
+       top pump node measured: it swings 0.5534 V about its mean and peaks
+       0.5438 V above OUT. The card's diode law, with its js, jsw, n, xti and
+       eg at -40 C on the tub's 60.22 um2 and 31.05 um, gives 0.162 nA at the
+       crest, and a sinusoid's average of it is sqrt(a / (2 pi x 0.5534 V)) =
+       0.0790 of that, with a = 21.68 mV.
+     - 12.8 pA against 12.46 pA measured. The run's own crest current is
+       0.141 nA.
    * - pin_fixed_dbm with capacitance at the RF pin
      - Recomputed with ``required_power``: the auxiliary ss_cold row of 2 stages
        at W 40 um, L 0.3 um (0.7878 V, 48.01 kohm, 252.4 fF) with

@@ -1022,21 +1022,21 @@
      - ss_cold
      - 2, 40, 0.3
      - -15.75
-     - -14.19
-     - 89.4
-     - 0.000
+     - -14.20
+     - 92.4
+     - -0.000
      - 0.00
      - 0.00
      - 
    * - isolated
      - ff_hot
      - 2, 40, 0.3
-     - -16.95
-     - -15.04
-     - 64.8
-     - 0.370
-     - 26.35
-     - 9.53
+     - -16.96
+     - -14.91
+     - 65.2
+     - 0.352
+     - 24.17
+     - 8.76
      - 
    * - substrate
      - ss_cold
@@ -1061,72 +1061,72 @@
    * - pfet
      - ss_cold
      - 2, 80, 0.35
-     - -16.19
-     - -14.72
-     - 81.1
-     - -0.000
-     - -0.00
+     - -16.21
+     - -14.73
+     - 83.2
+     - 0.000
+     - 0.00
      - 0.00
      - 
    * - pfet
      - ff_hot
      - 2, 80, 0.35
      - -16.98
-     - -17.13
-     - 44.9
-     - -0.001
+     - -17.06
+     - 44.6
+     - -0.000
      - -0.01
      - 0.00
      - 
    * - compensated
      - ss_cold
      - 2, 40, 0.3
-     - -14.55
-     - -14.42
-     - 123.4
-     - 0.000
+     - -14.60
+     - -14.47
+     - 122.8
+     - -0.000
      - 0.00
      - 0.00
      - 
    * - compensated
      - ff_hot
      - 2, 40, 0.3
-     - -16.78
-     - -12.50
+     - -16.88
+     - -12.33
      - 
-     - 0.368
+     - 0.347
      - 
      - 
-     - start-up with the one network: the net charging current is -2.92e-07 A at 0.8 V
+     - start-up with the one network: the net charging current is -7.64e-07 A at 0.8 V
    * - auxiliary
      - ss_cold
      - 2, 40, 0.3
-     - -15.51
-     - -14.17
-     - 92.6
-     - 0.000
+     - -15.71
+     - -14.18
+     - 97.8
+     - -0.000
      - 0.00
-     - 0.00
+     - -0.00
      - 
    * - auxiliary
      - tt
      - 2, 40, 0.3
-     - -16.31
-     - -14.79
-     - 74.5
+     - -16.34
+     - -14.76
+     - 75.5
      - 0.000
-     - 0.65
+     - 0.46
      - 0.00
      - 
    * - auxiliary
      - ff_hot
      - 2, 40, 0.3
-     - -16.91
-     - -14.79
-     - 66.7
-     - 0.013
-     - 16.74
-     - 0.11
+     - -16.93
+     - -14.62
+     - 67.2
+     - 0.012
+     - 14.87
+     - 0.10
      - 
 
 .. list-table:: The substrate-body nfet and the pfet over stages and widths, ss_cold
@@ -1254,115 +1254,115 @@
    * - pfet
      - ss_cold
      - 2, 10, 0.35
-     - -15.51
-     - -14.42
-     - 111.9
+     - -15.52
+     - -14.43
+     - 113.3
      - 
    * - pfet
      - ss_cold
      - 3, 10, 0.35
-     - -15.58
-     - -14.52
-     - 146.1
+     - -15.59
+     - -14.53
+     - 148.4
      - 
    * - pfet
      - ss_cold
      - 4, 10, 0.35
-     - -15.39
-     - -14.45
-     - 188.3
+     - -15.33
+     - -14.41
+     - 192.1
      - 
    * - pfet
      - ss_cold
      - 5, 10, 0.35
-     - -15.11
-     - -14.28
-     - 245.2
+     - -14.04
+     - -13.58
+     - 251.7
      - 
    * - pfet
      - ss_cold
      - 2, 20, 0.35
      - -15.81
      - -14.54
-     - 97.8
+     - 99.0
      - 
    * - pfet
      - ss_cold
      - 3, 20, 0.35
      - -15.89
-     - -14.66
-     - 127.7
+     - -14.67
+     - 129.9
      - 
    * - pfet
      - ss_cold
      - 4, 20, 0.35
-     - -15.70
-     - -14.60
-     - 162.5
+     - -15.68
+     - -14.59
+     - 166.2
      - 
    * - pfet
      - ss_cold
      - 5, 20, 0.35
-     - -15.44
-     - -14.48
-     - 207.3
+     - -14.73
+     - -14.04
+     - 213.0
      - 
    * - pfet
      - ss_cold
      - 2, 40, 0.35
-     - -16.07
-     - -14.66
-     - 87.3
+     - -16.08
+     - -14.65
+     - 88.9
      - 
    * - pfet
      - ss_cold
      - 3, 40, 0.35
-     - -16.15
-     - -14.80
-     - 114.7
+     - -16.16
+     - -14.81
+     - 117.1
      - 
    * - pfet
      - ss_cold
      - 4, 40, 0.35
-     - -15.80
-     - -14.77
-     - 148.0
+     - -15.19
+     - -14.31
+     - 152.1
      - 
    * - pfet
      - ss_cold
      - 5, 40, 0.35
-     - -15.07
-     - -14.60
-     - 195.5
+     - -14.75
+     - -14.30
+     - 202.3
      - 
    * - pfet
      - ss_cold
      - 2, 80, 0.35
-     - -16.19
-     - -14.72
-     - 81.1
+     - -16.21
+     - -14.73
+     - 83.2
      - 
    * - pfet
      - ss_cold
      - 3, 80, 0.35
-     - -15.23
-     - -14.86
-     - 107.8
+     - -15.09
+     - -14.72
+     - 111.1
      - 
    * - pfet
      - ss_cold
      - 4, 80, 0.35
-     - -14.45
-     - -14.34
+     - -14.11
+     - -14.04
      - 
-     - start-up: the start-up time moved from 181.3 us to 172.2 us between the last two windows
+     - start-up: the start-up time moved from 186.3 us to 176.7 us between the last two windows
    * - pfet
      - ss_cold
      - 5, 80, 0.35
-     - -13.77
-     - -13.70
+     - -12.38
+     - -12.37
      - 
-     - start-up: the start-up time moved from 462.1 us to 384.1 us between the last two windows
+     - start-up: the start-up time moved from 473.9 us to 397.0 us between the last two windows
 
 .. list-table:: Reverse current of one diode, W 40 um, L 0.3 um, plain and compensated
    :header-rows: 1

@@ -3,11 +3,11 @@
 .subckt rect_aux_n2_w40_l0p3 RF OUT GND
 * stage 1
 XA1 GND GND P1 GND sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJA1 GND OUT GND study_tub area=90.6077
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJA1 GND OUT gwarn_tub area=60.2154 perim=31.05
+XDA1 GND OUT study_deep area=99.2104 perim=39.85
 XB1 P1 P1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJB1 P1 OUT GND study_tub area=90.6077
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJB1 P1 OUT gwarn_tub area=60.2154 perim=31.05
+XDB1 GND OUT study_deep area=99.2104 perim=39.85
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -23,11 +23,11 @@ XCS1_5 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_6 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 O1 O1 P2 O1 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJA2 O1 OUT GND study_tub area=90.6077
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJA2 O1 OUT gwarn_tub area=60.2154 perim=31.05
+XDA2 GND OUT study_deep area=99.2104 perim=39.85
 XB2 P2 P2 OUT P2 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJB2 P2 AUX GND study_tub area=90.6077
-XDB2 GND AUX sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJB2 P2 AUX gwarn_tub area=60.2154 perim=31.05
+XDB2 GND AUX study_deep area=99.2104 perim=39.85
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -43,11 +43,11 @@ XCS2_5 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_6 OUT GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * auxiliary stage: nfet_01v8_lvt W 5 um, 2 units each array
 XAX OUT OUT PX OUT sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJAX OUT AUX GND study_tub area=49.6272
-XDAX GND AUX sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJAX OUT AUX gwarn_tub area=27.3199 perim=22.79
+XDAX GND AUX study_deep area=57.2289 perim=31.59
 XBX PX PX AUX PX sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJBX PX AUX GND study_tub area=49.6272
-XDBX GND AUX sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJBX PX AUX gwarn_tub area=27.3199 perim=22.79
+XDBX GND AUX study_deep area=57.2289 perim=31.59
 XCPX_1 RF PX sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCPX_2 RF PX sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBPX PX GND 10.0654f

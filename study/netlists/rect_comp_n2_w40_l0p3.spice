@@ -12,8 +12,8 @@ XCGA1_4 GND GA1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA1_5 GND GA1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA1_6 GND GA1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGA1 GA1 GND 22.9516f
-XJA1 GND OUT GND study_tub area=90.6077
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJA1 GND OUT gwarn_tub area=60.2154 perim=31.05
+XDA1 GND OUT study_deep area=99.2104 perim=39.85
 XB1 P1 GB1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
 XRB1a P1 GB1 GND sky130_fd_pr__res_xhigh_po_0p35 l=2700
 XRB1b GB1 P2 GND sky130_fd_pr__res_xhigh_po_0p35 l=2700
@@ -24,8 +24,8 @@ XCGB1_4 P1 GB1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGB1_5 P1 GB1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGB1_6 P1 GB1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGB1 GB1 GND 22.9516f
-XJB1 P1 OUT GND study_tub area=90.6077
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJB1 P1 OUT gwarn_tub area=60.2154 perim=31.05
+XDB1 GND OUT study_deep area=99.2104 perim=39.85
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -50,11 +50,11 @@ XCGA2_4 O1 GA2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA2_5 O1 GA2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA2_6 O1 GA2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGA2 GA2 GND 22.9516f
-XJA2 O1 OUT GND study_tub area=90.6077
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJA2 O1 OUT gwarn_tub area=60.2154 perim=31.05
+XDA2 GND OUT study_deep area=99.2104 perim=39.85
 XB2 P2 P2 OUT P2 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJB2 P2 OUT GND study_tub area=90.6077
-XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=519.501 perim=0
+XJB2 P2 OUT gwarn_tub area=60.2154 perim=31.05
+XDB2 GND OUT study_deep area=99.2104 perim=39.85
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

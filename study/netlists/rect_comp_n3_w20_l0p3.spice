@@ -10,8 +10,8 @@ XCGA1_2 GND GA1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA1_3 GND GA1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA1_4 GND GA1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGA1 GA1 GND 16.5085f
-XJA1 GND OUT GND study_tub area=67.1903
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=445.731 perim=0
+XJA1 GND OUT gwarn_tub area=41.418 perim=26.33
+XDA1 GND OUT study_deep area=75.221 perim=35.13
 XB1 P1 GB1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
 XRB1a P1 GB1 GND sky130_fd_pr__res_xhigh_po_0p35 l=2700
 XRB1b GB1 P2 GND sky130_fd_pr__res_xhigh_po_0p35 l=2700
@@ -20,8 +20,8 @@ XCGB1_2 P1 GB1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGB1_3 P1 GB1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGB1_4 P1 GB1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGB1 GB1 GND 16.5085f
-XJB1 P1 OUT GND study_tub area=67.1903
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=445.731 perim=0
+XJB1 P1 OUT gwarn_tub area=41.418 perim=26.33
+XDB1 GND OUT study_deep area=75.221 perim=35.13
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -40,8 +40,8 @@ XCGA2_2 O1 GA2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA2_3 O1 GA2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA2_4 O1 GA2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGA2 GA2 GND 16.5085f
-XJA2 O1 OUT GND study_tub area=67.1903
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=445.731 perim=0
+XJA2 O1 OUT gwarn_tub area=41.418 perim=26.33
+XDA2 GND OUT study_deep area=75.221 perim=35.13
 XB2 P2 GB2 O2 P2 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
 XRB2a P2 GB2 GND sky130_fd_pr__res_xhigh_po_0p35 l=2700
 XRB2b GB2 P3 GND sky130_fd_pr__res_xhigh_po_0p35 l=2700
@@ -50,8 +50,8 @@ XCGB2_2 P2 GB2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGB2_3 P2 GB2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGB2_4 P2 GB2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGB2 GB2 GND 16.5085f
-XJB2 P2 OUT GND study_tub area=67.1903
-XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=445.731 perim=0
+XJB2 P2 OUT gwarn_tub area=41.418 perim=26.33
+XDB2 GND OUT study_deep area=75.221 perim=35.13
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -70,11 +70,11 @@ XCGA3_2 O2 GA3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA3_3 O2 GA3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGA3_4 O2 GA3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBGA3 GA3 GND 16.5085f
-XJA3 O2 OUT GND study_tub area=67.1903
-XDA3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=445.731 perim=0
+XJA3 O2 OUT gwarn_tub area=41.418 perim=26.33
+XDA3 GND OUT study_deep area=75.221 perim=35.13
 XB3 P3 P3 OUT P3 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB3 P3 OUT GND study_tub area=67.1903
-XDB3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=445.731 perim=0
+XJB3 P3 OUT gwarn_tub area=41.418 perim=26.33
+XDB3 GND OUT study_deep area=75.221 perim=35.13
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

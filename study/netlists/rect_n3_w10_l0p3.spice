@@ -3,11 +3,11 @@
 .subckt rect_n3_w10_l0p3 RF OUT GND
 * stage 1
 XA1 GND GND P1 GND sky130_fd_pr__nfet_01v8_lvt W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XJA1 GND OUT GND study_tub area=55.4816
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=408.845 perim=0
+XJA1 GND OUT gwarn_tub area=32.0193 perim=23.97
+XDA1 GND OUT study_deep area=63.2263 perim=32.77
 XB1 P1 P1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XJB1 P1 OUT GND study_tub area=55.4816
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=408.845 perim=0
+XJB1 P1 OUT gwarn_tub area=32.0193 perim=23.97
+XDB1 GND OUT study_deep area=63.2263 perim=32.77
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -19,11 +19,11 @@ XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 O1 O1 P2 O1 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XJA2 O1 OUT GND study_tub area=55.4816
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=408.845 perim=0
+XJA2 O1 OUT gwarn_tub area=32.0193 perim=23.97
+XDA2 GND OUT study_deep area=63.2263 perim=32.77
 XB2 P2 P2 O2 P2 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XJB2 P2 OUT GND study_tub area=55.4816
-XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=408.845 perim=0
+XJB2 P2 OUT gwarn_tub area=32.0193 perim=23.97
+XDB2 GND OUT study_deep area=63.2263 perim=32.77
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -35,11 +35,11 @@ XCS2_3 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_4 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 O2 O2 P3 O2 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XJA3 O2 OUT GND study_tub area=55.4816
-XDA3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=408.845 perim=0
+XJA3 O2 OUT gwarn_tub area=32.0193 perim=23.97
+XDA3 GND OUT study_deep area=63.2263 perim=32.77
 XB3 P3 P3 OUT P3 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XJB3 P3 OUT GND study_tub area=55.4816
-XDB3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=408.845 perim=0
+XJB3 P3 OUT gwarn_tub area=32.0193 perim=23.97
+XDB3 GND OUT study_deep area=63.2263 perim=32.77
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

@@ -3,11 +3,11 @@
 .subckt rect_n3_w40_l0p15 RF OUT GND
 * stage 1
 XA1 GND GND P1 GND sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJA1 GND OUT GND study_tub area=78.7005
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=481.991 perim=0
+XJA1 GND OUT gwarn_tub area=50.6574 perim=28.65
+XDA1 GND OUT study_deep area=87.0124 perim=37.45
 XB1 P1 P1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJB1 P1 OUT GND study_tub area=78.7005
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=481.991 perim=0
+XJB1 P1 OUT gwarn_tub area=50.6574 perim=28.65
+XDB1 GND OUT study_deep area=87.0124 perim=37.45
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -23,11 +23,11 @@ XCS1_5 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_6 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 O1 O1 P2 O1 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJA2 O1 OUT GND study_tub area=78.7005
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=481.991 perim=0
+XJA2 O1 OUT gwarn_tub area=50.6574 perim=28.65
+XDA2 GND OUT study_deep area=87.0124 perim=37.45
 XB2 P2 P2 O2 P2 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJB2 P2 OUT GND study_tub area=78.7005
-XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=481.991 perim=0
+XJB2 P2 OUT gwarn_tub area=50.6574 perim=28.65
+XDB2 GND OUT study_deep area=87.0124 perim=37.45
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -43,11 +43,11 @@ XCS2_5 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_6 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 O2 O2 P3 O2 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJA3 O2 OUT GND study_tub area=78.7005
-XDA3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=481.991 perim=0
+XJA3 O2 OUT gwarn_tub area=50.6574 perim=28.65
+XDA3 GND OUT study_deep area=87.0124 perim=37.45
 XB3 P3 P3 OUT P3 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XJB3 P3 OUT GND study_tub area=78.7005
-XDB3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=481.991 perim=0
+XJB3 P3 OUT gwarn_tub area=50.6574 perim=28.65
+XDB3 GND OUT study_deep area=87.0124 perim=37.45
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

@@ -3,11 +3,11 @@
 .subckt rect_n6_w5_l0p3 RF OUT GND
 * stage 1
 XA1 GND GND P1 GND sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJA1 GND OUT GND study_tub area=49.6272
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJA1 GND OUT gwarn_tub area=27.3199 perim=22.79
+XDA1 GND OUT study_deep area=57.2289 perim=31.59
 XB1 P1 P1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJB1 P1 OUT GND study_tub area=49.6272
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJB1 P1 OUT gwarn_tub area=27.3199 perim=22.79
+XDB1 GND OUT study_deep area=57.2289 perim=31.59
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBP1 P1 GND 10.0654f
@@ -15,11 +15,11 @@ XCS1_1 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_2 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 O1 O1 P2 O1 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJA2 O1 OUT GND study_tub area=49.6272
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJA2 O1 OUT gwarn_tub area=27.3199 perim=22.79
+XDA2 GND OUT study_deep area=57.2289 perim=31.59
 XB2 P2 P2 O2 P2 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJB2 P2 OUT GND study_tub area=49.6272
-XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJB2 P2 OUT gwarn_tub area=27.3199 perim=22.79
+XDB2 GND OUT study_deep area=57.2289 perim=31.59
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBP2 P2 GND 10.0654f
@@ -27,11 +27,11 @@ XCS2_1 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_2 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 O2 O2 P3 O2 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJA3 O2 OUT GND study_tub area=49.6272
-XDA3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJA3 O2 OUT gwarn_tub area=27.3199 perim=22.79
+XDA3 GND OUT study_deep area=57.2289 perim=31.59
 XB3 P3 P3 O3 P3 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJB3 P3 OUT GND study_tub area=49.6272
-XDB3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJB3 P3 OUT gwarn_tub area=27.3199 perim=22.79
+XDB3 GND OUT study_deep area=57.2289 perim=31.59
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBP3 P3 GND 10.0654f
@@ -39,11 +39,11 @@ XCS3_1 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS3_2 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 4
 XA4 O3 O3 P4 O3 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJA4 O3 OUT GND study_tub area=49.6272
-XDA4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJA4 O3 OUT gwarn_tub area=27.3199 perim=22.79
+XDA4 GND OUT study_deep area=57.2289 perim=31.59
 XB4 P4 P4 O4 P4 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJB4 P4 OUT GND study_tub area=49.6272
-XDB4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJB4 P4 OUT gwarn_tub area=27.3199 perim=22.79
+XDB4 GND OUT study_deep area=57.2289 perim=31.59
 XCP4_1 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_2 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBP4 P4 GND 10.0654f
@@ -51,11 +51,11 @@ XCS4_1 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS4_2 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 5
 XA5 O4 O4 P5 O4 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJA5 O4 OUT GND study_tub area=49.6272
-XDA5 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJA5 O4 OUT gwarn_tub area=27.3199 perim=22.79
+XDA5 GND OUT study_deep area=57.2289 perim=31.59
 XB5 P5 P5 O5 P5 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJB5 P5 OUT GND study_tub area=49.6272
-XDB5 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJB5 P5 OUT gwarn_tub area=27.3199 perim=22.79
+XDB5 GND OUT study_deep area=57.2289 perim=31.59
 XCP5_1 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP5_2 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBP5 P5 GND 10.0654f
@@ -63,11 +63,11 @@ XCS5_1 O5 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS5_2 O5 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 6
 XA6 O5 O5 P6 O5 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJA6 O5 OUT GND study_tub area=49.6272
-XDA6 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJA6 O5 OUT gwarn_tub area=27.3199 perim=22.79
+XDA6 GND OUT study_deep area=57.2289 perim=31.59
 XB6 P6 P6 OUT P6 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-XJB6 P6 OUT GND study_tub area=49.6272
-XDB6 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=390.403 perim=0
+XJB6 P6 OUT gwarn_tub area=27.3199 perim=22.79
+XDB6 GND OUT study_deep area=57.2289 perim=31.59
 XCP6_1 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP6_2 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 CBP6 P6 GND 10.0654f

@@ -3,11 +3,11 @@
 .subckt rect_n7_w20_l0p15 RF OUT GND
 * stage 1
 XA1 GND GND P1 GND sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJA1 GND OUT GND study_tub area=61.2367
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJA1 GND OUT gwarn_tub area=36.639 perim=25.13
+XDA1 GND OUT study_deep area=69.122 perim=33.93
 XB1 P1 P1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB1 P1 OUT GND study_tub area=61.2367
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJB1 P1 OUT gwarn_tub area=36.639 perim=25.13
+XDB1 GND OUT study_deep area=69.122 perim=33.93
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -19,11 +19,11 @@ XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 O1 O1 P2 O1 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJA2 O1 OUT GND study_tub area=61.2367
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJA2 O1 OUT gwarn_tub area=36.639 perim=25.13
+XDA2 GND OUT study_deep area=69.122 perim=33.93
 XB2 P2 P2 O2 P2 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB2 P2 OUT GND study_tub area=61.2367
-XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJB2 P2 OUT gwarn_tub area=36.639 perim=25.13
+XDB2 GND OUT study_deep area=69.122 perim=33.93
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -35,11 +35,11 @@ XCS2_3 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_4 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 O2 O2 P3 O2 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJA3 O2 OUT GND study_tub area=61.2367
-XDA3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJA3 O2 OUT gwarn_tub area=36.639 perim=25.13
+XDA3 GND OUT study_deep area=69.122 perim=33.93
 XB3 P3 P3 O3 P3 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB3 P3 OUT GND study_tub area=61.2367
-XDB3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJB3 P3 OUT gwarn_tub area=36.639 perim=25.13
+XDB3 GND OUT study_deep area=69.122 perim=33.93
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -51,11 +51,11 @@ XCS3_3 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS3_4 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 4
 XA4 O3 O3 P4 O3 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJA4 O3 OUT GND study_tub area=61.2367
-XDA4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJA4 O3 OUT gwarn_tub area=36.639 perim=25.13
+XDA4 GND OUT study_deep area=69.122 perim=33.93
 XB4 P4 P4 O4 P4 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB4 P4 OUT GND study_tub area=61.2367
-XDB4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJB4 P4 OUT gwarn_tub area=36.639 perim=25.13
+XDB4 GND OUT study_deep area=69.122 perim=33.93
 XCP4_1 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_2 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_3 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -67,11 +67,11 @@ XCS4_3 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS4_4 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 5
 XA5 O4 O4 P5 O4 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJA5 O4 OUT GND study_tub area=61.2367
-XDA5 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJA5 O4 OUT gwarn_tub area=36.639 perim=25.13
+XDA5 GND OUT study_deep area=69.122 perim=33.93
 XB5 P5 P5 O5 P5 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB5 P5 OUT GND study_tub area=61.2367
-XDB5 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJB5 P5 OUT gwarn_tub area=36.639 perim=25.13
+XDB5 GND OUT study_deep area=69.122 perim=33.93
 XCP5_1 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP5_2 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP5_3 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -83,11 +83,11 @@ XCS5_3 O5 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS5_4 O5 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 6
 XA6 O5 O5 P6 O5 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJA6 O5 OUT GND study_tub area=61.2367
-XDA6 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJA6 O5 OUT gwarn_tub area=36.639 perim=25.13
+XDA6 GND OUT study_deep area=69.122 perim=33.93
 XB6 P6 P6 O6 P6 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB6 P6 OUT GND study_tub area=61.2367
-XDB6 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJB6 P6 OUT gwarn_tub area=36.639 perim=25.13
+XDB6 GND OUT study_deep area=69.122 perim=33.93
 XCP6_1 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP6_2 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP6_3 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -99,11 +99,11 @@ XCS6_3 O6 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS6_4 O6 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 7
 XA7 O6 O6 P7 O6 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJA7 O6 OUT GND study_tub area=61.2367
-XDA7 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJA7 O6 OUT gwarn_tub area=36.639 perim=25.13
+XDA7 GND OUT study_deep area=69.122 perim=33.93
 XB7 P7 P7 OUT P7 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XJB7 P7 OUT GND study_tub area=61.2367
-XDB7 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=426.975 perim=0
+XJB7 P7 OUT gwarn_tub area=36.639 perim=25.13
+XDB7 GND OUT study_deep area=69.122 perim=33.93
 XCP7_1 RF P7 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP7_2 RF P7 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP7_3 RF P7 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

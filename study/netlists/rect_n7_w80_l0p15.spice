@@ -3,11 +3,11 @@
 .subckt rect_n7_w80_l0p15 RF OUT GND
 * stage 1
 XA1 GND GND P1 GND sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJA1 GND OUT GND study_tub area=113.628
-XDA1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJA1 GND OUT gwarn_tub area=78.6942 perim=35.69
+XDA1 GND OUT study_deep area=122.793 perim=44.49
 XB1 P1 P1 O1 P1 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJB1 P1 OUT GND study_tub area=113.628
-XDB1 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJB1 P1 OUT gwarn_tub area=78.6942 perim=35.69
+XDB1 GND OUT study_deep area=122.793 perim=44.49
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -27,11 +27,11 @@ XCS1_7 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_8 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 O1 O1 P2 O1 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJA2 O1 OUT GND study_tub area=113.628
-XDA2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJA2 O1 OUT gwarn_tub area=78.6942 perim=35.69
+XDA2 GND OUT study_deep area=122.793 perim=44.49
 XB2 P2 P2 O2 P2 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJB2 P2 OUT GND study_tub area=113.628
-XDB2 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJB2 P2 OUT gwarn_tub area=78.6942 perim=35.69
+XDB2 GND OUT study_deep area=122.793 perim=44.49
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -51,11 +51,11 @@ XCS2_7 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_8 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 O2 O2 P3 O2 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJA3 O2 OUT GND study_tub area=113.628
-XDA3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJA3 O2 OUT gwarn_tub area=78.6942 perim=35.69
+XDA3 GND OUT study_deep area=122.793 perim=44.49
 XB3 P3 P3 O3 P3 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJB3 P3 OUT GND study_tub area=113.628
-XDB3 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJB3 P3 OUT gwarn_tub area=78.6942 perim=35.69
+XDB3 GND OUT study_deep area=122.793 perim=44.49
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -75,11 +75,11 @@ XCS3_7 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS3_8 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 4
 XA4 O3 O3 P4 O3 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJA4 O3 OUT GND study_tub area=113.628
-XDA4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJA4 O3 OUT gwarn_tub area=78.6942 perim=35.69
+XDA4 GND OUT study_deep area=122.793 perim=44.49
 XB4 P4 P4 O4 P4 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJB4 P4 OUT GND study_tub area=113.628
-XDB4 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJB4 P4 OUT gwarn_tub area=78.6942 perim=35.69
+XDB4 GND OUT study_deep area=122.793 perim=44.49
 XCP4_1 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_2 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_3 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -99,11 +99,11 @@ XCS4_7 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS4_8 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 5
 XA5 O4 O4 P5 O4 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJA5 O4 OUT GND study_tub area=113.628
-XDA5 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJA5 O4 OUT gwarn_tub area=78.6942 perim=35.69
+XDA5 GND OUT study_deep area=122.793 perim=44.49
 XB5 P5 P5 O5 P5 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJB5 P5 OUT GND study_tub area=113.628
-XDB5 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJB5 P5 OUT gwarn_tub area=78.6942 perim=35.69
+XDB5 GND OUT study_deep area=122.793 perim=44.49
 XCP5_1 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP5_2 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP5_3 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -123,11 +123,11 @@ XCS5_7 O5 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS5_8 O5 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 6
 XA6 O5 O5 P6 O5 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJA6 O5 OUT GND study_tub area=113.628
-XDA6 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJA6 O5 OUT gwarn_tub area=78.6942 perim=35.69
+XDA6 GND OUT study_deep area=122.793 perim=44.49
 XB6 P6 P6 O6 P6 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJB6 P6 OUT GND study_tub area=113.628
-XDB6 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJB6 P6 OUT gwarn_tub area=78.6942 perim=35.69
+XDB6 GND OUT study_deep area=122.793 perim=44.49
 XCP6_1 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP6_2 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP6_3 RF P6 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -147,11 +147,11 @@ XCS6_7 O6 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS6_8 O6 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 7
 XA7 O6 O6 P7 O6 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJA7 O6 OUT GND study_tub area=113.628
-XDA7 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJA7 O6 OUT gwarn_tub area=78.6942 perim=35.69
+XDA7 GND OUT study_deep area=122.793 perim=44.49
 XB7 P7 P7 OUT P7 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XJB7 P7 OUT GND study_tub area=113.628
-XDB7 GND OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=592.021 perim=0
+XJB7 P7 OUT gwarn_tub area=78.6942 perim=35.69
+XDB7 GND OUT study_deep area=122.793 perim=44.49
 XCP7_1 RF P7 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP7_2 RF P7 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP7_3 RF P7 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

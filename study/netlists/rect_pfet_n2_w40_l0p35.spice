@@ -3,9 +3,9 @@
 .subckt rect_pfet_n2_w40_l0p35 RF OUT GND
 * stage 1
 XA1 P1 P1 GND P1 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWA1 P1 GND study_well area=259.461
+XWA1 GND P1 study_well area=59.637 perim=30.89
 XB1 O1 O1 P1 O1 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWB1 O1 GND study_well area=259.461
+XWB1 GND O1 study_well area=59.637 perim=30.89
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -21,9 +21,9 @@ XCS1_5 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_6 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 P2 P2 O1 P2 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWA2 P2 GND study_well area=259.461
+XWA2 GND P2 study_well area=59.637 perim=30.89
 XB2 OUT OUT P2 OUT sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWB2 OUT GND study_well area=259.461
+XWB2 GND OUT study_well area=59.637 perim=30.89
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

@@ -3,9 +3,9 @@
 .subckt rect_pfet_n2_w80_l0p35 RF OUT GND
 * stage 1
 XA1 P1 P1 GND P1 sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XWA1 P1 GND study_well area=365.254
+XWA1 GND P1 study_well area=99.189 perim=41.13
 XB1 O1 O1 P1 O1 sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XWB1 O1 GND study_well area=365.254
+XWB1 GND O1 study_well area=99.189 perim=41.13
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -29,9 +29,9 @@ XCS1_9 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_10 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 P2 P2 O1 P2 sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XWA2 P2 GND study_well area=365.254
+XWA2 GND P2 study_well area=99.189 perim=41.13
 XB2 OUT OUT P2 OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625
-XWB2 OUT GND study_well area=365.254
+XWB2 GND OUT study_well area=99.189 perim=41.13
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

@@ -3,9 +3,9 @@
 .subckt rect_pfet_n3_w10_l0p35 RF OUT GND
 * stage 1
 XA1 P1 P1 GND P1 sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XWA1 P1 GND study_well area=180.116
+XWA1 GND P1 study_well area=29.973 perim=23.21
 XB1 O1 O1 P1 O1 sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XWB1 O1 GND study_well area=180.116
+XWB1 GND O1 study_well area=29.973 perim=23.21
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -17,9 +17,9 @@ XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 P2 P2 O1 P2 sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XWA2 P2 GND study_well area=180.116
+XWA2 GND P2 study_well area=29.973 perim=23.21
 XB2 O2 O2 P2 O2 sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XWB2 O2 GND study_well area=180.116
+XWB2 GND O2 study_well area=29.973 perim=23.21
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -31,9 +31,9 @@ XCS2_3 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_4 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 P3 P3 O2 P3 sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XWA3 P3 GND study_well area=180.116
+XWA3 GND P3 study_well area=29.973 perim=23.21
 XB3 OUT OUT P3 OUT sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-XWB3 OUT GND study_well area=180.116
+XWB3 GND OUT study_well area=29.973 perim=23.21
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

@@ -3,9 +3,9 @@
 .subckt rect_pfet_n4_w20_l0p35 RF OUT GND
 * stage 1
 XA1 P1 P1 GND P1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWA1 P1 GND study_well area=206.564
+XWA1 GND P1 study_well area=39.861 perim=25.77
 XB1 O1 O1 P1 O1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWB1 O1 GND study_well area=206.564
+XWB1 GND O1 study_well area=39.861 perim=25.77
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -17,9 +17,9 @@ XCS1_3 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_4 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 P2 P2 O1 P2 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWA2 P2 GND study_well area=206.564
+XWA2 GND P2 study_well area=39.861 perim=25.77
 XB2 O2 O2 P2 O2 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWB2 O2 GND study_well area=206.564
+XWB2 GND O2 study_well area=39.861 perim=25.77
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -31,9 +31,9 @@ XCS2_3 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_4 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 P3 P3 O2 P3 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWA3 P3 GND study_well area=206.564
+XWA3 GND P3 study_well area=39.861 perim=25.77
 XB3 O3 O3 P3 O3 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWB3 O3 GND study_well area=206.564
+XWB3 GND O3 study_well area=39.861 perim=25.77
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -45,9 +45,9 @@ XCS3_3 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS3_4 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 4
 XA4 P4 P4 O3 P4 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWA4 P4 GND study_well area=206.564
+XWA4 GND P4 study_well area=39.861 perim=25.77
 XB4 OUT OUT P4 OUT sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
-XWB4 OUT GND study_well area=206.564
+XWB4 GND OUT study_well area=39.861 perim=25.77
 XCP4_1 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_2 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_3 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12

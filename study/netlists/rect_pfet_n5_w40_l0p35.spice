@@ -3,9 +3,9 @@
 .subckt rect_pfet_n5_w40_l0p35 RF OUT GND
 * stage 1
 XA1 P1 P1 GND P1 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWA1 P1 GND study_well area=259.461
+XWA1 GND P1 study_well area=59.637 perim=30.89
 XB1 O1 O1 P1 O1 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWB1 O1 GND study_well area=259.461
+XWB1 GND O1 study_well area=59.637 perim=30.89
 XCP1_1 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_2 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP1_3 RF P1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -21,9 +21,9 @@ XCS1_5 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS1_6 O1 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 2
 XA2 P2 P2 O1 P2 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWA2 P2 GND study_well area=259.461
+XWA2 GND P2 study_well area=59.637 perim=30.89
 XB2 O2 O2 P2 O2 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWB2 O2 GND study_well area=259.461
+XWB2 GND O2 study_well area=59.637 perim=30.89
 XCP2_1 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_2 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP2_3 RF P2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -39,9 +39,9 @@ XCS2_5 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS2_6 O2 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 3
 XA3 P3 P3 O2 P3 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWA3 P3 GND study_well area=259.461
+XWA3 GND P3 study_well area=59.637 perim=30.89
 XB3 O3 O3 P3 O3 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWB3 O3 GND study_well area=259.461
+XWB3 GND O3 study_well area=59.637 perim=30.89
 XCP3_1 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_2 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP3_3 RF P3 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -57,9 +57,9 @@ XCS3_5 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS3_6 O3 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 4
 XA4 P4 P4 O3 P4 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWA4 P4 GND study_well area=259.461
+XWA4 GND P4 study_well area=59.637 perim=30.89
 XB4 O4 O4 P4 O4 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWB4 O4 GND study_well area=259.461
+XWB4 GND O4 study_well area=59.637 perim=30.89
 XCP4_1 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_2 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP4_3 RF P4 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -75,9 +75,9 @@ XCS4_5 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCS4_6 O4 GND sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * stage 5
 XA5 P5 P5 O4 P5 sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWA5 P5 GND study_well area=259.461
+XWA5 GND P5 study_well area=59.637 perim=30.89
 XB5 OUT OUT P5 OUT sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725
-XWB5 OUT GND study_well area=259.461
+XWB5 GND OUT study_well area=59.637 perim=30.89
 XCP5_1 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP5_2 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCP5_3 RF P5 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
