@@ -226,8 +226,11 @@ built.
        a current equal to each tub's junction current from its deep n-well
        to GND (``measure.tubs``, *Rectifier*, Tubs), and
        tests/test_measure_tubs.py holds the deep n-well's own current at
-       zero with the tub forward biased. The study's share is not yet taken
-       again with the mended card (``plan:study-pw2dn-card``).
+       zero with the tub forward biased. Taken again with the mended card,
+       the share is 8.76 % over start-up without the auxiliary stage and
+       0.10 % with it (``python -m study.variants --kinds isolated pfet
+       compensated auxiliary --jobs 6``, *Stage and size study*, Junction
+       figures with the mended card), so the auxiliary stage stays.
 
 Figure that did not hold
 ------------------------
@@ -356,7 +359,10 @@ Findings T1 to T5 come from *Design review of the tub change*, in which one
 reviewer who had no part in the change read the requirements, the changed plan
 and the measured figures, and probed the kit's pw2dn card in DC, AC and
 transient runs. Their fixes stand in the architecture under Rectifier and
-Benches, and the tub method that carries them is ``measure.tubs``.
+Benches, and the tub method that carries them is ``measure.tubs``. T6 was found
+after that review, and is stated in the issue *The mended tub card in the study,
+and isolation proved in every cell that holds an isolated device*; the failing
+case below was run again here on the commit before its fix.
 
 .. list-table::
    :header-rows: 1
@@ -388,8 +394,15 @@ Benches, and the tub method that carries them is ``measure.tubs``.
        swapped), the capacitance against the card's own small-signal
        capacitance at -1 V at tt, ss_cold and ff_hot (within
        0.1 %), and a card without its series-resistance line, with it
-       changed, or without mjsw, each refused. The study's junction table
-       is not yet taken again with the mended card
+       changed, or without mjsw, each refused. The study carries the same
+       method, and its body and device table, junction losses and top-stage
+       junction current at ff_hot were taken again with it by ``python -m
+       study.variants --kinds isolated pfet compensated auxiliary --jobs 6``,
+       24 runs in 29.1 min on 8 cores (*Stage and size study*, Junction
+       figures with the mended card). There the tub current averaged over
+       the first start-up step at ss_cold, 12.46 pA, stands against 12.8 pA
+       from the card's diode law at the top pump node's crest. The sweep and
+       the chosen design's figures still rest on the fitted law
        (``plan:study-pw2dn-card``).
    * - T2
      - A capacitance fixed at the tubs' bias with OUT at 1.0 V is 10 fF to
@@ -423,3 +436,22 @@ Benches, and the tub method that carries them is ``measure.tubs``.
      - The datasheet gives the sensitivity at ss_cold against 10, 20 and
        30 fF added to the RF pin and taken from it, from the full bench.
      - The layout budget table of doc/rectifier/long.rst (``make long``).
+   * - T6
+     - An isolated nfet's cell has no contact to p-type silicon besides its
+       body ring, so LVS cannot tell its body from the substrate. With the
+       deep n-well deleted from ``gwarn.guard.dnwell_guard``, both isolated
+       primitives still passed the kit's DRC, signoff's LVS
+       (nfet_01v8_lvt_iso_w0p84_l0p15_f2: "2 devices and 5 ports match") and
+       the own guard-ring rule, on the commit before the fix.
+     - medium
+     - Every isolated nfet cell carries a p-tap ring on the substrate outside
+       its n-well ring as the port SUB (*Primitive library*, Guard rings).
+       The Dickson stage and the rectifier tie the substrate with their own
+       ring on GND, which no body of the stage is on.
+     - The fault dnwell_deleted of signoff/primitives.toml, which deletes the
+       deep n-well from the drawing code in a copy and which lvs must fail in
+       nfet_01v8_lvt_iso_w0p84_l0p15_f2 ("the ports B and SUB are shorted").
+       The same patch run on the rectifier's build (``signoff run
+       signoff/rectifier.toml --only drc,lvs`` in a copy) passed DRC and failed
+       lvs with "the ports OUT and GND are shorted", since the auxiliary stage's
+       first device has its body on OUT.

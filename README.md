@@ -21,7 +21,9 @@ netlists, runs the sweep at ss_cold and its leading points at tt and ff_hot
 with one ngspice process per core, runs the body and device variants, chooses
 the design into study/results/chosen.toml, runs its layout budget and the
 efficiency against width, checks the method against a full bench and writes
-the tables and plots of doc/study.rst. On 8 cores it takes about 75 min. It
+the tables and plots of doc/study.rst. On 8 cores it took about 75 min with
+the study's earlier fitted junction law; a point with the tubs of the benches
+takes about twice as long. It
 installs matplotlib from PyPI into build/venv for the plots.
 `make study-point STAGES=4 WIDTH=40 LENGTH=0.15 CORNER=ss_cold` reruns one
 point and prints `pin_dbm` and `startup_us`.
@@ -57,7 +59,7 @@ on 8 cores.
 | xschem/ | block schematics and symbols, the scripts that type the rectifier's and the reference's schematics, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts and the boost network |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, the ripple transient, the network centring (centre), the tubs that Magic leaves out (tubs), the study's junction card (junction) and the tolerance of a short form against its second simulation (compare) |
+| measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, the ripple transient, the network centring (centre), the tubs that Magic leaves out (tubs), the kit's pw2dn card measured per um2 for the study's output sizing (junction) and the tolerance of a short form against its second simulation (compare) |
 | study/ | the stage and size study: netlist writer and its netlists, sweep, variants, budget, chosen design, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
