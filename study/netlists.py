@@ -4,6 +4,7 @@ Run as ``python -m study.netlists`` to write study/netlists/*.spice and study/ne
 """
 
 import csv
+import functools
 import math
 import pathlib
 import re
@@ -255,8 +256,10 @@ def equivalent_areas(width, length, ratios):
     return area + perimeter * ratios["pw"], deep_area + deep_perimeter * ratios["ps"]
 
 
+@functools.lru_cache(maxsize=None)
 def wells(width, length):
-    """Area and perimeter of the p-well of one diode's tub and of its deep n-well, in um2 and um."""
+    """Area and perimeter of the p-well of one diode's tub and of its deep n-well, in um2 and um,
+    each measured once on the drawn diode."""
     count = fingers(width)
     return dickson.tub(width, length, count), dickson.deep_nwell(width, length, count)
 
