@@ -19,7 +19,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import corners  # noqa: E402
-from measure import runs  # noqa: E402
 from measure import tubs  # noqa: E402
 
 CELL = "rectifier"
@@ -129,27 +128,6 @@ def study_values(design):
     return name, found
 
 
-def tub_capacitance(corner=CORNER):
-    """The tub's capacitance at zero bias in F per um2 of area and per um of perimeter, from a
-    small-signal run of measure.tubs' tub at the corner."""
-    omega = 2 * math.pi * 1e6
-    lines = ["* tub at zero bias", corners.header(corner), tubs.subcircuit(tubs.card(tubs.card_text())),
-             "Va a 0 dc 0 ac 1", "Xa a 0 gwarn_tub area=100 perim=0",
-             "Vb b 0 dc 0 ac 1", "Xb b 0 gwarn_tub area=100 perim=100", ".control", "ac lin 1 1meg 1meg",
-             f"let ca = imag(-i(va)) / {omega:.10g}", f"let cb = imag(-i(vb)) / {omega:.10g}",
-             'echo "ca = $&ca"', 'echo "cb = $&cb"', ".endc", ".end", ""]
-    printed = runs.batch("\n".join(lines))
-    found = {}
-    for key in ("ca", "cb"):
-        match = re.findall(rf"^{key} = (\S+)$", printed, re.MULTILINE)
-        if len(match) != 1:
-            raise Unreadable(f"the tub run printed {key} {len(match)} times")
-        found[key] = float(match[0])
-    if not 0 < found["ca"] < found["cb"]:
-        raise Unreadable(f"the tub run gives {found['ca']:g} F on area alone and {found['cb']:g} F with perimeter")
-    return found["ca"] / 100, (found["cb"] - found["ca"]) / 100
-
-
 def number(width):
     return f"{width:g}".replace(".", "p")
 
@@ -253,7 +231,7 @@ def main(argv):
         if abs(sum(found.values()) - sum(capacitances(text_rc).values())) > 0.01 * sum(found.values()):
             raise Unreadable("the two extractions hold different wiring capacitance")
         study = study_values(design)
-        tub = tub_capacitance()
+        tub = tubs.zero_bias(CORNER)
         times = [timed(SCRATCH / kind / f"{CELL}.spice", design["rf_amplitude_v"]) for kind in ("c", "rc")]
         text = page(found, sizes(text_c), sizes(text_rc), times, study, design, tub)
     except (Unreadable, OSError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:

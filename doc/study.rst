@@ -144,7 +144,7 @@ with 10 nF to ground, so the holding source carries little of the carrier.
        the sensitivity point and at the worst step of start-up.
 
 The methods' tests are tests/test_measure_methods.py, test_measure_runs.py,
-test_measure_sensitivity.py, test_measure_charging.py, test_measure_junction.py
+test_measure_sensitivity.py, test_measure_charging.py, test_measure_tubs.py
 and test_study_netlists.py, which run in CI.
 
 Checks of the method
@@ -578,7 +578,12 @@ AC run. A first ripple run at -12 dBm into 500 kohm with only the top storage
 array (6 units, 1552 fF) gave 60.2, 61.8 and 57.8 mV at ss_cold, tt and
 ff_hot, over the 50 mV limit, and a largest RF amplitude of 0.983 V. With
 2 A Cf / (Cf + C) held to 25 mV, the script adds 14 units (3622 fF) as the
-output array. The second run gives the ripple below.
+output array. The second run gives the ripple below. The feedthrough run now
+takes the tub's capacitance at 0 V from ``measure.tubs.zero_bias`` on the tub's
+area and perimeter, where the run above carried the perimeter as area at its
+ratio at tt. It gives 63.95 fF at ss_cold, 59.07 fF at tt and 52.20 fF at
+ff_hot, run once with ``study.chosen.feedthrough_ff``; 63.95 fF asks for the
+same 14 units.
 
 The area estimate adds the bounding boxes of gwarn's drawn cells at these
 sizes. It is 4563 um2 for each of the two Dickson stages from ``gwarn.dickson``,

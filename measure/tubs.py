@@ -22,7 +22,7 @@ import klayout.db as kdb
 
 from gwarn import nets
 from gwarn.tech import DBU, LAYERS
-from measure import corners
+from measure import corners, runs
 
 CARD = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 CARD_FILE = pathlib.Path("combined") / "continuous" / "models_diodes.spice"
@@ -177,6 +177,35 @@ def junction(parameters, name, model, what, ports=("anode", "cathode"), substrat
               f".ends {name}",
               ""]
     return "\n".join(lines)
+
+
+def zero_bias(corner, kit=None):
+    """The tub's capacitance at 0 V in F per um2 of area and per um of perimeter at the corner,
+    from a small-signal run of the tub subcircuit on 100 um2 alone and with 100 um of perimeter."""
+    lines = ["* tub at zero bias", corners.header(corner), subcircuit(card(card_text(kit))),
+             "Va a 0 dc 0 ac 1", f"Xa a 0 {SUBCIRCUIT} area=100 perim=0",
+             "Vb b 0 dc 0 ac 1", f"Xb b 0 {SUBCIRCUIT} area=100 perim=100", ".control", "ac lin 1 1meg 1meg",
+             "let ca = imag(-i(va)) / (2 * pi * 1e6)", "let cb = imag(-i(vb)) / (2 * pi * 1e6)",
+             'echo "ca = $&ca"', 'echo "cb = $&cb"', ".endc", ".end", ""]
+    return zero_bias_figures(runs.batch("\n".join(lines)))
+
+
+def zero_bias_figures(printed):
+    """Per um2 and per um from what the zero-bias run printed; a figure missing, repeated,
+    garbled or not larger with the perimeter fails."""
+    found = {}
+    for key in ("ca", "cb"):
+        match = re.findall(rf"^{key} = (\S+)$", printed, re.MULTILINE)
+        if len(match) != 1:
+            raise TubError(f"the zero-bias run printed {key} {len(match)} times, not once")
+        try:
+            found[key] = float(match[0])
+        except ValueError:
+            raise TubError(f"the zero-bias run printed {key} as {match[0]}") from None
+    if not 0 < found["ca"] < found["cb"]:
+        raise TubError(f"the zero-bias run gives {found['ca']:g} F on area alone and {found['cb']:g} F "
+                       "with perimeter")
+    return found["ca"] / 100, (found["cb"] - found["ca"]) / 100
 
 
 def magic_overlap(kit=None):

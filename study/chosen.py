@@ -16,7 +16,7 @@ import sys
 import time
 
 from gwarn import dickson, draw, mim
-from measure import corners, junction, methods, runs, transient
+from measure import corners, methods, runs, transient, tubs
 from study import netlists, point, sweep, variants
 
 CHOSEN = point.RESULTS / "chosen.toml"
@@ -72,17 +72,18 @@ def choose(rows, corners_needed=CORNERS):
     return min(ranked)[3]
 
 
-def feedthrough_ff(corner, width, length, ratios):
+def feedthrough_ff(corner, width, length):
     """Largest capacitance in fF from the top pump node to OUT: the last device and its tub.
 
-    OUT is held at each bias and the pump node 0.2 V below it, as near the crest.
+    OUT is held at each bias and the pump node 0.2 V below it, as near the crest. The tub is
+    its capacitance at 0 V, above what it holds there.
     """
     omega = 2 * math.pi * AC_FREQUENCY
-    well, _ = netlists.equivalent_areas(width, length, ratios)
-    rows = junction.measure(corner)
+    (area, perimeter), _ = netlists.wells(width, length)
+    per_area, per_edge = tubs.zero_bias(corner)
     lines = ["* feedthrough from the top pump node to OUT", corners.header(corner),
              netlists.device("B", "p", "out", width, length),
-             f"CJ p out {well * junction.zero_bias(rows):.6e}",
+             f"CJ p out {area * per_area + perimeter * per_edge:.6e}",
              "Vp p 0 dc 0 ac 1", "Vout out 0 0", ".control"]
     keys = []
     for k, bias in enumerate(FEEDTHROUGH_BIASES):
@@ -191,7 +192,6 @@ def main(argv=None):
                                             and (row["stages"], row["width_um"]) == (stages, width)))
     sizes = netlists.sizing(width, length)
     units, unit_ff = sizes["units"], sizes["unit_ff"]
-    ratios = netlists.perimeter_ratios()
 
     # first pass without an output array, for the RF amplitude that the feedthrough sees
     with multiprocessing.Pool(args.jobs) as pool:
@@ -199,7 +199,7 @@ def main(argv=None):
         amplitude = max(found.get("rf_amplitude_v", 0.0) for found in first)
         if not amplitude:
             raise SystemExit(f"no ripple run gave an RF amplitude: {first}")
-        feedthrough = max(feedthrough_ff(corner, width, length, ratios) for corner in CORNERS)
+        feedthrough = max(feedthrough_ff(corner, width, length) for corner in CORNERS)
         output = output_units(feedthrough, amplitude, units * unit_ff, unit_ff)
         second = pool.map(ripple, [(corner, stages, width, length, design, output, kind) for corner in CORNERS])
 

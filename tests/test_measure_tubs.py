@@ -214,6 +214,30 @@ def test_capacitance_follows_the_card_in_reverse_bias_at_every_corner():
         assert ratio == pytest.approx(1.0, abs=1e-3), name
 
 
+def test_zero_bias_against_the_card_at_tt():
+    # at tt the card's process parameters give 3.824e-4 pF/um2 and 3.743e-10 F/m; a factor of 2
+    # or a lost perimeter term lies far outside 0.5 %
+    per_area, per_edge = tubs.zero_bias("tt")
+    assert per_area == pytest.approx(3.824e-16, rel=0.005, abs=0)
+    assert per_edge == pytest.approx(3.743e-16, rel=0.005, abs=0)
+
+
+@pytest.mark.parametrize("printed, words", [
+    ("ca = 3.8e-14\n", "cb 0 times"),
+    ("ca = 3.8e-14\ncb = 7.6e-14\ncb = 7.6e-14\n", "cb 2 times"),
+    ("ca = 3.8e-14\ncb = 7.6e-1A\n", "printed cb as"),
+    ("ca = 7.6e-14\ncb = 3.8e-14\n", "with perimeter"),
+])
+def test_garbled_zero_bias_run_fails(printed, words):
+    with pytest.raises(tubs.TubError, match=words):
+        tubs.zero_bias_figures(printed)
+
+
+def test_zero_bias_figures_per_area_and_per_edge():
+    assert tubs.zero_bias_figures("ca = 3.8e-14\ncb = 7.6e-14\n") == (pytest.approx(3.8e-16), pytest.approx(3.8e-16))
+    assert tubs.zero_bias_figures("ca = 2e-14\ncb = 8e-14\n") == (pytest.approx(2e-16), pytest.approx(6e-16))
+
+
 def test_magic_overlap_from_its_technology():
     assert tubs.magic_overlap() == pytest.approx(0.12e-15)
 

@@ -59,7 +59,7 @@ on 8 cores.
 | xschem/ | block schematics and symbols, the scripts that type the rectifier's and the reference's schematics, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts and the boost network |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, the ripple transient, the network centring (centre), the tubs that Magic leaves out (tubs), the kit's pw2dn card measured per um2 for the study's output sizing (junction) and the tolerance of a short form against its second simulation (compare) |
+| measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, the ripple transient, the network centring (centre), the tubs that Magic leaves out and their capacitance at 0 V (tubs) and the tolerance of a short form against its second simulation (compare) |
 | study/ | the stage and size study: netlist writer and its netlists, sweep, variants, budget, chosen design, results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
