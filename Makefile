@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 XSCHEM ?= xschem
 
-SCHEMATICS := dickson_stage rectifier reference
+SCHEMATICS := dickson_stage rectifier reference comparator
 
 .PHONY: all views test check check-rings signoff-primitives signoff-rectifier signoff-wakeup crossings long rectifier-sheet network rectifier-checks study study-point clean
 
@@ -20,13 +20,14 @@ $(VENV)/installed: pyproject.toml
 # when make's output is piped, and lvs_netlist writes each schematic's top level as a
 # .subckt in the symbols' LVS format.
 # The rectifier's schematic is typed from the chosen design by xschem/rectifier.py, and the
-# reference's by xschem/reference.py: the copies in build/xschem are what the sign-off's rebuilt
+# reference's and the comparator's by xschem/reference.py and xschem/comparator.py: the copies in build/xschem are what the sign-off's rebuilt
 # checks compare with the committed ones.
 views: $(VENV)/installed
 	mkdir -p "$(HOME)/.xschem"
 	$(PY) -m gwarn.views build
 	$(PY) xschem/rectifier.py build/xschem/rectifier.sch
 	$(PY) xschem/reference.py build/xschem/reference.sch
+	$(PY) xschem/comparator.py build/xschem/comparator.sch
 	for cell in $(SCHEMATICS); do \
 	  rm -f build/netlist/$$cell.spice; \
 	  $(XSCHEM) -n -s -q -x -r --tcl 'set undo_type memory; set lvs_netlist 1' --rcfile xschem/xschemrc \

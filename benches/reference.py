@@ -19,8 +19,8 @@ from measure import methods, runs  # noqa: E402
 
 CELL = "reference"
 PORTS = ("OUT", "GND", "IBLEED", "IPEAK", "ICLAMP", "IVALLEY", "ICOMP")
-SINKS = ("IBLEED", "IPEAK", "ICLAMP")
-SOURCES = ("IVALLEY", "ICOMP")
+SINKS = ("IBLEED", "IPEAK", "ICLAMP", "ICOMP")
+SOURCES = ("IVALLEY",)
 RAMP_US = 10.0
 SPAN_US = 600.0
 WINDOW_US = 20.0

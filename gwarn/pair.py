@@ -28,15 +28,16 @@ def units(fingers, style):
     return [a, b, b, a] * (count // 2)
 
 
-def draw_pair(layout, name, w, l, fingers, style="centroid", cell_name=None):
+def draw_pair(layout, name, w, l, fingers, style="centroid", cell_name=None, labels=True):
     """Draw the pair in its guard ring; return (canvas, reference netlist).
 
-    w and fingers are those of each device. Ports: DA DB GA GB S B.
+    w and fingers are those of each device. Ports: DA DB GA GB S B. A pair drawn as part of a
+    larger cell takes labels=False.
     """
     w_finger, length = check(name, w, l, fingers, style)
     spec = device(name)
     cell_name = cell_name or default_name(name, w, l, fingers, style)
-    canvas = draw.Canvas(layout, cell_name)
+    canvas = draw.Canvas(layout, cell_name, labels=labels)
 
     gates, regions = row.unit_row(units(fingers, style), "S")
     core = row.draw_row(canvas, spec, w_finger, length, gates, regions, "S", ["DA", "DB"],

@@ -69,8 +69,13 @@ def stack(canvas, metal, x, y, port):
         half = rule("via2_size") // 2 + rule("met2_via_enclosure_end")
         canvas.box("met2", x - half, port[1], x + half, port[3])
     if level == 0:
+        # the landing keeps within a bus's height, where a wider one would crowd its contact columns
         _square(canvas, "via", x, y, rule("via_size"))
-        _square(canvas, "met1", x, y, LANDING)
+        half = LANDING // 2
+        low, high = max(y - half, port[1]), min(y + half, port[3])
+        if high - low < rule("via_size") + 2 * rule("met1_via_enclosure"):
+            low, high = y - half, y + half
+        canvas.box("met1", x - half, low, x + half, high)
         _square(canvas, "met2", x, y, PAD)
     if level <= 1:
         _square(canvas, "via2", x, y, rule("via2_size"))
@@ -92,8 +97,12 @@ def _centre(low, high):
     return draw.snap_down((low + high) // 2)
 
 
-def columns(found):
-    """A column x for every terminal, PITCH clear of every other, narrow ports placed first."""
+def columns(found, eastward=()):
+    """A column x for every terminal, PITCH clear of every other, narrow ports placed first.
+
+    A terminal of a net in eastward takes the rightmost free column of its port, one of any other
+    net the free column nearest its port's middle.
+    """
     order = sorted(range(len(found)), key=lambda k: found[k][2][2] - found[k][2][0])
     taken, chosen = [], [None] * len(found)
     for k in order:
@@ -106,11 +115,14 @@ def columns(found):
             low = high = middle
         if low > high:
             raise RouteError(f"the {net} port on {metal} is too short for a via")
-        candidates = [middle]
-        step = SEARCH_STEP
-        while middle - step >= low or middle + step <= high:
-            candidates += [x for x in (middle - step, middle + step) if low <= x <= high]
-            step += SEARCH_STEP
+        if net in eastward:
+            candidates = list(range(high, low - 1, -SEARCH_STEP))
+        else:
+            candidates = [middle]
+            step = SEARCH_STEP
+            while middle - step >= low or middle + step <= high:
+                candidates += [x for x in (middle - step, middle + step) if low <= x <= high]
+                step += SEARCH_STEP
         for x in candidates:
             x = draw.snap_down(x)
             if all(abs(x - other) >= PITCH for other in taken):
@@ -129,12 +141,20 @@ class Router:
         self.canvas = canvas
         self.tracks = []
 
-    def shelf(self, found, top):
-        """Route one shelf whose cells end at top; return the top of its channel."""
-        nets = list(dict.fromkeys(net for net, _, _ in found))
-        level = {net: top + CHANNEL_GAP + k * TRACK_PITCH + TRACK // 2 for k, net in enumerate(nets)}
+    def shelf(self, found, top, order=(), eastward=()):
+        """Route one shelf whose cells end at top; return the top of its channel.
+
+        Tracks run bottom to top in the order of the nets in order, where None leaves a track
+        empty, then of the nets' first terminals. eastward is passed to columns.
+        """
+        present = list(dict.fromkeys(net for net, _, _ in found))
+        slots = [net for net in order if net is None or net in present]
+        slots += [net for net in present if net not in order]
+        level = {net: top + CHANNEL_GAP + k * TRACK_PITCH + TRACK // 2 for k, net in enumerate(slots)
+                 if net is not None}
+        nets = [net for net in slots if net is not None]
         spans = {net: [] for net in nets}
-        for (net, metal, box), x in zip(found, columns(found)):
+        for (net, metal, box), x in zip(found, columns(found, eastward)):
             y = _centre(box[1], box[3])
             stack(self.canvas, metal, x, y, box)
             self.canvas.box("met4", x - WIRE // 2, y - PAD // 2, x + WIRE // 2, level[net] + TRACK // 2)
@@ -142,7 +162,7 @@ class Router:
             spans[net].append(x)
         for net in nets:
             self.tracks.append((net, level[net], min(spans[net]), max(spans[net])))
-        return top + CHANNEL_GAP + len(nets) * TRACK_PITCH
+        return top + CHANNEL_GAP + len(slots) * TRACK_PITCH
 
     def finish(self, right, labels=()):
         """Draw the tracks and the spines right of right; label the nets in labels on metal3."""

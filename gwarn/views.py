@@ -3,7 +3,7 @@
 import pathlib
 import sys
 
-from gwarn import dickson, draw, guard, mim, mirror, moscap, mos, netlist, pair, rectifier, reference
+from gwarn import comparator, dickson, draw, guard, mim, mirror, moscap, mos, netlist, pair, rectifier, reference
 from gwarn.tech import RuleError
 
 # device, W, L, fingers, isolated
@@ -109,6 +109,13 @@ def bias():
     return canvas.cell.name, layout, None
 
 
+def slicer():
+    """The wake-up comparator, whose LVS reference is its xschem schematic and not written here."""
+    layout = draw.new_layout()
+    canvas = comparator.draw_comparator(layout)
+    return canvas.cell.name, layout, None
+
+
 def ring(name, generator, width, height, ports):
     layout = draw.new_layout()
     generator(layout, name, width, height)
@@ -132,6 +139,7 @@ def cells(design):
     yield stage(design)
     yield block(design)
     yield bias()
+    yield slicer()
 
 
 def save(build, name, layout, reference):

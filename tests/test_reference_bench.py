@@ -38,18 +38,18 @@ def ramp_rows(finals, times, starts, spans):
 
 
 TIMES = [k * 0.5e-6 for k in range(601)]
-FINALS = [25e-9, 20e-9, 10e-9, 10e-9, 10e-9, 20e-9]
+FINALS = [15e-9, 20e-9, 10e-9, 10e-9, 10e-9, 10e-9]
 
 
-# the stand-in's figures follow from its sources: the sources' 30 nA come out of OUT's 35 nA, and a
-# linear ramp from 2 us over 10 us passes 90 % at 11 us, over 20 us at 20 us
+# the stand-in's figures follow from its sources: IVALLEY's 10 nA comes out of OUT's 15 nA, the sinks
+# add 50 nA, and a linear ramp from 2 us over 10 us passes 90 % at 11 us, over 20 us at 20 us
 def test_standin_figures_match_the_hand_values(tmp_path):
     code, figures, error = run(tmp_path, CASES / "reference_standin.spice")
     assert code == 0, error
     assert figures["supply_na"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["total_na"] == pytest.approx(75.0, rel=1e-3)
+    assert figures["total_na"] == pytest.approx(65.0, rel=1e-3)
     assert figures["bleed_na"] == pytest.approx(20.0, rel=1e-3)
-    assert figures["comp_na"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["comp_na"] == pytest.approx(10.0, rel=1e-3)
     assert figures["valley_na"] == pytest.approx(10.0, rel=1e-3)
     assert figures["startup_us"] == pytest.approx(20.0, abs=0.05)
 
@@ -72,7 +72,7 @@ def test_reference_that_never_starts_gives_no_figure(tmp_path):
 
 
 def test_one_output_left_at_zero_gives_no_figure_in_either_place():
-    valley = FINALS[:4] + [0.2e-9] + FINALS[5:]
+    valley = FINALS[:5] + [0.2e-9]
     with pytest.raises(methods.NoFigure, match="IVALLEY settles at 0.2 nA"):
         reference.figures(ramp_rows(valley, TIMES, [2e-6] * 6, [10e-6] * 6))
     bleed = FINALS[:1] + [0.2e-9] + FINALS[2:]
@@ -81,7 +81,7 @@ def test_one_output_left_at_zero_gives_no_figure_in_either_place():
 
 
 def test_weak_output_just_above_the_zero_current_floor_is_measured():
-    finals = FINALS[:4] + [0.6e-9] + FINALS[5:]
+    finals = FINALS[:5] + [0.6e-9]
     found = reference.figures(ramp_rows(finals, TIMES, [2e-6] * 6, [10e-6] * 6))
     assert found["valley_na"] == pytest.approx(0.6, rel=1e-6)
 

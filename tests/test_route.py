@@ -1,6 +1,6 @@
 import pytest
 
-from gwarn import draw, reference, route
+from gwarn import bank, draw, route
 
 
 def test_columns_keep_a_pitch_apart_and_place_narrow_ports_first():
@@ -27,7 +27,7 @@ def test_a_metal2_track_too_short_for_a_via_takes_its_centre():
 
 def test_a_port_the_part_lacks_is_refused():
     layout = draw.new_layout()
-    canvas = reference.draw_stack(layout, "stack", reference.SINK, 1, source_on_body=True)
+    canvas = bank.draw_stack(layout, "stack", ("nfet_01v8_lvt", 0.42, 16.0), 1, source_on_body=True)
     assert set(canvas.ports) == {"D", "G", "B"}
     with pytest.raises(route.RouteError, match="has no port S"):
         route.terminals(canvas, 0, 0, {"S": "GND"})
@@ -43,6 +43,6 @@ def test_a_label_with_no_track_is_refused():
 
 
 def test_outputs_split_about_the_diodes():
-    assert reference.order(["G"], {"IBLEED": 4, "IPEAK": 2, "ICLAMP": 2}) == \
+    assert bank.order(["G"], {"IBLEED": 4, "IPEAK": 2, "ICLAMP": 2}) == \
         ["IBLEED", "IBLEED", "IPEAK", "ICLAMP", "G", "ICLAMP", "IPEAK", "IBLEED", "IBLEED"]
-    assert reference.order(["PB"], {"ICOMP": 3}) == ["ICOMP", "PB", "ICOMP", "ICOMP"]
+    assert bank.order(["PB"], {"ICOMP": 3}) == ["ICOMP", "PB", "ICOMP", "ICOMP"]

@@ -23,11 +23,10 @@ PORTS = [("ipin", "OUT"), ("iopin", "GND"), ("opin", "IBLEED"), ("opin", "IPEAK"
 BANKS = [
     ("pfet_01v8_lvt", 2, 20, "OUT", [("MP1", 2, "PB", "PB", "OUT"), ("MP2", 2, "G", "PB", "OUT"),
                                      ("MP3", 2, "Y", "PB", "OUT")]),
-    ("pfet_01v8_lvt", 0.5, 6, "OUT", [("MP4", 2, "PS", "PS", "OUT"), ("MP5", 4, "IVALLEY", "PS", "OUT"),
-                                      ("MP6", 8, "ICOMP", "PS", "OUT")]),
+    ("pfet_01v8_lvt", 0.5, 6, "OUT", [("MP4", 2, "PS", "PS", "OUT"), ("MP5", 4, "IVALLEY", "PS", "OUT")]),
     ("nfet_01v8_lvt", 3, 6, "GND", [("MN1", 2, "G", "G", "GND"), ("MN3", 2, "PS", "G", "GND"),
                                     ("MN5", 8, "IBLEED", "G", "GND"), ("MN6", 4, "IPEAK", "G", "GND"),
-                                    ("MN7", 4, "ICLAMP", "G", "GND")]),
+                                    ("MN7", 4, "ICLAMP", "G", "GND"), ("MN8", 2, "ICOMP", "G", "GND")]),
     ("nfet_01v8_lvt", 6, 6, "GND", [("MN2", 8, "PB", "G", "X")]),
 ]
 

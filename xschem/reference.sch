@@ -156,102 +156,6 @@ C {devices/lab_pin.sym} 1220 -930 0 0 {name=l45 lab=OUT}
 C {devices/lab_pin.sym} 1180 -900 0 1 {name=l46 lab=PS}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l47 lab=OUT}
 C {devices/lab_pin.sym} 1220 -870 0 0 {name=l48 lab=IVALLEY}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -900 0 0 {name=MP61
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -930 0 0 {name=l49 lab=OUT}
-C {devices/lab_pin.sym} 1380 -900 0 1 {name=l50 lab=PS}
-C {devices/lab_pin.sym} 1420 -900 0 0 {name=l51 lab=OUT}
-C {devices/lab_pin.sym} 1420 -870 0 0 {name=l52 lab=ICOMP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=MP62
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -930 0 0 {name=l53 lab=OUT}
-C {devices/lab_pin.sym} 1580 -900 0 1 {name=l54 lab=PS}
-C {devices/lab_pin.sym} 1620 -900 0 0 {name=l55 lab=OUT}
-C {devices/lab_pin.sym} 1620 -870 0 0 {name=l56 lab=ICOMP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -900 0 0 {name=MP63
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -930 0 0 {name=l57 lab=OUT}
-C {devices/lab_pin.sym} 1780 -900 0 1 {name=l58 lab=PS}
-C {devices/lab_pin.sym} 1820 -900 0 0 {name=l59 lab=OUT}
-C {devices/lab_pin.sym} 1820 -870 0 0 {name=l60 lab=ICOMP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -900 0 0 {name=MP64
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 -930 0 0 {name=l61 lab=OUT}
-C {devices/lab_pin.sym} 1980 -900 0 1 {name=l62 lab=PS}
-C {devices/lab_pin.sym} 2020 -900 0 0 {name=l63 lab=OUT}
-C {devices/lab_pin.sym} 2020 -870 0 0 {name=l64 lab=ICOMP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -900 0 0 {name=MP65
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 -930 0 0 {name=l65 lab=OUT}
-C {devices/lab_pin.sym} 2180 -900 0 1 {name=l66 lab=PS}
-C {devices/lab_pin.sym} 2220 -900 0 0 {name=l67 lab=OUT}
-C {devices/lab_pin.sym} 2220 -870 0 0 {name=l68 lab=ICOMP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -900 0 0 {name=MP66
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -930 0 0 {name=l69 lab=OUT}
-C {devices/lab_pin.sym} 2380 -900 0 1 {name=l70 lab=PS}
-C {devices/lab_pin.sym} 2420 -900 0 0 {name=l71 lab=OUT}
-C {devices/lab_pin.sym} 2420 -870 0 0 {name=l72 lab=ICOMP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -900 0 0 {name=MP67
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 -930 0 0 {name=l73 lab=OUT}
-C {devices/lab_pin.sym} 2580 -900 0 1 {name=l74 lab=PS}
-C {devices/lab_pin.sym} 2620 -900 0 0 {name=l75 lab=OUT}
-C {devices/lab_pin.sym} 2620 -870 0 0 {name=l76 lab=ICOMP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -900 0 0 {name=MP68
-W=0.5
-L=6
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2820 -930 0 0 {name=l77 lab=OUT}
-C {devices/lab_pin.sym} 2780 -900 0 1 {name=l78 lab=PS}
-C {devices/lab_pin.sym} 2820 -900 0 0 {name=l79 lab=OUT}
-C {devices/lab_pin.sym} 2820 -870 0 0 {name=l80 lab=ICOMP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -700 0 0 {name=MN11
 W=3
 L=6
@@ -260,10 +164,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -730 0 0 {name=l81 lab=G}
-C {devices/lab_pin.sym} 180 -700 0 1 {name=l82 lab=G}
-C {devices/lab_pin.sym} 220 -700 0 0 {name=l83 lab=GND}
-C {devices/lab_pin.sym} 220 -670 0 0 {name=l84 lab=GND}
+C {devices/lab_pin.sym} 220 -730 0 0 {name=l49 lab=G}
+C {devices/lab_pin.sym} 180 -700 0 1 {name=l50 lab=G}
+C {devices/lab_pin.sym} 220 -700 0 0 {name=l51 lab=GND}
+C {devices/lab_pin.sym} 220 -670 0 0 {name=l52 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -700 0 0 {name=MN12
 W=3
 L=6
@@ -272,10 +176,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -730 0 0 {name=l85 lab=G}
-C {devices/lab_pin.sym} 380 -700 0 1 {name=l86 lab=G}
-C {devices/lab_pin.sym} 420 -700 0 0 {name=l87 lab=GND}
-C {devices/lab_pin.sym} 420 -670 0 0 {name=l88 lab=GND}
+C {devices/lab_pin.sym} 420 -730 0 0 {name=l53 lab=G}
+C {devices/lab_pin.sym} 380 -700 0 1 {name=l54 lab=G}
+C {devices/lab_pin.sym} 420 -700 0 0 {name=l55 lab=GND}
+C {devices/lab_pin.sym} 420 -670 0 0 {name=l56 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -700 0 0 {name=MN31
 W=3
 L=6
@@ -284,10 +188,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -730 0 0 {name=l89 lab=PS}
-C {devices/lab_pin.sym} 580 -700 0 1 {name=l90 lab=G}
-C {devices/lab_pin.sym} 620 -700 0 0 {name=l91 lab=GND}
-C {devices/lab_pin.sym} 620 -670 0 0 {name=l92 lab=GND}
+C {devices/lab_pin.sym} 620 -730 0 0 {name=l57 lab=PS}
+C {devices/lab_pin.sym} 580 -700 0 1 {name=l58 lab=G}
+C {devices/lab_pin.sym} 620 -700 0 0 {name=l59 lab=GND}
+C {devices/lab_pin.sym} 620 -670 0 0 {name=l60 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -700 0 0 {name=MN32
 W=3
 L=6
@@ -296,10 +200,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -730 0 0 {name=l93 lab=PS}
-C {devices/lab_pin.sym} 780 -700 0 1 {name=l94 lab=G}
-C {devices/lab_pin.sym} 820 -700 0 0 {name=l95 lab=GND}
-C {devices/lab_pin.sym} 820 -670 0 0 {name=l96 lab=GND}
+C {devices/lab_pin.sym} 820 -730 0 0 {name=l61 lab=PS}
+C {devices/lab_pin.sym} 780 -700 0 1 {name=l62 lab=G}
+C {devices/lab_pin.sym} 820 -700 0 0 {name=l63 lab=GND}
+C {devices/lab_pin.sym} 820 -670 0 0 {name=l64 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -700 0 0 {name=MN51
 W=3
 L=6
@@ -308,10 +212,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -730 0 0 {name=l97 lab=IBLEED}
-C {devices/lab_pin.sym} 980 -700 0 1 {name=l98 lab=G}
-C {devices/lab_pin.sym} 1020 -700 0 0 {name=l99 lab=GND}
-C {devices/lab_pin.sym} 1020 -670 0 0 {name=l100 lab=GND}
+C {devices/lab_pin.sym} 1020 -730 0 0 {name=l65 lab=IBLEED}
+C {devices/lab_pin.sym} 980 -700 0 1 {name=l66 lab=G}
+C {devices/lab_pin.sym} 1020 -700 0 0 {name=l67 lab=GND}
+C {devices/lab_pin.sym} 1020 -670 0 0 {name=l68 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -700 0 0 {name=MN52
 W=3
 L=6
@@ -320,10 +224,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -730 0 0 {name=l101 lab=IBLEED}
-C {devices/lab_pin.sym} 1180 -700 0 1 {name=l102 lab=G}
-C {devices/lab_pin.sym} 1220 -700 0 0 {name=l103 lab=GND}
-C {devices/lab_pin.sym} 1220 -670 0 0 {name=l104 lab=GND}
+C {devices/lab_pin.sym} 1220 -730 0 0 {name=l69 lab=IBLEED}
+C {devices/lab_pin.sym} 1180 -700 0 1 {name=l70 lab=G}
+C {devices/lab_pin.sym} 1220 -700 0 0 {name=l71 lab=GND}
+C {devices/lab_pin.sym} 1220 -670 0 0 {name=l72 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -700 0 0 {name=MN53
 W=3
 L=6
@@ -332,10 +236,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -730 0 0 {name=l105 lab=IBLEED}
-C {devices/lab_pin.sym} 1380 -700 0 1 {name=l106 lab=G}
-C {devices/lab_pin.sym} 1420 -700 0 0 {name=l107 lab=GND}
-C {devices/lab_pin.sym} 1420 -670 0 0 {name=l108 lab=GND}
+C {devices/lab_pin.sym} 1420 -730 0 0 {name=l73 lab=IBLEED}
+C {devices/lab_pin.sym} 1380 -700 0 1 {name=l74 lab=G}
+C {devices/lab_pin.sym} 1420 -700 0 0 {name=l75 lab=GND}
+C {devices/lab_pin.sym} 1420 -670 0 0 {name=l76 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -700 0 0 {name=MN54
 W=3
 L=6
@@ -344,10 +248,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -730 0 0 {name=l109 lab=IBLEED}
-C {devices/lab_pin.sym} 1580 -700 0 1 {name=l110 lab=G}
-C {devices/lab_pin.sym} 1620 -700 0 0 {name=l111 lab=GND}
-C {devices/lab_pin.sym} 1620 -670 0 0 {name=l112 lab=GND}
+C {devices/lab_pin.sym} 1620 -730 0 0 {name=l77 lab=IBLEED}
+C {devices/lab_pin.sym} 1580 -700 0 1 {name=l78 lab=G}
+C {devices/lab_pin.sym} 1620 -700 0 0 {name=l79 lab=GND}
+C {devices/lab_pin.sym} 1620 -670 0 0 {name=l80 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -700 0 0 {name=MN55
 W=3
 L=6
@@ -356,10 +260,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -730 0 0 {name=l113 lab=IBLEED}
-C {devices/lab_pin.sym} 1780 -700 0 1 {name=l114 lab=G}
-C {devices/lab_pin.sym} 1820 -700 0 0 {name=l115 lab=GND}
-C {devices/lab_pin.sym} 1820 -670 0 0 {name=l116 lab=GND}
+C {devices/lab_pin.sym} 1820 -730 0 0 {name=l81 lab=IBLEED}
+C {devices/lab_pin.sym} 1780 -700 0 1 {name=l82 lab=G}
+C {devices/lab_pin.sym} 1820 -700 0 0 {name=l83 lab=GND}
+C {devices/lab_pin.sym} 1820 -670 0 0 {name=l84 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -700 0 0 {name=MN56
 W=3
 L=6
@@ -368,10 +272,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -730 0 0 {name=l117 lab=IBLEED}
-C {devices/lab_pin.sym} 1980 -700 0 1 {name=l118 lab=G}
-C {devices/lab_pin.sym} 2020 -700 0 0 {name=l119 lab=GND}
-C {devices/lab_pin.sym} 2020 -670 0 0 {name=l120 lab=GND}
+C {devices/lab_pin.sym} 2020 -730 0 0 {name=l85 lab=IBLEED}
+C {devices/lab_pin.sym} 1980 -700 0 1 {name=l86 lab=G}
+C {devices/lab_pin.sym} 2020 -700 0 0 {name=l87 lab=GND}
+C {devices/lab_pin.sym} 2020 -670 0 0 {name=l88 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -700 0 0 {name=MN57
 W=3
 L=6
@@ -380,10 +284,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 -730 0 0 {name=l121 lab=IBLEED}
-C {devices/lab_pin.sym} 2180 -700 0 1 {name=l122 lab=G}
-C {devices/lab_pin.sym} 2220 -700 0 0 {name=l123 lab=GND}
-C {devices/lab_pin.sym} 2220 -670 0 0 {name=l124 lab=GND}
+C {devices/lab_pin.sym} 2220 -730 0 0 {name=l89 lab=IBLEED}
+C {devices/lab_pin.sym} 2180 -700 0 1 {name=l90 lab=G}
+C {devices/lab_pin.sym} 2220 -700 0 0 {name=l91 lab=GND}
+C {devices/lab_pin.sym} 2220 -670 0 0 {name=l92 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -700 0 0 {name=MN58
 W=3
 L=6
@@ -392,10 +296,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -730 0 0 {name=l125 lab=IBLEED}
-C {devices/lab_pin.sym} 2380 -700 0 1 {name=l126 lab=G}
-C {devices/lab_pin.sym} 2420 -700 0 0 {name=l127 lab=GND}
-C {devices/lab_pin.sym} 2420 -670 0 0 {name=l128 lab=GND}
+C {devices/lab_pin.sym} 2420 -730 0 0 {name=l93 lab=IBLEED}
+C {devices/lab_pin.sym} 2380 -700 0 1 {name=l94 lab=G}
+C {devices/lab_pin.sym} 2420 -700 0 0 {name=l95 lab=GND}
+C {devices/lab_pin.sym} 2420 -670 0 0 {name=l96 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -700 0 0 {name=MN61
 W=3
 L=6
@@ -404,10 +308,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -730 0 0 {name=l129 lab=IPEAK}
-C {devices/lab_pin.sym} 2580 -700 0 1 {name=l130 lab=G}
-C {devices/lab_pin.sym} 2620 -700 0 0 {name=l131 lab=GND}
-C {devices/lab_pin.sym} 2620 -670 0 0 {name=l132 lab=GND}
+C {devices/lab_pin.sym} 2620 -730 0 0 {name=l97 lab=IPEAK}
+C {devices/lab_pin.sym} 2580 -700 0 1 {name=l98 lab=G}
+C {devices/lab_pin.sym} 2620 -700 0 0 {name=l99 lab=GND}
+C {devices/lab_pin.sym} 2620 -670 0 0 {name=l100 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -700 0 0 {name=MN62
 W=3
 L=6
@@ -416,10 +320,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -730 0 0 {name=l133 lab=IPEAK}
-C {devices/lab_pin.sym} 2780 -700 0 1 {name=l134 lab=G}
-C {devices/lab_pin.sym} 2820 -700 0 0 {name=l135 lab=GND}
-C {devices/lab_pin.sym} 2820 -670 0 0 {name=l136 lab=GND}
+C {devices/lab_pin.sym} 2820 -730 0 0 {name=l101 lab=IPEAK}
+C {devices/lab_pin.sym} 2780 -700 0 1 {name=l102 lab=G}
+C {devices/lab_pin.sym} 2820 -700 0 0 {name=l103 lab=GND}
+C {devices/lab_pin.sym} 2820 -670 0 0 {name=l104 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -700 0 0 {name=MN63
 W=3
 L=6
@@ -428,10 +332,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 -730 0 0 {name=l137 lab=IPEAK}
-C {devices/lab_pin.sym} 2980 -700 0 1 {name=l138 lab=G}
-C {devices/lab_pin.sym} 3020 -700 0 0 {name=l139 lab=GND}
-C {devices/lab_pin.sym} 3020 -670 0 0 {name=l140 lab=GND}
+C {devices/lab_pin.sym} 3020 -730 0 0 {name=l105 lab=IPEAK}
+C {devices/lab_pin.sym} 2980 -700 0 1 {name=l106 lab=G}
+C {devices/lab_pin.sym} 3020 -700 0 0 {name=l107 lab=GND}
+C {devices/lab_pin.sym} 3020 -670 0 0 {name=l108 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -700 0 0 {name=MN64
 W=3
 L=6
@@ -440,10 +344,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3220 -730 0 0 {name=l141 lab=IPEAK}
-C {devices/lab_pin.sym} 3180 -700 0 1 {name=l142 lab=G}
-C {devices/lab_pin.sym} 3220 -700 0 0 {name=l143 lab=GND}
-C {devices/lab_pin.sym} 3220 -670 0 0 {name=l144 lab=GND}
+C {devices/lab_pin.sym} 3220 -730 0 0 {name=l109 lab=IPEAK}
+C {devices/lab_pin.sym} 3180 -700 0 1 {name=l110 lab=G}
+C {devices/lab_pin.sym} 3220 -700 0 0 {name=l111 lab=GND}
+C {devices/lab_pin.sym} 3220 -670 0 0 {name=l112 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -700 0 0 {name=MN71
 W=3
 L=6
@@ -452,10 +356,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3420 -730 0 0 {name=l145 lab=ICLAMP}
-C {devices/lab_pin.sym} 3380 -700 0 1 {name=l146 lab=G}
-C {devices/lab_pin.sym} 3420 -700 0 0 {name=l147 lab=GND}
-C {devices/lab_pin.sym} 3420 -670 0 0 {name=l148 lab=GND}
+C {devices/lab_pin.sym} 3420 -730 0 0 {name=l113 lab=ICLAMP}
+C {devices/lab_pin.sym} 3380 -700 0 1 {name=l114 lab=G}
+C {devices/lab_pin.sym} 3420 -700 0 0 {name=l115 lab=GND}
+C {devices/lab_pin.sym} 3420 -670 0 0 {name=l116 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -700 0 0 {name=MN72
 W=3
 L=6
@@ -464,10 +368,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3620 -730 0 0 {name=l149 lab=ICLAMP}
-C {devices/lab_pin.sym} 3580 -700 0 1 {name=l150 lab=G}
-C {devices/lab_pin.sym} 3620 -700 0 0 {name=l151 lab=GND}
-C {devices/lab_pin.sym} 3620 -670 0 0 {name=l152 lab=GND}
+C {devices/lab_pin.sym} 3620 -730 0 0 {name=l117 lab=ICLAMP}
+C {devices/lab_pin.sym} 3580 -700 0 1 {name=l118 lab=G}
+C {devices/lab_pin.sym} 3620 -700 0 0 {name=l119 lab=GND}
+C {devices/lab_pin.sym} 3620 -670 0 0 {name=l120 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -700 0 0 {name=MN73
 W=3
 L=6
@@ -476,10 +380,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3820 -730 0 0 {name=l153 lab=ICLAMP}
-C {devices/lab_pin.sym} 3780 -700 0 1 {name=l154 lab=G}
-C {devices/lab_pin.sym} 3820 -700 0 0 {name=l155 lab=GND}
-C {devices/lab_pin.sym} 3820 -670 0 0 {name=l156 lab=GND}
+C {devices/lab_pin.sym} 3820 -730 0 0 {name=l121 lab=ICLAMP}
+C {devices/lab_pin.sym} 3780 -700 0 1 {name=l122 lab=G}
+C {devices/lab_pin.sym} 3820 -700 0 0 {name=l123 lab=GND}
+C {devices/lab_pin.sym} 3820 -670 0 0 {name=l124 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 -700 0 0 {name=MN74
 W=3
 L=6
@@ -488,10 +392,34 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4020 -730 0 0 {name=l157 lab=ICLAMP}
-C {devices/lab_pin.sym} 3980 -700 0 1 {name=l158 lab=G}
-C {devices/lab_pin.sym} 4020 -700 0 0 {name=l159 lab=GND}
-C {devices/lab_pin.sym} 4020 -670 0 0 {name=l160 lab=GND}
+C {devices/lab_pin.sym} 4020 -730 0 0 {name=l125 lab=ICLAMP}
+C {devices/lab_pin.sym} 3980 -700 0 1 {name=l126 lab=G}
+C {devices/lab_pin.sym} 4020 -700 0 0 {name=l127 lab=GND}
+C {devices/lab_pin.sym} 4020 -670 0 0 {name=l128 lab=GND}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 -700 0 0 {name=MN81
+W=3
+L=6
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -730 0 0 {name=l129 lab=ICOMP}
+C {devices/lab_pin.sym} 4180 -700 0 1 {name=l130 lab=G}
+C {devices/lab_pin.sym} 4220 -700 0 0 {name=l131 lab=GND}
+C {devices/lab_pin.sym} 4220 -670 0 0 {name=l132 lab=GND}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 -700 0 0 {name=MN82
+W=3
+L=6
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4420 -730 0 0 {name=l133 lab=ICOMP}
+C {devices/lab_pin.sym} 4380 -700 0 1 {name=l134 lab=G}
+C {devices/lab_pin.sym} 4420 -700 0 0 {name=l135 lab=GND}
+C {devices/lab_pin.sym} 4420 -670 0 0 {name=l136 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -500 0 0 {name=MN21
 W=6
 L=6
@@ -500,10 +428,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -530 0 0 {name=l161 lab=PB}
-C {devices/lab_pin.sym} 180 -500 0 1 {name=l162 lab=G}
-C {devices/lab_pin.sym} 220 -500 0 0 {name=l163 lab=GND}
-C {devices/lab_pin.sym} 220 -470 0 0 {name=l164 lab=X}
+C {devices/lab_pin.sym} 220 -530 0 0 {name=l137 lab=PB}
+C {devices/lab_pin.sym} 180 -500 0 1 {name=l138 lab=G}
+C {devices/lab_pin.sym} 220 -500 0 0 {name=l139 lab=GND}
+C {devices/lab_pin.sym} 220 -470 0 0 {name=l140 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=MN22
 W=6
 L=6
@@ -512,10 +440,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -530 0 0 {name=l165 lab=PB}
-C {devices/lab_pin.sym} 380 -500 0 1 {name=l166 lab=G}
-C {devices/lab_pin.sym} 420 -500 0 0 {name=l167 lab=GND}
-C {devices/lab_pin.sym} 420 -470 0 0 {name=l168 lab=X}
+C {devices/lab_pin.sym} 420 -530 0 0 {name=l141 lab=PB}
+C {devices/lab_pin.sym} 380 -500 0 1 {name=l142 lab=G}
+C {devices/lab_pin.sym} 420 -500 0 0 {name=l143 lab=GND}
+C {devices/lab_pin.sym} 420 -470 0 0 {name=l144 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -500 0 0 {name=MN23
 W=6
 L=6
@@ -524,10 +452,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -530 0 0 {name=l169 lab=PB}
-C {devices/lab_pin.sym} 580 -500 0 1 {name=l170 lab=G}
-C {devices/lab_pin.sym} 620 -500 0 0 {name=l171 lab=GND}
-C {devices/lab_pin.sym} 620 -470 0 0 {name=l172 lab=X}
+C {devices/lab_pin.sym} 620 -530 0 0 {name=l145 lab=PB}
+C {devices/lab_pin.sym} 580 -500 0 1 {name=l146 lab=G}
+C {devices/lab_pin.sym} 620 -500 0 0 {name=l147 lab=GND}
+C {devices/lab_pin.sym} 620 -470 0 0 {name=l148 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -500 0 0 {name=MN24
 W=6
 L=6
@@ -536,10 +464,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -530 0 0 {name=l173 lab=PB}
-C {devices/lab_pin.sym} 780 -500 0 1 {name=l174 lab=G}
-C {devices/lab_pin.sym} 820 -500 0 0 {name=l175 lab=GND}
-C {devices/lab_pin.sym} 820 -470 0 0 {name=l176 lab=X}
+C {devices/lab_pin.sym} 820 -530 0 0 {name=l149 lab=PB}
+C {devices/lab_pin.sym} 780 -500 0 1 {name=l150 lab=G}
+C {devices/lab_pin.sym} 820 -500 0 0 {name=l151 lab=GND}
+C {devices/lab_pin.sym} 820 -470 0 0 {name=l152 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -500 0 0 {name=MN25
 W=6
 L=6
@@ -548,10 +476,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -530 0 0 {name=l177 lab=PB}
-C {devices/lab_pin.sym} 980 -500 0 1 {name=l178 lab=G}
-C {devices/lab_pin.sym} 1020 -500 0 0 {name=l179 lab=GND}
-C {devices/lab_pin.sym} 1020 -470 0 0 {name=l180 lab=X}
+C {devices/lab_pin.sym} 1020 -530 0 0 {name=l153 lab=PB}
+C {devices/lab_pin.sym} 980 -500 0 1 {name=l154 lab=G}
+C {devices/lab_pin.sym} 1020 -500 0 0 {name=l155 lab=GND}
+C {devices/lab_pin.sym} 1020 -470 0 0 {name=l156 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -500 0 0 {name=MN26
 W=6
 L=6
@@ -560,10 +488,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -530 0 0 {name=l181 lab=PB}
-C {devices/lab_pin.sym} 1180 -500 0 1 {name=l182 lab=G}
-C {devices/lab_pin.sym} 1220 -500 0 0 {name=l183 lab=GND}
-C {devices/lab_pin.sym} 1220 -470 0 0 {name=l184 lab=X}
+C {devices/lab_pin.sym} 1220 -530 0 0 {name=l157 lab=PB}
+C {devices/lab_pin.sym} 1180 -500 0 1 {name=l158 lab=G}
+C {devices/lab_pin.sym} 1220 -500 0 0 {name=l159 lab=GND}
+C {devices/lab_pin.sym} 1220 -470 0 0 {name=l160 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -500 0 0 {name=MN27
 W=6
 L=6
@@ -572,10 +500,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -530 0 0 {name=l185 lab=PB}
-C {devices/lab_pin.sym} 1380 -500 0 1 {name=l186 lab=G}
-C {devices/lab_pin.sym} 1420 -500 0 0 {name=l187 lab=GND}
-C {devices/lab_pin.sym} 1420 -470 0 0 {name=l188 lab=X}
+C {devices/lab_pin.sym} 1420 -530 0 0 {name=l161 lab=PB}
+C {devices/lab_pin.sym} 1380 -500 0 1 {name=l162 lab=G}
+C {devices/lab_pin.sym} 1420 -500 0 0 {name=l163 lab=GND}
+C {devices/lab_pin.sym} 1420 -470 0 0 {name=l164 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -500 0 0 {name=MN28
 W=6
 L=6
@@ -584,10 +512,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -530 0 0 {name=l189 lab=PB}
-C {devices/lab_pin.sym} 1580 -500 0 1 {name=l190 lab=G}
-C {devices/lab_pin.sym} 1620 -500 0 0 {name=l191 lab=GND}
-C {devices/lab_pin.sym} 1620 -470 0 0 {name=l192 lab=X}
+C {devices/lab_pin.sym} 1620 -530 0 0 {name=l165 lab=PB}
+C {devices/lab_pin.sym} 1580 -500 0 1 {name=l166 lab=G}
+C {devices/lab_pin.sym} 1620 -500 0 0 {name=l167 lab=GND}
+C {devices/lab_pin.sym} 1620 -470 0 0 {name=l168 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MC
 W=4
 L=4
@@ -596,10 +524,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -330 0 0 {name=l193 lab=OUT}
-C {devices/lab_pin.sym} 180 -300 0 1 {name=l194 lab=ST}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l195 lab=OUT}
-C {devices/lab_pin.sym} 220 -270 0 0 {name=l196 lab=OUT}
+C {devices/lab_pin.sym} 220 -330 0 0 {name=l169 lab=OUT}
+C {devices/lab_pin.sym} 180 -300 0 1 {name=l170 lab=ST}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l171 lab=OUT}
+C {devices/lab_pin.sym} 220 -270 0 0 {name=l172 lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MK
 W=0.42
 L=4
@@ -608,10 +536,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l197 lab=PB}
-C {devices/lab_pin.sym} 380 -300 0 1 {name=l198 lab=ST}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l199 lab=GND}
-C {devices/lab_pin.sym} 420 -270 0 0 {name=l200 lab=GND}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l173 lab=PB}
+C {devices/lab_pin.sym} 380 -300 0 1 {name=l174 lab=ST}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l175 lab=GND}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l176 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MS
 W=0.42
 L=16
@@ -620,10 +548,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -330 0 0 {name=l201 lab=ST}
-C {devices/lab_pin.sym} 580 -300 0 1 {name=l202 lab=G}
-C {devices/lab_pin.sym} 620 -300 0 0 {name=l203 lab=GND}
-C {devices/lab_pin.sym} 620 -270 0 0 {name=l204 lab=GND}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l177 lab=ST}
+C {devices/lab_pin.sym} 580 -300 0 1 {name=l178 lab=G}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l179 lab=GND}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l180 lab=GND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MA1
 W=0.42
 L=20
@@ -632,10 +560,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l205 lab=Y}
-C {devices/lab_pin.sym} 180 -100 0 1 {name=l206 lab=Y}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l207 lab=GND}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l208 lab=Y1}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l181 lab=Y}
+C {devices/lab_pin.sym} 180 -100 0 1 {name=l182 lab=Y}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l183 lab=GND}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=l184 lab=Y1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MA2
 W=0.42
 L=20
@@ -644,10 +572,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -130 0 0 {name=l209 lab=Y1}
-C {devices/lab_pin.sym} 380 -100 0 1 {name=l210 lab=Y}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=l211 lab=GND}
-C {devices/lab_pin.sym} 420 -70 0 0 {name=l212 lab=Y2}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l185 lab=Y1}
+C {devices/lab_pin.sym} 380 -100 0 1 {name=l186 lab=Y}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l187 lab=GND}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l188 lab=Y2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MA3
 W=0.42
 L=20
@@ -656,10 +584,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -130 0 0 {name=l213 lab=Y2}
-C {devices/lab_pin.sym} 580 -100 0 1 {name=l214 lab=Y}
-C {devices/lab_pin.sym} 620 -100 0 0 {name=l215 lab=GND}
-C {devices/lab_pin.sym} 620 -70 0 0 {name=l216 lab=Y3}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l189 lab=Y2}
+C {devices/lab_pin.sym} 580 -100 0 1 {name=l190 lab=Y}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l191 lab=GND}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l192 lab=Y3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MA4
 W=0.42
 L=20
@@ -668,10 +596,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -130 0 0 {name=l217 lab=Y3}
-C {devices/lab_pin.sym} 780 -100 0 1 {name=l218 lab=Y}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l219 lab=GND}
-C {devices/lab_pin.sym} 820 -70 0 0 {name=l220 lab=X}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l193 lab=Y3}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l194 lab=Y}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l195 lab=GND}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l196 lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 50 0 0 {name=MB1
 W=0.42
 L=20
@@ -680,10 +608,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 20 0 0 {name=l221 lab=X}
-C {devices/lab_pin.sym} 180 50 0 1 {name=l222 lab=Y}
-C {devices/lab_pin.sym} 220 50 0 0 {name=l223 lab=GND}
-C {devices/lab_pin.sym} 220 80 0 0 {name=l224 lab=X1}
+C {devices/lab_pin.sym} 220 20 0 0 {name=l197 lab=X}
+C {devices/lab_pin.sym} 180 50 0 1 {name=l198 lab=Y}
+C {devices/lab_pin.sym} 220 50 0 0 {name=l199 lab=GND}
+C {devices/lab_pin.sym} 220 80 0 0 {name=l200 lab=X1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 50 0 0 {name=MB2
 W=0.42
 L=20
@@ -692,10 +620,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 20 0 0 {name=l225 lab=X1}
-C {devices/lab_pin.sym} 380 50 0 1 {name=l226 lab=Y}
-C {devices/lab_pin.sym} 420 50 0 0 {name=l227 lab=GND}
-C {devices/lab_pin.sym} 420 80 0 0 {name=l228 lab=X2}
+C {devices/lab_pin.sym} 420 20 0 0 {name=l201 lab=X1}
+C {devices/lab_pin.sym} 380 50 0 1 {name=l202 lab=Y}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l203 lab=GND}
+C {devices/lab_pin.sym} 420 80 0 0 {name=l204 lab=X2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 50 0 0 {name=MB3
 W=0.42
 L=20
@@ -704,10 +632,10 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 20 0 0 {name=l229 lab=X2}
-C {devices/lab_pin.sym} 580 50 0 1 {name=l230 lab=Y}
-C {devices/lab_pin.sym} 620 50 0 0 {name=l231 lab=GND}
-C {devices/lab_pin.sym} 620 80 0 0 {name=l232 lab=X3}
+C {devices/lab_pin.sym} 620 20 0 0 {name=l205 lab=X2}
+C {devices/lab_pin.sym} 580 50 0 1 {name=l206 lab=Y}
+C {devices/lab_pin.sym} 620 50 0 0 {name=l207 lab=GND}
+C {devices/lab_pin.sym} 620 80 0 0 {name=l208 lab=X3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 50 0 0 {name=MB4
 W=0.42
 L=20
@@ -716,7 +644,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 20 0 0 {name=l233 lab=X3}
-C {devices/lab_pin.sym} 780 50 0 1 {name=l234 lab=Y}
-C {devices/lab_pin.sym} 820 50 0 0 {name=l235 lab=GND}
-C {devices/lab_pin.sym} 820 80 0 0 {name=l236 lab=GND}
+C {devices/lab_pin.sym} 820 20 0 0 {name=l209 lab=X3}
+C {devices/lab_pin.sym} 780 50 0 1 {name=l210 lab=Y}
+C {devices/lab_pin.sym} 820 50 0 0 {name=l211 lab=GND}
+C {devices/lab_pin.sym} 820 80 0 0 {name=l212 lab=GND}

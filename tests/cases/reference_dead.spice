@@ -5,5 +5,5 @@ Rbleed IBLEED GND 1e12
 Rpeak IPEAK GND 1e12
 Rclamp ICLAMP GND 1e12
 Rvalley OUT IVALLEY 1e12
-Rcomp OUT ICOMP 1e12
+Rcomp ICOMP GND 1e12
 .ends reference

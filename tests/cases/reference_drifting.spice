@@ -5,5 +5,5 @@ Bbleed IBLEED GND I = 20n + time * 2e-5
 Bpeak IPEAK GND I = 10n
 Bclamp ICLAMP GND I = 10n
 Bvalley OUT IVALLEY I = 10n
-Bcomp OUT ICOMP I = 20n
+Bcomp ICOMP GND I = 10n
 .ends reference

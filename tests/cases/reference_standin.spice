@@ -6,5 +6,5 @@ Bbleed IBLEED GND I = 20n * min(1, max(0, (time - 2u) / 20u))
 Bpeak IPEAK GND I = 10n * min(1, max(0, (time - 2u) / 10u))
 Bclamp ICLAMP GND I = 10n * min(1, max(0, (time - 2u) / 10u))
 Bvalley OUT IVALLEY I = 10n * min(1, max(0, (time - 2u) / 10u))
-Bcomp OUT ICOMP I = 20n * min(1, max(0, (time - 2u) / 10u))
+Bcomp ICOMP GND I = 10n * min(1, max(0, (time - 2u) / 10u))
 .ends reference
