@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 
 SCHEMATICS := dickson_stage rectifier reference comparator
 
-.PHONY: all views test check check-rings signoff-primitives signoff-rectifier signoff-wakeup crossings long rectifier-sheet network rectifier-checks study study-point clean
+.PHONY: all views test check check-rings signoff-primitives signoff-rectifier signoff-wakeup crossings long rectifier-sheet comparator-sheet network rectifier-checks study study-point clean
 
 all: views signoff-rectifier
 
@@ -69,6 +69,19 @@ crossings: views
 rectifier-sheet: views
 	$(PY) benches/extraction.py doc/rectifier/extraction.rst
 	$(PY) doc/picture.py build/gds/rectifier.gds doc/rectifier/layout.png
+
+# the comparator's datasheet runs, outside CI with CHECK_JOBS runs at once: the offset over 30
+# samples at the extreme corners and over 300 at tt, and the trip points against REF's level
+REFS := 0.1,0.15,0.2,0.3,0.4,0.5,0.6,0.7,0.8,1.0,1.2
+comparator-sheet: views
+	$(SIGNOFF) sim signoff/wakeup.toml offset --corner ss_cold,ff_hot --samples 30 -j $(CHECK_JOBS) \
+	  --out build/offset-corners
+	$(SIGNOFF) sim signoff/wakeup.toml offset --corner tt --samples 300 --at vdd=1.0 -j $(CHECK_JOBS) \
+	  --out build/offset-300
+	$(SIGNOFF) sim signoff/wakeup.toml offset --corner ss_cold,tt,ff_hot --samples 0 --at vdd=1.0,1.8 \
+	  --at ref=$(REFS) -j $(CHECK_JOBS) --out build/comparator-range
+	$(SIGNOFF) sim signoff/wakeup.toml comparator offset --corner ss_cold,tt,ff_hot --samples 0 \
+	  --at vdd=1.0,1.8 -j $(CHECK_JOBS) --out build/comparator-figures
 
 # the boost network centred on the extracted rectifier with its tubs at ss_cold, which every rectifier bench
 # reads from benches/network.toml, and the benches' figures against second simulations and hand

@@ -291,9 +291,11 @@ built yet stands as a ``plan`` or ``wakeup:spec`` row of ``signoff/pending``.
      - medium
      - Detector and comparator benches run with OUT at 1.0 V and 1.8 V, and
        the comparator's ENV is built from the extreme pair.
-     - Not built yet: the detector and comparator benches. The reference
-       bench already runs at both supply ends, and its bias currents are
-       given at both in *Wake-up path*.
+     - The comparator's offset and figures benches run with OUT at 1.0 V and
+       1.8 V at every corner, and the offset row over 30 samples at both
+       (*Wake-up path*, Comparator). Not built yet: the detector bench
+       (``plan:envelope-detector``). The reference bench runs at both supply
+       ends, and its bias currents are given at both.
    * - W4
      - A detector of a few femtofarads at the RF pin gives no output. With a
        4.5 fF pump capacitor ENV never built up at -12 dBm, while 100 fF gives
@@ -455,3 +457,81 @@ case below was run again here on the commit before its fix.
        signoff/rectifier.toml --only drc,lvs`` in a copy) passed DRC and failed
        lvs with "the ports OUT and GND are shorted", since the auxiliary stage's
        first device has its body on OUT.
+
+Comparator plan
+---------------
+
+Findings C1 and C2 come from a review of the comparator's plan, in which one
+reviewer who had no part in it read the wake-up path's requirements and the
+plan with its schematic, and ran ngspice probes of it with a stand-in
+detector. The plan then had an input pair of W 2 um and L 6 um fingers, an
+nfet_01v8 mirror of W 2 um and L 2 um fingers, a tail of four units and
+switches in the drains of the hysteresis units. The built comparator
+(*Wake-up path*, Comparator) differs in those sizes and currents, so each
+entry gives the figures of the built cell beside the reviewer's. C3 was found
+while the layout was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - C1
+     - The comparator's input capacitance, about 90 fF at ENV during its
+       fall, is as large as the hold capacitor that the detector was to have,
+       so a bleed of 11 nA at ss_cold lets ENV fall too slowly. With a 100 fF
+       hold capacitor DATA fell 7.09 us after the carrier's falling edge at
+       ss_cold with OUT at 1.0 V, 5.97 us at tt and 5.04 us at ff_hot,
+       against the 5 us of the delay row. The built cell takes 84 fF to 93 fF
+       at ENV over its fall at OUT of 1.0 V, and the stand-in detector of the
+       datasheet brings ENV to REF 3.66 us after the carrier's falling edge at
+       ss_cold, which with the comparator's 1.85 us makes 5.5 us.
+     - high
+     - No change in the comparator, whose offset row needs the pair's area.
+       The comparator's input capacitance counts as part of ENV's hold
+       capacitance, and the detector sizes its added hold capacitor and its
+       bleed for the fall. The comparator bench prints ENV's capacitance over
+       its falling edge (env_fall_ff), and the detector stand-in of the
+       datasheet gives the time that ENV takes to reach REF. The delay row
+       stays open until the pattern bench measures it.
+     - The figures bench's env_fall_ff at every corner and supply end, and
+       the stand-in detector run (*Wake-up path*, Comparator). The delay row
+       stands in signoff/pending (``wakeup:spec:delay``), and the detector in
+       ``plan:envelope-detector``.
+   * - C2
+     - While DATA is high, M1 is off, so B and the pair's common source T
+       rise almost to OUT (0.98 V at OUT of 1.0 V). When ENV falls, T falls
+       by about 0.3 V and couples through M2's gate into REF. REF held on
+       1 pF and refreshed through 100 Mohm dipped by 42 mV at ff_hot, the
+       size of the hysteresis, and DATA fell 0.32 us later, for ENV falling
+       from 0.90 V to 0 V. The built cell gives REF up to 12.1 fC when ENV
+       falls 0.4 V about REF, 12 mV on 1 pF.
+     - medium
+     - No change in the comparator. A clamp on B's high level was tried in
+       a schematic run and moved the trip points' centre by 1 mV to 4 mV
+       between corners, and with a clamp on A as well it chattered at ff_hot
+       with OUT at 1.8 V. The threshold must hold REF at a low impedance or
+       on a capacitor that the charge it gives over ENV's fall moves by much
+       less than the hysteresis. The comparator bench prints that charge
+       (ref_charge_fc).
+     - The figures bench's ref_charge_fc at every corner and supply end; the
+       threshold in ``plan:threshold``.
+   * - C3
+     - With the hysteresis switches in the drains of M3x and M4x, on A and B,
+       and their gates driven by fast inverter outputs, DATA rose, fell and
+       rose again within 0.6 us on the slow ramp at tt and ss_cold with OUT at
+       1.8 V (schematic runs). A switch turning on draws its channel charge
+       from A or B, which pushes the deciding node back across its trip
+       point.
+     - high
+     - The switches ground the sources of M3x and M4x instead, so the charge
+       lands on the hysteresis unit's own source and drives A and B the way
+       the new state needs. One inverter drives DATA, and S4's gate is O1.
+     - The offset bench, which gives no figure for a DATA that crosses more
+       than once on either half of its ramp, at every corner and supply end
+       and over 30 samples at tt in ``signoff run signoff/wakeup.toml``; its
+       test of a ramp with a chattering DATA.

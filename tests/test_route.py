@@ -46,3 +46,34 @@ def test_outputs_split_about_the_diodes():
     assert bank.order(["G"], {"IBLEED": 4, "IPEAK": 2, "ICLAMP": 2}) == \
         ["IBLEED", "IBLEED", "IPEAK", "ICLAMP", "G", "ICLAMP", "IPEAK", "IBLEED", "IBLEED"]
     assert bank.order(["PB"], {"ICOMP": 3}) == ["ICOMP", "PB", "ICOMP", "ICOMP"]
+
+
+def test_an_eastward_net_takes_the_rightmost_free_column():
+    found = [("A", "met2", (0, 0, 10000, 320)), ("B", "met2", (0, 1000, 10000, 1320))]
+    middle, _ = route.columns(found)
+    east, west = route.columns(found, eastward=["A"])
+    margin = route._margin("met2")
+    assert middle == 5000
+    assert east == 10000 - margin
+    assert west == 5000
+
+
+def test_an_empty_track_in_the_order_keeps_its_place():
+    layout = draw.new_layout()
+    canvas = draw.Canvas(layout, "top")
+    router = route.Router(canvas)
+    found = [("A", "met1", (0, 0, 2000, 290)), ("B", "met1", (3000, 0, 5000, 290))]
+    top = router.shelf(found, 1000, order=["B", None, "A"])
+    levels = {net: y for net, y, _, _ in router.tracks}
+    assert levels["A"] - levels["B"] == 2 * route.TRACK_PITCH
+    assert top == 1000 + route.CHANNEL_GAP + 3 * route.TRACK_PITCH
+
+
+def test_a_landing_on_a_bus_keeps_within_its_height():
+    layout = draw.new_layout()
+    canvas = draw.Canvas(layout, "top")
+    bus = (0, 0, 4000, 290)
+    route.stack(canvas, "met1", 2000, 145, bus)
+    metal1 = [box for box in canvas.cell.shapes(draw.layer(layout, "met1")).each()]
+    assert len(metal1) == 1
+    assert metal1[0].bbox().bottom == 0 and metal1[0].bbox().top == 290

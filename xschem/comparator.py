@@ -7,13 +7,10 @@ Each finger is its own device, as Magic extracts it. Nets are joined by name wit
 """
 
 import itertools
-import pathlib
 import sys
 
-from rectifier import HEADER
-from reference import device
+from reference import banks, opening, write
 
-HERE = pathlib.Path(__file__).resolve().parent
 PORTS = [("ipin", "OUT"), ("iopin", "GND"), ("ipin", "ENV"), ("ipin", "REF"), ("opin", "DATA"),
          ("ipin", "ICOMP")]
 
@@ -34,31 +31,15 @@ GROUPS = [
     ("nfet_01v8_lvt", 0.5, 1, "GND", [("MIN", 2, "DATA", "O1", "GND")]),
     ("pfet_01v8", 0.5, 1, "OUT", [("MIP", 2, "DATA", "O1", "OUT")]),
 ]
-PITCH = 200
 
 
 def schematic():
     names = itertools.count(1)
-    lines = [HEADER.rstrip("\n"),
-             "T {Typed by xschem/comparator.py: edit the script, not this file.} 0 -1400 0 0 0.3 0.3 {}"]
-    lines += [f"C {{devices/{kind}.sym}} 0 {-1300 + 30 * k} 0 {0 if kind != 'iopin' else 1} "
-              f"{{name=p{k + 1} lab={net}}}" for k, (kind, net) in enumerate(PORTS)]
-    for row, (model, width, length, body, devices) in enumerate(GROUPS):
-        x = PITCH
-        for prefix, fingers, drain, gate, source in devices:
-            for k in range(fingers):
-                name = f"{prefix}{k + 1}" if fingers > 1 else prefix
-                entry = (name, model, width, length, 1, drain, gate, source, body)
-                lines += device(names, x, -1100 + 200 * row, entry, model[0])
-                x += PITCH
-    return "\n".join(lines) + "\n"
+    return "\n".join(opening("comparator.py", PORTS) + banks(names, GROUPS)) + "\n"
 
 
 def main(argv):
-    target = pathlib.Path(argv[0]) if argv else HERE / "comparator.sch"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(schematic())
-    return 0
+    return write(argv, "comparator.sch", schematic())
 
 
 if __name__ == "__main__":

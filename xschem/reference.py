@@ -54,19 +54,31 @@ def device(names, x, y, entry, polarity):
     return lines
 
 
-def schematic():
-    names = itertools.count(1)
+def opening(script, ports):
+    """The header, the note that script typed the file, and a pin for each port."""
     lines = [HEADER.rstrip("\n"),
-             "T {Typed by xschem/reference.py: edit the script, not this file.} 0 -1400 0 0 0.3 0.3 {}"]
+             f"T {{Typed by xschem/{script}: edit the script, not this file.}} 0 -1400 0 0 0.3 0.3 {{}}"]
     lines += [f"C {{devices/{kind}.sym}} 0 {-1300 + 30 * k} 0 {0 if kind != 'iopin' else 1} "
-              f"{{name=p{k + 1} lab={net}}}" for k, (kind, net) in enumerate(PORTS)]
-    for row, (model, width, length, body, devices) in enumerate(BANKS):
+              f"{{name=p{k + 1} lab={net}}}" for k, (kind, net) in enumerate(ports)]
+    return lines
+
+
+def banks(names, groups):
+    """A row of devices for each group of (model, finger W, L, body, devices), a device per finger."""
+    lines = []
+    for row, (model, width, length, body, devices) in enumerate(groups):
         x = PITCH
         for prefix, fingers, drain, gate, source in devices:
             for k in range(fingers):
                 entry = (f"{prefix}{k + 1}", model, width, length, 1, drain, gate, source, body)
                 lines += device(names, x, -1100 + 200 * row, entry, model[0])
                 x += PITCH
+    return lines
+
+
+def schematic():
+    names = itertools.count(1)
+    lines = opening("reference.py", PORTS) + banks(names, BANKS)
     for k, entry in enumerate(SINGLES):
         lines += device(names, PITCH * (k + 1), -300, entry, entry[1][0])
     model, w, l = STACK_DEVICE
@@ -78,11 +90,16 @@ def schematic():
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
-    target = pathlib.Path(argv[0]) if argv else HERE / "reference.sch"
+def write(argv, name, text):
+    """Write text to the path in argv, or to name beside this script."""
+    target = pathlib.Path(argv[0]) if argv else HERE / name
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(schematic())
+    target.write_text(text)
     return 0
+
+
+def main(argv):
+    return write(argv, "reference.sch", schematic())
 
 
 if __name__ == "__main__":

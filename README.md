@@ -55,8 +55,8 @@ on 8 cores.
 
 | Path | Contents |
 |---|---|
-| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, the wake-up path's current reference (reference) and the shelf router that wires it (route), the views writer and the guard-ring rule (rings) |
-| xschem/ | block schematics and symbols, the scripts that type the rectifier's and the reference's schematics, and the project's xschemrc |
+| gwarn/ | the layout library: tech, mos, guard, row, pair, mirror, mim, moscap, dickson, rectifier, the banks and stacks of the wake-up path (bank), its current reference (reference) and comparator (comparator), the shelf router that wires them (route), the views writer and the guard-ring rule (rings) |
+| xschem/ | block schematics and symbols, the scripts that type the rectifier's, the reference's and the comparator's schematics, and the project's xschemrc |
 | benches/ | ngspice bench decks that signoff runs on the extracted cells, their scripts and the boost network |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | measure/ | the bench methods that the study and the rectifier's benches share: ngspice runs, corner headers, the signal and network methods, sensitivity, the current table and start-up, the ripple transient, the network centring (centre), the tubs that Magic leaves out and their capacitance at 0 V (tubs) and the tolerance of a short form against its second simulation (compare) |
@@ -66,7 +66,7 @@ on 8 cores.
 | build/ | every built view (GDS, reference netlists, sign-off runs), never committed |
 
 `make views` writes each cell of signoff/primitives.toml, the rectifier and
-the wake-up path's current reference as build/gds/CELL.gds, with the reference netlist of what its generator was asked
+the wake-up path's current reference and comparator as build/gds/CELL.gds, with the reference netlist of what its generator was asked
 to draw in build/reference/CELL.spice. The Dickson stage and the rectifier
 take their sizes from study/results/chosen.toml, and a chosen.toml that can't
 be read or drawn stops the build with no view written. Neither has a generator
@@ -74,15 +74,25 @@ netlist. xschem netlists their schematics, xschem/dickson_stage.sch and
 xschem/rectifier.sch, into build/netlist, where they are the LVS references.
 xschem/rectifier.sch is typed from chosen.toml by xschem/rectifier.py, and
 the sign-off's rebuilt check holds the committed copy to the one typed now.
-The reference has no generator netlist either: xschem/reference.sch, typed by
-xschem/reference.py from a device table of its own, is its LVS reference.
+The reference and the comparator have no generator netlist either:
+xschem/reference.sch and xschem/comparator.sch, each typed by its script in
+xschem/ from a device table of its own, are their LVS references.
 
 signoff/wakeup.toml signs off the wake-up path. It holds every row of the
-locked specification, the reference's DRC, LVS and extraction, and the
-reference bench (benches/reference.py) at every corner with OUT at 1.0 V and
-1.8 V and over 30 mismatch samples at tt. The blocks and benches not built yet
-stand in signoff/pending, so the run ends SIGNOFF OPEN. It takes about 1 min
-on 8 cores. doc/wakeup.rst is the wake-up path's datasheet.
+locked specification, the DRC, LVS and extraction of the reference and the
+comparator, the reference bench (benches/reference.py), and the comparator's
+offset and figures benches (benches/comparator.py), each at every corner with
+OUT at 1.0 V and 1.8 V, the reference bench and the offset bench also over 30
+mismatch samples at tt. The blocks and benches not built yet stand in
+signoff/pending, so the run ends SIGNOFF OPEN. doc/wakeup.rst is the wake-up
+path's datasheet.
+
+`make comparator-sheet`, outside CI, runs the comparator's datasheet figures
+of doc/wakeup.rst on the extracted reference and comparator: the offset over
+30 samples at ss_cold and ff_hot and over 300 at tt, the trip points against
+REF's level, and the delays and currents at every corner and supply end,
+`CHECK_JOBS` runs at once. The 300 samples took about 17 min with six at once
+on 8 cores.
 
 `make rectifier-sheet`, outside CI, extracts the rectifier with wiring as C
 only and as R and C, and writes the extracted capacitance and the netlists'
