@@ -427,9 +427,9 @@ A pfet_01v8_lvt pair, M1 on ENV and M2 on REF, takes its tail from MT, and
 its n-well is on OUT rather than on the common source T. At low common mode
 the body effect then raises the pair's source-gate voltage and keeps it
 saturated over the mirror below it. In schematic runs of an earlier sizing
-the centre of the trip points moved by 7 mV at REF of 0.2 V at ff_hot with
-the well on T and by 0.4 mV with it on OUT, and the built cell's moves by
-0.5 mV there (Input range, below). The pair's load is an nfet_01v8 mirror,
+at ff_hot with REF at 0.2 V, the centre of the trip points lay 7.0 mV from
+REF with the well on T and 0.4 mV with it on OUT. The built cell's lies
+0.5 mV from its place at REF of 0.3 V there (Input range, below). The pair's load is an nfet_01v8 mirror,
 M3 a diode on A and M4 from B. The second stage M5, an nfet_01v8_lvt, pulls
 O1 low against the stage load M6, and one inverter drives DATA from O1, so
 DATA is high while ENV is above REF.
@@ -538,7 +538,10 @@ run only between neighbours and need no spine, and ``gwarn.route`` lays their
 tracks with a supply or an empty track beside them and takes their columns at
 the end of each port nearest the loads. The cell measures 191 um by 21 um,
 4045 um2, and is clean in the kit's DRC and in LVS against its schematic (20
-devices after netgen's merging, 6 ports). The own guard-ring rule finds 68
+devices after netgen's merging, 6 ports). It is a cell of its own, as the
+reference is, and its benches join the two extracted cells at ICOMP. The
+wakeup cell will place them side by side, with the other blocks that the
+reference biases. The own guard-ring rule finds 68
 gates guarded by 11 closed, contacted rings. Magic's netlist (C only) holds
 274 fF of wiring, of which A carries 28 fF, B 19 fF, O1 19 fF and T 30 fF.
 The wiring more than doubles the delays of the schematic at ss_cold: a
@@ -575,11 +578,16 @@ Figures
 ~~~~~~~
 
 The offset bench (``benches/comparator.py offset``) places the extracted
-reference beside the extracted comparator, joined at ICOMP, ramps OUT from
-0 V in 10 us, holds REF at 0.3 V, and from 300 us ramps ENV at 0.1 mV/us from
+reference beside the extracted comparator, joined at ICOMP, with the
+reference's other outputs held at half of OUT and 10 fF on DATA. It ramps OUT
+from 0 V in 10 us, holds REF at 0.3 V, and from 300 us ramps ENV at 0.1 mV/us from
 60 mV below REF to 60 mV above and back. The trip points are ENV where DATA
 crosses half of OUT on each half of the ramp, offset_mv is their centre
-against REF and hysteresis_mv their distance. The figures bench (``figures``)
+against REF and hysteresis_mv their distance. At 0.1 mV/us a delay of 2 us
+moves each trip point by 0.2 mV along the ramp, which widens the hysteresis.
+The centre moves by half the difference of the two delays, 0.13 mV against
+a ramp ten times slower in a schematic run of an earlier sizing at ff_hot.
+The figures bench (``figures``)
 steps ENV by 0.4 V about REF, up at 500 us and down at 600 us, each edge
 linear over 1 us, and times DATA's edges from the middle of ENV's edges, where
 ENV crosses REF. It takes the supply current from OUT, MD's included, over
@@ -693,9 +701,10 @@ it goes, and B must then rise by about 0.55 V at ss_cold before M5 sinks
 more than M6 gives. The falling delay is mostly O1's rise, M6's three units
 up to the inverter's threshold, about 0.45 V, into about 40 fF (19 fF of
 wiring and the gates of the inverter and S4): at tt with OUT at 1.0 V that is
-0.45 V x 40 fF / 11.6 nA = 1.6 us, against 1.56 us from the bench. The supply current is the ten or seven units of the bias mirror: at
-tt with OUT at 1.0 V, 10 x 3.85 nA = 38.5 nA and 7 x 3.85 nA = 27.0 nA against
-37.9 nA and 28.8 nA.
+0.45 V x 40 fF / 11.6 nA = 1.6 us, against 1.56 us from the bench. The supply
+current is the ten or seven units of the bias mirror. At tt with OUT at
+1.0 V that is 10 x 3.85 nA = 38.5 nA and 7 x 3.85 nA = 27.0 nA, against
+37.9 nA and 28.8 nA from the bench.
 
 Offset against the hand calculation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -7,8 +7,8 @@ from gwarn.bank import draw_bank, own
 CELL = "comparator"
 PORTS = ["OUT", "GND", "ENV", "REF", "DATA", "ICOMP"]
 
-# input pair: device, W and fingers of each device, L; its n-well is on OUT, so that the body
-# effect at low common mode keeps the pair out of triode
+# input pair: device, W and fingers of each device, L. Its n-well is on OUT, where the body
+# effect at low common mode keeps the pair out of triode over its mirror.
 PAIR = ("pfet_01v8_lvt", 16.0, 3.0, 4)
 
 # bias mirror, units of two fingers: the diode on ICOMP and the tail to T, six times its current,
@@ -25,14 +25,14 @@ STAGE_LOAD = ("pfet_01v8_lvt", 1.5, 3.0)
 LOAD_NFET = ("nfet_01v8", 3.0, 1.0)
 LOAD_UNITS = ["A", "B", "B", "A"]
 
-# channel tracks from the cells up; A and B, which carry nanoamperes, keep an empty track or a
-# supply between them and every other net, and take their columns at the right of each port, the
-# side of the loads and the second stage
+# channel tracks from the cells up. A and B carry nanoamperes, so they keep an empty track or a
+# supply between them and every other net, and take their columns at the right end of each port,
+# towards the loads and the second stage.
 TRACKS = ["ENV", "OUT", "A", None, "GND", None, "B", None, "REF", "T", "ICOMP", None, "O1", None, "A3", "B4", "DATA"]
 EASTWARD = ["A", "B"]
 
-# small devices, one unit of two fingers each; the inverter's nfet is a low-threshold one, so
-# that O1, which the stage load raises slowly, turns DATA early
+# small devices, one unit of two fingers each. The inverter's nfet is a low-threshold one, which
+# turns DATA early while the stage load raises O1 slowly.
 SWITCH = ("nfet_01v8", 0.5, 1.0)
 STAGE = ("nfet_01v8_lvt", 0.5, 1.0)
 INVERTER_N = ("nfet_01v8_lvt", 0.5, 1.0)
