@@ -795,6 +795,17 @@ edge the comparator gives REF up to 12.1 fC, which moves a REF held on 1 pF by
 12 mV, a third of the hysteresis, and more for a step that takes ENV further
 below REF (finding C2).
 
+Two second runs check these figures at tt with OUT at 1.0 V, on the netlists
+of ``make comparator-sheet``. An AC run of ENV's small-signal capacitance
+(doc/wakeup/env_capacitance.spice) gives 83 fF to 92 fF for ENV from 0.1 V to
+0.5 V, against 87.5 fF from the bench. REF held on 1 pF through 1 Gohm
+(doc/wakeup/ref_capacitor.spice) dips by 6.4 mV on ENV's fall, against the
+bench's 9.0 fC, which would move 1 pF by 9.0 mV less what REF's own
+capacitance takes. The same run shows REF pulled up by 59 mV as OUT rises
+from 0 V to 1.0 V, about 60 fF from REF to OUT through the pair's gate and
+its n-well, so OUT's ripple reaches REF and ENV in that ratio to the
+capacitance that holds each.
+
 Runs
 ~~~~
 
@@ -822,5 +833,8 @@ Runs
      - the 300-sample sigma
    * - ngspice on doc/wakeup/detector_standin.spice with the ss_cold header
      - ENV's level, ripple and fall in the stand-in detector
-   * - a DC sweep of one input finger at tt
-     - the slope factor of the hysteresis' hand value
+   * - a DC sweep of one input finger and one mirror finger at tt
+     - the slope factors of the hysteresis' hand value and of the offset's
+   * - ngspice on doc/wakeup/env_capacitance.spice and
+       doc/wakeup/ref_capacitor.spice from the project root
+     - ENV's capacitance and REF's dip against the bench
