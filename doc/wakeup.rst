@@ -544,10 +544,12 @@ wakeup cell will place them side by side, with the other blocks that the
 reference biases. The own guard-ring rule finds 68
 gates guarded by 11 closed, contacted rings. Magic's netlist (C only) holds
 274 fF of wiring, of which A carries 28 fF, B 19 fF, O1 19 fF and T 30 fF.
-The wiring more than doubles the delays of the schematic at ss_cold: a
-first layout with the parts on three shelves and the nets joined by spines
-gave 6.9 us rising and 5.3 us falling at ss_cold with OUT at 1.0 V, against
-2.6 us and 2.1 us on its schematic.
+The wiring still sets most of the rising delay. At ss_cold with OUT at
+1.0 V the cell's schematic gives 1.48 us rising and 1.29 us falling, against
+3.67 us and 1.85 us extracted (``signoff sim signoff/wakeup.toml comparator
+--schematic``). A first layout with the parts on three shelves and the nets
+joined by spines gave 6.9 us and 5.3 us there, against 2.6 us and 2.1 us on
+its schematic.
 
 Hysteresis
 ~~~~~~~~~~

@@ -91,7 +91,7 @@ signoff/pending, so the run ends SIGNOFF OPEN. Its spec check took 214 s on
 of doc/wakeup.rst on the extracted reference and comparator: the offset over
 30 samples at ss_cold and ff_hot and over 300 at tt, the trip points against
 REF's level, and the delays and currents at every corner and supply end,
-`CHECK_JOBS` runs at once. The 300 samples took about 17 min with six at once
+`CHECK_JOBS` runs at once. The 300 samples took 13.5 min with six at once
 on 8 cores.
 
 `make rectifier-sheet`, outside CI, extracts the rectifier with wiring as C
