@@ -27,11 +27,13 @@ DATA_LOAD_FF = 10.0
 # REF sits at the midpoint of a 0.6 V ENV over 0 V (finding W4), unless SIGNOFF_REF gives another
 REF = 0.3
 
-# offset: ENV from REF - SPAN to REF + SPAN and back at RATE, once the reference has settled
+# offset: ENV from REF - SPAN to REF + SPAN and back at RATE, once the reference has settled. A
+# time step of at most 0.2 us resolves a trip point to 0.02 mV, even where DATA switches at once.
 SPAN = 0.06
 RATE_MV_PER_US = 0.1
 RAMP_START_US = 300.0
 RAMP_STEP_US = 0.1
+RAMP_MAX_STEP_US = 0.2
 
 # figures: ENV steps of 2 HALF_STEP about REF with linear edges, the supply current taken over
 # WINDOW_US before each edge
@@ -72,7 +74,7 @@ def offset_deck(netlist, header, supply, ref):
     env = f"0 {low:.6g} {start:g}u {low:.6g} {top:g}u {high:.6g} {end:g}u {low:.6g}"
     lines = head(f"comparator offset: ENV ramps {RATE_MV_PER_US:g} mV/us about REF {ref:g} V", netlist, header,
                  supply, ref, env)
-    lines += [f"tran {RAMP_STEP_US:g}u {end:g}u 0 {RAMP_STEP_US:g}u", "linearize v(env) v(data)",
+    lines += [f"tran {RAMP_STEP_US:g}u {end:g}u 0 {RAMP_MAX_STEP_US:g}u", "linearize v(env) v(data)",
               "wrdata ramp.dat v(env) v(data)", ".endc", ".end", ""]
     return "\n".join(lines)
 

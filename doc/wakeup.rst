@@ -565,7 +565,7 @@ binding row is at -6 dBm at ff_hot with 80 % sent, where ENV's low level is
 gives (finding W4), so the step is at least 0.39 V. With REF at the midpoint,
 ENV passes REF by at least 0.19 V each way.
 
-The trip points are 17 mV to 22 mV either side of the centre, 35 mV to 43 mV
+The trip points are 17 mV to 22 mV either side of the centre, 35 mV to 42 mV
 apart (table below). That is about 19 times the ripple and 14 times the
 offset's sigma, and leaves more than 170 mV of each half-step as overdrive. A
 slow ramp gives one clean edge each way in every run of the offset bench,
@@ -583,7 +583,8 @@ The offset bench (``benches/comparator.py offset``) places the extracted
 reference beside the extracted comparator, joined at ICOMP, with the
 reference's other outputs held at half of OUT and 10 fF on DATA. It ramps OUT
 from 0 V in 10 us, holds REF at 0.3 V, and from 300 us ramps ENV at 0.1 mV/us from
-60 mV below REF to 60 mV above and back. The trip points are ENV where DATA
+60 mV below REF to 60 mV above and back, in time steps of at most 0.2 us,
+0.02 mV of ENV. The trip points are ENV where DATA
 crosses half of OUT on each half of the ramp, offset_mv is their centre
 against REF and hysteresis_mv their distance. At 0.1 mV/us a delay of 2 us
 moves each trip point by 0.2 mV along the ramp, which widens the hysteresis.
@@ -628,10 +629,10 @@ hysteresis to 20 mV to 80 mV.
      - 38.1
      - 35.4
      - 35.2
-     - 42.3
+     - 42.2
      - 41.6
    * - Offset, nominal (mV)
-     - -0.32
+     - -0.33
      - -0.34
      - -0.26
      - -0.23

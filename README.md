@@ -84,15 +84,16 @@ comparator, the reference bench (benches/reference.py), and the comparator's
 offset and figures benches (benches/comparator.py), each at every corner with
 OUT at 1.0 V and 1.8 V, the reference bench and the offset bench also over 30
 mismatch samples at tt. The blocks and benches not built yet stand in
-signoff/pending, so the run ends SIGNOFF OPEN. Its spec check took 214 s on
+signoff/pending, so the run ends SIGNOFF OPEN. Its spec check took 185 s on
 8 cores. doc/wakeup.rst is the wake-up path's datasheet.
 
 `make comparator-sheet`, outside CI, runs the comparator's datasheet figures
 of doc/wakeup.rst on the extracted reference and comparator: the offset over
 30 samples at ss_cold and ff_hot and over 300 at tt, the trip points against
 REF's level, and the delays and currents at every corner and supply end,
-`CHECK_JOBS` runs at once. The 300 samples took 13.5 min with six at once
-on 8 cores.
+`CHECK_JOBS` runs at once. It took 10.1 min with seven at once on 8 cores.
+A level of REF beyond the comparator's range gives no figure, so the range
+run's failures are its result and do not stop the target.
 
 `make rectifier-sheet`, outside CI, extracts the rectifier with wiring as C
 only and as R and C, and writes the extracted capacitance and the netlists'
