@@ -91,9 +91,9 @@ signoff/pending, so the run ends SIGNOFF OPEN. Its spec check took 185 s on
 of doc/wakeup.rst on the extracted reference and comparator: the offset over
 30 samples at ss_cold and ff_hot and over 300 at tt, the trip points against
 REF's level, and the delays and currents at every corner and supply end,
-`CHECK_JOBS` runs at once. It took 10.1 min with seven at once on 8 cores.
-A level of REF beyond the comparator's range gives no figure, so the range
-run's failures are its result and do not stop the target.
+`CHECK_JOBS` runs at once. It took about 10.5 min with seven at once on 8
+cores. A level of REF beyond the comparator's range gives no figure, so the
+range run's failures are its result and do not stop the target.
 
 `make rectifier-sheet`, outside CI, extracts the rectifier with wiring as C
 only and as R and C, and writes the extracted capacitance and the netlists'
