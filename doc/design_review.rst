@@ -522,15 +522,17 @@ while the layout was built.
        threshold in ``plan:threshold``.
    * - C3
      - With the hysteresis switches in the drains of M3x and M4x, on A and B,
-       and their gates driven by fast inverter outputs, DATA rose, fell and
-       rose again within 0.6 us on the slow ramp at tt and ss_cold with OUT at
-       1.8 V (schematic runs). A switch turning on draws its channel charge
+       and S3's gate driven by DATA, a fast inverter output, DATA rose, fell
+       and rose again within 0.6 us on the slow ramp at tt and ss_cold with
+       OUT at 1.8 V (schematic runs). A switch turning on draws its channel charge
        from A or B, which pushes the deciding node back across its trip
        point.
      - high
      - The switches ground the sources of M3x and M4x instead, so the charge
        lands on the hysteresis unit's own source and drives A and B the way
        the new state needs. One inverter drives DATA, and S4's gate is O1.
+       In schematic runs this form gave one clean edge each way at every
+       corner and supply end, also with switches of twice the width.
      - The offset bench, which gives no figure for a DATA that crosses more
        than once on either half of its ramp, at every corner and supply end
        and over 30 samples at tt in ``signoff run signoff/wakeup.toml``; its
