@@ -222,27 +222,11 @@ def main(argv):
         print(f"comparator: give one of {', '.join(KINDS)}", file=sys.stderr)
         return 1
     kind = argv[0]
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        print(f"comparator: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / kind
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-        ref = float(os.environ.get("SIGNOFF_REF", REF))
-        for path in (netlist, header):
-            if not path.is_file():
-                raise methods.Unreadable(f"no file {path}")
-        found = measure(kind, netlist, header, supply, folder, ref)
-    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, ValueError, OSError) as error:
-        print(f"comparator: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    def work():
+        folder, netlist, header, supply = runs.signoff_inputs(kind)
+        return measure(kind, netlist, header, supply, folder, float(os.environ.get("SIGNOFF_REF", REF)))
+    return runs.command("comparator", work)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@ output is held at half of OUT by an ideal source. A bench that gets no figure pr
 stderr and exits 1.
 """
 
-import os
 import pathlib
 import sys
 
@@ -102,26 +101,10 @@ def measure_reference(netlist, header, supply, folder):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        print(f"reference: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "reference"
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-        for path in (netlist, header):
-            if not path.is_file():
-                raise methods.Unreadable(f"no file {path}")
-        found = measure_reference(netlist, header, supply, folder)
-    except (methods.NoFigure, methods.Unreadable, runs.RunFailed, ValueError, OSError) as error:
-        print(f"reference: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def work():
+        folder, netlist, header, supply = runs.signoff_inputs("reference")
+        return measure_reference(netlist, header, supply, folder)
+    return runs.command("reference", work)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 """ngspice runs of the rectifier's benches, with the staircase decks that they share."""
 
+import os
 import pathlib
 import re
 import subprocess
+import sys
 import tempfile
 
 from measure import methods
@@ -182,3 +184,37 @@ def source_lines(design):
     if design["shunt_f"] > 0:
         lines.append(f"Cshunt rf 0 {design['shunt_f']:.6e}")
     return lines
+
+
+SIGNOFF_INPUTS = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
+
+
+def signoff_inputs(name):
+    """A command bench's folder NAME in its run's folder, its netlist, header and supply.
+
+    A setting that signoff did not give, a netlist or header that is no file, or a supply that
+    is no number is refused with methods.Unreadable or ValueError.
+    """
+    missing = [setting for setting in SIGNOFF_INPUTS if not os.environ.get(setting)]
+    if missing:
+        raise methods.Unreadable(f"{', '.join(missing)} not set")
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    supply = float(os.environ["SIGNOFF_VDD"])
+    for path in (netlist, header):
+        if not path.is_file():
+            raise methods.Unreadable(f"no file {path}")
+    return pathlib.Path(os.environ["SIGNOFF_DIR"]) / name, netlist, header, supply
+
+
+def command(name, work):
+    """Print the figures of work() as signoff reads them and return 0, or print why it gave none
+    and return 1."""
+    try:
+        found = work()
+    except (methods.NoFigure, methods.Unreadable, RunFailed, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

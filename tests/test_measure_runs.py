@@ -64,3 +64,34 @@ def test_header_file_of_an_unknown_corner_writes_nothing(tmp_path):
     with pytest.raises(KeyError, match="no corner unknown"):
         corners.header_file("unknown", tmp_path / "run")
     assert not (tmp_path / "run").exists()
+
+
+def test_signoff_inputs_refuse_a_missing_setting_file_or_supply(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist),
+                "SIGNOFF_HEADER": str(netlist), "SIGNOFF_VDD": "1.8"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    assert runs.signoff_inputs("bench") == (tmp_path / "bench", netlist, netlist, 1.8)
+    monkeypatch.setenv("SIGNOFF_VDD", "one")
+    with pytest.raises(ValueError):
+        runs.signoff_inputs("bench")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(methods.Unreadable, match="no file"):
+        runs.signoff_inputs("bench")
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(methods.Unreadable, match="SIGNOFF_DIR not set"):
+        runs.signoff_inputs("bench")
+
+
+def test_command_prints_figures_or_why_there_are_none(capsys):
+    assert runs.command("bench", lambda: {"delay_us": 1.25}) == 0
+    assert capsys.readouterr().out == "delay_us = 1.25\n"
+
+    def refused():
+        raise methods.NoFigure("DATA did not rise")
+    assert runs.command("bench", refused) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and printed.err == "bench: DATA did not rise\n"
