@@ -5,12 +5,19 @@ all. Each tub is added back between its p-well and its deep n-well in two parts,
 kit's pw2dn card. The forward current is the card with its capacitance set to zero and its
 series resistance set to 900 ohm um2, because the card writes 900e-12 while its capacitances take
 the area in um2. The capacitance is a capacitor that follows the card's area and sidewall law
-with the tub's bias, held at its value at the card's forward limit above it, less Magic's
-overlap. The card's own capacitance stops an 868 MHz transient once a tub is forward biased.
+with the tub's bias, held at its value at the card's forward limit above it, and Magic's overlap
+is taken off Magic's own capacitors. The card's own capacitance stops an 868 MHz transient once a
+tub is forward biased.
 
 The vertical pnp of p-well, deep n-well and substrate sends most of a forward tub's current to
 the substrate, so each tub draws a current equal to its junction current from its deep n-well
 to ground, and the whole junction current is lost from the chain.
+
+On an R and C netlist a net is split into pieces NET__*. The p-well side of a tub is shared
+over the body pieces of the devices that lie in it. Its deep n-well side is the piece of the
+tie net on a device inside the tub, or else the tie net's named piece, because signoff keeps only
+device terminals, ports, named pieces and a few capacitance pieces. Magic's overlap is taken off
+the capacitors that join the two nets, wherever signoff put them.
 """
 
 import dataclasses
@@ -60,17 +67,26 @@ class TubError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Tub:
-    """One deep n-well: where it lies, its p-well's area and perimeter, and its two nets."""
+    """One deep n-well: where it lies, its p-well's area and perimeter, and its two nets.
+
+    pieces holds the (p-well, deep n-well) pieces over which the tub is shared on a split
+    netlist, and is empty where the tub sits on the two nets themselves.
+    """
 
     where: tuple
     area_um2: float
     perimeter_um: float
     pwell: str
     deep: str
+    pieces: tuple = ()
 
     @property
     def name(self):
         return placed(self.where)
+
+    @property
+    def places(self):
+        return self.pieces or ((self.pwell, self.deep),)
 
 
 def placed(where):
@@ -145,7 +161,7 @@ def unbraced(value):
 
 
 def subcircuit(parameters):
-    """The tub from pwell to deep, on area in um2, perim in um and overlap, Magic's part, in F.
+    """The tub from pwell to deep, on area in um2 and perim in um.
 
     The junction current passes through VJUNCTION, and as much again leaves deep for ground.
     """
@@ -157,12 +173,12 @@ def junction(parameters, name, model, what, ports=("anode", "cathode"), substrat
     """A junction of a card's parameters from ports[0] to ports[1], carried as a tub is.
 
     The mended card gives the current through VJUNCTION and a capacitor follows the card's law on
-    area in um2 and perim in um, less overlap in F. With substrate, as much current again leaves
+    area in um2 and perim in um. With substrate, as much current again leaves
     the second port for ground, as through a tub's vertical pnp.
     """
     anode, cathode = ports
     lines = [f"* {what}, added by measure.tubs",
-             f".subckt {name} {anode} {cathode} area=1 perim=1 overlap=0",
+             f".subckt {name} {anode} {cathode} area=1 perim=1",
              f"Djunction {anode} sense {model} area={{area}} pj={{perim}}",
              f"Vjunction sense {cathode} 0"]
     if substrate:
@@ -172,7 +188,7 @@ def junction(parameters, name, model, what, ports=("anode", "cathode"), substrat
               f"Cunit copy rate {UNIT_F:g}",
               "Vrate rate 0 0",
               f"Bcapacitance {anode} {cathode} i = i(vrate) / {UNIT_F:g} * "
-              f"({law(parameters, f'v({anode}, {cathode})')} - overlap)",
+              f"{law(parameters, f'v({anode}, {cathode})')}",
               forward_model(parameters, model),
               f".ends {name}",
               ""]
@@ -310,7 +326,7 @@ def extracted(path):
         ring = l2n.probe_net(dnwell, _inside(deep))
         if ring is None:
             raise TubError(f"the {named} has no net on its deep n-well")
-        tubs.append({"where": where, "area_um2": pieces.area() * DBU ** 2,
+        tubs.append({"where": where, "shape": deep, "area_um2": pieces.area() * DBU ** 2,
                      "perimeter_um": pieces.perimeter() * DBU, "pwell": bodies[0], "deep": ring})
     return l2n, top.name, tubs
 
@@ -365,8 +381,83 @@ class _Reader(kdb.NetlistSpiceReaderDelegate):
         return found
 
 
+def base(node):
+    """The net of a node: on an R and C netlist Magic names the pieces of a net NET__PIECE."""
+    return node.split("__")[0]
+
+
+# resistors that signoff adds: wiring between pieces of one net, ties of ports that are one net,
+# labels that a short joined to another net, and DC paths to ground of floating metal and of a
+# substrate without a tap
+WIRING = re.compile(r"R(w|tie|label|float|substrate)\d*$", re.IGNORECASE)
+
+
+def _body_lines(text, cell):
+    """Index of the subcircuit's first and last line, refusing a netlist that lacks it."""
+    lines = text.splitlines()
+    end = next((k for k, line in enumerate(lines) if re.match(rf"\.ends\s+{re.escape(cell)}\s*$", line, re.I)), None)
+    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)),
+                 None)
+    if start is None or end is None or end < start:
+        raise TubError(f"the extracted netlist has no whole subcircuit {cell}")
+    return lines, start, end
+
+
+def collapsed(text, cell):
+    """The netlist with every piece on its net and signoff's wiring resistors left out, each
+    device's nets as pieces by its name, the net of a piece, and every node as written.
+
+    A resistor of signoff's that joins two different nets, other than a tie or a label, is refused
+    with its name, and so is a resistor to ground that is not a DC path of floating metal or of
+    the substrate.
+    """
+    lines, start, end = _body_lines(text, cell)
+    joined = {}
+
+    def root(net):
+        while joined.get(net, net) != net:
+            net = joined[net]
+        return net
+
+    kept, pins, nodes = [], {}, set()
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or line.startswith(("*", "+")):
+            kept.append(line)
+            continue
+        nodes.update(word for word in words[1:] if "=" not in word)
+        if WIRING.match(words[0]) and len(words) == 4:
+            kind = WIRING.match(words[0]).group(1).lower()
+            a, b = base(words[1]), base(words[2])
+            if kind in ("float", "substrate"):
+                if b != "0":
+                    raise TubError(f"the resistor {words[0]} joins {words[1]} to {words[2]}, not to ground")
+            elif kind in ("tie", "label"):
+                joined[root(b)] = root(a)
+            elif a != b:
+                raise TubError(f"the wiring resistor {words[0]} joins two nets, {words[1]} and {words[2]}")
+            continue
+        if words[0][0] in "Xx":
+            model = next((k for k, word in enumerate(words) if k and word.lower().startswith("sky130_fd_pr__")), None)
+            if model is not None:
+                pins[words[0]] = words[1:model]
+        kept.append(line)
+    out = []
+    for line in kept:
+        words = line.split()
+        if words and not line.startswith(("*", "+")) and words[0][0] in "XxCc":
+            words = [words[0]] + [root(base(word)) if "=" not in word and not word.lower().startswith("sky130")
+                                  and not re.fullmatch(r"[-+.\deE]+[fpnum]?", word) else word
+                                  for word in words[1:]]
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(lines[:start + 1] + out + lines[end:]) + "\n", pins, root, nodes
+
+
 def _reference(text, cell):
-    """The extracted netlist's cell as a KLayout netlist, and its net names by upper case."""
+    """The extracted netlist's cell as a KLayout netlist, its net names by upper case, each
+    device's pins as pieces by its name, the net of a piece, and every node as written."""
+    text, pins, root, nodes = collapsed(text, cell)
     netlist = kdb.Netlist()
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "extracted.spice"
@@ -385,28 +476,41 @@ def _reference(text, cell):
             for word in words[1:]:
                 if "=" not in word:
                     names.setdefault(word.upper(), word)
-    return netlist, circuit, names
+    return netlist, circuit, names, pins, root, nodes
+
+
+def _device_name(device):
+    """The element name of a device read from the netlist: KLayout drops the leading X."""
+    return device.name if device.name[:1] in "Xx" else f"X{device.name}"
 
 
 def read(gds, text, cell):
     """Every tub of the layout in gds with its p-well and deep n-well nets named as the extracted
-    netlist text names them, matched through the devices of both."""
+    netlist text names them, matched through the devices of both, and on a split netlist the
+    pieces that the tub is shared over."""
     l2n, top, found = extracted(gds)
     if not found:
         raise TubError(f"{gds} holds no deep n-well tub")
-    reference, circuit, names = _reference(text, cell)
+    reference, circuit, names, pins, root, nodes = _reference(text, cell)
     drawn = l2n.netlist()
     drawn.flatten()
     drawn.circuit_by_name(top).name = circuit.name
-    for netlist in (drawn, reference):
-        netlist.combine_devices()
+    # fingers stay apart, so each device of the layout pairs with one line of the netlist
     pairs = kdb.NetlistCrossReference()
     equal = kdb.NetlistComparer().compare(drawn, reference, pairs)
-    matched = {}
+    matched, inside = {}, {}
     for circuits in pairs.each_circuit_pair():
         for nets in pairs.each_net_pair(circuits):
             if nets.first() is not None and nets.second() is not None:
                 matched[nets.first().cluster_id] = nets.second().name
+        for devices in pairs.each_device_pair(circuits):
+            if devices.first() is not None and devices.second() is not None:
+                where = devices.first().trans.disp
+                inside[_device_name(devices.second())] = kdb.Point(round(where.x / DBU), round(where.y / DBU))
+    split = any("__" in piece for nodes in pins.values() for piece in nodes)
+    if not equal:
+        raise TubError(f"the devices of {pathlib.Path(gds).name} do not match those of the extracted netlist, "
+                       "so the tubs' nets cannot be trusted")
     tubs, unmatched = [], []
     for tub in found:
         named = {}
@@ -418,33 +522,98 @@ def read(gds, text, cell):
             else:
                 unmatched.append(f"the {placed(tub['where'])} has no {word} net in the extracted netlist")
         if len(named) == 2:
-            tubs.append(Tub(tub["where"], tub["area_um2"], tub["perimeter_um"], named["pwell"], named["deep"]))
+            pieces = pieces_of(tub, named, pins, root, inside, nodes) if split else ()
+            tubs.append(Tub(tub["where"], tub["area_um2"], tub["perimeter_um"], named["pwell"], named["deep"],
+                            pieces))
     if unmatched:
         raise TubError("; ".join(unmatched))
-    if not equal:
-        raise TubError(f"the devices of {pathlib.Path(gds).name} do not match those of the extracted netlist, "
-                       "so the tubs' nets cannot be trusted")
     return sorted(tubs, key=lambda tub: (tub.where[1], tub.where[0]))
+
+
+def pieces_of(tub, named, pins, root, inside, nodes):
+    """The (p-well, deep n-well) pieces of a split netlist that a tub is shared over.
+
+    The p-well side is every body piece of a MOS device inside the tub, and a body on another
+    net is refused. The deep side is the first piece of the tie net on a device inside the tub,
+    or else the tie net's named piece.
+    """
+    shape = tub["shape"]
+    held = sorted(name for name, point in inside.items() if shape.inside(point))
+    bodies, deep = set(), set()
+    for name in held:
+        terminals = pins[name]
+        if len(terminals) == 4:
+            if root(base(terminals[3])) != named["pwell"]:
+                raise TubError(f"{name} lies in the {placed(tub['where'])}, but its body {terminals[3]} is on no "
+                               f"piece of its p-well {named['pwell']}")
+            bodies.add(terminals[3])
+        deep.update(node for node in terminals if root(base(node)) == named["deep"])
+    if not bodies:
+        raise TubError(f"the {placed(tub['where'])} holds no device whose body is a piece of {named['pwell']}")
+    if deep:
+        tie = sorted(deep)[0]
+    elif named["deep"] in nodes:
+        tie = named["deep"]
+    else:
+        raise TubError(f"the {placed(tub['where'])} holds no piece of its tie {named['deep']}, and the netlist "
+                       f"has no piece named {named['deep']}")
+    return tuple((body, tie) for body in sorted(bodies))
 
 
 def added(text, cell, tubs, parameters, overlap):
     """The netlist text with every tub added inside the subcircuit cell, the tub subcircuit before it.
 
-    overlap is Magic's capacitance of p-well over deep n-well in F per um2, which each tub's
-    capacitor leaves out.
+    overlap is Magic's capacitance of p-well over deep n-well in F per um2. It is taken off
+    Magic's capacitors between each tub's two nets in proportion to their values, and a pair of
+    nets whose capacitors hold less than the overlap of its tubs is refused. A tub shared over
+    several pieces takes an equal part of its area and perimeter on each.
     """
-    lines = text.splitlines()
-    end = next((k for k, line in enumerate(lines) if re.match(rf"\.ends\s+{re.escape(cell)}\s*$", line, re.I)), None)
-    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)),
-                 None)
-    if start is None or end is None or end < start:
-        raise TubError(f"the extracted netlist has no whole subcircuit {cell}")
+    lines, start, end = _body_lines(text, cell)
+    ordered = sorted(tubs, key=lambda tub: (tub.where[1], tub.where[0]))
+    owed = {}
+    for tub in ordered:
+        key = frozenset((tub.pwell.upper(), tub.deep.upper()))
+        owed[key] = owed.get(key, 0.0) + tub.area_um2 * overlap
+    body = lines[start + 1:end]
+    held = {key: 0.0 for key in owed}
+    for line in body:
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc":
+            key = frozenset((base(words[1]).upper(), base(words[2]).upper()))
+            if key in held:
+                held[key] += _farads(words[3])
+    for key, farads in owed.items():
+        if held[key] < farads:
+            pair = " and ".join(sorted(key))
+            raise TubError(f"Magic's capacitors between {pair} hold {held[key] * 1e15:.3f} fF, less than the "
+                           f"overlap of {farads * 1e15:.3f} fF of the tubs between them")
+    kept = []
+    for line in body:
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc":
+            key = frozenset((base(words[1]).upper(), base(words[2]).upper()))
+            if key in owed:
+                share = 1 - owed[key] / held[key]
+                line = f"{words[0]} {words[1]} {words[2]} {_farads(words[3]) * share:.6e}"
+        kept.append(line)
     instances = [f"* tubs added by measure.tubs, {len(tubs)} of them"]
-    for k, tub in enumerate(sorted(tubs, key=lambda tub: (tub.where[1], tub.where[0])), 1):
-        instances.append(f"Xtub{k} {tub.pwell} {tub.deep} {SUBCIRCUIT} area={tub.area_um2:.6g} "
-                         f"perim={tub.perimeter_um:.6g} overlap={tub.area_um2 * overlap:.6e}")
-    out = lines[:start] + [subcircuit(parameters)] + lines[start:end] + instances + lines[end:]
+    count = 0
+    for tub in ordered:
+        places = tub.places
+        for pwell, deep in places:
+            count += 1
+            instances.append(f"Xtub{count} {pwell} {deep} {SUBCIRCUIT} "
+                             f"area={tub.area_um2 / len(places):.6g} perim={tub.perimeter_um / len(places):.6g}")
+    out = lines[:start] + [subcircuit(parameters)] + lines[start:start + 1] + kept + instances + lines[end:]
     return "\n".join(out) + "\n"
+
+
+def _farads(word):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", word)
+    if found is None:
+        raise TubError(f"{word!r} is no capacitance")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[found.group(2)]
+    return float(found.group(1)) * scale
 
 
 def carried(gds, text, cell, kit=None):
