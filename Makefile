@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 
 SCHEMATICS := dickson_stage rectifier reference comparator
 
-.PHONY: all views test check check-rings signoff-primitives signoff-rectifier signoff-wakeup crossings long rectifier-sheet comparator-sheet network rectifier-checks study study-point clean
+.PHONY: all views test check check-rings signoff-primitives signoff-rectifier signoff-wakeup crossings long rectifier-sheet comparator-sheet network rectifier-checks resistance study study-point clean
 
 all: views signoff-rectifier
 
@@ -93,6 +93,11 @@ network: views
 
 rectifier-checks: views
 	$(PY) benches/checks.py --jobs $(CHECK_JOBS) doc/rectifier/checks.rst
+
+# sensitivity on the R and C extraction with its tubs, one group of wiring resistors kept at a
+# time, outside CI with CHECK_JOBS runs at once
+resistance: views
+	$(PY) benches/resistance.py --jobs $(CHECK_JOBS) doc/rectifier/resistance.rst
 
 # the rectifier's long forms against its short forms, its short forms on Magic's netlist alone and
 # the layout budget at the RF pin, with the tubs, outside CI, LONG_JOBS runs at once
