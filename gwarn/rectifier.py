@@ -101,6 +101,13 @@ def centre(low, high):
     return draw.snap_down((low + high) // 2)
 
 
+def rf_span(stage):
+    """Left and right ends of the stage's RF bus, from the left edge of its cell."""
+    (_, box), = stage.ports["RF"]
+    left = stage.cell.bbox().left
+    return box[0] - left, box[2] - left
+
+
 def draw_rectifier(layout, design, cell_name=CELL):
     """Draw the rectifier of design (from read); return the canvas."""
     check(design)
@@ -126,12 +133,18 @@ def draw_rectifier(layout, design, cell_name=CELL):
     output, _ = mim.draw_array(layout, *array(design, "output_units"), cell_name=f"{cell_name}_output",
                                labels=False)
 
-    # the column, left edges aligned, one gap apart
+    # the column, left edges aligned, one gap apart. A stage whose pump array's upper bus ends
+    # short of the others' moves right until the RF bus lands on it. A pump array narrower than
+    # its diodes sits at the right of them, so wide main diodes can leave the auxiliary stage's
+    # pump array wholly to the left of theirs.
+    spans = [rf_span(part) for part in column]
+    track = max(low for low, _ in spans)
+    shifts = [0] + [max(0, track + RF_WIDTH - high) for _, high in spans]
     places = []
     y = 0
-    for part in [output] + column:
+    for part, shift in zip([output] + column, shifts):
         box = part.cell.bbox()
-        at = (-box.left, y - box.bottom)
+        at = (shift - box.left, y - box.bottom)
         canvas.insert(part.cell, *at)
         places.append(at)
         y += box.height() + GAP
@@ -144,7 +157,7 @@ def draw_rectifier(layout, design, cell_name=CELL):
     def route(k, net):
         return moved(column[k].routes[net], stage_at[k])
 
-    right = max(part.cell.bbox().width() for part in [output] + column)
+    right = max(at[0] + part.cell.bbox().right for part, at in zip([output] + column, places))
     aux_x = right + CLEARANCE
     out_x = aux_x + BUS_PITCH
 
@@ -229,8 +242,6 @@ def draw_rectifier(layout, design, cell_name=CELL):
     # rf on metal5 over the pump arrays, landing on a metal4 pad on each upper bus
     rf = [port(k, "RF") for k in range(len(column))]
     low, high = max(box[0] for box in rf), min(box[2] for box in rf)
-    if high - low < RF_WIDTH:
-        raise AssertionError("the pump arrays' upper buses share no room for the RF bus")
     rf_x = centre(low, high) - RF_WIDTH // 2
     via = rule("via4_size")
     for box in rf:

@@ -2,9 +2,10 @@ import importlib.util
 import pathlib
 import tomllib
 
+import klayout.db as kdb
 import pytest
 
-from gwarn import draw, rectifier, views
+from gwarn import draw, rectifier, rings, views
 from gwarn.tech import RuleError
 
 ROOT = pathlib.Path(__file__).parent.parent
@@ -100,10 +101,19 @@ def labels(cell, layout):
     return found
 
 
-@pytest.mark.parametrize("stages", [2, 7])
-def test_rectifier_labels_only_its_ports(tmp_path, stages):
+# pump and storage arrays of one column each, narrower than the wide main diodes
+NARROW_ARRAYS = {"stages": "7", "width_um": "74.08", "fingers": "16", "length_um": "0.17",
+                 "auxiliary_width_um": "5", "auxiliary_fingers": "1", "pump_units": "2",
+                 "storage_units": "2", "auxiliary_units": "2", "output_units": "4", "unit_um": "4",
+                 "array_rows": "2"}
+
+
+@pytest.mark.parametrize("values", [{"stages": "2"}, {"stages": "7"}, NARROW_ARRAYS],
+                         ids=["2 stages", "7 stages", "narrow arrays"])
+def test_rectifier_labels_only_its_ports(tmp_path, values):
     layout = draw.new_layout()
-    design = rectifier.read(written(tmp_path, changed(stages=stages)))
+    design = rectifier.read(written(tmp_path, changed(**values)))
+    stages = design["stages"]
     canvas = rectifier.draw_rectifier(layout, design)
     assert sorted(labels(canvas.cell, layout)) == [("met1_label", "GND"), ("met3_label", "OUT"),
                                                    ("met5_label", "RF")]
@@ -113,6 +123,27 @@ def test_rectifier_labels_only_its_ports(tmp_path, stages):
     assert len([inst for inst in canvas.cell.each_inst()
                 if inst.cell.name.startswith("rectifier_stage")]) == stages + 1
     assert "rectifier_stage_top" in stage_cells and "rectifier_stage_aux" in stage_cells
+
+
+def test_rf_bus_lands_on_narrow_pump_arrays(tmp_path):
+    layout = draw.new_layout()
+    design = rectifier.read(written(tmp_path, changed(**NARROW_ARRAYS)))
+    canvas = rectifier.draw_rectifier(layout, design)
+    assert draw.merged(canvas.cell, "met5").count() == 1
+
+    # one via4 over each stage's own metal4, the auxiliary stage's too
+    cuts = draw.merged(canvas.cell, "via4")
+    assert cuts.count() == design["stages"] + 1
+    met4 = draw.layer(layout, "met4")
+    for inst in canvas.cell.each_inst():
+        if inst.cell.name.startswith("rectifier_stage"):
+            own = kdb.Region(inst.cell.begin_shapes_rec(met4)).transformed(inst.cplx_trans)
+            assert cuts.overlapping(own).count() == 1, inst.cell.name
+
+    path = tmp_path / "rectifier.gds"
+    layout.write(str(path))
+    passed, lines = rings.verdict(path)
+    assert passed, lines
 
 
 # the schematic script
