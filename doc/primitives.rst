@@ -425,12 +425,17 @@ finds.
      - ground and substrate, the outer p-tap ring
 
 Each diode is the isolated device of `MOS devices`_ with metal1 straps from
-its drain bus and gate pad up into its body ring. The anode leaves on metal2
+its drain bus and gate pad up into its body ring. Its poly bar also carries a
+contact above every finger under the drain bus, which spans all of them, so
+that each finger's gate meets the anode at its own end. On the R and C
+extraction that halves the resistance from a finger's gate to the anode, from
+about 1.05 kohm to 0.50 kohm. The anode leaves on metal2
 from the lower side of the body ring and the cathode from the source bus. The
 two tubs stand side by side, with their deep n-wells 6.3 um apart, and their
 n-tap rings are joined on metal1 as ISO. A metal2 track below the diodes
-carries IN to the left, P between them and OUT to the right. P rises on
-metal2 between the tubs to the pump array's bottom plate through via2. OUT
+carries IN to the left, P between them and OUT to the right. P carries the
+whole pump current and rises on metal2 1.8 um wide between the tubs to the
+pump array's bottom-plate bus, where it lands through a block of via2 cuts. OUT
 rises between the two arrays to a metal3 island, 1.2 um from each bottom
 plate, and crosses on metal4 into the storage array's lower bus. The storage
 array's bottom plate reaches the GND ring through a metal3 tab, via2 and via1.

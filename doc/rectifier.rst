@@ -87,10 +87,10 @@ stage is the same cell with the metal1 join between its two tubs left out, so
 that the tubs can take OUT and AUX. The auxiliary stage is drawn at its own
 sizes.
 
-The RF bus runs on metal5, 2 um wide, straight up over the pump arrays, whose
+The RF bus runs on metal5, 4 um wide, straight up over the pump arrays, whose
 metal4 top plates lie under it on RF and shield it from the substrate. It lands
-on each pump array's upper bus through a 2 um metal4 pad and one via4, and
-ends at the block's top edge, where RF is labelled. Between the pump arrays it
+on each pump array's upper bus through a metal4 pad as wide as the bus and a
+row of via4 cuts, and ends at the block's top edge, where RF is labelled. Between the pump arrays it
 crosses the diodes of the next stage and the gaps, and nothing on GND runs
 under it.
 
@@ -105,6 +105,16 @@ for AUX. The output array's upper bus crosses to OUT on metal4 and its bottom
 plate drops to the GND bus, a 2 um metal1 strip along the inner side of the
 block ring's left edge. Every stage ring is strapped to the GND bus on metal1
 at its lower left corner.
+
+The pump current returns through GND, so GND is drawn for it. The gap between
+two stages is filled with metal1 from the GND bus across the width of the
+narrower stage ring, which joins the rings along their whole sides. The output
+array's bottom plate reaches the first stage's ring along its upper edge and
+the block ring along its lower edge, each through a metal2 strip with a row of
+via2 cuts inside the plate and a row of via1 cuts on the ring. Each diode's
+poly bar carries a contact above every finger, under the drain bus, which runs
+over all of them, so each finger's gate meets the anode at its own end and not
+at the far end of the bar.
 
 The area is the bounding box of the block, 20,910 um2 against the
 specification's 100,000 um2. The study's estimate from the drawn stages and
@@ -192,6 +202,22 @@ holds p-wells on more than one net, a tub whose nets have no match, a layout
 whose devices do not match the netlist's, and a missing or garbled GDS or
 netlist each stop the bench with a message that names the tub or the file.
 
+On the R and C extraction a net is split into pieces (NET__*), and signoff
+keeps only device terminals, ports, each net's named piece and a few pieces
+that carry Magic's capacitance. The match is made on the nets with every
+piece folded into its net and signoff's wiring resistors left out. A tub is
+then shared over the body pieces of the devices that the layout puts inside
+it, in equal parts of its area and perimeter, eight on a main tub. Its deep
+n-well side is the piece of its tie net on a device inside the tub where
+there is one (only BX's source on AUX), and otherwise the tie net's named
+piece, since no other piece of OUT or AUX lies inside a main tub (finding
+R5). signoff spreads each pair of nets' capacitance over four pairs of
+pieces, and Magic's overlap comes off those. A wiring resistor that joins two
+nets, a resistor to a node other than ground among signoff's DC paths
+(Rfloat, Rsubstrate), a device inside a tub whose body is on another net and
+a tie net with no piece inside the tub and none of its own name each stop
+the bench with a message that names them.
+
 .. list-table::
    :header-rows: 1
 
@@ -255,12 +281,14 @@ all read from the pw2dn card under PDK_ROOT when the bench runs.
    * - Capacitance
      - The card's area and sidewall law, area CJ (1 - V/PB)^-MJ plus
        perimeter CJSW (1 - V/PHP)^-MJSW with the card's temperature terms,
-       each held at its value at half its built-in potential above it, less
-       Magic's overlap of 0.12 fF/um2 on the tub's area, which is read from
-       Magic's technology file. The capacitor follows the tub's bias at every
-       time step (finding T2). A unit capacitor on a copy of the tub's
-       voltage gives its rate of change, and a behavioural source multiplies
-       it by the law.
+       each held at its value at half its built-in potential above it. The
+       capacitor follows the tub's bias at every time step (finding T2). A
+       unit capacitor on a copy of the tub's voltage gives its rate of
+       change, and a behavioural source multiplies it by the law. Magic's
+       overlap of 0.12 fF/um2 on the tub's area, read from Magic's technology
+       file, is taken off Magic's own capacitors between the tub's two nets,
+       in proportion to their values, and a pair of nets whose capacitors
+       hold less than that overlap stops the bench.
 
 The card's own capacitance is not used, because it stops or stalls an
 868 MHz transient once a tub is forward biased. ngspice takes the card's

@@ -12,6 +12,7 @@ DNWELL_SPACE = 6300
 CAP_GAP = 1000
 RING_CLEARANCE = 1000
 ISLAND = 600
+PUMP_WIDTH = 1800
 
 
 def draw_diode(layout, w, l, fingers, prefix=""):
@@ -23,7 +24,7 @@ def draw_diode(layout, w, l, fingers, prefix=""):
     name = f"{prefix}diode_{mos.default_name(DEVICE, w, l, fingers, True)}"
     # the stage's own ring on GND ties the substrate around both diodes
     canvas, _ = mos.draw_device(layout, DEVICE, w, l, fingers, cell_name=name, isolated=True,
-                                labels=False, substrate=False)
+                                labels=False, substrate=False, diode=True)
     (_, gate), = canvas.ports["G"]
     (_, drain), = canvas.ports["D"]
     (_, source), = canvas.ports["S"]
@@ -57,6 +58,16 @@ def via_row(canvas, x0, x1, y0, y1):
     y = y0 + draw.snap_down((y1 - y0 - via) // 2)
     for x in draw.cuts(x0, x1, via, rule("via_space"), rule("met2_via_enclosure_end")):
         canvas.box("via", x, y, x + via, y + via)
+
+
+def via2_block(canvas, x0, y0, x1, y1):
+    """Metal2 and metal3 over the box, joined by as many via2 cuts as it holds."""
+    canvas.box("met2", x0, y0, x1, y1)
+    canvas.box("met3", x0, y0, x1, y1)
+    size, margin = rule("via2_size"), rule("met2_via2_enclosure_end")
+    for x in draw.cuts(x0, x1, size, rule("via2_space"), margin):
+        for y in draw.cuts(y0, y1, size, rule("via2_space"), margin):
+            canvas.box("via2", x, y, x + size, y + size)
 
 
 def via_stack(canvas, x, y, top="met4"):
@@ -164,17 +175,17 @@ def draw_stage(layout, w, l, fingers, pump, storage, cell_name="dickson_stage", 
     canvas.pin("IN", left_edge, track_low, left_edge + EXIT_WIDTH, track_high, metal="met2")
 
     # pump node up between the tubs, across above the diodes where the pump array is
-    # narrower, and up to its bottom-plate bus
+    # narrower, and up to its bottom-plate bus. It carries the whole pump current, so it is
+    # wide and lands through a block of via2 cuts.
     bottom_bus = placed(pump_array, "BOT", pump_at, min)
-    half = EXIT_WIDTH // 2
+    half = PUMP_WIDTH // 2
     p_x = draw.snap_down((exit_x("D1", "C")[1] + exit_x("D2", "A")[0]) // 2)
-    via_x = min(max(p_x, bottom_bus[0] + ISLAND), bottom_bus[2] - ISLAND)
-    p_y = draw.snap_down((bottom_bus[1] + bottom_bus[3]) // 2)
+    via_x = min(max(p_x, bottom_bus[0] + half + ISLAND), bottom_bus[2] - half - ISLAND)
     jog_y = diode_top + CAP_GAP // 2
     canvas.box("met2", p_x - half, track_low, p_x + half, jog_y + half)
     canvas.box("met2", min(p_x, via_x) - half, jog_y - half, max(p_x, via_x) + half, jog_y + half)
-    canvas.box("met2", via_x - half, jog_y - half, via_x + half, p_y)
-    via_stack(canvas, via_x, p_y, top="met3")
+    canvas.box("met2", via_x - half, jog_y - half, via_x + half, bottom_bus[1])
+    via2_block(canvas, via_x - half, bottom_bus[1], via_x + half, bottom_bus[3])
     canvas.routes = {"P": (p_x - half, track_low, p_x + half, jog_y + half)}
 
     # output up between the arrays, and across on metal4 to the storage array's lower bus

@@ -40,18 +40,20 @@ def check(name, w, l, fingers, isolated=False):
     return w_finger, l_units
 
 
-def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False, labels=True, substrate=True):
+def draw_device(layout, name, w, l, fingers=1, cell_name=None, isolated=False, labels=True, substrate=True,
+                diode=False):
     """Draw a MOS device in its guard ring; return (canvas, reference netlist).
 
     An isolated device's cell carries a substrate tie outside its n-well ring as the port SUB,
-    unless substrate is false because a larger cell ties the substrate around it.
+    unless substrate is false because a larger cell ties the substrate around it. A diode has its
+    gate contacted above every finger to the drain bus, so that gate and drain are one net.
     """
     w_finger, length = check(name, w, l, fingers, isolated)
     spec = device(name)
     cell_name = cell_name or default_name(name, w, l, fingers, isolated)
     canvas = draw.Canvas(layout, cell_name, labels)
 
-    core = _fingers(canvas, spec, w_finger, length, fingers)
+    core = _fingers(canvas, spec, w_finger, length, fingers, diode)
     tied = isolated and substrate
     if isolated:
         outer = guard.dnwell_guard(canvas, core)
@@ -129,8 +131,12 @@ def gate_contact(canvas, x, y):
     canvas.box("met1", x, y, x + GATE_PAD, y + BAR_HEIGHT)
 
 
-def _fingers(canvas, spec, w_finger, length, fingers):
-    """Diffusion, gates, contacts and buses; return the box the guard ring must clear."""
+def _fingers(canvas, spec, w_finger, length, fingers, diode=False):
+    """Diffusion, gates, contacts and buses; return the box the guard ring must clear.
+
+    With diode, the poly bar is contacted above every finger under the drain bus, which runs
+    over all of them.
+    """
     licon = rule("licon_size")
     mcon = rule("mcon_size")
     pitch = length + SD_WIDTH
@@ -176,6 +182,23 @@ def _fingers(canvas, spec, w_finger, length, fingers):
     canvas.pin("S", first, source_low, last_source, source_high)
     first_drain = pitch + offset - m1_side
     last_drain = ((fingers - 1) // 2 * 2 + 1) * pitch + offset + mcon + m1_side
+    if diode:
+        # each finger's gate reaches the anode at its own top end, not through the bar
+        if drain_low != bar_low:
+            raise RuleError(f"the drain bus of a diode of W {w_finger / 1000} um per finger clears the poly bar")
+        m1_end = rule("met1_mcon_enclosure_end")
+        cut_y = bar_low + (BAR_HEIGHT - licon) // 2
+        npc = rule("npc_licon_enclosure")
+        centres = [SD_WIDTH + k * pitch + length // 2 for k in range(fingers)]
+        for centre in centres:
+            cut_x = centre - licon // 2
+            canvas.box("licon", cut_x, cut_y, cut_x + licon, cut_y + licon)
+            canvas.box("li", cut_x, bar_low, cut_x + licon, bar_high)
+            canvas.box("mcon", cut_x, cut_y, cut_x + mcon, cut_y + mcon)
+        canvas.box("npc", centres[0] - licon // 2 - npc, cut_y - npc, centres[-1] + licon // 2 + npc,
+                   cut_y + licon + npc)
+        first_drain = min(first_drain, centres[0] - mcon // 2 - m1_end)
+        last_drain = max(last_drain, centres[-1] + mcon // 2 + m1_end)
     canvas.box("met1", first_drain, drain_low, last_drain, drain_high)
     canvas.pin("D", first_drain, drain_low, last_drain, drain_high)
 

@@ -26,7 +26,7 @@ GAP = 4000
 CLEARANCE = 1500
 BUS_PITCH = 1500
 GND_BUS = 2000
-RF_WIDTH = 2000
+RF_WIDTH = 4000
 RF_PAD = 2000
 TAP_RISE = 1500
 TAP_MARGIN = 100
@@ -244,10 +244,12 @@ def draw_rectifier(layout, design, cell_name=CELL):
     low, high = max(box[0] for box in rf), min(box[2] for box in rf)
     rf_x = centre(low, high) - RF_WIDTH // 2
     via = rule("via4_size")
+    margin = max(rule("met4_via4_enclosure"), rule("met5_via4_enclosure"))
     for box in rf:
         canvas.box("met4", rf_x, box[1], rf_x + RF_WIDTH, box[1] + RF_PAD)
-        vx, vy = rf_x + (RF_WIDTH - via) // 2, box[1] + (RF_PAD - via) // 2
-        canvas.box("via4", vx, vy, vx + via, vy + via)
+        vy = box[1] + (RF_PAD - via) // 2
+        for vx in draw.cuts(rf_x, rf_x + RF_WIDTH, via, rule("via4_space"), margin):
+            canvas.box("via4", vx, vy, vx + via, vy + via)
 
     # block ring on GND with the GND bus along its left side, every stage ring and the
     # bottom plate strapped to the bus
@@ -266,11 +268,45 @@ def draw_rectifier(layout, design, cell_name=CELL):
     tap_up(canvas, x, y)
     canvas.box("met1", ring_left, y - HALF, x + HALF, y + HALF)
 
+    # the RF current returns through GND: stage rings joined on metal1 across every gap, and
+    # the output array's bottom plate tied along its lower and upper edges to the rings there
+    rings = [stage_ring(column[k], stage_at[k]) for k in range(len(column))]
+    for lower, upper in zip(rings, rings[1:]):
+        canvas.box("met1", ring_left, lower[3] - inset - guard.MET1_WIDTH, min(lower[2], upper[2]) - inset,
+                   upper[1] + inset + guard.MET1_WIDTH)
+    first = rings[0]
+    # the first stage's input drops onto the same rail with vias of its own
+    plate_strap(canvas, max(plate[0], port(0, "IN")[2]), min(first[2] - inset, plate[2]), plate[3],
+                (first[1] + inset, first[1] + inset + guard.MET1_WIDTH))
+    plate_strap(canvas, plate[0], plate[2], plate[1], (ring[1] + inset, ring[1] + inset + guard.MET1_WIDTH))
+
     # rf bus from the first pump pad to the ring's outer edge, and the ports
     canvas.box("met5", rf_x, rf[0][1], rf_x + RF_WIDTH, ring[3])
     canvas.pin("RF", rf_x, ring[3] - RF_PAD, rf_x + RF_WIDTH, ring[3], metal="met5")
     canvas.pin("OUT", out_x - HALF, min(out_span) - HALF, out_x + HALF, min(out_span) + HALF, metal="met3")
     return canvas
+
+
+def stage_ring(stage, at):
+    """Outer box of a stage's p-tap ring where the stage sits, from its GND port on the ring's lower side."""
+    (_, box), = stage.ports["GND"]
+    inset = (guard.TAP_WIDTH - guard.MET1_WIDTH) // 2
+    top = stage.cell.bbox().top
+    return moved((box[0] - inset, box[1] - inset, box[2] + inset, top), at)
+
+
+def plate_strap(canvas, x0, x1, edge, rail):
+    """A metal2 strip from a bottom plate's edge to a metal1 rail (y0, y1) of a ring, with a via2
+    row inside the plate and a via1 row along the rail, between x0 and x1."""
+    via2 = rule("via2_size")
+    inside = rule("met3_via2_enclosure") + via2 + rule("met2_via2_enclosure_end")
+    above = rail[0] > edge
+    low, high = (edge - inside, rail[1]) if above else (rail[0], edge + inside)
+    canvas.box("met2", x0, low, x1, high)
+    row = edge - rule("met3_via2_enclosure") - via2 if above else edge + rule("met3_via2_enclosure")
+    for x in draw.cuts(x0, x1, via2, rule("via2_space"), rule("met2_via2_enclosure_end")):
+        canvas.box("via2", x, row, x + via2, row + via2)
+    dickson.via_row(canvas, x0, x1, *rail)
 
 
 def tap_up(canvas, x, y):

@@ -91,3 +91,28 @@ def test_signoff_lists_every_view():
         with open(folder / f"{name}.toml", "rb") as handle:
             listed += [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
     assert listed == [name for name, _, _ in views.cells(rectifier.read())]
+
+
+# a diode's gate contacted above every finger, under a drain bus that spans them all
+def poly_contacts(cell, layout):
+    licon = draw.merged(cell, "licon")
+    poly = draw.merged(cell, "poly")
+    return (licon & poly).count(), (draw.merged(cell, "mcon") & licon & poly).count()
+
+
+@pytest.mark.parametrize("fingers", [1, 8])
+def test_diode_gate_contacted_above_every_finger(fingers):
+    layout = draw.new_layout()
+    diode, _ = mos.draw_device(layout, "nfet_01v8_lvt", 5.0 * fingers, 0.3, fingers, cell_name="diode",
+                               isolated=True, labels=False, substrate=False, diode=True)
+    plain, _ = mos.draw_device(layout, "nfet_01v8_lvt", 5.0 * fingers, 0.3, fingers, cell_name="plain",
+                               isolated=True, labels=False, substrate=False)
+    # the gate pad's own contact, and one more above each finger in the diode
+    assert poly_contacts(plain.cell, layout) == (1, 1)
+    assert poly_contacts(diode.cell, layout) == (fingers + 1, fingers + 1)
+    (_, drain), = diode.ports["D"]
+    for cut in (draw.merged(diode.cell, "mcon") & draw.merged(diode.cell, "poly")).each():
+        box = cut.bbox()
+        if box.left >= 0:
+            assert drain[0] <= box.left and box.right <= drain[2]
+            assert drain[1] <= box.bottom and box.top <= drain[3]

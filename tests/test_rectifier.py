@@ -131,14 +131,15 @@ def test_rf_bus_lands_on_narrow_pump_arrays(tmp_path):
     canvas = rectifier.draw_rectifier(layout, design)
     assert draw.merged(canvas.cell, "met5").count() == 1
 
-    # one via4 over each stage's own metal4, the auxiliary stage's too
+    # one row of via4 cuts over each stage's own metal4, the auxiliary stage's too
+    row = 2
     cuts = draw.merged(canvas.cell, "via4")
-    assert cuts.count() == design["stages"] + 1
+    assert cuts.count() == row * (design["stages"] + 1)
     met4 = draw.layer(layout, "met4")
     for inst in canvas.cell.each_inst():
         if inst.cell.name.startswith("rectifier_stage"):
             own = kdb.Region(inst.cell.begin_shapes_rec(met4)).transformed(inst.cplx_trans)
-            assert cuts.overlapping(own).count() == 1, inst.cell.name
+            assert cuts.overlapping(own).count() == row, inst.cell.name
 
     path = tmp_path / "rectifier.gds"
     layout.write(str(path))

@@ -31,15 +31,15 @@ X26 OUT GND sky130_fd_pr__cap_mim_m3_1 l=12 w=12
 X27 OUT GND sky130_fd_pr__cap_mim_m3_1 l=12 w=12
 Cw0 GND ISO 3.35474e-14
 Cw1 GND OUT 1.2223e-13
-Cw2 GND RF 4.36253e-15
-Cw3 GND p 2.50816e-14
+Cw2 GND RF 4.33641e-15
+Cw3 GND p 2.52067e-14
 Cw4 IN ISO 1.00986e-14
-Cw5 IN RF 8.558e-17
-Cw6 IN p 8.56888e-15
+Cw5 IN RF 8.592e-17
+Cw6 IN p 8.57791e-15
 Cw7 ISO OUT 2.667e-16
 Cw8 ISO RF 1.8698e-16
-Cw9 ISO p 1.12706e-14
+Cw9 ISO p 1.15166e-14
 Cw10 OUT RF 3.8684e-16
-Cw11 OUT p 8.51799e-15
-Cw12 RF p 1.1346e-13
+Cw11 OUT p 8.51888e-15
+Cw12 RF p 1.135e-13
 .ends dickson_stage
