@@ -5,8 +5,10 @@ python benches/resistance.py [--jobs N] [--corner ss_cold] [OUT]   (make resista
 Every run takes the R and C extraction (signoff extract -D wiring=rc) with the tubs of its
 layout (measure.tubs) and the one network of benches/network.toml, and runs the sens bench on it
 with the resistors of one group kept and every other resistor shorted, its two pieces merged.
-The cases with no resistor and with all of them bound the groups. A resistor belongs to the
-first group that claims it:
+The cases with no resistor and with all of them bound the groups. Because the groups' losses do
+not add up, one more run takes the power that each resistor dissipates, with all of them kept,
+the output held at 1.0 V and the pin driven at the centring's amplitude for 2 uA, over the last
+cycles of the run. A resistor belongs to the first group that claims it:
 - gates: it ends on the gate of a main diode;
 - diffusions: it ends on the drain, source or body of a main diode;
 - rf: it lies on RF or a pump node, the auxiliary stage's px among them (the buses and the pump
@@ -17,12 +19,15 @@ A main diode is a MOS device with no terminal on the auxiliary stage's nets.
 """
 
 import argparse
+import math
 import multiprocessing
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -34,6 +39,9 @@ CELL = "rectifier"
 FOLDER = ROOT / "build" / "resistance"
 RC_FOLDER = FOLDER / "extracted"
 PUMP_NETS = ("RF", "p1", "p2", "px")
+# cycles before the dissipation is taken, and over which it is taken
+SETTLE_CYCLES = 800
+WINDOW_CYCLES = 40
 OUTPUT_NETS = ("OUT", "GND")
 AUXILIARY_NETS = ("px", "aux")
 GROUPS = ("gates", "diffusions", "rf", "out_gnd", "other")
@@ -140,6 +148,81 @@ def kept(text, keep, cell=CELL):
     return "\n".join(lines[:start + 1] + out + lines[end:]) + "\n"
 
 
+def dissipation_deck(netlist, header, amplitude, cell=CELL):
+    """A held-output transient of the cell at the pin amplitude, written out over its last window."""
+    period = runs.PERIOD
+    lines = runs.head(f"wiring dissipation, pin at {amplitude:.5g} V, output held at "
+                      f"{methods.OUTPUT_VOLTAGE:g} V", netlist, cell, header)
+    lines += [f"Brf rf 0 v = {amplitude:.6g} * sin({2 * math.pi * methods.FREQUENCY:.10g} * time)"]
+    lines += runs.hold(methods.OUTPUT_VOLTAGE)
+    lines += [".options method=gear", ".control", "set num_threads=1", "set filetype=ascii",
+              f"tran {period / runs.SAMPLES_PER_CYCLE:.9e} {(SETTLE_CYCLES + WINDOW_CYCLES) * period:.9e} "
+              f"{SETTLE_CYCLES * period:.9e} {runs.MAX_STEP:.9e}",
+              "linearize", "write dissipation.raw", ".endc", ".end", ""]
+    return lines
+
+
+def read_raw(path):
+    """Time and every saved vector of an ascii raw file, by lower-case name."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise Unreadable(f"cannot read {path}: {error}") from None
+    head, found, values = text.partition("\nValues:\n")
+    count = re.search(r"^No\. Variables: (\d+)$", head, re.MULTILINE)
+    points = re.search(r"^No\. Points: (\d+)$", head, re.MULTILINE)
+    if not found or count is None or points is None or "\nVariables:" not in head:
+        raise Unreadable(f"{path} is no ascii raw file")
+    names = re.findall(r"^\t\d+\t(\S+)\t\S+$", head.split("\nVariables:")[1], re.MULTILINE)
+    width, length = int(count.group(1)), int(points.group(1))
+    words = values.split()
+    if len(names) != width or len(words) != length * (width + 1) or length < 2:
+        raise Unreadable(f"{path} holds {len(words)} numbers, not {length} points of {width} vectors")
+    try:
+        rows = [[float(word) for word in words[k * (width + 1) + 1:(k + 1) * (width + 1)]] for k in range(length)]
+    except ValueError as error:
+        raise Unreadable(f"{path}: {error}") from None
+    return {name.lower(): [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def dissipated(text, vectors, instance="xrect", cell=CELL):
+    """The mean power in W of every wiring resistor of the cell, by name, from the node voltages
+    of a run; a node that the run did not save is refused."""
+    times = vectors.get("time")
+    if not times:
+        raise Unreadable("the run saved no time")
+
+    def voltage(node):
+        if node == "0":
+            return [0.0] * len(times)
+        for key in (f"v({instance}.{node.lower()})", f"{instance}.{node.lower()}", f"v({node.lower()})"):
+            if key in vectors:
+                return vectors[key]
+        raise Unreadable(f"the run saved no voltage of {node}")
+
+    ports = _ports(text, cell)
+    span = times[-1] - times[0]
+    found = {}
+    for line in cell_lines(text, cell):
+        words = line.split()
+        if not words or not words[0].startswith("Rw"):
+            continue
+        a, b = (ports.get(node, node) for node in words[1:3])
+        drop = [x - y for x, y in zip(voltage(a), voltage(b))]
+        squares = [d * d for d in drop]
+        mean = sum((squares[k] + squares[k + 1]) / 2 * (times[k + 1] - times[k])
+                   for k in range(len(times) - 1)) / span
+        found[words[0]] = mean / float(words[3])
+    return found
+
+
+def _ports(text, cell):
+    """The bench's node of each port of the cell, as runs.head places it (RF OUT GND on rf out 0)."""
+    header = next(line for line in text.splitlines() if line.lower().startswith(f".subckt {cell.lower()} "))
+    ports = header.split()[2:]
+    return {port: node for port, node in zip(ports, ("rf", "out", "0"))}
+
+
 def extract(corner_folder=RC_FOLDER):
     """The R and C extraction of the rectifier, by signoff extract with -D wiring=rc; its path."""
     done = subprocess.run(["signoff", "extract", centre.CONFIG, "-D", "wiring=rc", CELL, "--to",
@@ -150,7 +233,31 @@ def extract(corner_folder=RC_FOLDER):
     return corner_folder / f"{CELL}.spice"
 
 
+def dissipation(netlist, corner, amplitude):
+    """Power dissipated in each group and in the ten largest resistors, from one held-output run."""
+    folder = FOLDER / f"dissipation_{corner}"
+    header = corners.header_file(corner, folder)
+    stopped, _ = runs.run("\n".join(dissipation_deck(netlist, header, amplitude)), folder)
+    if stopped is not None:
+        raise runs.RunFailed(f"ngspice stopped at {stopped:.4g} s")
+    text = pathlib.Path(netlist).read_text()
+    each = dissipated(text, read_raw(folder / "dissipation.raw"))
+    grouped = groups(text)
+    shares = {group: sum(watts for name, watts in each.items() if grouped[name] == group) for group in GROUPS}
+    ends = {line.split()[0]: line.split()[1:4] for line in cell_lines(text) if line.startswith("Rw")}
+    largest = [(name, *ends[name], grouped[name], watts) for name, watts in sorted(each.items(), key=lambda item: -item[1])[:10]]
+    return {"groups": shares, "largest": largest, "amplitude": amplitude}
+
+
 def work(job):
+    if job[0] == "dissipation":
+        _, netlist, corner, amplitude = job
+        began = time.monotonic()
+        try:
+            found = dissipation(netlist, corner, amplitude)
+        except (Unreadable, methods.Unreadable, runs.RunFailed, OSError) as error:
+            return "dissipation", {"error": str(error), "minutes": (time.monotonic() - began) / 60}
+        return "dissipation", dict(found, minutes=(time.monotonic() - began) / 60)
     case, netlist, network, corner = job
     folder = FOLDER / f"{case}_{corner}"
     began = time.monotonic()
@@ -174,7 +281,8 @@ def page(found, counts, corner, jobs, minutes):
              "   * - Resistors kept", "     - Count", "     - Sensitivity (dBm)", "     - Loss (dB)",
              "     - Run (min)"]
     bottom = found.get("none", {}).get("pin_dbm")
-    for case in CASES:
+    cases = [case for case in CASES if case in found]
+    for case in cases:
         entry = found[case]
         if "error" in entry:
             figure, loss = f"no figure ({entry['error']})", "none"
@@ -183,6 +291,27 @@ def page(found, counts, corner, jobs, minutes):
             loss = f"{entry['pin_dbm'] - bottom:.2f}" if bottom is not None else "none"
         lines += [f"   * - {case}", f"     - {counts.get(case, 0)}", f"     - {figure}", f"     - {loss}",
                   f"     - {entry['minutes']:.1f}"]
+    heat = found.get("dissipation")
+    if heat is not None:
+        lines += [""]
+        if "error" in heat:
+            lines += [f"The dissipation run gave no figure: {heat['error']}."]
+        else:
+            total = sum(heat["groups"].values())
+            lines += [f"Power dissipated in the wiring with every resistor kept, the output held at 1.0 V and the pin "
+                      f"at {heat['amplitude']:.4f} V, the centring's amplitude for 2 uA, averaged over "
+                      f"{WINDOW_CYCLES} cycles after {SETTLE_CYCLES}: {total * 1e6:.2f} uW in all, "
+                      f"in {heat['minutes']:.1f} min.", "",
+                      ".. list-table::", "   :header-rows: 1", "",
+                      "   * - Group", "     - Dissipated (uW)", "     - Share (%)"]
+            for group in sorted(GROUPS, key=lambda group: -heat["groups"][group]):
+                watts = heat["groups"][group]
+                lines += [f"   * - {group}", f"     - {watts * 1e6:.3f}", f"     - {100 * watts / total:.1f}"]
+            lines += ["", "The ten resistors that dissipate most:", "", ".. list-table::", "   :header-rows: 1", "",
+                      "   * - Resistor", "     - Between", "     - Group", "     - Ohm", "     - Dissipated (uW)"]
+            for name, first, second, ohms, group, watts in heat["largest"]:
+                lines += [f"   * - {name}", f"     - {first}, {second}", f"     - {group}", f"     - {float(ohms):.4g}",
+                          f"     - {watts * 1e6:.3f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -195,11 +324,14 @@ def main(argv=None):
     began = time.monotonic()
     try:
         network = centre.read()
+        with open(centre.NETWORK, "rb") as handle:
+            amplitude = tomllib.load(handle)["centring"]["sensitivity_amplitude_v"]
         resistive = extract()
         carried = tubs.written(centre.LAYOUT, resistive, CELL, FOLDER / "tubs")
         text = carried.read_text()
         grouped = groups(text)
-    except (methods.Unreadable, Unreadable, tubs.TubError, OSError, subprocess.TimeoutExpired) as error:
+    except (methods.Unreadable, Unreadable, tubs.TubError, OSError, subprocess.TimeoutExpired, KeyError,
+            tomllib.TOMLDecodeError) as error:
         print(f"resistance: {error}", file=sys.stderr)
         return 1
     counts = {"none": 0, "all": len(grouped)}
@@ -213,6 +345,7 @@ def main(argv=None):
         jobs.append((case, path, network, args.corner))
     # the slowest runs first
     jobs.sort(key=lambda job: -counts[job[0]])
+    jobs.insert(1, ("dissipation", FOLDER / "netlists" / "all.spice", args.corner, amplitude))
     with multiprocessing.Pool(args.jobs) as pool:
         found = dict(pool.map(work, jobs, chunksize=1))
     written = page(found, counts, args.corner, args.jobs, (time.monotonic() - began) / 60)

@@ -70,3 +70,54 @@ def test_page_takes_each_loss_against_no_resistor():
     rows = text.split("   * - ")
     assert any(row.startswith("all\n") and "-12.50" in row and "     - 1.50\n" in row for row in rows)
     assert any(row.startswith("gates\n") and "no figure (no crossing)" in row for row in rows)
+
+
+# the power in each resistor from a run's node voltages
+DIVIDER = """* a divider standing in for the rectifier, a test input of tests/test_resistance.py
+.subckt rectifier RF OUT GND
+Rw0 RF n1 1000
+Rw1 n1 GND 1000
+Rw2 OUT GND 1000
+.ends rectifier
+"""
+
+
+@pytest.fixture(scope="module")
+def divider_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("divider")
+    (folder / "divider.spice").write_text(DIVIDER)
+    (folder / "header.spice").write_text("* no models\n")
+    deck = resistance.dissipation_deck(folder / "divider.spice", folder / "header.spice", 0.8)
+    resistance.runs.run("\n".join(deck), folder / "run")
+    return folder / "run" / "dissipation.raw"
+
+
+def test_dissipation_against_a_hand_calculation(divider_run):
+    found = resistance.dissipated(DIVIDER, resistance.read_raw(divider_run))
+    # half the 0.8 V sine across each of the divider's halves, and about 1.0 V held on OUT
+    assert found["Rw0"] == pytest.approx(0.4 ** 2 / 2 / 1000, rel=0.01)
+    assert found["Rw1"] == pytest.approx(0.4 ** 2 / 2 / 1000, rel=0.01)
+    assert found["Rw2"] == pytest.approx(1.0 / 1000, rel=0.01)
+
+
+def test_dissipation_of_a_node_the_run_did_not_save_fails(divider_run):
+    with pytest.raises(resistance.Unreadable, match="saved no voltage of n9"):
+        resistance.dissipated(DIVIDER.replace("Rw1 n1 GND", "Rw1 n9 GND"), resistance.read_raw(divider_run))
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("Values:", "Numbers:"), "no ascii raw file"),
+    (lambda text: text.rsplit("\n", 3)[0] + "\n", "numbers, not"),
+    (lambda text: text[:text.index("Values:")] + "Values:\n" + text[text.index("Values:") + 8:].replace("e", "x", 1),
+     "could not convert"),
+])
+def test_garbled_raw_fails(divider_run, tmp_path, edit, words):
+    path = tmp_path / "garbled.raw"
+    path.write_text(edit(divider_run.read_text()))
+    with pytest.raises(resistance.Unreadable, match=words):
+        resistance.read_raw(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(resistance.Unreadable, match="cannot read"):
+        resistance.read_raw(tmp_path / "missing.raw")
