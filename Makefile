@@ -54,7 +54,8 @@ check-rings: views
 check: test check-rings signoff-primitives signoff-rectifier signoff-wakeup
 
 # corners that the ranges allow beyond the signed-off three, run outside CI with CROSSING_JOBS
-# runs at once; the rectifier has no supply, so it leaves out ff at 85 C at the lowest supply
+# runs at once; the rectifier has no supply, so it leaves out ff at 85 C at the lowest supply,
+# and runs on the R and C extraction
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
 RECTIFIER_CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot
 CROSSING_JOBS ?= $(shell nproc)
@@ -62,7 +63,7 @@ crossings: views
 	$(SIGNOFF) sim signoff/primitives-crossings.toml mirror pair moscap mim pump --corner $(CROSSINGS) \
 	  -j $(CROSSING_JOBS) --out build/crossings
 	$(SIGNOFF) sim signoff/rectifier-crossings.toml startup sens ripple --corner $(RECTIFIER_CROSSINGS) \
-	  -j $(CROSSING_JOBS) --out build/crossings-rectifier
+	  -D wiring=rc -j $(CROSSING_JOBS) --out build/crossings-rectifier
 
 # the rectifier's datasheet figures, outside CI: extracted capacitance and netlist size
 # (C only against R and C, with one timed transient each), and the layout picture
@@ -102,8 +103,10 @@ resistance: views
 # the rectifier's long forms against its short forms, its short forms on Magic's netlist alone and
 # the layout budget at the RF pin, with the tubs, outside CI, LONG_JOBS runs at once
 LONG_JOBS ?= $(shell nproc)
+# on the R and C extraction, whichever wiring CI signs off
 long: views
-	$(PY) benches/long.py --jobs $(LONG_JOBS) doc/rectifier/long.rst
+	$(SIGNOFF) extract signoff/rectifier.toml -D wiring=rc rectifier --to build/extracted-rc --out build/extracted-rc/log
+	$(PY) benches/long.py --jobs $(LONG_JOBS) --netlist build/extracted-rc/rectifier.spice doc/rectifier/long.rst
 
 # stage and size study, outside CI; STUDY_JOBS points run at once, one ngspice thread each
 STUDY_JOBS ?= $(shell nproc)

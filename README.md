@@ -115,6 +115,14 @@ doc/rectifier/checks.rst. It runs eight jobs, one ngspice thread each,
 `CHECK_JOBS` at once, and took 51 min with two at once, most of it the full
 start-up transient.
 
+`make resistance`, outside CI, runs the sens bench at ss_cold on the R and C
+extraction with its tubs, once with every wiring resistor, once with none and
+once with each group of them alone (the main diodes' gates, their diffusions
+and contacts, RF and the pump nodes, OUT and GND, the rest), and takes the
+power that each resistor dissipates in one held-output run, into
+doc/rectifier/resistance.rst. It runs nine jobs, `CHECK_JOBS` at once, and
+took 20.2 min with five at once on 8 cores.
+
 `make long`, outside CI, runs the long form of each rectifier bench beside
 its short form at tt, ff_hot and ss_cold, the three short forms on Magic's
 netlist alone for comparison, and the layout budget, the full 50 ohm bench at
