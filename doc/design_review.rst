@@ -537,3 +537,87 @@ while the layout was built.
        than once on either half of its ramp, at every corner and supply end
        and over 30 samples at tt in ``signoff run signoff/wakeup.toml``; its
        test of a ramp with a chattering DATA.
+
+R and C sign-off
+----------------
+
+Findings R1 to R5 come from *Design review of the R and C sign-off*, in which
+one reviewer who had no part in the change read the requirements, the plan,
+the work order and the project's bench and tub code, and recomputed the
+budgets from the recorded bench times. Their fixes stand in the architecture
+under Benches and CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - R and C does not fit CI with the methods of the first release. The
+       nine rectifier runs simulate about 27 us a corner at about 30 s of a
+       core per microsecond on C only and about 115 s on R and C, about
+       77 min on two cores against a 20 min line.
+     - high
+     - Budgets are written as simulated microseconds. R and C goes into CI
+       only where a measured spec check fits its line. Otherwise CI signs off
+       on C only with the tubs, and ``make long`` and ``make crossings`` hold
+       every row to R and C with the tubs.
+     - The spec check's time on two cores on C only and on R and C in
+       *Rectifier*, Benches. On R and C with the tubs two of the three
+       benches did not finish within signoff's 15 min limit at ss_cold on a
+       loaded 8-core machine (``signoff sim signoff/rectifier.toml sens
+       ripple startup --corner ss_cold -D wiring=rc``), so the limit is now
+       60 min.
+   * - R2
+     - With R and C kept out of CI the crossings would run on C only, where
+       sf_cold holds -12.60 dBm with 0.60 dB of margin, while R and C costs
+       about 1.5 dB at ss_cold.
+     - high
+     - ``make long`` and ``make crossings`` run on R and C with the tubs, and
+       every miss there stands in ``signoff/pending`` with its figure.
+     - The sens bench on R and C with the tubs at sf_cold gave -11.95 dBm
+       on the layout before the mend, past the limit of -12 dBm, as the
+       finding expected (*Rectifier*, Wiring resistance). ``make crossings``
+       passes ``-D wiring=rc``.
+   * - R3
+     - Start-up on R and C leaves less room for the wake-up path: about
+       143 us at ss_cold from a quasi-static run on R and C with the tubs,
+       against about 97 us on C only.
+     - medium
+     - The layout mend's start-up target stays binding (within 10 us of C
+       only), and frontend_startup is judged on R and C with the tubs and the
+       wake-up path loaded.
+     - The startup bench on R and C with the tubs at ss_cold gave 165.2 us
+       on the layout before the mend and 128.9 us after it, against 97.4 us
+       on C only, so the 10 us target is missed (*Rectifier*, Wiring
+       resistance). frontend_startup stands in ``plan:bench-frontend``.
+   * - R4
+     - A ripple run started near its settled output has no table to start
+       from, because the current table stops at 1.0 V, and on a split net
+       ``.ic`` reaches the other pieces only without ``uic``.
+     - medium
+     - One current table from 0 V to 2 V a corner, shared by every bench
+       that needs it. Storage nodes start without ``uic``. The ripple short
+       form agrees with its long form within 2 mV where the margin is under
+       5 mV.
+     - The ripple and startup benches of *Rectifier*, Benches, and their
+       tests in tests/test_measure_charging.py and
+       tests/test_rectifier_benches.py.
+   * - R5
+     - A tub's deep n-well side often has no piece inside the tub on an R and
+       C netlist, and Magic's overlap, which signoff spreads over pieces of
+       p1 and OUT, would be subtracted in the wrong place.
+     - low
+     - The deep side is attached to the named piece of its tie net where
+       none lies inside, and the overlap is subtracted where signoff put it.
+     - tests/test_measure_tubs.py on the committed R and C netlist of the
+       Dickson stage: its tubs on the body pieces inside them, shared in
+       equal parts, tied to ISO's named piece, the overlap taken off the
+       capacitors between IN, p and ISO on their pieces, a tie found on a
+       device inside a tub before the named piece, and each refusal (a
+       wiring resistor across two nets, a DC path to a node other than
+       ground, a body on another net, a tie with no piece) with its message.

@@ -378,25 +378,43 @@ per step, in Gear's method, on one ngspice thread.
      - Method
    * - sens
      - pin_dbm, eff_pct
-     - OUT held at 1.0 V through 1 ohm and 10 nF, the pin amplitude stepped,
-       first in 0.6 dB steps and then in 0.2 dB steps about the 2 uA bracket.
-       The amplitude for 2 uA is interpolated on log current, and the
-       admittance there is read from the fundamentals of pin voltage and
-       current. The available power is worked back through the network from
-       that amplitude and admittance. eff_pct is 2 uW over it.
+     - OUT held at 1.0 V through 1 ohm and 10 nF, the pin amplitude held at
+       two levels 0.1 dB apart about the sensitivity amplitude of the
+       network's centring, 680 cycles each. Where they do not bracket 2 uA,
+       the next pair is centred where the secant through them on log current
+       against log amplitude meets 2 uA, in at most four runs, after which
+       0.6 dB and then 0.2 dB staircases find the bracket. The amplitude for
+       2 uA is interpolated on log current, and the admittance there is read
+       from the fundamentals of pin voltage and current. The available power
+       is worked back through the network from that amplitude and
+       admittance. eff_pct is 2 uW over it.
    * - ripple
      - ripple_mv, vout_max_v
      - -12 dBm through the network into 500 kohm with no hold capacitor, for
-       15 us. Peak to peak and peak of OUT over the last 200 cycles. No
-       figure if the mean of those cycles differs by more than 2 mV from the
-       mean of the 200 cycles that end 2 us earlier.
+       5 us from OUT at the current table's settled output, where the table's
+       current equals V / 500 kohm, and O1 and AUX at their means there. Peak
+       to peak and peak of OUT over the last 200 cycles. A run whose mean of
+       those cycles differs by more than 2 mV from the mean of the 200 cycles
+       that end 2 us earlier runs again from where it ended, and after six
+       runs there is no figure.
    * - startup
      - startup_us
-     - -12 dBm through the network with OUT held at 0 V to 1.0 V in 0.1 V
-       steps. The time is the trapezoid sum of C dV / (I - V / R) with 1 nF
-       and 500 kohm. No figure if the net current is zero or negative at any
-       step (finding 2), or if the sum over the earlier window of each step
-       differs from it by more than 5 %.
+     - The current table's rows from 0 V to 1.0 V. The time is the trapezoid
+       sum of C dV / (I - V / R) with 1 nF and 500 kohm. No figure if the net
+       current is zero or negative at any step (finding 2), or if the sum
+       over the earlier window of each step differs from it by more than 5 %.
+
+The current table is -12 dBm through the network with OUT held from 0 V to
+2.0 V in 0.1 V steps, one run a corner that startup and ripple share. The
+first of the two to ask runs it under build/tables, in a folder named by a
+digest of its deck with the netlist's and header's text in place of their
+includes, and the other waits on that folder's lock and reads the run. The
+digest does not cover the kit's model files, so a kit changed in place needs
+build/tables removed. A largest step of 1/40 of the period was tried and
+not taken. At ss_cold it lowered the table's current at 1.0 V by 7 %, which
+lengthens start-up by 9.6 %, and raised sens by 0.06 dB through the
+admittance. At fs_hot it charged AUX through the tubs' capacitors and read
+the peak output 34 mV low.
 
 A bench that gets no figure writes why to stderr, prints nothing and exits 1,
 so its row fails. That holds for a missing or garbled netlist, header or
@@ -540,6 +558,138 @@ At ff_hot OUT holds 1.8 V from -10.84 dBm into 500 kohm. The ripple bench's
 transient at that power settles at a mean of 1.750 V, 50 mV below, with a
 peak of 1.761 V. With no load OUT holds 1.8 V from -13.01 dBm. Before the
 tubs the two figures were -12.33 dBm and -14.78 dBm.
+
+Wiring resistance
+-----------------
+
+At 868 MHz the wiring's resistance sits in series with the current that
+charges the pump nodes' capacitance, about 1.35 mA at the pin at the
+sensitivity point, so a few ohms in that loop cost microwatts against the
+2 uW that the load takes. The benches carry the tubs onto the R and C
+extraction (see Tubs), and ``make resistance`` measures where the loss arises.
+Every figure below is at ss_cold on R and C with the tubs, through the network
+of the commit that added the tubs, unless it says otherwise.
+
+On the layout before the mend the sens bench gave -13.06 dBm with every wiring
+resistor, against -14.23 dBm with none, which is exactly the C-only figure.
+Each group alone cost little and the losses do not add up: 0.06 dB for the
+main diodes' gates, 0.10 dB for their diffusions, contacts and bodies, 0.14 dB
+for RF and the pump nodes, 0.37 dB for OUT and GND and 0.04 dB for the rest,
+0.71 dB in all against 1.18 dB together (``python benches/resistance.py
+--jobs 5``, seven runs in 20.2 min on 8 cores). The input conductance grows
+with each group, from 19.5 uS with no resistor to 56.8 uS with all, and the
+loss through the network grows faster than the conductance. The power that
+each resistor dissipates adds up, so it gives the shares. With the output held
+at 1.0 V and the pin at 0.808 V, the wiring dissipated 12.96 uW, a third of it
+in OUT and GND and another third in RF and the pump nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before the mend (uW)
+     - After the mend (uW)
+   * - OUT and GND (out_gnd)
+     - 4.33
+     - 1.57
+   * - RF and the pump nodes (rf)
+     - 3.88
+     - 2.15
+   * - main diodes' gates (gates)
+     - 1.97
+     - 0.46
+   * - their diffusions, contacts and bodies (diffusions)
+     - 1.68
+     - 1.68
+   * - first stage's output and AUX (other)
+     - 1.10
+     - 0.78
+   * - all
+     - 12.96
+     - 6.64
+
+The dissipation was read from one held-output transient of 840 cycles, the
+last 40 of them written out, on the netlist of the sens bench with every
+resistor, by the method that ``make resistance`` now runs. Its test holds a
+divider's dissipation to the hand calculation within 1 %.
+
+Most of Magic's resistors are artefacts of its mesh. signoff reduces Magic's
+network to the nodes that it keeps, and the reduction leaves resistors of
+10 kohm to 300 Mohm between pieces that are also joined through a few ohms,
+and sub-ohm ones across the MIM plates. None of them dissipates a share that
+matters. The real paths are the ones that carry the pump current: each
+finger's gate poly and its single contact (1.05 kohm median from a finger's
+gate to its anode), the pump node's metal2 from the bottom-plate bus to the
+diodes (17 ohm to 26 ohm pieces carrying the whole pump current), the output
+array's bottom plate to the GND label through one via stack, the GND bus and
+the block ring's thin metal1 (48 ohm to 166 ohm), the RF bus's entry
+(0.77 ohm carrying the whole pin current), and the body rings, whose pieces
+lie 160 ohm to 190 ohm from their nets in series with each tub's capacitance.
+
+The mend (see Layout) contacted every finger's gate under the drain bus, which
+halves the gate's resistance to 0.50 kohm, widened the pump node's metal2 to
+1.8 um with a block of via2 cuts, widened the RF bus to 4 um with a row of
+via4 cuts, joined the stage rings across every gap and strapped the output
+array's bottom plate along both edges. It leaves the diffusions and bodies as
+they were, and the auxiliary stage's body path, whose 169 ohm in series with
+BX's tub dissipates 0.52 uW, the largest single share after the mend.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - C only, before
+     - R and C, before
+     - C only, after
+     - R and C, after
+   * - Sensitivity at ss_cold (dBm)
+     - at most -12
+     - -14.23
+     - -13.06
+     - -14.17
+     - -13.60
+   * - Sensitivity at sf_cold (dBm)
+     - at most -12
+     - -12.60
+     - -11.95
+     - -12.86
+     - -12.63
+   * - Start-up at ss_cold (us)
+     - at most 200
+     - 97.4
+     - 165.2
+     - 102.0
+     - 128.9
+   * - Start-up at sf_cold (us)
+     - at most 200
+     - 122.4
+     - not run
+     - 104.4
+     - 129.9
+   * - Ripple at ss_cold (mV)
+     - at most 50
+     - 21.2
+     - 38.6
+     - 21.4
+     - 21.1
+
+Each figure is one run of the bench of the commit before the cheaper benches,
+on the C-only or the R and C extraction of the layout named, with the tubs,
+through the network of the commit that added the tubs. The before figures on
+C only are those of Figures and Crossings. The R and C runs at ss_cold before
+the mend took 23 min (sens), 13 min (startup, in ``signoff sim``) and 35 min
+(ripple) each on one thread of a loaded 8-core machine.
+
+The mend's target was R and C within 0.3 dB of sensitivity, 5 mV of ripple and
+10 us of start-up of C only at ss_cold and at sf_cold. The ripple meets it and
+sensitivity at sf_cold does (0.23 dB). Sensitivity at ss_cold misses it by
+0.27 dB (0.57 dB) and start-up by 17 us (26.9 us). The largest shares left are
+RF and the pump nodes, whose remaining path runs through the pump arrays'
+plates and their via3 cuts, and the diffusions and body rings of the diodes,
+which the diode's cell draws as the primitive library draws every isolated
+device. A second round would take the body rings, the auxiliary stage's body
+path and the storage arrays' single via stacks.
 
 Long forms, Magic's netlist and the layout budget
 -------------------------------------------------
