@@ -54,14 +54,15 @@ def staircase(levels, steps):
     return " ".join(f"{t:.9e} {value:.9g}" for t, value in unique)
 
 
-def control(steps, into, junctions=None):
+def control(steps, into, junctions=None, nets=()):
     """Control block that runs the transient once and reports every step.
 
     Averages of the output and junction currents are measured on the simulator's own time
     points. The pin voltage and input current are resampled on a uniform grid and each step's
     second window is written to stepK.dat for the fundamentals. junctions holds two ngspice
     expressions, the junction current to ground of the top stage and of every stage. Without
-    them no junction is measured.
+    them no junction is measured. nets are nodes such as xrect.o1 whose mean over each step's
+    second window is measured.
     """
     tstep = PERIOD / SAMPLES_PER_CYCLE
     lines = [".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
@@ -77,6 +78,8 @@ def control(steps, into, junctions=None):
         if junctions is not None:
             lines += [f"meas tran j{k} avg junction from={middle * PERIOD:.9e} to={end * PERIOD:.9e}",
                       f"meas tran w{k} avg whole from={middle * PERIOD:.9e} to={end * PERIOD:.9e}"]
+        lines += [f"meas tran {mean_name(net, k)} avg v({net}) from={middle * PERIOD:.9e} to={end * PERIOD:.9e}"
+                  for net in nets]
     lines += ["linearize v(rf) into"]
     for k, (_, first, end) in enumerate(steps):
         low, high = (first + end) // 2 * SAMPLES_PER_CYCLE, end * SAMPLES_PER_CYCLE
@@ -85,6 +88,11 @@ def control(steps, into, junctions=None):
                   "setscale t", f"wrdata step{k}.dat pin into", "setplot tran2"]
     lines += [".endc", ".end", ""]
     return lines
+
+
+def mean_name(net, k):
+    """The measure of a net's mean at step k, from the net's last part: xrect.o1 gives o1mean3."""
+    return f"{net.split('.')[-1]}mean{k}"
 
 
 def hold(voltage):
@@ -115,13 +123,20 @@ def run(deck, folder):
         raise RunFailed(f"ngspice did not finish in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
+    stopped = stop_of(log, folder)
     # after a stopped transient ngspice still runs the control block, and exits with 1
+    if done.returncode and stopped is None:
+        raise RunFailed(f"ngspice exited with {done.returncode} in {folder}, see deck.log")
+    return stopped, log
+
+
+def stop_of(log, folder):
+    """The time at which the run's transient stopped, None where it ran through; a run that stopped
+    more than once fails."""
     stopped = re.findall(r"Timestep too small; time = (\S+),", log)
     if len(stopped) > 1:
         raise RunFailed(f"ngspice stopped {len(stopped)} times in {folder}, see deck.log")
-    if done.returncode and not stopped:
-        raise RunFailed(f"ngspice exited with {done.returncode} in {folder}, see deck.log")
-    return (float(stopped[0]) if stopped else None), log
+    return float(stopped[0]) if stopped else None
 
 
 def batch(deck):
@@ -142,8 +157,9 @@ def complete(steps, stopped):
     return sum(1 for _, _, end in steps if end * PERIOD <= stopped)
 
 
-def step(folder, log, k, junction=True):
-    """Figures of step k: output current in both windows, junction current and the fundamentals.
+def step(folder, log, k, junction=True, nets=()):
+    """Figures of step k: output current in both windows, junction current, the fundamentals and
+    the mean of each of nets, by net.
 
     Without junction the junction figures are None.
     """
@@ -155,7 +171,8 @@ def step(folder, log, k, junction=True):
     figures = {"amplitude": abs(methods.fundamental(times, pin)), "current": current, "before": before,
                "junction": measured(log, f"j{k}") if junction else None,
                "whole": measured(log, f"w{k}") if junction else None,
-               "settled": methods.settled(before, current)}
+               "settled": methods.settled(before, current),
+               "means": {net: measured(log, mean_name(net, k)) for net in nets}}
     try:
         figures["admittance"] = methods.admittance(times, pin, into)
     except methods.NoFigure:
@@ -163,10 +180,10 @@ def step(folder, log, k, junction=True):
     return figures
 
 
-def finished(lines, folder, steps, junction=True):
+def finished(lines, folder, steps, junction=True, nets=()):
     """Run the deck and return the figures of every step that ended before any stop."""
     stopped, log = run("\n".join(lines), folder)
-    return [step(folder, log, k, junction) for k in range(complete(steps, stopped))]
+    return [step(folder, log, k, junction, nets) for k in range(complete(steps, stopped))]
 
 
 def head(title, netlist, cell, header, extra=()):

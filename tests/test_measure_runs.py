@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from measure import corners, methods, runs
@@ -95,3 +97,40 @@ def test_command_prints_figures_or_why_there_are_none(capsys):
     assert runs.command("bench", refused) == 1
     printed = capsys.readouterr()
     assert printed.out == "" and printed.err == "bench: DATA did not rise\n"
+
+
+def test_control_measures_each_net_at_each_step():
+    lines = runs.control(runs.schedule(3), "-i(brf)", nets=("xrect.o1", "xrect.aux"))
+    measures = [line for line in lines if "avg v(xrect." in line]
+    assert len(measures) == 6
+    assert any(line.startswith("meas tran o1mean2 avg v(xrect.o1) ") for line in measures)
+    assert not any("mean" in line for line in runs.control(runs.schedule(3), "-i(brf)"))
+
+
+def write_step(folder, k):
+    times = [n * runs.PERIOD / 64 for n in range(2 * 64 + 1)]
+    (folder / f"step{k}.dat").write_text("".join(f"{t:.9e} {0.8 * math.sin(2 * math.pi * methods.FREQUENCY * t):.9e} 1e-5\n"
+                                                 for t in times))
+
+
+def test_step_reads_each_net_mean(tmp_path):
+    write_step(tmp_path, 0)
+    log = LOG + "o1mean0 = 5.000000e-01\naux1mean0 = 1.5e+00\n"
+    found = runs.step(tmp_path, log, 0, junction=False, nets=("xrect.o1", "xrect.aux1"))
+    assert found["means"] == {"xrect.o1": pytest.approx(0.5), "xrect.aux1": pytest.approx(1.5)}
+    assert runs.step(tmp_path, log, 0, junction=False)["means"] == {}
+
+
+@pytest.mark.parametrize("tail, words", [("", "o1mean0 0 times"), ("o1mean0 = failed\n", "o1mean0 = failed")])
+def test_step_refuses_a_missing_or_failed_net_mean(tmp_path, tail, words):
+    write_step(tmp_path, 0)
+    with pytest.raises(methods.Unreadable, match=words):
+        runs.step(tmp_path, LOG + tail, 0, junction=False, nets=("xrect.o1",))
+
+
+def test_stop_read_from_the_log(tmp_path):
+    assert runs.stop_of("no stop here", tmp_path) is None
+    once = "Error: Timestep too small; time = 1.25e-06, timestep = 1e-20: trouble\n"
+    assert runs.stop_of(once, tmp_path) == pytest.approx(1.25e-6)
+    with pytest.raises(runs.RunFailed, match="stopped 2 times"):
+        runs.stop_of(once + once, tmp_path)
