@@ -35,13 +35,7 @@ def read(path=NETWORK):
 
     A file that is missing, garbled or lacks a valid network raises Unreadable.
     """
-    try:
-        with open(path, "rb") as handle:
-            found = tomllib.load(handle)
-    except OSError as error:
-        raise methods.Unreadable(f"cannot read {path}: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise methods.Unreadable(f"{path} is not TOML: {error}") from None
+    found = _loaded(path)
     try:
         form, inductor, capacitor = found["form"], found["inductor_nh"], found["capacitor_pf"]
     except KeyError as error:
@@ -53,6 +47,33 @@ def read(path=NETWORK):
         return methods.held(form, inductor * 1e-9, capacitor * 1e-12)
     except methods.NoFigure as error:
         raise methods.Unreadable(f"{path}: {error}") from None
+
+
+def _loaded(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise methods.Unreadable(f"cannot read {path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise methods.Unreadable(f"{path} is not TOML: {error}") from None
+
+
+def guess(path=NETWORK):
+    """The centring's sensitivity amplitude in V, which the sens bench searches from, or None where
+    the file holds no centring.
+
+    A file that is missing or garbled, or a centring whose amplitude is missing or not a positive
+    number, raises Unreadable.
+    """
+    found = _loaded(path)
+    if "centring" not in found:
+        return None
+    amplitude = found["centring"].get("sensitivity_amplitude_v") if isinstance(found["centring"], dict) else None
+    if isinstance(amplitude, bool) or not isinstance(amplitude, (int, float)) or not math.isfinite(amplitude) \
+            or amplitude <= 0:
+        raise methods.Unreadable(f"{path} holds no positive sensitivity_amplitude_v in its centring")
+    return float(amplitude)
 
 
 def extract():

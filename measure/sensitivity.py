@@ -18,6 +18,8 @@ ABOVE_STEP_DB = 0.4
 NEAR_SETTLE = 600
 CHECK_STEP_DB = 0.5
 CHECK_STEPS = 7
+SEARCH_SPAN_DB = 0.1
+SEARCH_RUNS = 4
 
 
 def amplitudes(low, high, step_db):
@@ -62,6 +64,37 @@ def located(netlist, cell, header, folder, above_db=FINE_ABOVE_DB, target=method
     levels += amplitudes(levels[-1], base * 10 ** (above_db / 20), ABOVE_STEP_DB)[1:]
     settles = [NEAR_SETTLE if level <= near * (1 + 1e-9) else runs.SETTLE for level in levels]
     return amplitude_staircase(netlist, cell, header, folder / "fine", levels, settles, **bench)
+
+
+def searched(netlist, cell, header, folder, guess, target=methods.LOAD_CURRENT, held=methods.OUTPUT_VOLTAGE,
+             extra=(), junctions=None, count=SEARCH_RUNS, span_db=SEARCH_SPAN_DB):
+    """The two steps of a run that bracket the target current, 2 uA unless told, found from a guess
+    of its amplitude in at most count runs, or None where the search gives up.
+
+    Each run holds two levels span_db apart about its estimate, the guess in the first run, and
+    each level settles as long as a fine step near the bracket. The next estimate is the secant's
+    through the last run's two steps, on log current against log amplitude. The search gives up
+    where a run stops early, where a current is not positive or does not rise with the amplitude,
+    or after count runs.
+    """
+    if isinstance(guess, bool) or not isinstance(guess, (int, float)) or not math.isfinite(guess) or guess <= 0:
+        raise methods.NoFigure(f"no amplitude to start the search from in {guess!r}")
+    folder = pathlib.Path(folder)
+    estimate = guess
+    for k in range(count):
+        levels = [estimate * 10 ** (-span_db / 40), estimate * 10 ** (span_db / 40)]
+        steps = amplitude_staircase(netlist, cell, header, folder / f"search{k}", levels, NEAR_SETTLE, held=held,
+                                    extra=extra, junctions=junctions)
+        if len(steps) < 2:
+            return None
+        low, high = steps
+        if low["current"] < target <= high["current"]:
+            return steps
+        if low["current"] <= 0 or high["current"] <= low["current"]:
+            return None
+        slope = math.log(high["current"] / low["current"]) / math.log(high["amplitude"] / low["amplitude"])
+        estimate = low["amplitude"] * (target / low["current"]) ** (1 / slope)
+    return None
 
 
 def crossing_of(steps):
