@@ -32,7 +32,7 @@ sys.path.insert(0, str(ROOT))
 import extraction  # noqa: E402
 import pump_node  # noqa: E402
 import rectifier as bench  # noqa: E402
-from measure import centre, compare, corners, methods, runs, sensitivity, transient, tubs  # noqa: E402
+from measure import centre, compare, corners, methods, runs, sensitivity, tubs  # noqa: E402
 
 FOLDER = ROOT / "build" / "checks"
 CELL = "rectifier"
@@ -52,15 +52,18 @@ def setup(name, corner, netlist, base=FOLDER):
 def full_bench(netlist, network):
     """sens's figure, then the 50 ohm source stepped in available power about it."""
     folder, found = setup("full_bench", "ss_cold", netlist)
-    method = bench.sens(found, network, folder / "sens")["pin_dbm"]
+    method = bench.sens(found, network, folder / "sens", guess=centre.guess())["pin_dbm"]
     full = sensitivity.bench_dbm(*found, network, method, folder / "bench")
     return {"method_dbm": method, "bench_dbm": full, "difference_db": full - method}
 
 
-def full_startup(netlist, network, corner="ss_cold", base=FOLDER):
-    """startup's figure, then a transient from 0 V into 1 nF and 500 kohm, stopped past 1.0 V."""
+def full_startup(netlist, network, corner="ss_cold", base=FOLDER, tables=None):
+    """startup's figure, then a transient from 0 V into 1 nF and 500 kohm, stopped past 1.0 V.
+
+    startup's table is shared under the folder tables where it is given (bench.table).
+    """
     folder, found = setup(f"full_startup_{corner}", corner, netlist, base)
-    method = bench.startup(found, network, folder / "startup")["startup_us"]
+    method = bench.startup(found, network, folder / "startup", tables=tables)["startup_us"]
     lines = runs.head("full start-up: -12 dBm through the network into 1 nF and 500 kohm", *found)
     lines += [f"Vsource src 0 sin(0 {methods.source_amplitude(methods.STARTUP_DBM):.9g} {methods.FREQUENCY:g})"]
     lines += runs.source_lines(network)
@@ -113,8 +116,7 @@ def ripple_hand(netlist, network, corner="ff_hot"):
     device and the wiring from the other swinging nets feed into OUT over each swing in the run,
     with the load's discharge over one cycle, over OUT's whole capacitance."""
     folder, found = setup(f"ripple_{corner}", corner, netlist)
-    figures = transient.settled_run(*found, network, folder / "ripple", bench.RIPPLE_US,
-                                    probes=[f"xrect.{node}" for node in SWINGING])
+    figures = bench.ripple_run(found, network, folder / "ripple", probes=[f"xrect.{node}" for node in SWINGING])
     amplitude = (figures["rftop"] - figures["rfbottom"]) / 2
     mean = figures["late"]
     found = capacitances(netlist, corner, mean, figures["p2bottom"] - mean, figures["p2top"] - mean)
@@ -138,6 +140,8 @@ def ripple_hand(netlist, network, corner="ff_hot"):
 def rc_bench(name, netlist, network):
     """One bench at ss_cold on the R and C extraction, as signoff runs it."""
     folder, found = setup(f"rc_{name}", "ss_cold", netlist)
+    if name == "sens":
+        return bench.sens(found, network, folder / name, guess=centre.guess())
     return getattr(bench, name)(found, network, folder / name)
 
 
@@ -231,7 +235,7 @@ def page(found, jobs, minutes):
               f"{CEILING_V:g} V. Loaded, the load's {CEILING_V / methods.LOAD_RESISTANCE * 1e6:.1f} uA is "
               "delivered there, and the ripple bench's transient into 500 kohm at that power checks the figure. "
               "Unloaded, the output current crosses zero there. With no load the output settles on the chain's "
-              "leakage alone, far beyond the transient's 15 us, so that figure has no transient.", "",
+              "leakage alone, far beyond the ripple bench's runs, so that figure has no transient.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Load", "     - Available power (dBm)", "     - Transient mean (V)", "     - Transient peak (V)",
               "     - Run (min)"]

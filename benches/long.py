@@ -42,7 +42,8 @@ LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
 # sens long form: levels about the short form's power, each run to steady state
 SENS_US = 20.0
 SENS_OFFSETS_DB = (-0.25, 0.0, 0.25, 0.5)
-# ripple long form against the short form's 15 us, 200 cycles and PERIOD / 100
+# ripple long form from 0 V against the short form's runs of 5 us from the current table's settled
+# output, 200 cycles and PERIOD / 100
 RIPPLE_US = 30.0
 WINDOW_CYCLES = 1000
 STEPS_PER_PERIOD = 400
@@ -61,9 +62,9 @@ def level_for(levels, means, target=methods.OUTPUT_VOLTAGE):
     return found
 
 
-def short_sens(base, corner, netlist, network, name="sens"):
+def short_sens(base, corner, netlist, network, name="sens", guess=None):
     folder, found = checks.setup(f"{name}_{corner}", corner, netlist, base)
-    return bench.sens(found, network, folder / "sens")
+    return bench.sens(found, network, folder / "sens", guess=guess)
 
 
 def sens_level(base, corner, netlist, network, level):
@@ -74,17 +75,17 @@ def sens_level(base, corner, netlist, network, level):
 
 
 def startup(base, corner, netlist, network):
-    return checks.full_startup(netlist, network, corner, base)
+    return checks.full_startup(netlist, network, corner, base, base / "tables")
 
 
 def short_startup(base, corner, netlist, network, name="startup"):
     folder, found = checks.setup(f"{name}_{corner}", corner, netlist, base)
-    return {"method_us": bench.startup(found, network, folder / "startup")["startup_us"]}
+    return {"method_us": bench.startup(found, network, folder / "startup", tables=base / "tables")["startup_us"]}
 
 
 def short_ripple(base, corner, netlist, network, name="ripple"):
     folder, found = checks.setup(f"{name}_{corner}", corner, netlist, base)
-    return bench.ripple(found, network, folder / "ripple")
+    return bench.ripple(found, network, folder / "ripple", tables=base / "tables")
 
 
 def long_ripple(base, corner, netlist, network):
@@ -259,6 +260,7 @@ def main(argv=None):
     base = args.runs.resolve()
     try:
         network = centre.read(args.network)
+        guess = centre.guess(args.network)
         magic = args.netlist.resolve() if args.netlist else centre.extract()
         netlist = tubs.written(centre.LAYOUT, magic, CELL, base / "tubs")
         found_tubs = tubs.read(centre.LAYOUT, magic.read_text(), CELL)
@@ -272,14 +274,15 @@ def main(argv=None):
     if "long" in args.parts:
         jobs += [(f"startup_{corner}", startup, (base, corner, *common)) for corner in args.corners]
         jobs += [(f"ripple_long_{corner}", long_ripple, (base, corner, *common)) for corner in args.corners]
-    jobs += [(f"sens_{corner}", short_sens, (base, corner, *common)) for corner in args.corners]
+    jobs += [(f"sens_{corner}", short_sens, (base, corner, *common, "sens", guess)) for corner in args.corners]
     if "long" not in args.parts:
         jobs += [(f"startup_{corner}", short_startup, (base, corner, *common)) for corner in args.corners]
     jobs += [(f"ripple_{corner}", short_ripple, (base, corner, *common)) for corner in args.corners]
     if "magic" in args.parts:
-        jobs += [(f"magic_{name}_{corner}", function, (base, corner, magic, network, f"magic_{name}"))
+        jobs += [(f"magic_{name}_{corner}", function, (base, corner, magic, network, f"magic_{name}", *more))
                  for corner in args.corners
-                 for name, function in (("sens", short_sens), ("startup", short_startup), ("ripple", short_ripple))]
+                 for name, function, more in (("sens", short_sens, (guess,)), ("startup", short_startup, ()),
+                                              ("ripple", short_ripple, ()))]
     found = {}
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         waiting = {pool.submit(work, job) for job in jobs}

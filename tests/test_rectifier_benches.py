@@ -28,6 +28,7 @@ def run(tmp_path, bench, netlist, network=NETWORK, header=HEADER, environment=No
     env.update(environment or {})
     # the stand-ins are ideal elements with no layout, so no tub is added to them
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "rectifier.py"), bench, "--network", str(network),
+                           "--tables", str(tmp_path / "tables"),
                            *(["--magic"] if layout is None else ["--layout", str(layout)])],
                           cwd=ROOT, capture_output=True, text=True, env=env, timeout=300)
     figures = {}
@@ -109,6 +110,73 @@ def test_ripple_not_settled(tmp_path):
     code, figures, error = run(tmp_path, "ripple", CASES / "ripple_unsettled.spice")
     assert code == 1 and not figures
     assert "moved" in error
+
+
+def test_startup_and_ripple_share_one_table(tmp_path):
+    # 3.2 uA into the held output at every voltage settles 500 kohm at 1.6 V
+    assert run(tmp_path, "startup", CASES / "ripple_inside.spice")[0] == 0
+    assert run(tmp_path, "ripple", CASES / "ripple_inside.spice")[0] == 0
+    assert len(list((tmp_path / "tables").iterdir())) == 1
+    assert not (tmp_path / "ripple" / "table").exists() and not (tmp_path / "startup" / "table").exists()
+    deck = (tmp_path / "ripple" / "run0" / "deck.spice").read_text()
+    start, = re.findall(r"^\.ic v\(out\)=(\S+)$", deck, re.MULTILINE)
+    assert float(start) == pytest.approx(1.6, abs=1e-3)
+    assert ".ic v(xrect.o1)=" in deck and ".ic v(xrect.aux)=" in deck
+    assert not (tmp_path / "ripple" / "run1").exists()
+
+
+def centred(tmp_path, amplitude):
+    path = tmp_path / "network_centred.toml"
+    path.write_text(NETWORK.read_text() + f"\n[centring]\nsensitivity_amplitude_v = {amplitude}\n")
+    return path
+
+
+@pytest.mark.parametrize("guess, count", [(0.795, 1), (0.70, 2)])
+def test_sens_searches_from_the_centring(tmp_path, guess, count):
+    # the stand-in's current is K A^2 / 2, so the secant lands on 2 uA at A = 0.7949 V from the guess
+    code, figures, _ = run(tmp_path, "sens", CASES / "sens_inside.spice", network=centred(tmp_path, guess))
+    assert code == 0
+    assert figures["pin_dbm"] == pytest.approx(hand_pin_dbm(6.3305e-06), abs=0.03)
+    assert sorted(path.name for path in (tmp_path / "sens").iterdir()) == [f"search{k}" for k in range(count)]
+
+
+@pytest.mark.parametrize("amplitude", ['"0.8"', "-0.8", "nan"])
+def test_sens_refuses_a_centring_that_is_no_amplitude(tmp_path, amplitude):
+    code, figures, error = run(tmp_path, "sens", CASES / "sens_inside.spice", network=centred(tmp_path, amplitude))
+    assert code == 1 and not figures
+    assert "sensitivity_amplitude_v" in error
+
+
+def load_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import rectifier as bench
+    finally:
+        sys.path.remove(str(ROOT / "benches"))
+    return bench
+
+
+@pytest.mark.parametrize("guess, searched, located", [(0.8, True, False), (0.8, None, True), (None, False, True)])
+def test_sens_falls_back_to_the_coarse_search(tmp_path, monkeypatch, synthetic, guess, searched, located):
+    bench = load_bench()
+    steps = synthetic([0.79, 0.80], [1.9e-6, 2.1e-6])
+    for step in steps:
+        step["junction"] = None
+    calls = []
+
+    def search(*arguments, **options):
+        calls.append("searched")
+        return steps if searched else None
+
+    def locate(*arguments, **options):
+        calls.append("located")
+        return steps
+
+    monkeypatch.setattr(bench.sensitivity, "searched", search)
+    monkeypatch.setattr(bench.sensitivity, "located", locate)
+    found = bench.sens((tmp_path / "cell.spice", "rectifier", HEADER), centre.read(NETWORK), tmp_path, guess=guess)
+    assert calls == [name for name, made in (("searched", searched is not False), ("located", located)) if made]
+    assert math.isfinite(found["pin_dbm"])
 
 
 # every bench fails, printing nothing, without its netlist, header, network or simulator
@@ -211,6 +279,30 @@ def test_network_read():
     assert design["shunt_f"] == pytest.approx(96.6e-15)
     assert design["source_shunt_f"] == 0
     assert design["resistance_ohm"] == pytest.approx(OMEGA * 94.13e-9 / 20)
+
+
+def test_guess_read():
+    assert centre.guess(NETWORK) is None
+    assert 0.5 < centre.guess() < 1.1
+
+
+@pytest.mark.parametrize("text", ["[centring]\ncorner = \"ss_cold\"\n", "centring = 0.8\n",
+                                  "[centring]\nsensitivity_amplitude_v = 0.0\n",
+                                  "[centring]\nsensitivity_amplitude_v = true\n",
+                                  "[centring]\nsensitivity_amplitude_v = inf\n", "[centring\n"])
+def test_guess_refused(tmp_path, text):
+    path = tmp_path / "network.toml"
+    path.write_text(NETWORK.read_text() + text)
+    with pytest.raises(methods.Unreadable):
+        centre.guess(path)
+    with pytest.raises(methods.Unreadable, match="cannot read"):
+        centre.guess(tmp_path / "none.toml")
+
+
+def test_guess_just_above_zero(tmp_path):
+    path = tmp_path / "network.toml"
+    path.write_text(NETWORK.read_text() + "[centring]\nsensitivity_amplitude_v = 1e-9\n")
+    assert centre.guess(path) == pytest.approx(1e-9)
 
 
 def test_committed_network():
