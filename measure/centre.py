@@ -1,9 +1,9 @@
 """The boost network centred on the extracted rectifier, written to benches/network.toml.
 
-Run as ``python -m measure.centre`` (make network). It extracts the rectifier with signoff and
-adds the tubs of its layout (measure.tubs), holds its output at 1.0 V at ss_cold and steps the
-pin amplitude, and matches the network where -12 dBm through it gives the amplitude of that
-step, the start-up operating point. Every rectifier bench reads the one network from the file.
+Run as ``python -m measure.centre`` (make network). It extracts the rectifier with signoff, wiring
+as R and C unless told, and adds the tubs of its layout (measure.tubs), holds its output at 1.0 V
+at ss_cold and steps the pin amplitude, and matches the network where -12 dBm through it gives
+the amplitude of that step, the start-up operating point. Every rectifier bench reads the one network from the file.
 Given several netlists, it centres on each and matches the network to the mean of their start-up
 admittances.
 """
@@ -76,13 +76,16 @@ def guess(path=NETWORK):
     return float(amplitude)
 
 
-def extract():
-    """Run signoff extract on the rectifier and return the netlist's path."""
-    done = subprocess.run(["signoff", "extract", CONFIG, CELL], cwd=ROOT, capture_output=True, text=True,
-                          timeout=1800)
-    if done.returncode or not EXTRACTED.is_file():
+def extract(wiring="c"):
+    """Run signoff extract on the rectifier with its wiring as C only ("c") or R and C ("rc"), and
+    return the netlist's path; the R and C netlist goes to a folder of its own."""
+    into = EXTRACTED if wiring == "c" else ROOT / "build" / f"extracted-{wiring}" / f"{CELL}.spice"
+    done = subprocess.run(["signoff", "extract", CONFIG, "-D", f"wiring={wiring}", CELL, "--to",
+                           str(into.parent.relative_to(ROOT)), "--out", str((FOLDER / "extract").relative_to(ROOT))],
+                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    if done.returncode or not into.is_file():
         raise methods.Unreadable(f"signoff extract exited with {done.returncode}: {done.stdout[-400:]}")
-    return EXTRACTED
+    return into
 
 
 def centre(netlist, folder=FOLDER, corner=CORNER):
@@ -148,12 +151,14 @@ def main(argv=None):
                         help="an extracted netlist in place of signoff extract's; given again, the mean")
     parser.add_argument("--out", type=pathlib.Path, default=NETWORK)
     parser.add_argument("--magic", action="store_true", help="Magic's netlist alone, with no tub added")
+    parser.add_argument("--wiring", choices=("rc", "c"), default="rc",
+                        help="the extraction's wiring, R and C unless told")
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
         with open(CHOSEN, "rb") as handle:
             schematic = tomllib.load(handle)
-        netlists = [path.resolve() for path in args.netlist] if args.netlist else [extract()]
+        netlists = [path.resolve() for path in args.netlist] if args.netlist else [extract(args.wiring)]
         shown = [str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path) for path in netlists]
         if not args.magic:
             netlists = [tubs.written(LAYOUT, netlist, CELL, FOLDER / f"tubs{k}") for k, netlist in enumerate(netlists)]
@@ -166,7 +171,7 @@ def main(argv=None):
         print(f"centre: {error}", file=sys.stderr)
         return 1
     command = COMMAND
-    if args.netlist or args.magic or args.out.resolve() != NETWORK:
+    if args.netlist or args.magic or args.wiring != "rc" or args.out.resolve() != NETWORK:
         command = "python -m measure.centre " + " ".join(sys.argv[1:] if argv is None else argv)
     text = written(found, schematic, shown, (time.monotonic() - began) / 60, command)
     args.out.write_text(text)

@@ -48,8 +48,9 @@ every built layout, because neither the kit's DRC decks nor LVS judge whether
 a device is guarded. `make crossings` runs every bench of the primitives and
 the rectifier's three benches at the corners that the ranges allow beyond the
 signed-off three, outside CI, `CROSSING_JOBS` runs at once (one per core by
-default). The rectifier's seven crossings took 48.7 min with two runs at once
-on 8 cores.
+default), the rectifier's on the R and C extraction with its tubs. The
+rectifier's seven crossings took 48.7 min on C only with two runs at once on
+8 cores, before they moved to R and C.
 
 ## Layout
 
@@ -105,9 +106,13 @@ benches/rectifier.py that signoff runs on the extracted netlist at every
 corner. Each first adds the deep n-well tubs that Magic does not extract,
 read from build/gds/rectifier.gds and modelled from the kit's pw2dn card
 (measure.tubs). They drive the block from a 50 ohm source through the boost
-network of benches/network.toml, which `make network` centres on the
-extracted netlist with its tubs at ss_cold (about 4 min on one core, outside
-CI). A change to the rectifier's layout or sizes needs `make network` again.
+network of benches/network.toml, which `make network` centres on the R and C
+extraction with its tubs at ss_cold (24.5 min on one core, outside CI).
+`python -m measure.centre --wiring c` centres on the C-only extraction
+instead. A change to the rectifier's layout or sizes needs `make network`
+again. CI signs the rectifier off on the C-only extraction with its tubs,
+selected by `wiring = "c"` under [vars] in signoff/rectifier.toml, and
+`-D wiring=rc` runs any signoff command on R and C.
 `make rectifier-checks`, outside CI, compares the benches' figures with second
 simulations and hand estimates, runs them once on the R and C extraction,
 which carries no tub, and finds the input power for 1.8 V at OUT, into
@@ -123,10 +128,11 @@ power that each resistor dissipates in one held-output run, into
 doc/rectifier/resistance.rst. It runs nine jobs, `CHECK_JOBS` at once, and
 took 20.2 min with five at once on 8 cores.
 
-`make long`, outside CI, runs the long form of each rectifier bench beside
-its short form at tt, ff_hot and ss_cold, the three short forms on Magic's
+`make long`, outside CI, runs on the R and C extraction with its tubs the long
+form of each rectifier bench beside its short form at tt, ff_hot and ss_cold, the three short forms on Magic's
 netlist alone for comparison, and the layout budget, the full 50 ohm bench at
 ss_cold with 10, 20 and 30 fF added to the RF pin and taken from it, into
 doc/rectifier/long.rst. Every run but Magic's carries the tubs. It runs 40
 jobs, one ngspice thread each, `LONG_JOBS` at once (one per core by default),
-and took 83 min with five at once on 8 cores. It exits 1 while any job gives no figure.
+and took 83 min with five at once on 8 cores on C only, before it moved to
+R and C. It exits 1 while any job gives no figure.
