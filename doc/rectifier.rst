@@ -413,8 +413,9 @@ digest does not cover the kit's model files, so a kit changed in place needs
 build/tables removed. A largest step of 1/40 of the period was tried and
 not taken. At ss_cold it lowered the table's current at 1.0 V by 7 %, which
 lengthens start-up by 9.6 %, and raised sens by 0.06 dB through the
-admittance. At fs_hot it charged AUX through the tubs' capacitors and read
-the peak output 34 mV low.
+admittance. At fs_hot, in a 10 us ripple run with AUX started at 3.6 V, AUX
+rose by 16 mV/us against 1 mV/us at 1/100 of the period, and the peak output
+read 34 mV lower.
 
 A bench that gets no figure writes why to stderr, prints nothing and exits 1,
 so its row fails. That holds for a missing or garbled netlist, header or
