@@ -143,21 +143,27 @@ def _fingers(canvas, spec, w_finger, length, fingers, diode=False):
     width = fingers * length + (fingers + 1) * SD_WIDTH
     diffusion(canvas, spec, width, w_finger)
 
-    # gates and poly bar, contacted at its left end
+    # gates and poly bar, contacted at its left end; a diode's bar sits under its drain bus
+    strip = Strip(w_finger)
     bar_low = w_finger + BAR_GAP
+    if diode:
+        bar_low = max(bar_low, strip.high + rule("met1_space"))
     bar_high = bar_low + BAR_HEIGHT
     pad_left = -GATE_PAD_GAP - GATE_PAD
     for k in range(fingers):
         x = SD_WIDTH + k * pitch
         canvas.box("poly", x, -rule("poly_endcap"), x + length, bar_low)
     last_gate = SD_WIDTH + (fingers - 1) * pitch + length
-    canvas.box("poly", pad_left, bar_low, last_gate, bar_high)
+    bar_right = last_gate
+    if diode:
+        # a contact centred on a finger shorter than itself needs the bar beyond the last gate
+        bar_right = max(last_gate, last_gate - length // 2 + licon // 2 + rule("licon_poly_enclosure"))
+    canvas.box("poly", pad_left, bar_low, bar_right, bar_high)
     gate_contact(canvas, pad_left, bar_low)
     canvas.pin("G", pad_left, bar_low, pad_left + GATE_PAD, bar_high)
 
     # source and drain strips
     m1_side = rule("met1_mcon_enclosure")
-    strip = Strip(w_finger)
     strip_low, strip_high = strip.low, strip.high
 
     source_high = strip_low - rule("met1_space")
@@ -184,8 +190,6 @@ def _fingers(canvas, spec, w_finger, length, fingers, diode=False):
     last_drain = ((fingers - 1) // 2 * 2 + 1) * pitch + offset + mcon + m1_side
     if diode:
         # each finger's gate reaches the anode at its own top end, not through the bar
-        if drain_low != bar_low:
-            raise RuleError(f"the drain bus of a diode of W {w_finger / 1000} um per finger clears the poly bar")
         m1_end = rule("met1_mcon_enclosure_end")
         cut_y = bar_low + (BAR_HEIGHT - licon) // 2
         npc = rule("npc_licon_enclosure")

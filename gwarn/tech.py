@@ -47,6 +47,7 @@ RULES = {
     "licon_diff_enclosure": 0.04,
     "licon_diff_enclosure_end": 0.06,
     "licon_gate_space": 0.055,
+    "licon_poly_enclosure": 0.05,
     "licon_poly_enclosure_end": 0.08,
     "licon_tap_enclosure": 0.12,
     "npc_licon_enclosure": 0.1,

@@ -508,10 +508,7 @@ def read(gds, text, cell):
                 where = devices.first().trans.disp
                 inside[_device_name(devices.second())] = kdb.Point(round(where.x / DBU), round(where.y / DBU))
     split = any("__" in piece for nodes in pins.values() for piece in nodes)
-    if not equal:
-        raise TubError(f"the devices of {pathlib.Path(gds).name} do not match those of the extracted netlist, "
-                       "so the tubs' nets cannot be trusted")
-    tubs, unmatched = [], []
+    nets, unmatched = [], []
     for tub in found:
         named = {}
         for side, word in (("pwell", "p-well"), ("deep", "deep n-well")):
@@ -521,12 +518,15 @@ def read(gds, text, cell):
                 named[side] = names[name.upper()]
             else:
                 unmatched.append(f"the {placed(tub['where'])} has no {word} net in the extracted netlist")
-        if len(named) == 2:
-            pieces = pieces_of(tub, named, pins, root, inside, nodes) if split else ()
-            tubs.append(Tub(tub["where"], tub["area_um2"], tub["perimeter_um"], named["pwell"], named["deep"],
-                            pieces))
+        nets.append(named)
     if unmatched:
         raise TubError("; ".join(unmatched))
+    if not equal:
+        raise TubError(f"the devices of {pathlib.Path(gds).name} do not match those of the extracted netlist, "
+                       "so the tubs' nets cannot be trusted")
+    tubs = [Tub(tub["where"], tub["area_um2"], tub["perimeter_um"], named["pwell"], named["deep"],
+                pieces_of(tub, named, pins, root, inside, nodes) if split else ())
+            for tub, named in zip(found, nets)]
     return sorted(tubs, key=lambda tub: (tub.where[1], tub.where[0]))
 
 
