@@ -312,38 +312,45 @@ of 2 pi f L / 20 for its Q of 20, and a shunt capacitor runs from RF to GND.
 One set of values serves every bench at every corner.
 
 ``make network`` (``python -m measure.centre``) extracts the rectifier with
-``signoff extract``, wiring as capacitors, as signoff hands it to the benches,
-and adds the tubs of its layout as the benches do. At ss_cold it holds OUT at
-1.0 V and steps the pin amplitude on that netlist, and matches the network
-where -12 dBm through it gives the amplitude of that step, the start-up
-operating point. It writes benches/network.toml, which every bench reads. The
-run on the views of the commit that added the tubs took 4.3 min on one
-ngspice thread.
+``signoff extract``, wiring as R and C, as signoff hands it to the benches
+with ``-D wiring=rc``, and adds the tubs of its layout as the benches do. At
+ss_cold it holds OUT at 1.0 V and steps the pin amplitude on that netlist,
+and matches the network where -12 dBm through it gives the amplitude of that
+step, the start-up operating point. It writes benches/network.toml, which
+every bench reads, on C only as on R and C. The run on the views of the
+commit that mended the wiring took 24.5 min on one ngspice thread, against
+4.3 min on C only for the commit that added the tubs.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Extracted netlist with the tubs (benches/network.toml)
+     - R and C extraction with the tubs, mended layout (benches/network.toml)
+     - C-only extraction with the tubs, layout before the mend
      - Magic's netlist alone, before the tubs
      - Schematic (study/results/chosen.toml)
    * - Form
      - L
      - L
      - L
+     - L
    * - Series inductor
+     - 95.515 nH
      - 96.338 nH
      - 94.131 nH
      - 94.169 nH
    * - Shunt capacitor at RF
+     - 35.9 fF
      - 35.2 fF
      - 96.6 fF
      - 101.1 fF
    * - Pin amplitude for 2 uA at 1.0 V
+     - 0.7968 V
      - 0.7951 V
      - 0.7873 V
      - 0.7878 V
    * - Start-up operating point
+     - 0.8445 V, 11.35 kohm in parallel with 315.3 fF
      - 0.8506 V, 11.66 kohm in parallel with 313.1 fF
      - 0.8445 V, 10.86 kohm in parallel with 259.8 fF
      - not recorded
@@ -351,7 +358,8 @@ ngspice thread.
 The tubs add 53.3 fF to the rectifier's input at the start-up operating
 point, and the shunt capacitor gives up 61.4 fF of its 96.6 fF. The
 wake-up path's detector, about 10 fF at the pin before wiring, must fit in
-the 35.2 fF that remain, or the network takes the pi section. The network is centred
+the 35.9 fF that remain on the network centred on R and C, or the network
+takes the pi section. The network is centred
 on the netlist at the start-up operating point, where every tub's capacitor
 stands at its bias, not at zero bias. The centring was run once and is not
 rerun by CI. A change to the block's layout or sizes needs ``make network``
@@ -416,6 +424,52 @@ lengthens start-up by 9.6 %, and raised sens by 0.06 dB through the
 admittance. At fs_hot, in a 10 us ripple run with AUX started at 3.6 V, AUX
 rose by 16 mV/us against 1 mV/us at 1/100 of the period, and the peak output
 read 34 mV lower.
+
+The benches of the first release ran a 0.6 dB and a 0.2 dB staircase for
+sens, an 11-step table to 1.0 V for startup and 15 us from 0 V for ripple,
+about 27 us a corner. The present ones simulate 13.8 us at ss_cold, 20.4 us
+at tt and 21.9 us at ff_hot, of which the shared table is 7.2 us, and use
+about 30 % less compute. Each was compared with the bench it replaced in
+``signoff sim`` on the C-only extraction with its tubs, the layout and
+network of the commit before the wiring mend, on an 8-core machine shared
+with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sens (dBm), new against old
+     - startup (us)
+     - ripple (mV)
+     - peak output (V)
+     - simulated us a corner, new against old
+   * - ss_cold
+     - -14.2192 against -14.2335
+     - 97.3801, the same
+     - 21.151 against 21.157
+     - 1.66802 against 1.66733
+     - 13.8 against 26.4
+   * - tt
+     - -14.7638 against -14.7687
+     - 75.2955, the same
+     - 20.917 against 20.882
+     - 1.6462 against 1.6466
+     - 20.4 against 27.2
+   * - ff_hot
+     - -14.5454 against -14.5268
+     - 67.9631, the same
+     - 19.332 against 19.283
+     - 1.4821 against 1.4803
+     - 21.9 against 27.2
+
+sens moves by at most 0.02 dB, against its 2.2 dB of margin, because each
+search run starts cold and the chain has less settling history at the
+bracket than in the staircase. tt and ff_hot need a second ripple run,
+because AUX settles slowly there and OUT follows it by about 1 mV/us. The
+ripple short form against its long form (30 us from 0 V at 1/400 of the
+period) gave 21.151 against 21.134 mV at ss_cold, and at fs_hot, where the
+old bench gave no figure, 25.447 against 25.606 mV after three runs, with
+a peak output of 1.7965 against 1.8043 V.
 
 A bench that gets no figure writes why to stderr, prints nothing and exits 1,
 so its row fails. That holds for a missing or garbled netlist, header or
@@ -611,8 +665,11 @@ in OUT and GND and another third in RF and the pump nodes.
 
 The dissipation was read from one held-output transient of 840 cycles, the
 last 40 of them written out, on the netlist of the sens bench with every
-resistor, by the method that ``make resistance`` now runs. Its test holds a
-divider's dissipation to the hand calculation within 1 %.
+resistor, by a scratch script run outside the repository on the views of the
+commit before the mend and of the commit that made it, with the old network.
+``make resistance`` now runs the same method, whose test holds a divider's
+dissipation to the hand calculation within 1 %, but it has not been run on
+the mended layout yet.
 
 Most of Magic's resistors are artefacts of its mesh. signoff reduces Magic's
 network to the nodes that it keeps, and the reduction leaves resistors of
@@ -723,7 +780,8 @@ go at once (one per core by default), and nothing of it runs in CI.
    * - ripple
      - -12 dBm into 500 kohm for 30 us, at most 1/400 of the RF period per
        step, with peak to peak and peak of OUT over the last 1000 cycles
-       against the short form's 15 us, 1/100 of the period and 200 cycles.
+       against the short form's runs of 5 us from the current table's
+       settled output, 1/100 of the period and 200 cycles.
    * - layout budget
      - The full 50 ohm bench at ss_cold, OUT held at 1.0 V and the available
        power stepped in 11 steps of 0.5 dB about the sens short form's

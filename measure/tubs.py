@@ -507,7 +507,7 @@ def read(gds, text, cell):
             if devices.first() is not None and devices.second() is not None:
                 where = devices.first().trans.disp
                 inside[_device_name(devices.second())] = kdb.Point(round(where.x / DBU), round(where.y / DBU))
-    split = any("__" in piece for nodes in pins.values() for piece in nodes)
+    split = any("__" in piece for terminals in pins.values() for piece in terminals)
     nets, unmatched = [], []
     for tub in found:
         named = {}
