@@ -486,15 +486,16 @@ is not the netlist's, a missing layout and a kit card without its
 series-resistance line each stop the bench with the reason before it
 simulates.
 
-The benches run on the C-only extraction, because the R and C netlist ran
-3.8 times slower (see Extracted capacitance). In .ci/run on a clean clone of
-the commit that added the tubs, pinned to two cores with an empty HOME, the
-nine runs took 19.9 min of signoff's spec check, two at a time, against
-14.1 min before the tubs and the 15 min that the architecture budgets for
-them, and 18.4 min in an earlier run on the same code. The whole of .ci/run
-took 25.7 min against its 60 min. The tubs lengthen each run by about a
-quarter to a third. One R and C run of each bench at
-ss_cold is under Checks.
+CI signs the rectifier off on the C-only extraction with its tubs. In
+.ci/run on a clean clone of the commit that moved the benches to the shared
+table, pinned to two cores with an empty HOME while other runs held the
+machine's other six cores, the nine runs took 15.5 min of signoff's spec
+check, two at a time, against 19.9 min with the benches of the first release
+and the 20 min line of the architecture's CI table. The whole of .ci/run took
+27.0 min against its 60 min. On R and C with the tubs the same benches cost
+far more per simulated microsecond (see Wiring resistance), so R and C stays
+out of CI and stands in signoff/pending, and ``make long`` and ``make
+crossings`` run on it.
 
 Figures
 -------
