@@ -64,13 +64,16 @@ def test_added_tubs_sit_inside_the_cell(stage_gds):
     assert text.index(".subckt gwarn_tub") < text.index(".subckt dickson_stage")
 
 
-def test_overlap_comes_off_magic_capacitors_between_the_tub_nets(stage_gds):
-    text, found = tubs.carried(stage_gds, STAGE, "dickson_stage")
+# on C only and on the pieces where signoff put Magic's capacitance on R and C
+@pytest.mark.parametrize("netlist", [STAGE, STAGE_RC], ids=["c", "rc"])
+def test_overlap_comes_off_magic_capacitors_between_the_tub_nets(stage_gds, netlist):
+    text, found = tubs.carried(stage_gds, netlist, "dickson_stage")
     overlap = found[0].area_um2 * 0.12e-15
     for pwell in ("IN", "p"):
-        before, after = magic_capacitance(STAGE, pwell, "ISO"), magic_capacitance(text, pwell, "ISO")
+        before, after = magic_capacitance(netlist, pwell, "ISO"), magic_capacitance(text, pwell, "ISO")
         assert before - after == pytest.approx(overlap, rel=1e-4, abs=0)
-    assert magic_capacitance(text, "RF", "p") == pytest.approx(magic_capacitance(STAGE, "RF", "p"), rel=1e-6)
+    for pair in (("RF", "p"), ("GND", "OUT")):
+        assert magic_capacitance(text, *pair) == pytest.approx(magic_capacitance(netlist, *pair), rel=1e-6)
 
 
 def test_tubs_in_either_order_give_one_netlist():
@@ -125,15 +128,6 @@ def test_split_tub_shares_its_area_over_its_pieces(stage_gds):
         assert sum(area for area, _ in mine) == pytest.approx(tub.area_um2, rel=1e-5)
         assert sum(perim for _, perim in mine) == pytest.approx(tub.perimeter_um, rel=1e-5)
         assert len({area for area, _ in mine}) == 1
-
-
-def test_split_overlap_comes_off_the_pieces_where_signoff_put_it(stage_gds):
-    text, found = tubs.carried(stage_gds, STAGE_RC, "dickson_stage")
-    overlap = found[0].area_um2 * 0.12e-15
-    for pwell in ("IN", "p"):
-        before, after = magic_capacitance(STAGE_RC, pwell, "ISO"), magic_capacitance(text, pwell, "ISO")
-        assert before - after == pytest.approx(overlap, rel=1e-4, abs=0)
-    assert magic_capacitance(text, "GND", "OUT") == pytest.approx(magic_capacitance(STAGE_RC, "GND", "OUT"), rel=1e-6)
 
 
 def square_tub():
