@@ -566,12 +566,14 @@ under Benches and CI.
        only where a measured spec check fits its line. Otherwise CI signs off
        on C only with the tubs, and ``make long`` and ``make crossings`` hold
        every row to R and C with the tubs.
-     - The spec check's time on two cores on C only and on R and C in
-       *Rectifier*, Benches. On R and C with the tubs two of the three
-       benches did not finish within signoff's 15 min limit at ss_cold on a
-       loaded 8-core machine (``signoff sim signoff/rectifier.toml sens
-       ripple startup --corner ss_cold -D wiring=rc``), so the limit is now
-       60 min.
+     - The spec check took 15.5 min on two cores on C only in .ci/run with
+       the shared table (*Rectifier*, Benches). On R and C with the tubs the
+       same nine runs took more than 160 min of one core in ``signoff sim
+       signoff/rectifier-crossings.toml sens ripple startup -D wiring=rc``,
+       so R and C stays out of CI and stands in ``signoff/pending``
+       (``plan:rectifier-rc-in-ci``). Two of the three benches of the first
+       release did not finish within signoff's 15 min limit on R and C at
+       ss_cold on a loaded 8-core machine, so the limit is now 60 min.
    * - R2
      - With R and C kept out of CI the crossings would run on C only, where
        sf_cold holds -12.60 dBm with 0.60 dB of margin, while R and C costs
@@ -581,8 +583,10 @@ under Benches and CI.
        every miss there stands in ``signoff/pending`` with its figure.
      - The sens bench on R and C with the tubs at sf_cold gave -11.95 dBm
        on the layout before the mend, past the limit of -12 dBm, as the
-       finding expected (*Rectifier*, Wiring resistance). ``make crossings``
-       passes ``-D wiring=rc``.
+       finding expected, and -12.49 dBm after the mend on the network
+       centred on R and C (*Rectifier*, Wiring resistance and Crossings).
+       ``make crossings`` passes ``-D wiring=rc``. Its one miss, start-up at
+       fs_hot with 202.3 us, stands in ``signoff/pending``.
    * - R3
      - Start-up on R and C leaves less room for the wake-up path: about
        143 us at ss_cold from a quasi-static run on R and C with the tubs,
@@ -594,7 +598,9 @@ under Benches and CI.
      - The startup bench on R and C with the tubs at ss_cold gave 165.2 us
        on the layout before the mend and 128.9 us after it, against 97.4 us
        on C only, so the 10 us target is missed (*Rectifier*, Wiring
-       resistance). frontend_startup stands in ``plan:bench-frontend``.
+       resistance). On the network centred on R and C it gives 125.2 us at
+       ss_cold and 148.0 us at sf_cold. frontend_startup stands in
+       ``plan:bench-frontend``.
    * - R4
      - A ripple run started near its settled output has no table to start
        from, because the current table stops at 1.0 V, and on a split net

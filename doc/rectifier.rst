@@ -500,57 +500,69 @@ crossings`` run on it.
 Figures
 -------
 
-``signoff run signoff/rectifier.toml`` on the extracted netlist with its
-tubs, on the views of the commit that added the tubs. The short forms of
-``make long`` on the same netlist gave the same figures to the printed digit.
-Beside them stand the same short forms on Magic's netlist alone through the
-same network (``make long``), which are never a bound.
+``signoff run signoff/rectifier.toml`` on the C-only extraction with its tubs,
+which is what CI signs off, beside ``signoff sim signoff/rectifier-crossings.toml
+sens ripple startup -D wiring=rc`` on the R and C extraction with its tubs at
+the same corners, both on the views of the commit that moved the benches to the
+shared table and through the network centred on R and C (see Boost network).
+Every figure meets its row, bar the stretch row efficiency. The ripple bench
+on R and C at tt had not given a figure when this page was written, because
+OUT still drifted after four of its six runs (see Crossings).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Margin at the worst corner
-     - Magic's netlist alone, worst corner
+     - C only, tt
+     - C only, ss_cold
+     - C only, ff_hot
+     - R and C, tt
+     - R and C, ss_cold
+     - R and C, ff_hot
    * - Sensitivity (dBm)
      - at most -12
-     - -14.77
-     - -14.23
-     - -14.53
-     - 2.23 dB at ss_cold
-     - -11.62 at ss_cold
+     - -14.76
+     - -14.15
+     - -14.60
+     - -14.26
+     - -13.59
+     - -14.25
    * - Ripple (mV)
      - at most 50
-     - 20.9
      - 21.2
-     - 19.3
-     - 28.8 mV at ss_cold
-     - 12.8 at ff_hot
+     - 21.4
+     - 19.7
+     - no figure
+     - 21.0
+     - 19.5
    * - Start-up (us)
      - at most 200
-     - 75.3
-     - 97.4
-     - 67.9
-     - 102.6 us at ss_cold
-     - no start-up at any corner
+     - 75.7
+     - 99.3
+     - 67.5
+     - 88.7
+     - 125.2
+     - 76.9
    * - Efficiency (%), stretch
      - at least 10
-     - 6.00
-     - 5.30
-     - 5.67
-     - missed by 4.70 points at ss_cold
-     - 2.90 at ss_cold
+     - 5.98
+     - 5.21
+     - 5.77
+     - 5.33
+     - 4.57
+     - 5.32
    * - Peak output (V), stretch
      - at most 1.8
-     - 1.647
-     - 1.667
-     - 1.480
-     - 0.133 V at ss_cold
-     - 0.986 at ff_hot
+     - 1.656
+     - 1.662
+     - 1.501
+     - no figure
+     - 1.487
+     - 1.435
+
+The rest of this section and the sections Checks and Long forms give the
+layout before the wiring mend, on C only, through the network centred on it.
 
 On Magic's netlist alone through the network centred with the tubs the
 rectifier misses sensitivity at every corner and never starts up, because the
@@ -827,32 +839,35 @@ end with it, as the architecture plans.
 Crossings
 ---------
 
-``make crossings`` runs the three benches of signoff/rectifier.toml on the
-extracted netlist with its tubs, through the one network, at the crossings
-that the ranges allow beyond the three corners of the specification, outside
-CI. The corners come from signoff/rectifier-crossings.toml. The rectifier has
-no supply, so the crossing of ff at 85 C at the lowest supply does not apply
-to it. The card's tub capacitance follows the transistor corner, so the sf
-and fs crossings carry the tubs' spread over process (finding T3).
+``make crossings`` runs the three benches of signoff/rectifier.toml on the R
+and C extraction with its tubs, through the one network, at the crossings that
+the ranges allow beyond the three corners of the specification, outside CI.
+The corners come from signoff/rectifier-crossings.toml. The rectifier has no
+supply, so the crossing of ff at 85 C at the lowest supply does not apply to
+it. The card's tub capacitance follows the transistor corner, so the sf and fs
+crossings carry the tubs' spread over process (finding T3).
 
-Sensitivity and start-up hold at every crossing. sf at -40 C is the worst
-for sensitivity, with 0.60 dB of margin, 1.63 dB less than at ss_cold: the
-card gives the tubs 42 % less capacitance there than at ss_cold and the slow nfet needs
-more swing, so the network centred at ss_cold is detuned where the chain is
-weakest. fs at 85 C is the worst for start-up, with 58.1 us of margin, where
-the tubs are largest. Ripple holds at every crossing that gives a figure, ss
-at -40 C with low passives the worst with 23.5 mV of margin. At fs at 85 C
-the ripple bench gives no figure, because OUT still rises 2.69 mV over the
-last 2 us of its 15 us, at 1.78 V. The same transient over 30 us, run once
-from the crossing's netlist and header held apart from the project, settles
-(0.6 mV over the last 2 us) at 25.4 mV of ripple and a peak of 1.800 V. The
-miss stands in signoff/pending. Efficiency is missed at every crossing, and
-the peak output passes 1.8 V at ss at 85 C.
+Sensitivity holds at every crossing. sf at -40 C is the worst, with 0.51 dB
+of margin, where the card gives the tubs 42 % less capacitance than at
+ss_cold and the slow nfet needs more swing, so the network centred at ss_cold
+is detuned where the chain is weakest. Start-up misses its limit at fs at
+85 C with 202.3 us, where the tubs are largest and the chain leaks most. On C
+only, on the layout before the mend, it held 141.9 us there, so the wiring's
+resistance costs about 60 us at that crossing. The miss stands in
+signoff/pending. fs at -40 C follows with 162.3 us and sf at -40 C with
+148.0 us. Ripple holds at every crossing that gave a figure, ss at -40 C with
+low passives the worst with 26.1 mV. At tt the ripple runs of 5 us each still
+fell by about 2.4 mV over their last 2 us, from 1.5354 V to 1.5304 V over
+three runs, where AUX settles slowly. Efficiency is missed at every crossing,
+and the peak output stays below 1.8 V at every crossing that gave a figure,
+1.665 V at ss at 85 C the highest, where C only before the mend reached
+1.880 V.
 
-The figures come from ``signoff sim signoff/rectifier-crossings.toml startup
-sens ripple`` at the seven crossings with two runs at once on 8 cores, beside
-``make long`` and ``make rectifier-checks``, on the views of the commit that
-added the tubs. It took 48.7 min.
+The figures come from ``signoff sim signoff/rectifier-crossings.toml sens
+ripple startup -D wiring=rc`` at the three corners and the seven crossings,
+six runs at once on six cores of an 8-core machine, on the views of the commit
+that moved the benches to the shared table. A bench that had not finished when
+this page was written reads no figure, and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -866,53 +881,53 @@ added the tubs. It took 48.7 min.
      - startup_us
    * - ss_cold_lowrc
      - ss, -40 C, low
-     - -14.11
-     - 5.16
-     - 26.5
-     - 1.575
-     - 93.7
+     - -13.51
+     - 4.49
+     - 26.1
+     - 1.422
+     - 119.6
    * - ff_hot_highrc
      - ff, 85 C, high
-     - -14.97
-     - 6.28
-     - 15.7
-     - 1.590
-     - 65.7
+     - -14.63
+     - 5.81
+     - 15.9
+     - 1.536
+     - 74.1
    * - ss_hot
      - ss, 85 C, high
-     - -14.65
-     - 5.84
-     - 21.7
-     - 1.880
-     - 106.7
+     - -13.90
+     - 4.91
+     - 21.5
+     - 1.665
+     - 137.7
    * - sf_cold
      - sf, -40 C, typical
-     - -12.60
-     - 3.64
-     - 14.8
-     - 1.099
-     - 122.4
+     - -12.49
+     - 3.55
+     - no figure
+     - no figure
+     - 147.9
    * - sf_hot
      - sf, 85 C, typical
-     - -14.26
-     - 5.33
-     - 15.5
-     - 1.409
-     - 69.0
+     - -14.05
+     - 5.08
+     - 15.8
+     - 1.379
+     - 77.1
    * - fs_cold
      - fs, -40 C, typical
-     - -13.87
-     - 4.87
-     - 25.0
-     - 1.632
-     - 116.4
+     - -13.21
+     - 4.19
+     - 24.6
+     - 1.408
+     - 162.3
    * - fs_hot
      - fs, 85 C, typical
-     - -14.07
-     - 5.10
-     - no figure (25.4 over 30 us)
-     - no figure (1.800 over 30 us)
-     - 141.9
+     - -13.29
+     - 4.27
+     - no figure
+     - no figure
+     - 202.3
 
 Extracted capacitance
 ---------------------
