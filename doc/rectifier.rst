@@ -506,8 +506,9 @@ sens ripple startup -D wiring=rc`` on the R and C extraction with its tubs at
 the same corners, both on the views of the commit that moved the benches to the
 shared table and through the network centred on R and C (see Boost network).
 Every figure meets its row, bar the stretch row efficiency. The ripple bench
-on R and C at tt had not given a figure when this page was written, because
-OUT still drifted after four of its six runs (see Crossings).
+on R and C at tt gave no figure: OUT still drifted in each of its first three
+runs, and signoff's 60 min time-out stopped the bench in its fourth (see
+Crossings).
 
 .. list-table::
    :header-rows: 1
@@ -858,7 +859,8 @@ signoff/pending. fs at -40 C follows with 162.3 us and sf at -40 C with
 148.0 us. Ripple holds at every crossing that gave a figure, ss at -40 C with
 low passives the worst with 26.1 mV. At tt the ripple runs of 5 us each still
 fell by about 2.4 mV over their last 2 us, from 1.5354 V to 1.5304 V over
-three runs, where AUX settles slowly. Efficiency is missed at every crossing,
+three runs, where AUX settles slowly, and signoff's time-out of 60 min stopped
+the bench in its fourth run. Efficiency is missed at every crossing,
 and the peak output stays below 1.8 V at every crossing that gave a figure,
 1.665 V at ss at 85 C the highest, where C only before the mend reached
 1.880 V.
